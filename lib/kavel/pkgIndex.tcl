@@ -1,0 +1,13 @@
+# Tcl package index for kavel: the cell loader and kit lookup load anywhere; the drawing
+# helpers need Magic's commands and are loaded only inside Magic.
+package ifneeded kavel 0.1 [list apply {{dir} {
+    source [file join $dir .. .. tech kavel.tcl]
+    source [file join $dir kit.tcl]
+    source [file join $dir cell.tcl]
+    package provide kavel 0.1
+}} $dir]
+package ifneeded kavel::draw 0.1 [list apply {{dir} {
+    package require kavel 0.1
+    source [file join $dir draw.tcl]
+    package provide kavel::draw 0.1
+}} $dir]

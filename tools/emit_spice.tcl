@@ -1,0 +1,21 @@
+# Writes a cell's subcircuit, as its source states it, for LVS and simulation.
+#   tclsh tools/emit_spice.tcl CELL OUTFILE
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root lib]
+package require kavel
+if {[llength $argv] != 2} {
+    puts stderr "usage: tclsh tools/emit_spice.tcl CELL OUTFILE"
+    exit 2
+}
+lassign $argv name out
+if {[catch {
+    set cell [::kavel::cell::load [file join $root cells $name.tcl]]
+    file mkdir [file dirname $out]
+    set f [open $out.tmp w]
+    puts -nonewline $f [::kavel::cell::spice_view $cell]
+    close $f
+    file rename -force $out.tmp $out
+} msg]} {
+    puts stderr "emit_spice.tcl: $msg"
+    exit 1
+}

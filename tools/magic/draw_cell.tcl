@@ -1,0 +1,59 @@
+# Draws one kavel cell in Magic from cells/<cell>.tcl and writes its layout views.
+#   magic -dnull -noconsole -rcfile <the kit's ihp-sg13g2.magicrc> tools/magic/draw_cell.tcl
+# with CELL (the cell's name) and BUILD (the build folder) in the environment.
+# Writes BUILD/mag/CELL.mag, BUILD/gds/CELL.gds and BUILD/views/lef/CELL.lef; exits 1 on
+# any error, so that make stops.
+
+proc kavel_draw_main {} {
+    global env
+    set root [file normalize [file join [file dirname [info script]] .. ..]]
+    foreach var {CELL BUILD} {
+        if {![info exists env($var)] || $env($var) eq ""} {
+            error "draw_cell.tcl: $var is not set"
+        }
+    }
+    set name $env(CELL)
+    set build $env(BUILD)
+    lappend ::auto_path [file join $root lib]
+    package require kavel::draw
+    set cell [::kavel::cell::load [file join $root cells $name.tcl]]
+    foreach dir {mag gds views/lef} {
+        file mkdir [file join $build $dir]
+    }
+    # Repeatable GDS: the kit's magicrc seeds Magic's random numbers from the clock.
+    random seed 1
+    drc off
+    cellname rename (UNNAMED) $name
+    load $name
+    ::cell::${name}::draw [dict get $cell sizes]
+    select top cell
+    # GDS and LEF first: saving under a path renames the cell after that path.
+    gds write [file join $build gds $name.gds]
+    set lef [file join $build views lef $name.lef]
+    lef write $lef
+    # The view says what made it; `make views` copies it unchanged into lef/.
+    set f [open $lef r]
+    set body [read $f]
+    close $f
+    set f [open $lef w]
+    puts $f "# $name: written by Magic's lef write (tools/magic/draw_cell.tcl from cells/$name.tcl); committed by 'make views'; do not edit"
+    puts -nonewline $f $body
+    close $f
+    save [file join $build mag $name.mag]
+    # Magic's own rules, as a first look while drawing; sign-off runs the kit's deck.
+    drc on
+    drc check
+    drc catchup
+    set count [drc list count total]
+    puts "draw_cell.tcl: $name drawn; Magic's own rule check counts $count"
+    if {$count > 0} {
+        puts [drc listall why]
+    }
+}
+
+if {[catch kavel_draw_main msg]} {
+    puts stderr "draw_cell.tcl: $msg"
+    puts stderr $::errorInfo
+    exit 1
+}
+quit -noprompt
