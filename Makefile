@@ -1,7 +1,8 @@
 # kavel: every target writes under build/ only; `make views` alone copies built views into
 # the committed folders (lef/), each with a first line naming the command that made it.
 
-PDK_ROOT ?= /opt/pdk
+# Unset or empty: this machine's kit folder.
+PDK_ROOT := $(or $(PDK_ROOT),/opt/pdk)
 export PDK_ROOT
 KIT      := $(PDK_ROOT)/ihp-sg13g2
 MAGICRC  := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
@@ -28,6 +29,7 @@ kit:
 	@$(TCLSH) tools/kit.tcl
 
 $(BUILD)/gds/%.gds $(BUILD)/views/lef/%.lef: cells/%.tcl $(LIBSRC) tools/magic/draw_cell.tcl | kit
+	@mkdir -p $(BUILD)
 	CELL=$* BUILD=$(BUILD) $(MAGIC) tools/magic/draw_cell.tcl > $(BUILD)/draw_$*.log 2>&1 || { tail -20 $(BUILD)/draw_$*.log; exit 1; }
 	@grep 'draw_cell.tcl:' $(BUILD)/draw_$*.log
 

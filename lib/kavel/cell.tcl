@@ -60,9 +60,7 @@ namespace eval ::kavel::cell {
             if {![string is double -strict $value] || $value <= 0} {
                 error "$file: $name size $key = '$value' is not a positive number of um"
             }
-            if {![on_grid $value]} {
-                error "$file: $name size $key = $value um is off the [::kavel::tech::get grid] um grid"
-            }
+            # the grid is checked per device, so that the refusal names the device
         }
     }
 
