@@ -11,8 +11,9 @@ that `signoff run` prints for each check group (groups run in parallel, so they 
 - Run B: the same clone and commit, the build folder removed, the whole of `.ci/run` pinned
   to two cores with `taskset -c 0,1`, 2026-12-19.
 
-In both, `../shared` did not lie beside the clone, so signoff's `lock` check printed "not
-applicable"; in CI it lies there and the check runs (`signoff lock` passes in the work tree).
+In both, the folder of locked files did not lie beside the clone, so signoff's `lock` check
+printed "not applicable"; in CI it lies there and the check runs (`signoff lock` passes in
+the work tree).
 
 ## Parts
 
