@@ -93,9 +93,9 @@ proc ::cell::kv_tspc_dff_1::draw {sizes} {
     set n2 [run n $s2 $ynt [list {c y} [list g x $wn_read] {u b1} [list g CLK $wn_clk] {c VSS} \
                                   [list g CLK $wn_clk] {u c1} [list g y $wn_hold] {c s}]]
     set g4 [dict get $n2 gate CLK/2]
-    set p2 [run p [expr {[lindex $g4 0] - 0.34}] $ypb \
+    set p2 [run p [expr {[lindex $g4 0] - [end_node]}] $ypb \
                 [list {c y} [list g CLK $wp_clk] {c VDD} [list g y $wp_hold] {c s}]]
-    set x3 [expr {[dict get $n2 xend] + 0.21}]
+    set x3 [expr {[dict get $n2 xend] + [r activ_space]}]
     set n3 [run n $x3 $ynt [list {c Q} [list g s $wn_out] {c VSS} [list g Q $wn_out] {c Q_N}]]
     set p3 [run p $x3 $ypb [list {c Q} [list g s $wp_out] {c VDD} [list g Q $wp_out] {c Q_N}]]
     # shared gates: one GatPoly column from the n device to the p device
@@ -123,16 +123,16 @@ proc ::cell::kv_tspc_dff_1::draw {sizes} {
     gatpoly [lindex $g4 0] [lindex $g4 2] [lindex $g4 1] [expr {$ybus + $l}]
     set ylink [expr {$ynt + 0.07}]
     gatpoly [lindex $g3c 0] $ylink [lindex $g4 1] [expr {$ylink + $l}]
-    set xpin1 [expr {[dict get $p1 node x cx2] + 0.18}]
-    set xpin2 [expr {[dict get $p2 node y cx1] - 0.18}]
+    set xpin1 [expr {[dict get $p1 node x cx2] + [r metal1_space]}]
+    set xpin2 [expr {[dict get $p2 node y cx1] - [r metal1_space]}]
     set cx [expr {($xpin1 + $xpin2) / 2.0}]
     polycont $cx [expr {$ybus + $l / 2.0}]
-    pin CLK 0 input signal $xpin1 2.66 $xpin2 [expr {$rail_hi - 0.18}]
+    pin CLK 0 input signal $xpin1 2.66 $xpin2 [expr {$rail_hi - [r metal1_space]}]
 
     # D: shared column, contact to the left in the channel, pin over it
     set g1 [dict get $n1 gate D]
     polycont [expr {[lindex $g1 1] - 0.15}] 1.77
-    pin D 1 input signal 0.15 1.56 [expr {[dict get $n1 node x cx1] - 0.18}] 1.98
+    pin D 1 input signal 0.15 1.56 [expr {[dict get $n1 node x cx1] - [r metal1_space]}] 1.98
 
     # x: n drain up into the channel, across to the p drain, on through the gap of the p row
     # to the gate of the n-only device
@@ -160,7 +160,7 @@ proc ::cell::kv_tspc_dff_1::draw {sizes} {
     set sp [dict get $p2 node s]
     metal1 [dict get $sn cx1] [expr {[dict get $sn cy1] - 0.05}] [dict get $sn cx2] [expr {[dict get $sp cy2] + 0.05}]
     set g6 [dict get $n3 gate s]
-    set xs [expr {[lindex $g5 1] + 0.18 + 0.15}]
+    set xs [expr {[lindex $g5 1] + [r poly_space] + 0.15}]
     polycont $xs $yc
     gatpoly $xs [expr {$yc - 0.065}] [lindex $g6 1] [expr {$yc + 0.065}]
 

@@ -15,9 +15,12 @@ namespace eval ::kavel::draw {
         poly_endcap   0.18 \
         node_pitch    0.38 \
         activ_overhang 0.23 \
+        activ_space   0.21 \
+        metal1_space  0.18 \
+        poly_space    0.18 \
     ]
-    # Cnt.a, Cnt.b, Cnt.c, Cnt.f, Cnt.d, M1.c1 (one direction), Gat.c, Act.c; node_pitch is
-    # a contacted source/drain between two gates: Cnt.f + Cnt.a + Cnt.f.
+    # Cnt.a, Cnt.b, Cnt.c, Cnt.f, Cnt.d, M1.c1 (one direction), Gat.c, Act.c, Act.b, M1.b,
+    # Gat.b; node_pitch is a contacted source/drain between two gates: Cnt.f + Cnt.a + Cnt.f.
 
     # Kit layer (with the row for Activ and Cont) -> the Magic type painted.
     variable types [dict create \
@@ -38,6 +41,11 @@ namespace eval ::kavel::draw {
     # Gate length comes from the cell's sizes (set_gate_length); the rest from the rules.
     variable gate_len 0.13
     proc set_gate_length {l} { variable gate_len; set gate_len $l }
+
+    # A contacted source/drain at the end of a run: Cnt.c + Cnt.a + Cnt.f.
+    proc end_node {} {
+        return [expr {[r activ_encl] + [r cont] + [r gate_to_cont]}]
+    }
 
     proc r {key} {
         variable rule
@@ -101,8 +109,7 @@ namespace eval ::kavel::draw {
     # Returns a dict: gate NET/k -> {x1 x2 y1 y2}; node NET/k -> a dict of x1 x2 y1 y2, and
     # for a contacted node the contact column's box cx1 cy1 cx2 cy2; xend, the Activ's right edge.
     proc run {row x0 yedge items} {
-        set c [r cont]
-        set end [expr {[r activ_encl] + $c + [r gate_to_cont]}]
+        set end [end_node]
         set pitch [r node_pitch]
         if {[llength $items] % 2 == 0} {
             error "kavel::draw::run: a run starts and ends with a node"
