@@ -10,19 +10,22 @@ that `signoff run` prints for each check group (groups run in parallel, so they 
   `CI=true`, on this 8-core machine, 2026-12-19.
 - Run B: the same clone and commit, the build folder removed, the whole of `.ci/run` pinned
   to two cores with `taskset -c 0,1`, 2026-12-19.
+- Run C: `bash .ci/run` in a fresh clone of commit 258e016 under `env -i` (only PATH, an
+  empty HOME folder and `CI=true`), with the locked files' folder beside the clone, on this
+  8-core machine, 2026-12-19: `lock` passed there.
 
-In both, the folder of locked files did not lie beside the clone, so signoff's `lock` check
+In runs A and B, the folder of locked files did not lie beside the clone, so signoff's `lock` check
 printed "not applicable"; in CI it lies there and the check runs (`signoff lock` passes in
 the work tree).
 
 ## Parts
 
-| part | run A, 8 cores (s) | run B, 2 cores (s) |
-|---|---|---|
-| `make test` (37 tests) | 6 | 6 |
-| `make cells` (one cell) | 1 | 1 |
-| `signoff run signoff/kavel.toml` | 23 | 43 |
-| whole of `.ci/run` | 30 | 51 |
+| part | run A, 8 cores (s) | run B, 2 cores (s) | run C, 8 cores (s) |
+|---|---|---|---|
+| `make test` (37 tests) | 6 | 6 | 5 |
+| `make cells` (one cell) | 1 | 1 | 2 |
+| `signoff run signoff/kavel.toml` | 23 | 43 | 19 |
+| whole of `.ci/run` | 30 | 51 | 26 |
 
 ## signoff groups, run B (2 cores)
 
