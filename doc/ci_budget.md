@@ -10,9 +10,11 @@ that `signoff run` prints for each check group (groups run in parallel, so they 
   `CI=true`, on this 8-core machine, 2026-12-19.
 - Run B: the same clone and commit, the build folder removed, the whole of `.ci/run` pinned
   to two cores with `taskset -c 0,1`, 2026-12-19.
-- Run C: `bash .ci/run` in a fresh clone of commit 258e016 under `env -i` (only PATH, an
-  empty HOME folder and `CI=true`), with the locked files' folder beside the clone, on this
-  8-core machine, 2026-12-19: `lock` passed there.
+- Run C: `bash .ci/run` in a fresh clone of commit 258e016 under `env -i` with PATH,
+  PDK_ROOT, PYTHON_EXE, `CI=true` and an empty HOME folder, the locked files' folder beside
+  the clone, on this 8-core machine, 2026-12-19: `lock` passed there.
+- Run D (not timed): the same clone again, build folder removed, under `env -i` with PATH,
+  `HOME=` (empty) and `CI=true` only: it ended SIGNOFF OPEN and exited 0.
 
 In runs A and B, the folder of locked files did not lie beside the clone, so signoff's `lock` check
 printed "not applicable"; in CI it lies there and the check runs (`signoff lock` passes in
