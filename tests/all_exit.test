@@ -18,11 +18,8 @@ namespace eval ::kavel::test::all_exit {
 
     # The tracked files as the working tree holds them, and tests/all.tcl, the runner under
     # test, whether tracked yet or not.
-    foreach f [split [string trimright [exec git -C $root ls-files -z] \0] \0] {
-        if {![file exists [file join $root $f]]} {continue}
-        file mkdir [file dirname [file join $copy $f]]
-        file copy [file join $root $f] [file join $copy $f]
-    }
+    source [file join $root tests repo_copy.tcl]
+    ::kavel::test::copy_repo $root $copy
     file copy -force [file join $root tests all.tcl] [file join $copy tests all.tcl]
 
     # Replace the copy's test files by the given ones: name text ?name text ...?

@@ -18,19 +18,8 @@ namespace eval ::kavel::test::make {
     file mkdir $tmp
     variable copy [file join $tmp repo]
 
-    # The tracked files, as the working tree holds them, copied into dest; returns their names.
-    proc copy_repo {dest} {
-        variable root
-        set files {}
-        foreach f [split [string trimright [exec git -C $root ls-files -z] \0] \0] {
-            if {![file exists [file join $root $f]]} {continue}
-            file mkdir [file dirname [file join $dest $f]]
-            file copy [file join $root $f] [file join $dest $f]
-            lappend files $f
-        }
-        return $files
-    }
-    variable tracked [copy_repo $copy]
+    source [file join $root tests repo_copy.tcl]
+    variable tracked [::kavel::test::copy_repo $root $copy]
 
     # Run make in the copy, free of any make that runs this test, with a time-out;
     # returns {exit-code stdout+stderr}. A make that cannot start gives code -1.
