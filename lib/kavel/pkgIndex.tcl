@@ -11,3 +11,8 @@ package ifneeded kavel::draw 0.1 [list apply {{dir} {
     source [file join $dir draw.tcl]
     package provide kavel::draw 0.1
 }} $dir]
+package ifneeded kavel::rate 0.1 [list apply {{dir} {
+    package require kavel 0.1
+    source [file join $dir rate.tcl]
+    package provide kavel::rate 0.1
+}} $dir]
