@@ -17,7 +17,7 @@ GDS   := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF   := $(CELLS:%=$(BUILD)/views/lef/%.lef)
 SPICE := $(CELLS:%=$(BUILD)/spice/%.spice)
 
-.PHONY: all cells views test signoff kit clean
+.PHONY: all cells views test signoff kit clean study-sizing
 .DELETE_ON_ERROR:
 
 all: cells
@@ -46,6 +46,11 @@ test:
 
 signoff: cells
 	signoff run signoff/kavel.toml
+
+# Long: draws, extracts and simulates every sizing alternative, then rewrites the table
+# in doc/sizing.md. Never part of CI.
+study-sizing: | kit
+	$(TCLSH) study/sizing/run.tcl
 
 clean:
 	rm -rf $(BUILD)

@@ -46,6 +46,22 @@ namespace eval ::kavel::cell {
                     function $function spice $spice devices $devices]
     }
 
+    # The cell with other sizes: keys it lacks are refused, the rest keep their values.
+    proc with_sizes {cell sizes} {
+        set file [dict get $cell file]
+        set name [dict get $cell name]
+        set merged [dict get $cell sizes]
+        dict for {key value} $sizes {
+            if {![dict exists $merged $key]} {
+                error "$file: $name has no size $key"
+            }
+            dict set merged $key $value
+        }
+        set ns ::cell::$name
+        return [check $file $name $merged [dict get $cell ports] [dict get $cell function] \
+                    [set ${ns}::spice]]
+    }
+
     proc on_grid {value} {
         set grid [::kavel::tech::get grid]
         set steps [expr {$value / $grid}]

@@ -263,6 +263,8 @@ namespace eval ::kavel::rate {
         foreach line [split $text \n] {
             if {[regexp {Timestep too small} $line]} {
                 set stopped 1
+            } elseif {$stopped && [regexp {^\s*tran simulation\(s\) aborted\s*$} $line]} {
+                continue
             } elseif {[regexp -nocase {^\s*(error|fatal)\y|aborted|no such command|Unable to open} $line]} {
                 error "rate: ngspice in $folder: [string trim $line]"
             }

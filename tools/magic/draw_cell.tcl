@@ -17,6 +17,10 @@ proc kavel_draw_main {} {
     lappend ::auto_path [file join $root lib]
     package require kavel::draw
     set cell [::kavel::cell::load [file join $root cells $name.tcl]]
+    # other sizes, from the sizing study
+    if {[info exists env(SIZES)] && $env(SIZES) ne ""} {
+        set cell [::kavel::cell::with_sizes $cell $env(SIZES)]
+    }
     foreach dir {mag gds views/lef} {
         file mkdir [file join $build $dir]
     }

@@ -67,5 +67,6 @@ foreach {- file names} $waves {
 }
 if {$mode in {stops_after_fail stops_early}} {
     puts "doAnalyses: TRAN:  Timestep too small; time = $end, timestep = 2.5e-19: trouble with node \"qn\""
+    puts "tran simulation(s) aborted"
 }
 exit 0

@@ -1,0 +1,4 @@
+# kv_tspc_dff_1: sizing
+
+<!-- begin table -->
+<!-- end table -->
