@@ -1,7 +1,4 @@
-# kavel: every target writes under build/ only; `make views` alone copies built views into
-# the committed folders (lef/), each with a first line naming the command that made it.
-
-# Unset or empty: this machine's kit folder.
+# PDK_ROOT unset or empty: this machine's kit folder
 PDK_ROOT := $(or $(PDK_ROOT),/opt/pdk)
 export PDK_ROOT
 KIT      := $(PDK_ROOT)/ihp-sg13g2
@@ -24,7 +21,7 @@ all: cells
 
 cells: $(GDS) $(LEF) $(SPICE)
 
-# A wrong or missing kit stops every build here, naming the path.
+# kit check
 kit:
 	@$(TCLSH) tools/kit.tcl
 
@@ -36,7 +33,7 @@ $(BUILD)/gds/%.gds $(BUILD)/views/lef/%.lef: cells/%.tcl $(LIBSRC) tools/magic/d
 $(BUILD)/spice/%.spice: cells/%.tcl $(LIBSRC) tools/emit_spice.tcl
 	$(TCLSH) tools/emit_spice.tcl $* $@
 
-# Committed copies of the built views.
+# Only this target writes into a committed folder.
 views: $(LEF)
 	@mkdir -p lef
 	cp $(LEF) lef/
@@ -47,8 +44,7 @@ test:
 signoff: cells
 	signoff run signoff/kavel.toml
 
-# Long: draws, extracts and simulates every sizing alternative, then rewrites the table
-# in doc/sizing.md. Never part of CI.
+# Long; never part of CI.
 study-sizing: | kit
 	$(TCLSH) study/sizing/run.tcl
 

@@ -85,6 +85,12 @@ proc ::cell::kv_tspc_dff_1::draw {sizes} {
     foreach {key v} [list wp_clk $wp_clk wp_read $wp_read wp_hold $wp_hold wp_out $wp_out] {
         if {$v > 3.33 - $ypb + 1e-9} { error "kv_tspc_dff_1: $key = $v um does not fit the p row" }
     }
+    # the CLK contact above the p row stays clear of the VDD rail
+    set clock_top [expr {$ypb + $wp_clk + 0.07 + $l / 2.0 + [r cont] / 2.0 + [r metal1_encl]}]
+    set rail_bottom [expr {[$t site_height] - [$t rail_width] / 2.0}]
+    if {$clock_top > $rail_bottom - [r metal1_space] + 1e-9} {
+        error "kv_tspc_dff_1: wp_clk = $wp_clk um puts the CLK contact within M1.b of the VDD rail"
+    }
     rails $w
     set x0 0.20
     set p1 [run p $x0 $ypb [list {c VDD} [list g D $wp_read] {u a1} [list g CLK $wp_clk] {c x}]]

@@ -18,7 +18,8 @@ namespace eval ::kavel::rate {
     variable ngspice ngspice
 
     # fixture: cell, nets (port -> net), outputs (nets judged), loads (F on every output
-    # net), start (.ic nodes) and check (a proc that judges the levels of the outputs)
+    # net), start (.ic nodes), check (a proc that judges the levels of the outputs), and
+    # for the fmin search optionally fmin_nets and fmin_sources (SPICE lines)
 
     proc edge_time {period k} {
         variable ramp
@@ -32,13 +33,18 @@ namespace eval ::kavel::rate {
     }
 
     # DECK
-    proc deck {fixture header netlist period} {
+    proc deck {fixture header netlist period {mode fmax}} {
         variable ramp
         if {$period < 2.0 * $ramp} {
             error "rate: a period of [format %.4g $period] s is shorter than two clock ramps"
         }
         set cell [dict get $fixture cell]
         set nets [dict get $fixture nets]
+        set sources {}
+        if {$mode eq "fmin" && [dict exists $fixture fmin_nets]} {
+            set nets [dict get $fixture fmin_nets]
+            set sources [dict get $fixture fmin_sources]
+        }
         set ports {}
         foreach port [dict get $fixture ports] {
             if {![dict exists $nets $port]} {
@@ -56,7 +62,8 @@ namespace eval ::kavel::rate {
                        ".param per=$period cl=0 ramp=$ramp" "" \
                        "* SUPPLIES AND CLOCK" \
                        "VDD vdd 0 {vdd}" \
-                       "VCK clk 0 PULSE(0 {vdd} {per/2} {ramp} {ramp} {per/2-ramp} {per})" "" \
+                       "VCK clk 0 PULSE(0 {vdd} {per/2} {ramp} {ramp} {per/2-ramp} {per})" \
+                       {*}[split [string trim $sources] \n] "" \
                        "* CELL AND LOADS" \
                        "XDUT [join $ports] $cell"]
         set i 0
@@ -247,7 +254,8 @@ namespace eval ::kavel::rate {
         file mkdir $folder
         file copy [dict get $context spiceinit] [file join $folder .spiceinit]
         set f [open [file join $folder rate.sp] w]
-        puts -nonewline $f [deck $fixture [dict get $context header] [dict get $context netlist] $period]
+        puts -nonewline $f [deck $fixture [dict get $context header] [dict get $context netlist] \
+                                $period $mode]
         close $f
         set log [file join $folder rate.log]
         set cmd [list env PDK_ROOT=[::kavel::kit::root] PDK=ihp-sg13g2 {*}$ngspice -b rate.sp]

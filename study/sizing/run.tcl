@@ -25,7 +25,7 @@ namespace eval ::sizing {
     # at 0.25 to 1.0 of the best clock width; then the output inverters, which sit in the
     # divide-by-2 loop and drive the load.
     variable clock_widths {
-        {0.40 0.60} {0.50 0.70} {0.60 0.85} {0.70 1.00} {0.70 1.25}
+        {0.40 0.60} {0.50 0.70} {0.60 0.85} {0.70 1.00} {0.70 1.05} {0.70 1.25}
     }
     variable ratios {0.25 0.5 0.75 1.0}
     variable output_widths {
@@ -89,7 +89,8 @@ proc ::sizing::run_one {name sizes} {
         exec tclsh [file join $root tools emit_spice.tcl] $cell \
             [file join $folder build spice $cell.spice] $sizes >> $log 2>@1
     } msg]} {
-        return [dict set result failed "not drawn: [lindex [split $msg \n] 0]"]
+        set why [lindex [regexp -all -line -inline {^(draw_cell|emit_spice)\.tcl: .*$} [read_text $log]] 0]
+        return [dict set result failed "not drawn: [string map {| /} $why]"]
     }
     set lef [read_text [file join $folder build views lef $cell.lef]]
     if {![regexp {SIZE\s+(\S+)\s+BY\s+(\S+)} $lef -> width height]} {
@@ -104,7 +105,8 @@ proc ::sizing::run_one {name sizes} {
     if {[catch {
         exec sh -c "cd '$folder' && signoff extract signoff/study.toml $cell" >> $log 2>@1
     } msg]} {
-        return [dict set result failed "not extracted: see $log"]
+        set why [lindex [regexp -all -line -inline {^FAIL .*$} [read_text $log]] 0]
+        return [dict set result failed "not extracted: [string map {| /} $why]"]
     }
     set netlist [file join $folder build extracted $cell.spice]
 
