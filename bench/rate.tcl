@@ -1,7 +1,3 @@
-# tclsh bench/rate.tcl CELL ?fmax|fmin|both?
-# As a signoff command bench: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR name the
-# corner's header, the extracted netlist and the run folder. Prints fmax_ghz and fmin_mhz;
-# a search that does not bracket its limit prints no figure.
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require kavel::rate
@@ -27,16 +23,10 @@ proc main {argv} {
                      $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
                      [file join $env(SIGNOFF_DIR) rate]]
     set missing {}
-    foreach {search unit} {fmax ghz fmin mhz} {
-        if {$searches ni [list $search both]} {
-            continue
-        }
-        lassign [::kavel::rate::search_$search $context] figure why
-        if {$figure eq ""} {
-            puts "${search}_$unit not bracketed: $why"
-            lappend missing $search
-        } else {
-            puts "${search}_$unit = $figure"
+    foreach line [::kavel::rate::figures $context $searches] {
+        puts $line
+        if {[string match "* not bracketed: *" $line]} {
+            lappend missing $line
         }
     }
     return $missing

@@ -129,6 +129,27 @@ namespace eval ::kavel::test::loader {
         list [llength [dict get $cell devices]] $names
     } -result {13 {CLK D Q Q_N VDD VSS}}
 
+    test loader-14 {other sizes replace the cell's own and reach its devices} -body {
+        set cell [::kavel::cell::with_sizes [::kavel::cell::load $file] {wn_clk 0.50}]
+        set widths {}
+        foreach dev [dict get $cell devices] {
+            if {[dict get $dev g] eq "CLK" && [dict get $dev model] eq "sg13_lv_nmos"} {
+                lappend widths [dict get $dev w]
+            }
+        }
+        list $widths [dict get $cell sizes wp_clk]
+    } -result {{0.50 0.50} 1.00}
+
+    test loader-15 {a size the cell lacks is refused} -body {
+        catch {::kavel::cell::with_sizes [::kavel::cell::load $file] {wn_clock 0.50}} msg
+        set msg
+    } -result "$file: kv_tspc_dff_1 has no size wn_clock"
+
+    test loader-16 {other sizes just under the kit's minimum width are refused} -body {
+        catch {::kavel::cell::with_sizes [::kavel::cell::load $file] {wn_read 0.145}} msg
+        string match "*device XMN1: w=0.145 um is below the kit's minimum 0.15 um" $msg
+    } -result 1
+
     file delete -force $tmp
 }
 

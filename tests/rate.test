@@ -75,28 +75,31 @@ namespace eval ::kavel::test::rate {
     } 1
     test rate-window-2 {a high output that dips just under 80% fails} {
         window {0 1.08 4 1.08 5 0.86 6 1.08 10 1.08} 0 10
-    } {fails: left its band at 5 s (0.86 V)}
+    } {fails: is 1 at the strobe but left that band at 5 s (0.86 V)}
     test rate-window-3 {a high output that dips to just over 80% passes} {
         window {0 1.08 4 1.08 5 0.87 6 1.08 10 1.08} 0 10
     } 1
     test rate-window-4 {a low output that rises just over 20% fails} {
         window {0 0 4 0 5 0.22 6 0 10 0} 0 10
-    } {fails: left its band at 5 s (0.22 V)}
+    } {fails: is 0 at the strobe but left that band at 5 s (0.22 V)}
     test rate-window-5 {a low output that rises to just under 20% passes} {
         window {0 0 4 0 5 0.21 6 0 10 0} 0 10
     } 0
     test rate-window-6 {an output between its bands at the strobe fails} {
         window {0 0 1 0 2 0.86 10 0.86} 0 10
     } {fails: at 0.86 V at the strobe, between its bands}
-    test rate-window-7 {the deeper of two dips is found, deep one first} {
+    test rate-window-7 {two dips out of the band, deep one first: the first is named} {
         window {0 1.08 2 0.70 3 1.08 6 0.85 7 1.08 10 1.08} 0 10
-    } {fails: left its band at 2 s (0.7 V)}
-    test rate-window-8 {the deeper of two dips is found, deep one last} {
+    } {fails: is 1 at the strobe but left that band at 2 s (0.7 V)}
+    test rate-window-8 {two dips out of the band, deep one last: the first is named} {
+        window {0 1.08 2 0.85 3 1.08 6 0.70 7 1.08 10 1.08} 0 10
+    } {fails: is 1 at the strobe but left that band at 2 s (0.85 V)}
+    test rate-window-8a {a shallow dip inside the band and a deep one out of it} {
         window {0 1.08 2 1.00 3 1.08 6 0.70 7 1.08 10 1.08} 0 10
-    } {fails: left its band at 6 s (0.7 V)}
+    } {fails: is 1 at the strobe but left that band at 6 s (0.7 V)}
     test rate-window-9 {a dip between samples of the run is judged at the samples} {
         window {0 1.08 5 1.08 5.5 0.863 6 1.08 10 1.08} 0 10
-    } {fails: left its band at 5.5 s (0.863 V)}
+    } {fails: is 1 at the strobe but left that band at 5.5 s (0.863 V)}
     test rate-window-10 {late into its band: passes without the falling-edge strobe} {
         window {0 0 5 0 6 1.08 10 1.08} 0 10
     } 1
@@ -192,6 +195,49 @@ namespace eval ::kavel::test::rate {
             ::kavel::rate::search_fmin $c
         } -cleanup real -result {0.1 {}}
 
+    # DECKS
+    test rate-deck-1 {the fmax deck closes the divide-by-2 loop} -body {
+        set fixture [::kavel::rate::load_fixture $fixture_file]
+        set text [::kavel::rate::deck $fixture h.spice c.spice 1e-9 fmax]
+        list [regexp -line {^XDUT clk qn q qn vdd 0 kv_tspc_dff_1$} $text] \
+            [regexp -line {^VD } $text]
+    } -result {1 0}
+    test rate-deck-2 {the fmin deck drives D from its own source} -body {
+        set fixture [::kavel::rate::load_fixture $fixture_file]
+        set text [::kavel::rate::deck $fixture h.spice c.spice 1e-6 fmin]
+        list [regexp -line {^XDUT clk d q qn vdd 0 kv_tspc_dff_1$} $text] \
+            [regexp -line {^VD d 0 PULSE} $text]
+    } -result {1 1}
+    test rate-deck-3 {the largest time step is the period over 50, at most 10 ns} -body {
+        set fixture [::kavel::rate::load_fixture $fixture_file]
+        set steps {}
+        foreach period {1e-9 1e-6} {
+            regexp -line {^tran (\S+) } [::kavel::rate::deck $fixture h c $period fmax] -> step
+            lappend steps $step
+        }
+        set steps
+    } -result {2e-11 1e-08}
+    test rate-deck-4 {a period shorter than two clock ramps is refused} -body {
+        set fixture [::kavel::rate::load_fixture $fixture_file]
+        catch {::kavel::rate::deck $fixture h c 60e-12 fmax} msg
+        set msg
+    } -result {rate: a period of 6e-11 s is shorter than two clock ramps}
+
+    test rate-figures-1 {a rate that fails between the two limits withholds both figures} \
+        -body {
+            ::kavel::rate::figures [fake gap] both
+        } -cleanup real -result [list \
+            "fmax_ghz not bracketed: fails at 3.677 MHz, between the two limits" \
+            "fmin_mhz not bracketed: fails at 3.677 MHz, between the two limits"]
+    test rate-figures-2 {an fmax search alone prints its figure} \
+        -body {
+            set ::kavel::rate::fmax_ends {1e9 7e9}
+            lrange [::kavel::rate::figures [fake gap] fmax] 0 end
+        } -cleanup {
+            real
+            set ::kavel::rate::fmax_ends $saved_ends
+        } -result {{fmax_ghz = 4.984}}
+
     # THE FLOP'S SCHEMATIC IN NGSPICE
     test rate-flop-1 {the flop's schematic toggles right at 1 GHz} \
         -body {
@@ -202,6 +248,17 @@ namespace eval ::kavel::test::rate {
         -body {
             set c [context flop_2]
             lindex [::kavel::rate::step $c [expr {1 / 8e9}] fmax [file join [dict get $c dir] s]] 0
+        } -result 0
+
+    test rate-flop-4 {the flop's schematic holds its levels at 1 MHz, slow and hot} \
+        -body {
+            set c [context flop_4]
+            ::kavel::rate::step $c 1e-6 fmin [file join [dict get $c dir] s]
+        } -result {1 {}}
+    test rate-flop-5 {the flop's schematic loses a level at 0.1 MHz, slow and hot} \
+        -body {
+            set c [context flop_5]
+            lindex [::kavel::rate::step $c 1e-5 fmin [file join [dict get $c dir] s]] 0
         } -result 0
 
     # The fmax search against a second deck: from the CLK edge's 50% point to the slower
@@ -228,6 +285,30 @@ namespace eval ::kavel::test::rate {
             set ratio [expr {$bench / $hand}]
             if {$ratio < 0.75 || $ratio > 1.25} {
                 error "fmax $bench GHz against the hand figure [format %.3f $hand] GHz"
+            }
+            format ok
+        } -result ok
+
+    # The fmin search against a second deck: the flop stores a 1 with CLK held high and D
+    # low, and loses it once x has leaked up through the clock pmos. It fails when the CLK
+    # high phase, half a period, outlasts that time.
+    test rate-flop-6 {fmin lies within 25% of 1 over twice the leak time} \
+        -body {
+            set folder [file join $tmp leak]
+            file mkdir $folder
+            foreach f [list $header $netlist [file join $cases leak_time.sp]] {
+                file copy -force $f $folder
+            }
+            file copy -force [file join [::kavel::kit::dir] libs.tech ngspice .spiceinit] $folder
+            set out [exec sh -c "cd '$folder' && env PDK_ROOT='[::kavel::kit::root]' PDK=ihp-sg13g2 ngspice -b leak_time.sp 2>&1"]
+            if {![regexp -line {^q_leaves\s+=\s+(\S+)} $out -> leak]} {
+                error "leak_time.sp printed no q_leaves"
+            }
+            set hand [expr {1e-6 / (2 * ($leak - 1e-9))}]
+            set bench [lindex [::kavel::rate::search_fmin [context flop_6]] 0]
+            set ratio [expr {$bench / $hand}]
+            if {$ratio < 0.8 || $ratio > 1.25} {
+                error "fmin $bench MHz against the hand figure [format %.3f $hand] MHz"
             }
             format ok
         } -result ok

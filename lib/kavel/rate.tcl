@@ -191,7 +191,7 @@ namespace eval ::kavel::rate {
                     set tin [expr {$t0 + ($t - $t0) * ($edge - $v0) / ($v - $v0)}]
                 }
             } elseif {$inside && !$ok} {
-                return [list "" "left its band at [fmt $t] s ([fmt $v] V)"]
+                return [list "" "is $level at the strobe but left that band at [fmt $t] s ([fmt $v] V)"]
             }
             set prev $point
         }
@@ -313,11 +313,14 @@ namespace eval ::kavel::rate {
 
     # SEARCHES
     # Each returns {figure steps}; figure is "" when the ends do not bracket the limit.
-    proc try {context mode freq n} {
+    proc try {context name freq n {mode ""}} {
+        if {$mode eq ""} {
+            set mode $name
+        }
         set period [expr {1.0 / $freq}]
-        set folder [file join [dict get $context dir] [format %s_%02d $mode $n]]
+        set folder [file join [dict get $context dir] [format %s_%02d $name $n]]
         lassign [step $context $period $mode $folder] pass why
-        set line [format "%s step %d: %.6g MHz %s" $mode $n [expr {$freq / 1e6}] \
+        set line [format "%s step %d: %.6g MHz %s" $name $n [expr {$freq / 1e6}] \
                       [expr {$pass ? "passes" : "fails ($why)"}]]
         {*}[dict get $context report] $line
         return $pass
@@ -369,6 +372,57 @@ namespace eval ::kavel::rate {
         set exponent [expr {int(floor(log10($high / 1e6))) - 2}]
         set unit [expr {pow(10, $exponent)}]
         return [list [format %.3g [expr {ceil($high / 1e6 / $unit - 1e-9) * $unit}]] ""]
+    }
+
+    # Rates on a log grid strictly between low and high, each in the mode of the search
+    # whose range holds it. Returns the lowest rate that fails, or "" when all pass.
+    variable gap_points 8
+    proc gaps {context low high} {
+        variable gap_points
+        variable fmin_ends
+        set n 0
+        for {set i 1} {$i <= $gap_points} {incr i} {
+            set freq [expr {$low * pow($high / $low, $i / double($gap_points + 1))}]
+            set mode [expr {$freq <= [lindex $fmin_ends 1] ? "fmin" : "fmax"}]
+            if {![try $context gap_$mode $freq [incr n] $mode]} {
+                return $freq
+            }
+        }
+        return ""
+    }
+
+    # The bench's printed lines: "fmax_ghz = F" and "fmin_mhz = F", or a line saying why
+    # a figure is missing. A rate between the two limits that fails withholds both.
+    proc figures {context searches} {
+        set found {}
+        foreach search {fmax fmin} {
+            if {$searches in [list $search both]} {
+                dict set found $search [search_$search $context]
+            }
+        }
+        if {$searches eq "both" && [lindex [dict get $found fmax] 0] ne "" \
+                && [lindex [dict get $found fmin] 0] ne ""} {
+            set low [expr {[lindex [dict get $found fmin] 0] * 1e6}]
+            set high [expr {[lindex [dict get $found fmax] 0] * 1e9}]
+            set gap [gaps $context $low $high]
+            if {$gap ne ""} {
+                set why "fails at [fmt [expr {$gap / 1e6}]] MHz, between the two limits"
+                dict set found fmax [list "" $why]
+                dict set found fmin [list "" $why]
+            }
+        }
+        set lines {}
+        foreach {search unit} {fmax ghz fmin mhz} {
+            if {[dict exists $found $search]} {
+                lassign [dict get $found $search] figure why
+                if {$figure eq ""} {
+                    lappend lines "${search}_$unit not bracketed: $why"
+                } else {
+                    lappend lines "${search}_$unit = $figure"
+                }
+            }
+        }
+        return $lines
     }
 
     # CONTEXT

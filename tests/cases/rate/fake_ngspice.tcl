@@ -1,5 +1,3 @@
-# Stands in for ngspice in tests/rate.test: tclsh fake_ngspice.tcl MODE -b rate.sp
-# Writes, in the current folder, the waveforms that the deck's wrdata lines ask for.
 lassign $argv mode - deck
 set f [open $deck r]
 set text [read $f]
@@ -25,12 +23,14 @@ switch -- $mode {
     }
 }
 
-# level of an output that toggles a quarter period after each edge, or stays low
+# output toggling a quarter period after each edge, or stuck low
 proc value {mode net t} {
     global period vdd
     set k [expr {int(floor(($t - 0.75 * $period) / $period)) + 1}]
     set level [expr {$k < 1 ? 0 : $k % 2}]
-    if {$mode in {stuck stops_after_fail}} {
+    set freq [expr {1.0 / $period}]
+    if {$mode in {stuck stops_after_fail}
+        || ($mode eq "gap" && (($freq > 2e6 && $freq < 5e6) || $freq > 5e9))} {
         set level 0
     }
     if {$net eq "v(qn)"} {
