@@ -15,10 +15,10 @@ namespace eval ::cell::kv_tspc_dff_1 {
 
     # Widths and length in um: the only place a size is typed.
     variable sizes {
-        wn_clk  0.70  wp_clk  1.00
-        wn_read 0.35  wp_read 0.50
-        wn_hold 0.35  wp_hold 0.50
-        wn_out  0.50  wp_out  0.80
+        wn_clk  0.70   wp_clk  1.00
+        wn_read 0.525  wp_read 0.75
+        wn_hold 0.525  wp_hold 0.75
+        wn_out  0.70   wp_out  1.20
         l       0.13
     }
 
@@ -83,7 +83,7 @@ proc ::cell::kv_tspc_dff_1::draw {sizes} {
         if {$v > $ynt - 0.48 + 1e-9} { error "kv_tspc_dff_1: $key = $v um does not fit the n row" }
     }
     foreach {key v} [list wp_clk $wp_clk wp_read $wp_read wp_hold $wp_hold wp_out $wp_out] {
-        if {$v > 3.33 - $ypb + 1e-9} { error "kv_tspc_dff_1: $key = $v um does not fit the p row" }
+        if {$v > 3.30 - $ypb + 1e-9} { error "kv_tspc_dff_1: $key = $v um does not fit the p row" }
     }
     # the CLK contact above the p row stays clear of the VDD rail
     set clock_top [expr {$ypb + $wp_clk + 0.07 + $l / 2.0 + [r cont] / 2.0 + [r metal1_encl]}]
@@ -135,10 +135,12 @@ proc ::cell::kv_tspc_dff_1::draw {sizes} {
     polycont $cx [expr {$ybus + $l / 2.0}]
     pin CLK 0 input signal $xpin1 2.66 $xpin2 [expr {$rail_hi - [r metal1_space]}]
 
-    # D: shared column, contact to the left in the channel, pin over it
+    # D: shared column, contact to the left in the channel, pin over it and clear of the
+    # VDD contacts above, which come lower as the read pmos widens
     set g1 [dict get $n1 gate D]
     polycont [expr {[lindex $g1 1] - 0.15}] 1.77
-    pin D 1 input signal 0.15 1.56 [expr {[dict get $n1 node x cx1] - [r metal1_space]}] 1.98
+    set dtop [expr {min(1.98, [dict get $p1 node VDD cy1] - [r metal1_encl] - [r metal1_space])}]
+    pin D 1 input signal 0.15 1.56 [expr {[dict get $n1 node x cx1] - [r metal1_space]}] $dtop
 
     # x: n drain up into the channel, across to the p drain, on through the gap of the p row
     # to the gate of the n-only device

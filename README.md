@@ -44,9 +44,28 @@ path it looked at; no other kit is ever used in its place.
 
 and further:
 
-    make views    # copies built views into the committed folders (lef/)
-    make signoff  # signoff run signoff/kavel.toml
-    bash .ci/run  # what CI runs: tools, make test, make cells, signoff, the pending list
+    make views         # copies built views into the committed folders (lef/)
+    make signoff       # signoff run signoff/kavel.toml
+    make study-sizing  # the sizing study of kv_tspc_dff_1 (long; rewrites the table in doc/sizing.md)
+    bash .ci/run       # what CI runs: tools, make test, make cells, signoff, the pending list
+
+## Rate benches
+
+Each clocked cell has a rate bench, `rate_CELL`, that signoff runs on the extracted netlist
+at the slow corner, hot (`bench/rate.tcl` with the cell's fixture `bench/rate_CELL.tcl`, on
+the procedures of `lib/kavel/rate.tcl`). It clocks the cell with 20 ps edges for ten
+cycles and judges the last eight, with no load and with the datasheet load of 5 fF on each
+output. A step passes when every output, from its first instant inside its 20%/80% band
+after an active edge, stays inside that band until it is strobed 1 ps before the next edge,
+and the levels are the ones the cell must give. The fmin search also requires each output
+to be in its band at the falling CLK edge. fmax is bisected from 1 to 10 GHz in eight steps
+and fmin on a log scale from the 0.1 MHz floor to 10 MHz in six. A search whose ends do not
+bracket its limit prints no figure, and so does a rate between the two limits (eight on a
+log grid) that fails.
+
+The flop is run as a divide-by-2 (D from Q_N) for fmax. For fmin its D comes from a source
+that changes 100 ps after each edge, because the divide-by-2 loop made ngspice stop with
+"timestep too small" once a leaking node flipped the flop.
 
 Nothing but `make views` writes into a committed folder; everything else writes under
 `build/`, which is never committed, nor are GDS, Magic or extraction files.
@@ -57,8 +76,10 @@ Nothing but `make views` writes into a committed folder; everything else writes 
     lib/kavel/    Tcl package kavel: kit lookup, cell loader, Magic drawing helpers
     tech/         row figures (kavel.tcl) and the script that reads them from the kit
     tools/        Magic entry script, SPICE writer, kit check
+    bench/        rate benches: the command and one fixture a cell
     lef/          committed LEF, written by Magic through `make views`
     signoff/      kavel.toml, the locked kavel.limits.toml, and pending
-    tests/        tcltest suites and tests/faults/*.patch (planted faults, deliberate test bugs)
-    doc/          the project's review table, CI budget, design-review cases
-    study/        short simulation studies with their decks
+    tests/        tcltest suites, tests/faults/*.patch (planted faults, deliberate test bugs),
+                  tests/cases/ (inputs the tests use)
+    doc/          the review table, CI budget, sizing study
+    study/        simulation studies with their decks (review cases, sizing)
