@@ -1,15 +1,3 @@
-# kv_tspc_dff_1: true-single-phase-clock (TSPC) D flip-flop, positive edge, with Q and Q_N.
-#
-# Three dynamic stages and two static output inverters:
-#   stage 1  p-latch, transparent while CLK is low:      x = !D
-#   stage 2  precharged high while CLK is low, then       y = !x   (evaluates on the rising edge)
-#   stage 3  driven while CLK is high, held while low:    s = !y   (the storage node)
-#   outputs  Q = !s, Q_N = !Q
-# Q_N exists so that the 4/5 takes its complements from flops, not from inverters in its loop.
-# Sizing follows the 4/5 paper's method moved to CMOS: the clock devices first, read (stage 1,
-# and stage 2's data device) and hold (stage 3's data devices) at about half of them. The
-# sizing study revisits these figures.
-
 namespace eval ::cell::kv_tspc_dff_1 {
     variable name kv_tspc_dff_1
 
@@ -22,7 +10,8 @@ namespace eval ::cell::kv_tspc_dff_1 {
         l       0.13
     }
 
-    # Ports in the subcircuit's order: name direction use.
+    # Ports in the subcircuit's order: name direction use. Q_N gives the 4/5 its
+    # complements, so that no inverter sits in its loop.
     variable ports {
         {CLK input  signal}
         {D   input  signal}

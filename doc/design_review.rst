@@ -11,8 +11,9 @@ kv_tspc_dff_1*, beside their decks.
 Each row names the test or run that covers the fix and its result so far. Steps are those
 of the plan's order of work (*kavel: architecture*, section 15), and sections named in the
 fix column are the plan's. "Not built yet" means the step that holds the fix has not been
-reached, and the checks it guards stand on ``signoff/pending``. "In this step" marks a
-test that is being built in step 2 and has no result yet.
+reached, and the checks it guards stand on ``signoff/pending``. Results named "step 2 run"
+come from ``signoff run signoff/kavel.toml`` on commit cfc645d, which ended SIGNOFF OPEN
+with every failure on the pending list.
 
 First review
 ============
@@ -53,8 +54,10 @@ First review
        scale from 0.1 MHz.
      - ``tests/rate.test`` (a passing rate, a failing rate, an unbracketed search printing
        no figure, a dead or garbled ngspice run failing) and signoff's spec items
-       ``kv_tspc_dff_1_fmax`` and ``kv_tspc_dff_1_fmin`` at the slow corner. Result: in
-       this step.
+       ``kv_tspc_dff_1_fmax`` and ``kv_tspc_dff_1_fmin`` at the slow corner. Both pass
+       (step 2 run: 3.355 GHz and 0.221 MHz), and ``tests/rate.test`` passes in
+       ``make test``. The largest step is T/50 but never above 10 ns, because longer steps
+       let ngspice stop on a leaking node.
    * - DR4
      - MC registered on the wrong 4/5 edge is late in every cycle, so ratios come right
        again above a failing band, and a bench with MC held constant never exercises MC's
@@ -102,7 +105,8 @@ First review
        so its sizes would force all of that to be redone.
      - serious
      - The rate bench and the sizing study (step 2) come before characterisation (step 3).
-     - ``doc/sizing.md`` naming its run (``make study-sizing``). Result: in this step.
+     - ``doc/sizing.md`` names its run (``make study-sizing``), and the chosen sizes are in
+       the cell, drawn clean (step 2 run).
    * - DR10
      - The R7c search (bisection, 2 corners, 16 ratios, full extracted block) takes 7 to
        18 core-hours.
@@ -124,8 +128,8 @@ First review
      - serious
      - The slow-hot figures stand, and the datasheet adds the fast-hot fmin from the same
        bench, marked as beyond the specification.
-     - The fast-hot fmin is recorded in ``doc/sizing.md`` beside the slow-hot one (result:
-       in this step). The datasheet of ``kv_tspc_dff_1`` will print both (step 3, not built
+     - The fast-hot fmin is recorded in ``doc/sizing.md`` beside the slow-hot one, for every
+       alternative. The datasheet of ``kv_tspc_dff_1`` will print both (step 3, not built
        yet).
 
 Second review
@@ -158,8 +162,9 @@ Second review
        rate bench still fails any step where an output leaves its 20%/80% band.
      - ``case2_ss.sp`` and ``case2_tt.sp`` show a 37 to 40% dip on ``s`` with Q and Q_N in
        band (*Second design review: four cases simulated on kv_tspc_dff_1*, Case 2). The
-       rate bench's band check over the whole window from the first in-band instant to the
-       strobe has its result in this step.
+       rate bench checks every output over the whole window from its first in-band instant
+       to the strobe (``tests/rate.test``, rate-window cases), and the flop passes it up to
+       fmax (step 2 run).
    * - case 3
      - At low rates ``s`` floats through the CLK-low phase and may leak away after the
        plan's falling-edge strobe has passed.
@@ -169,9 +174,9 @@ Second review
        only in the fmin search (DR13).
      - ``case3_ss.sp`` and ``case3_ff.sp`` bracket fmin between 0.3 and 1 MHz slow-hot and
        between 10 and 30 MHz fast-hot (*Second design review: four cases simulated on
-       kv_tspc_dff_1*, Case 3). The rate bench's band check up to the strobe before the
-       next edge, with the falling-edge strobe in the fmin search only (DR13), has its
-       result in this step.
+       kv_tspc_dff_1*, Case 3). The rate bench's fmin search finds the flop losing a stored 1
+       while CLK is high, after x leaks up through the clock pmos, and a leak-time deck
+       agrees within 25% (``tests/rate.test``, rate-flop-6). Step 2 run: fmin 0.221 MHz.
    * - case 4
      - Setup and hold bisected against a fixed pass window let CLK-to-Q grow almost to the
        window, so the Liberty setup is optimistic.
@@ -204,8 +209,9 @@ Round 2
        search (section 8).
      - ``tests/rate.test`` (a passing rate, a failing rate, an unbracketed search printing
        no figure, a dead or garbled ngspice run failing) and signoff's spec items
-       ``kv_tspc_dff_1_fmax`` and ``kv_tspc_dff_1_fmin`` at the slow corner. Result: in
-       this step.
+       ``kv_tspc_dff_1_fmax`` and ``kv_tspc_dff_1_fmin`` at the slow corner. Both pass
+       (step 2 run), and ``tests/rate.test`` tests the falling-edge strobe in fmin mode
+       only (rate-window-10 to 12).
    * - DR14
      - Setup and hold at 10% push-out may not be disturbed 30% short, as signoff's ``arcs``
        requires. A probe found hold at 36.6 ps (10% push-out) while 25.6 ps still stored the right
@@ -263,3 +269,46 @@ Round 2
      - The block's timing note states the retimer budget in input periods and names any
        such band beside the block's rates (section 11).
      - That timing note (step 6) and the block's ratio rows (step 8). Not built yet.
+
+Step 2 findings
+===============
+
+Faults found while the rate bench and the sizing study were built. They come from runs,
+not from a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it (result so far)
+   * - S1
+     - The flop as a divide-by-2 at 0.1 MHz, slow and hot: once a leaking node flips it,
+       ngspice stopped with "timestep too small" at ``qn`` in probes with trapezoidal and
+       gear integration and largest steps from T/50 down to 5 ns.
+     - serious
+     - The fmin search drives D from a source that changes 100 ps after each edge. A run
+       that stops short is judged up to where it stopped, and one that shows no wrong level
+       by then is an error, never a pass.
+     - ``tests/rate.test`` (rate-run-5, rate-run-7, rate-deck-2). Sweeps of 0.1 to 10 MHz on
+       four extracted alternatives ran to the end.
+   * - S2
+     - At the fast-hot corner some alternatives pass at 1 MHz, fail from 2 to 8 MHz and
+       pass at 10 MHz, so a bisection reports a lower limit with failing rates above it.
+     - serious
+     - After both searches the bench tries eight rates on a log grid between fmin and
+       fmax, and prints neither figure if one fails.
+     - ``tests/rate.test`` (rate-figures-1). The step 2 run passed the grid at the slow
+       corner. The sizing table marks such results.
+   * - S3
+     - The flop's drawing accepted a clock pmos up to 1.27 um, which put the CLK contact on
+       the VDD rail (a CLK-VDD short in extraction), and p devices up to 1.27 um, which
+       broke pSD.i + pSD.d1 above 1.24 um in Magic's rule check. A read pmos of 0.75 um
+       broke M1.b at the D pin there too.
+     - serious
+     - The drawing refuses the first two and keeps the D pin clear of the VDD contacts.
+     - ``tests/draw.test`` (a case on each side of each limit) passes.
+

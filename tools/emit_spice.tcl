@@ -1,5 +1,3 @@
-# Writes a cell's subcircuit, as its source states it, for LVS and simulation.
-#   tclsh tools/emit_spice.tcl CELL OUTFILE
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require kavel

@@ -1,7 +1,3 @@
-# The cell loader: reads cells/<cell>.tcl, substitutes its sizes into the hand-written
-# subcircuit, and checks sizes, ports and the subcircuit's port line against each other.
-# Every refusal names the cell file, and the device where there is one.
-
 namespace eval ::kavel::cell {
     variable models {sg13_lv_nmos sg13_lv_pmos}
     variable directions {input output inout}

@@ -1,8 +1,3 @@
-# Magic drawing helpers for kavel cells (run inside Magic with the kit's magicrc, units um).
-# Callers name the kit's layers (Activ, GatPoly, Cont, Metal1, NWell, pSD); the helpers paint
-# the Magic types that the kit's tech file derives from them. Row figures come from
-# tech/kavel.tcl; the spacings below are the kit's layout rules, named by rule.
-
 namespace eval ::kavel::draw {
     # The kit's layout rules that the helpers build on (um).
     variable rule [dict create \

@@ -1,6 +1,3 @@
-# Where the IHP SG13G2 kit lies. PDK_ROOT from the environment, else this machine's kit
-# folder; a root that holds no ihp-sg13g2 kit is refused, never replaced by a default.
-
 namespace eval ::kavel::kit {
     variable default_root /opt/pdk
     variable kit_name ihp-sg13g2

@@ -1,5 +1,3 @@
-# Tcl package index for kavel: the cell loader and kit lookup load anywhere; the drawing
-# helpers need Magic's commands and are loaded only inside Magic.
 package ifneeded kavel 0.1 [list apply {{dir} {
     source [file join $dir .. .. tech kavel.tcl]
     source [file join $dir kit.tcl]

@@ -16,6 +16,12 @@ namespace eval ::sizing {
         fasthot ff 1.32 125
     }
 
+    # sizes as first drawn, where phase 1 starts
+    variable start_sizes {
+        wn_clk 0.70 wp_clk 1.00 wn_read 0.35 wp_read 0.50 wn_hold 0.35 wp_hold 0.50
+        wn_out 0.50 wp_out 0.80 l 0.13
+    }
+
     # ALTERNATIVES
     # Clock devices first, with the read and hold devices as drawn now; then read and hold
     # at 0.25 to 1.0 of the best clock width; then the output inverters, which sit in the
@@ -335,7 +341,8 @@ proc ::sizing::main {argv} {
             default {error "usage: tclsh study/sizing/run.tcl ?-jobs N? ?-fresh 1?"}
         }
     }
-    set drawn [dict get [::kavel::cell::load [file join $root cells $cell.tcl]] sizes]
+    variable start_sizes
+    set drawn $start_sizes
     set phases {}
 
     set alternatives {}

@@ -1,9 +1,3 @@
-# Draws one kavel cell in Magic from cells/<cell>.tcl and writes its layout views.
-#   magic -dnull -noconsole -rcfile <the kit's ihp-sg13g2.magicrc> tools/magic/draw_cell.tcl
-# with CELL (the cell's name) and BUILD (the build folder) in the environment.
-# Writes BUILD/mag/CELL.mag, BUILD/gds/CELL.gds and BUILD/views/lef/CELL.lef; exits 1 on
-# any error, so that make stops.
-
 proc kavel_draw_main {} {
     global env
     set root [file normalize [file join [file dirname [info script]] .. ..]]
