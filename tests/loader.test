@@ -1,8 +1,3 @@
-# tests/loader.test -- the cell loader's limits and refusals.
-# The real cell source is the fixture: its ports, function and subcircuit are checked with
-# sizes changed one at a time, just past each limit (refused) and just inside (accepted).
-# Run: tclsh tests/loader.test   (or through tests/all.tcl)
-
 package require tcltest 2
 namespace import ::tcltest::*
 

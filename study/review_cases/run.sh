@@ -1,9 +1,4 @@
 #!/bin/sh
-# Rerun the review-case decks: one run folder per deck under $OUT (default /tmp/kavel_review),
-# one ngspice thread each, at most $JOBS (default 4) at once. Writes the RESULT lines of every
-# run to results.txt beside this script (the figures README.rst beside it quotes) and leaves
-# the logs in the run folders (never in the repository).
-# Usage: study/review_cases/run.sh [deck.sp ...]     (no argument: every deck, and results.txt)
 set -e
 status=0
 here=$(cd "$(dirname "$0")" && pwd)

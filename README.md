@@ -16,7 +16,7 @@ substrate ties under the rails, as the kit's cells do; the row figures are fixed
 
 | cell | what it is | state |
 |---|---|---|
-| `kv_tspc_dff_1` | TSPC D flip-flop, positive edge, Q and Q_N, 12 sites | drawn; clean in sign-off's drc, abutment, lvs, pex, lef, original (the CI runs named in `doc/ci_budget.md`) |
+| `kv_tspc_dff_1` | TSPC D flip-flop, positive edge, Q and Q_N, 12 sites, sized by `doc/sizing.md` | drawn; clean in sign-off's drc, abutment, lvs, pex, lef, original; extracted at the slow corner, hot: fmax 3.355 GHz, fmin 0.221 MHz (`signoff run signoff/kavel.toml` on commit cfc645d, and the CI runs named in `doc/ci_budget.md`) |
 
 Every other cell of the library, the block and the characterised views are not built yet;
 each of their checks stands on `signoff/pending` with its reason.
