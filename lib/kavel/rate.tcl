@@ -312,7 +312,7 @@ namespace eval ::kavel::rate {
     }
 
     # SEARCHES
-    # Each returns {figure steps}; figure is "" when the ends do not bracket the limit.
+    # Each returns {figure why}; figure is "" when the ends do not bracket the limit.
     proc try {context name freq n {mode ""}} {
         if {$mode eq ""} {
             set mode $name

@@ -59,9 +59,9 @@ Run: `make study-sizing` on commit 5379e61 with 14 alternatives, 2026-12-19.
   rises by about 6%. In the divide-by-2 the limit is Q_N rising into its band at the 5 fF
   datasheet load, so the output inverters set fmax more than any other device.
 - Read and hold devices at 0.25 of the clock width cannot be drawn, because a contact no
-  longer fits in their diffusion. A clock pmos of 1.25 um puts the CLK contact too close to
-  the VDD rail, and an output pmos of 1.25 um breaks the pFET-to-tie spacing. The drawing
-  procedure refuses all three.
+  longer fits in their diffusion. No pmos wider than 1.24 um fits the p row (pSD.i and
+  pSD.d1 to the NWell tie), and a clock pmos wider than 1.05 um would bring the CLK contact
+  within M1.b of the VDD rail. The drawing procedure refuses all three.
 - At the fast-hot corner the pass and fail of a step is not monotonic in the clock rate
   for some alternatives. They work at 1 MHz, fail between 2 and 8 MHz, and work again at
   10 MHz. The rate bench therefore tries a grid of rates between fmin and fmax before it
