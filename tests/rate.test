@@ -19,11 +19,7 @@ namespace eval ::kavel::test::rate {
     # SCHEMATIC AT THE SLOW CORNER
     variable header [file join $tmp header.spice]
     variable netlist [file join $tmp cell.spice]
-    set f [open $header w]
-    puts $f ".lib [file join [::kavel::kit::dir] libs.tech ngspice models cornerMOSlv.lib] mos_ss"
-    puts $f ".temp 125"
-    puts $f ".param vdd=$vdd"
-    close $f
+    ::kavel::rate::write_header $header ss $vdd 125
     set f [open $netlist w]
     puts -nonewline $f [::kavel::cell::spice_view \
                             [::kavel::cell::load [file join $root cells kv_tspc_dff_1.tcl]]]
@@ -271,8 +267,10 @@ namespace eval ::kavel::test::rate {
             foreach f [list $header $netlist [file join $cases toggle_delays.sp]] {
                 file copy -force $f $folder
             }
-            file copy -force [file join [::kavel::kit::dir] libs.tech ngspice .spiceinit] $folder
-            set out [exec sh -c "cd '$folder' && env PDK_ROOT='[::kavel::kit::root]' PDK=ihp-sg13g2 ngspice -b toggle_delays.sp 2>&1"]
+            lassign [::kavel::rate::run_ngspice $folder toggle_delays.sp] status out
+            if {$status} {
+                error "toggle_delays.sp failed: $out"
+            }
             set worst 0
             foreach name {q_rise qn_fall q_fall qn_rise} {
                 if {![regexp -line "^$name\\s+=\\s+(\\S+)" $out -> delay]} {
@@ -299,8 +297,10 @@ namespace eval ::kavel::test::rate {
             foreach f [list $header $netlist [file join $cases leak_time.sp]] {
                 file copy -force $f $folder
             }
-            file copy -force [file join [::kavel::kit::dir] libs.tech ngspice .spiceinit] $folder
-            set out [exec sh -c "cd '$folder' && env PDK_ROOT='[::kavel::kit::root]' PDK=ihp-sg13g2 ngspice -b leak_time.sp 2>&1"]
+            lassign [::kavel::rate::run_ngspice $folder leak_time.sp] status out
+            if {$status} {
+                error "leak_time.sp failed: $out"
+            }
             if {![regexp -line {^q_leaves\s+=\s+(\S+)} $out -> leak]} {
                 error "leak_time.sp printed no q_leaves"
             }

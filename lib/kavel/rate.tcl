@@ -248,24 +248,16 @@ namespace eval ::kavel::rate {
     # cannot be judged (ngspice dies, prints an error, writes no or a garbled waveform)
     # raises an error.
     proc step {context period mode folder} {
-        variable ngspice
         set fixture [dict get $context fixture]
         file delete -force $folder
         file mkdir $folder
-        file copy [dict get $context spiceinit] [file join $folder .spiceinit]
         set f [open [file join $folder rate.sp] w]
         puts -nonewline $f [deck $fixture [dict get $context header] [dict get $context netlist] \
                                 $period $mode]
         close $f
-        set log [file join $folder rate.log]
-        set cmd [list env PDK_ROOT=[::kavel::kit::root] PDK=ihp-sg13g2 {*}$ngspice -b rate.sp]
-        set pwd [pwd]
-        cd $folder
-        set status [catch {exec {*}$cmd > rate.log 2>@1} msg]
-        cd $pwd
-        set text [read_file $log]
+        lassign [run_ngspice $folder rate.sp] status text
         if {$status} {
-            error "rate: ngspice failed in $folder: [string trim $msg]"
+            error "rate: ngspice failed in $folder: [lindex [split [string trim $text] \n] end]"
         }
         set stopped 0
         foreach line [split $text \n] {
@@ -302,6 +294,33 @@ namespace eval ::kavel::rate {
             error "rate: ngspice reported a time step too small in $folder, yet every run ended"
         }
         return [list 1 ""]
+    }
+
+    # NGSPICE
+    # Runs ngspice on deck in folder, beside the kit's .spiceinit; the output goes to
+    # folder/DECK.log. Returns {status output}, status non-zero where ngspice failed.
+    proc run_ngspice {folder deck} {
+        variable ngspice
+        file copy -force [file join [::kavel::kit::dir] libs.tech ngspice .spiceinit] $folder
+        set log [file join $folder [file rootname $deck].log]
+        set cmd [list env PDK_ROOT=[::kavel::kit::root] PDK=ihp-sg13g2 {*}$ngspice -b $deck]
+        set pwd [pwd]
+        cd $folder
+        set status [catch {exec {*}$cmd > $log 2>@1}]
+        cd $pwd
+        return [list $status [read_file $log]]
+    }
+
+    # A corner header as signoff writes one: the 1.2 V device models at the process
+    # corner, the temperature and vdd.
+    proc write_header {file process vdd temp} {
+        set models [file join [::kavel::kit::dir] libs.tech ngspice models cornerMOSlv.lib]
+        set f [open $file w]
+        puts $f ".lib $models mos_$process"
+        puts $f ".temp $temp"
+        puts $f ".param vdd=$vdd"
+        close $f
+        return $file
     }
 
     proc read_file {file} {
@@ -444,12 +463,10 @@ namespace eval ::kavel::rate {
         if {![string is double -strict $vdd] || $vdd <= 0} {
             error "rate: $header sets no .param vdd"
         }
-        set root [::kavel::kit::dir]
-        set spiceinit [file join $root libs.tech ngspice .spiceinit]
         file mkdir $dir
         return [dict create fixture $fixture header [file normalize $header] \
                     netlist [file normalize $netlist] dir [file normalize $dir] vdd $vdd \
-                    spiceinit $spiceinit report $report]
+                    report $report]
     }
 
     # A fixture file sets fixture (a dict) and defines the proc named by its check key.

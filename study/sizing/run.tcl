@@ -57,16 +57,10 @@ proc ::sizing::ratio_alternative {base_name base r} {
 # ONE ALTERNATIVE
 proc ::sizing::header {folder name} {
     variable corners
-    set kit [::kavel::kit::dir]
     foreach {corner process vdd temp} $corners {
         if {$corner eq $name} {
-            set file [file join $folder header_$name.spice]
-            set f [open $file w]
-            puts $f ".lib [file join $kit libs.tech ngspice models cornerMOSlv.lib] mos_$process"
-            puts $f ".temp $temp"
-            puts $f ".param vdd=$vdd"
-            close $f
-            return $file
+            return [::kavel::rate::write_header [file join $folder header_$name.spice] \
+                        $process $vdd $temp]
         }
     }
     error "sizing: no corner $name"
@@ -149,9 +143,7 @@ proc ::sizing::run_one {name sizes} {
         file copy -force [header $folder $corner] [file join $run header.spice]
         file copy -force $netlist [file join $run cell.spice]
         file copy -force [file join $root study sizing point.sp] $run
-        file copy -force [file join [::kavel::kit::dir] libs.tech ngspice .spiceinit] $run
-        set text ""
-        catch {exec sh -c "cd '$run' && env PDK_ROOT='[::kavel::kit::root]' PDK=ihp-sg13g2 ngspice -b point.sp 2>&1"} text
+        lassign [::kavel::rate::run_ngspice $run point.sp] - text
         foreach measure {clk_to_q_rise clk_to_q_fall energy_per_cycle} {
             if {[regexp -line "^$measure\\s+=\\s+(\\S+)" $text -> value] && [string is double -strict $value]} {
                 dict set result ${measure}_$corner $value
