@@ -14,7 +14,7 @@ GDS   := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF   := $(CELLS:%=$(BUILD)/views/lef/%.lef)
 SPICE := $(CELLS:%=$(BUILD)/spice/%.spice)
 
-.PHONY: all cells views test signoff kit clean study-sizing
+.PHONY: all cells extract lib views test signoff kit clean study-sizing datasheets
 .DELETE_ON_ERROR:
 
 all: cells
@@ -33,10 +33,44 @@ $(BUILD)/gds/%.gds $(BUILD)/views/lef/%.lef: cells/%.tcl $(LIBSRC) tools/magic/d
 $(BUILD)/spice/%.spice: cells/%.tcl $(LIBSRC) tools/emit_spice.tcl
 	$(TCLSH) tools/emit_spice.tcl $* $@
 
-# Only this target writes into a committed folder.
-views: $(LEF)
-	@mkdir -p lef
+# Verilog models of the cells in the committed typical Liberty. The committed Liberty is a
+# source here: no rule may make it, so that verilog never draws, extracts or characterises.
+VERILOG_LIBERTY := liberty/kavel_typ_1p20V_25C.lib liberty/kavel_slow_1p08V_125C.lib
+VERILOG_CELLS := $(shell sed -n 's/^[[:space:]]*cell[[:space:]]*([[:space:]]*"\{0,1\}\([A-Za-z0-9_]*\)"\{0,1\}[[:space:]]*).*/\1/p' $(firstword $(VERILOG_LIBERTY)) 2>/dev/null)
+.PHONY: verilog
+verilog: $(VERILOG_LIBERTY) $(VERILOG_CELLS:%=$(BUILD)/views/verilog/%.v)
+
+$(BUILD)/views/verilog/%.v: cells/%.tcl $(VERILOG_LIBERTY) $(wildcard lib/kavel/*.tcl) tools/verilog.tcl
+	$(TCLSH) tools/verilog.tcl $* $@
+
+# EXTRACTION AND CHARACTERISATION
+# The netlists that signoff simulates, and the Liberty of both corners from them.
+EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
+LIBERTY   := $(BUILD)/views/liberty/kavel_typ_1p20V_25C.lib $(BUILD)/views/liberty/kavel_slow_1p08V_125C.lib
+
+extract: $(EXTRACTED)
+
+$(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds
+	signoff extract signoff/kavel.toml $* > $(BUILD)/extract_$*.log 2>&1 || { tail -20 $(BUILD)/extract_$*.log; exit 1; }
+
+lib: $(LIBERTY)
+
+$(LIBERTY) &: $(EXTRACTED) $(LEF) $(wildcard lib/char/*.tcl) lib/kavel/rate.tcl tools/char.tcl \
+		tools/char_job.tcl $(CELLS:%=bench/rate_%.tcl) signoff/kavel.limits.toml
+	$(TCLSH) tools/char.tcl $(BUILD)/views/liberty
+
+# VIEWS
+# Only this target writes into committed folders. The Verilog is made again from the
+# Liberty just copied, and the planted min_period fault from the typical Liberty.
+views: $(LEF) $(LIBERTY)
+	@mkdir -p lef liberty verilog doc/datasheets
 	cp $(LEF) lef/
+	cp $(LIBERTY) liberty/
+	$(MAKE) verilog
+	cp $(BUILD)/views/verilog/*.v verilog/
+	$(TCLSH) tools/fault_min_period.tcl kv_tspc_dff_1 liberty/kavel_typ_1p20V_25C.lib tests/faults/liberty_min_period_halved.patch
+	for page in $(wildcard $(BUILD)/views/doc/*.md); do cp $$page doc/datasheets/; done
+	for picture in $(wildcard $(BUILD)/views/doc/*.png); do cp $$picture doc/datasheets/; done
 
 test:
 	$(TCLSH) tests/all.tcl
@@ -47,6 +81,27 @@ signoff: cells
 # Long; never part of CI.
 study-sizing: | kit
 	$(TCLSH) study/sizing/run.tcl
+
+# DATASHEETS
+# One page for every cell of the committed typical Liberty. SIGNOFF_RUN names the signoff
+# run that wrote values.csv (e.g. SIGNOFF_RUN="signoff run on commit 8002b04").
+TYP_LIB     := liberty/kavel_typ_1p20V_25C.lib
+SLOW_LIB    := liberty/kavel_slow_1p08V_125C.lib
+VALUES      := $(BUILD)/signoff/kavel/spec/values.csv
+PYTHON      := $(or $(PYTHON_EXE),python3)
+SHEET_CELLS := $(shell sed -n 's/^[[:space:]]*cell[[:space:]]*([[:space:]]*"*\([A-Za-z0-9_]*\)"*[[:space:]]*)[[:space:]]*{.*/\1/p' $(TYP_LIB) 2>/dev/null)
+export SIGNOFF_RUN
+
+datasheets: $(SHEET_CELLS:%=$(BUILD)/png/%.png) $(SHEET_CELLS:%=$(BUILD)/views/doc/%.md)
+	@test -n "$(SHEET_CELLS)" || { echo "datasheets: $(TYP_LIB) is missing or holds no cell" >&2; exit 1; }
+
+$(BUILD)/png/%.png: $(BUILD)/gds/%.gds tools/klayout/picture.py
+	$(PYTHON) tools/klayout/picture.py --gds $< --png $@ --cell $*
+
+$(BUILD)/views/doc/%.md: $(TYP_LIB) $(SLOW_LIB) $(VALUES) $(BUILD)/png/%.png \
+		$(BUILD)/views/lef/%.lef $(BUILD)/extracted/%.spice cells/%.tcl bench/rate.tcl \
+		bench/rate_%.tcl $(LIBSRC) tools/datasheet.tcl
+	$(TCLSH) tools/datasheet.tcl $* $@ -picture $(BUILD)/png/$*.png
 
 clean:
 	rm -rf $(BUILD)

@@ -14,3 +14,8 @@ package ifneeded kavel::rate 0.1 [list apply {{dir} {
     source [file join $dir rate.tcl]
     package provide kavel::rate 0.1
 }} $dir]
+package ifneeded kavel::liberty 0.1 [list apply {{dir} {
+    package require kavel 0.1
+    source [file join $dir liberty.tcl]
+    package provide kavel::liberty 0.1
+}} $dir]

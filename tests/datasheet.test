@@ -1,0 +1,313 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+namespace eval ::kavel::test::datasheet {
+    namespace import ::tcltest::*
+
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable cases [file join $root tests cases datasheet]
+    variable tool [file join $root tools datasheet.tcl]
+    variable cell kv_tspc_dff_1
+    source $tool
+
+    close [file tempfile tmp kavel_datasheet]
+    file delete $tmp
+    file mkdir $tmp
+
+    # INPUTS
+    # The cell's own LEF is not built in a clean checkout, so a stand-in of 12 sites is
+    # written here; the picture is any file with the PNG signature.
+    variable lef [file join $tmp $cell.lef]
+    set f [open $lef w]
+    puts $f "MACRO $cell\n  CLASS CORE ;\n  SIZE 5.760 BY 3.780 ;\nEND $cell\nEND LIBRARY"
+    close $f
+    variable png [file join $tmp picture.png]
+    set f [open $png wb]
+    puts -nonewline $f "\x89PNG\r\n\x1a\nmade-up picture"
+    close $f
+
+    proc read_text {file} {
+        set f [open $file r]
+        set text [read $f]
+        close $f
+        return $text
+    }
+
+    # A copy of case file name in tmp with each pair of map applied; a pair that changes
+    # nothing is an error, so that a variant never equals the good case by mistake.
+    proc variant {name map {as ""}} {
+        variable cases
+        variable tmp
+        set text [read_text [file join $cases $name]]
+        foreach {from to} $map {
+            if {[string first $from $text] < 0} {
+                error "variant of $name: '$from' is not in the case"
+            }
+            set text [string map [list $from $to] $text]
+        }
+        set out [file join $tmp [expr {$as eq "" ? "variant_$name" : $as}]]
+        set f [open $out w]
+        puts -nonewline $f $text
+        close $f
+        return $out
+    }
+
+    # Runs the generator on the good cases, with options overriding them; returns
+    # {exit-code page-or-stderr}. A failed run must leave no page.
+    proc generate {args} {
+        variable cases
+        variable tool
+        variable cell
+        variable tmp
+        variable lef
+        variable png
+        set out [file join $tmp page $cell.md]
+        file delete -force [file dirname $out]
+        set options [dict create \
+            -run "signoff run on commit 0000000" \
+            -typ [file join $cases kavel_typ.lib] \
+            -slow [file join $cases kavel_slow.lib] \
+            -kit-typ [file join $cases kit_typ.lib] \
+            -kit-slow [file join $cases kit_slow.lib] \
+            -values [file join $cases values.csv] \
+            -lef $lef \
+            -picture $png \
+            -fast-fmin [file join $cases fast_fmin.txt]]
+        foreach {key value} $args {
+            dict set options $key $value
+        }
+        set cmd [list env -u SIGNOFF_RUN [info nameofexecutable] $tool $cell $out {*}$options]
+        if {[catch {exec {*}$cmd 2>@1} message]} {
+            if {[file exists $out]} {
+                return [list 2 "failed, yet wrote $out: $message"]
+            }
+            return [list 1 $message]
+        }
+        return [list 0 [read_text $out]]
+    }
+
+    # Exit code 1 and a message holding expect, or what happened instead.
+    proc refused {expect args} {
+        lassign [generate {*}$args] code text
+        if {$code == 1 && [string first $expect $text] >= 0} {
+            return refused
+        }
+        return "exit $code: $text"
+    }
+
+    # NUMBERS
+    foreach {name value power expect} {
+        1 0.124 3 124
+        2 -0.0311 3 -31.1
+        3 1.5e-3 3 1.5
+        4 0.0020 3 2
+        5 21.7728 0 21.7728
+        6 150.2 0 150.2
+        7 0.0005 3 0.5
+        8 7 -3 0.007
+    } {
+        test datasheet-shift-$name "$value times 10**$power is shown as $expect" {
+            ::kavel::datasheet::shift $value $power
+        } $expect
+    }
+    test datasheet-shift-9 {a garbled number is refused} -body {
+        ::kavel::datasheet::shift 1.2.3 3
+    } -returnCodes error -result {datasheet: '1.2.3' is not a decimal number}
+    test datasheet-decade-1 {ns to ps is three decades} {
+        ::kavel::datasheet::decade 1e-9 1e-12
+    } 3
+    test datasheet-decade-2 {a unit of 2 ns is refused} -body {
+        ::kavel::datasheet::decade 2e-9 1e-12
+    } -returnCodes error -match glob -result {*no power of ten*}
+
+    # PICKING
+    # 5 fF lies nearer 4 fF than 8 fF, 7 fF nearer 8 fF, both in either order of the index.
+    # 0.05 lies halfway between 0.02 and 0.08, and the first is taken.
+    foreach {name index target expect} {
+        1 {0.0005 0.001 0.002 0.004 0.008 0.016} 0.005 3
+        2 {0.0005 0.001 0.002 0.004 0.008 0.016} 0.007 4
+        3 {0.016 0.008 0.004 0.002 0.001 0.0005} 0.005 2
+        4 {0.016 0.008 0.004 0.002 0.001 0.0005} 0.007 1
+        5 {0.02 0.08 0.32} 0.05 0
+        6 {0.0186 0.0966 0.174} 0.02 0
+        7 {0.0186 0.0966 0.174} 10 2
+    } {
+        test datasheet-nearest-$name "the entry of {$index} nearest $target is $expect" {
+            ::kavel::datasheet::nearest $index $target test
+        } $expect
+    }
+    test datasheet-nearest-8 {a garbled index entry is refused} -body {
+        ::kavel::datasheet::nearest {0.01 0.0x2} 0.02 test
+    } -returnCodes error -match glob -result {*is '0.0x2', not a number}
+    test datasheet-range-1 {least and greatest, least first} {
+        ::kavel::datasheet::range {{140.1 a} {170.3 b} {150 c}} test
+    } {140.1 a 170.3 b}
+    test datasheet-range-2 {least and greatest, greatest first} {
+        ::kavel::datasheet::range {{170.3 b} {150 c} {140.1 a}} test
+    } {140.1 a 170.3 b}
+
+    # THE PAGE
+    variable good [generate]
+    test datasheet-page-1 {the good cases give a page} {
+        lindex $good 0
+    } 0
+    test datasheet-page-2 {its first line says which command made it} {
+        lindex [split [lindex $good 1] \n] 0
+    } "<!-- generated by `make datasheets` (tclsh tools/datasheet.tcl $cell); do not edit -->"
+    # Q's cell_rise at index_1 entry 2 (0.02 ns) and index_2 entry 4 (0.004 pF) is 0.124 ns
+    # in the typical case and 0.224 ns in the slow one; the made-up kit gives 0.15 and 0.25
+    # at its entry 1, 1. D's setup rise_constraint at entry 1, 1 is 0.0111 and 0.1111 ns.
+    test datasheet-page-3 {CLK to Q rise shows the stated entries exactly} {
+        regexp -inline -line {^\| CLK to Q rise.*$} [lindex $good 1]
+    } {{| CLK to Q rise (ps) | 124 | 224 | 150 | 250 |}}
+    test datasheet-page-4 {setup shows the stated entries exactly} {
+        regexp -inline -line {^\| setup, D rising.*$} [lindex $good 1]
+    } {{| setup, D rising (ps) | 11.1 | 111.1 | 65.1 | 165.1 |}}
+    test datasheet-page-5 {the stated entries are named} {
+        regexp -inline -line {^\| CLK slew and load.*$} [lindex $good 1]
+    } {{| CLK slew and load, index_1 and index_2 entries (delays, slews, output energy) | 20 ps, 4 fF (entries 2, 4) | 20 ps, 4 fF (entries 2, 4) | 18.6 ps, 1 fF (entries 1, 1) | 18.6 ps, 1 fF (entries 1, 1) |}}
+    # The least leakage state is the fifth of eight, the greatest the third.
+    test datasheet-page-6 {leakage and its range over the states} {
+        regexp -all -inline -line {^\| leakage.*$} [lindex $good 1]
+    } {{| leakage, cell_leakage_power (pW) | 150.2 | 160.2 |  |  |} {| leakage over the states (pW) | 140.1 to 170.3 over 8 states | 150.1 to 180.3 over 8 states |  |  |}}
+    # typical: (0.0024 + 0.0016) / 2 + (0.0030 + 0.0010) / 2 + 0.0008 pJ, CLK's fall_power
+    # only: its rise_power (0.0013) belongs to an edge that changes nothing
+    test datasheet-page-7 {energy per cycle sums half of each output's entries and CLK's fall} {
+        regexp -inline -line {^\| internal energy.*$} [lindex $good 1]
+    } {{| internal energy per clock cycle (fJ) | 4.8 | 7.8 |  |  |}}
+    test datasheet-page-8 {signoff's figures and the fast-hot fmin name their runs} {
+        regexp -all -inline -line {^\| (?:fmax|fmin)[ ,|].*$} [lindex $good 1]
+    } [list {| fmax | slow_1p08V_125C, extracted | 2.468 GHz | signoff run on commit 0000000 |} \
+           {| fmin | slow_1p08V_125C, extracted | 0.357 MHz | signoff run on commit 0000000 |} \
+           "| fmin, beyond the specification | process ff, 1.32 V, 125 C, extracted | 6.54 MHz | rate bench output in tests/cases/datasheet/fast_fmin.txt |"]
+    test datasheet-page-9 {width in sites and the picture beside the page} -body {
+        list [regexp {It is 12 sites wide} [lindex $good 1]] \
+            [regexp "\\(${cell}.png\\)" [lindex $good 1]] \
+            [file exists [file join $tmp page $cell.png]]
+    } -result {1 1 1}
+    test datasheet-page-10 {the columns name the Liberty each figure came from} {
+        regexp -inline -line {^\| figure \|.*$} [lindex $good 1]
+    } {{| figure | typical, `tests/cases/datasheet/kavel_typ.lib` | slow, `tests/cases/datasheet/kavel_slow.lib` | kit's sg13g2_dfrbp_1, typical, `kit_typ.lib` | kit's sg13g2_dfrbp_1, slow, `kit_slow.lib` |}}
+
+    # MISSING SOURCES
+    test datasheet-missing-1 {no signoff run named} {
+        refused {no signoff run named} -run " "
+    } refused
+    foreach {name option expect} {
+        2 -typ {no Liberty}
+        3 -slow {no Liberty}
+        4 -kit-typ {no Liberty}
+        5 -values {no signoff figures file}
+        6 -fast-fmin {no rate bench output}
+        7 -lef {no LEF}
+        8 -picture {no layout picture}
+    } {
+        test datasheet-missing-$name "a missing $option file stops the generator" {
+            refused $expect $option [file join $tmp missing]
+        } refused
+    }
+    test datasheet-missing-9 {a missing fmin row} {
+        refused {has 0 rows kv_tspc_dff_1_fmin at slow_1p08V_125C} \
+            -values [variant values.csv {"kv_tspc_dff_1_fmin,slow_1p08V_125C,0.357,MHz,layout\n" ""}]
+    } refused
+    test datasheet-missing-10 {an fmax row at another corner only} {
+        refused {has 0 rows kv_tspc_dff_1_fmax at slow_1p08V_125C} \
+            -values [variant values.csv {kv_tspc_dff_1_fmax,slow_1p08V_125C kv_tspc_dff_1_fmax,fast}]
+    } refused
+    test datasheet-missing-11 {a row given twice} {
+        refused {has 2 rows kv_tspc_dff_1_fmax at slow_1p08V_125C} \
+            -values [variant values.csv {typ_1p20V_25C slow_1p08V_125C}]
+    } refused
+    test datasheet-missing-12 {a Liberty without the cell} {
+        refused {has no cell (kv_tspc_dff_1)} \
+            -slow [variant kavel_slow.lib {"cell (kv_tspc_dff_1)" "cell (kv_other)"}]
+    } refused
+    test datasheet-missing-13 {Q_N's energy table without the stated load} {
+        refused {has no index entry 0.004} \
+            -typ [variant kavel_typ.lib {{index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ("0.00277} {index_2 ("0.0005, 0.001, 0.002, 0.005, 0.008, 0.016, 0.032");
+          values ("0.00277}}]
+    } refused
+    test datasheet-missing-14 {a fast-hot fmin that was not bracketed} {
+        refused {not bracketed} -fast-fmin [variant fast_fmin.txt \
+            {"fmin_mhz = 6.54" "fmin_mhz not bracketed: fails at the upper end, 10 MHz"}]
+    } refused
+    test datasheet-missing-15 {signoff's figure from the schematic} {
+        refused {not the extracted layout} \
+            -values [variant values.csv {0.357,MHz,layout 0.357,MHz,schematic}]
+    } refused
+
+    # GARBLED NUMBERS
+    foreach {name option file map expect} {
+        1 -typ kavel_typ.lib {"area : 21.7728" "area : 21.77x28"} {is '21.77x28', not a number}
+        2 -slow kavel_slow.lib {"min_period : 0.2918" "min_period : 0.29.18"} {is '0.29.18', not a number}
+        3 -typ kavel_typ.lib {"0.121, 0.122, 0.123, 0.124," "0.121, 0.122, 0.123, 0.1z24,"} {'0.1z24' is not a number}
+        4 -values values.csv {2.468 2.46.8} {is '2.46.8', not a number}
+        5 -fast-fmin fast_fmin.txt {6.54 6,54} {is '6,54', not a number}
+        6 -typ kavel_typ.lib {"value : 170.3" "value : 170.3.1"} {is '170.3.1', not a number}
+        7 -kit-slow kit_slow.lib {"capacitance : 0.00279631" "capacitance : 0.0027x631"} {is '0.0027x631', not a number}
+    } {
+        test datasheet-garbled-$name "a garbled number in $file stops the generator" {
+            refused $expect $option [variant $file $map]
+        } refused
+    }
+
+    # THE FUNCTION
+    test datasheet-function-1 {a Liberty whose ff takes another next_state} {
+        refused {next_state '!D'} \
+            -typ [variant kavel_typ.lib {{next_state : "D"} {next_state : "!D"}}]
+    } refused
+    test datasheet-function-2 {a Liberty whose Q_N is Q} {
+        refused {Q_N has function 'IQ'} \
+            -slow [variant kavel_slow.lib {{function : "IQN"} {function : "IQ"}}]
+    } refused
+
+    # THE PICTURE
+    # The kit's own flop from the kit's GDS: the cell's own GDS is not built in a clean
+    # checkout. Well under a second a run.
+    variable python [expr {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""
+                           ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
+    variable picture [file join $root tools klayout picture.py]
+    variable kit_gds [file join [::kavel::kit::dir] libs.ref sg13g2_stdcell gds sg13g2_stdcell.gds]
+
+    proc picture {gds cell out} {
+        variable python
+        variable picture
+        if {[catch {exec $python $picture --gds $gds --png $out --cell $cell 2>@1} message]} {
+            return [list 1 $message]
+        }
+        return [list 0 $message]
+    }
+
+    # Width, height and size in bytes of a PNG, from its IHDR chunk.
+    proc png_size {file} {
+        set f [open $file rb]
+        set head [read $f 24]
+        close $f
+        if {[string range $head 0 7] ne "\x89PNG\r\n\x1a\n" || [string range $head 12 15] ne "IHDR"} {
+            error "$file is no PNG"
+        }
+        binary scan [string range $head 16 23] II width height
+        return [list $width $height [file size $file]]
+    }
+
+    test datasheet-picture-1 {the kit's sg13g2_dfrbp_1: 800 px wide, under 200 kB} -body {
+        set out [file join $tmp pictures dfrbp.png]
+        lassign [picture $kit_gds sg13g2_dfrbp_1 $out] code message
+        if {$code} {
+            return "exit $code: $message"
+        }
+        lassign [png_size $out] width height bytes
+        list $width [expr {$height > 100 && $height < 800}] [expr {$bytes < 200000}]
+    } -result {800 1 1}
+    test datasheet-picture-2 {a missing GDS fails with a message} -body {
+        picture [file join $tmp missing.gds] sg13g2_dfrbp_1 [file join $tmp pictures missing.png]
+    } -match glob -result {1 {*missing.gds: no such file*}}
+    test datasheet-picture-3 {a missing cell fails with a message} -body {
+        picture $kit_gds kv_no_such_cell [file join $tmp pictures nocell.png]
+    } -match glob -result {1 {*no cell kv_no_such_cell*}}
+
+    cleanupTests
+    file delete -force $tmp
+}
+namespace delete ::kavel::test::datasheet

@@ -1,0 +1,217 @@
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root lib]
+package require kavel::char
+
+namespace eval ::kavel::char::main {
+    variable root $::root
+
+    # Corners as the locked limits file states them.
+    proc corners {file} {
+        set corners {}
+        set inside 0
+        foreach line [split [::kavel::rate::read_file $file] \n] {
+            set line [string trim [regsub {#.*$} $line ""]]
+            if {[string match {\[*} $line]} {
+                set inside [expr {$line eq "\[\[corner\]\]"}]
+                if {$inside} {
+                    lappend corners {}
+                }
+            } elseif {$inside && [regexp {^(\w+)\s*=\s*"?([^"]*)"?$} $line -> key value]} {
+                set corner [lindex $corners end]
+                dict set corner $key $value
+                lset corners end $corner
+            }
+        }
+        foreach corner $corners {
+            foreach key {name process vdd temp} {
+                if {![dict exists $corner $key]} {
+                    error "char: a corner in $file has no $key"
+                }
+            }
+        }
+        if {$corners eq ""} {
+            error "char: $file states no corner"
+        }
+        return $corners
+    }
+
+    # Width times height from the cell's LEF SIZE line, in um2.
+    proc area {file} {
+        if {![regexp {\n\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} [::kavel::rate::read_file $file] -> w h]} {
+            error "char: $file has no SIZE line"
+        }
+        return [expr {$w * $h}]
+    }
+
+    proc workers {} {
+        if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+            error "char: nproc gives '$count'"
+        }
+        return $count
+    }
+
+    # The fixed list of jobs of a cell at a corner, longest first.
+    proc jobs {cell corner} {
+        set jobs {}
+        foreach {kind arc needs} {
+            fmin {} {}  fmax {} {}  delay {} {}  slew_limit {} {}  inputs {} {}  leakage {} {}
+            constraint {setup rise} delay  constraint {setup fall} delay
+            constraint {hold rise} delay   constraint {hold fall} delay
+            width high delay  width low delay
+        } {
+            set name $kind
+            if {$kind eq "constraint"} {
+                set name [join $arc _]
+            } elseif {$kind eq "width"} {
+                set name width_$arc
+            }
+            lappend jobs [dict create name $name kind $kind arc $arc needs $needs]
+        }
+        return $jobs
+    }
+
+    proc main {argv} {
+        variable root
+        if {[llength $argv] < 1} {
+            error "usage: tclsh tools/char.tcl OUTDIR ?CELL ...?"
+        }
+        set out [lindex $argv 0]
+        set names [lrange $argv 1 end]
+        if {$names eq ""} {
+            set names [lmap f [lsort [glob -nocomplain -directory [file join $root cells] *.tcl]] {
+                file rootname [file tail $f]
+            }]
+        }
+        set corners [corners [file join $root signoff kavel.limits.toml]]
+        set build [file join $root build char]
+        file mkdir $build
+        set all {}
+        foreach corner $corners {
+            set cname [dict get $corner name]
+            set header [::kavel::rate::write_header [file join $build $cname.spice] \
+                            [dict get $corner process] [dict get $corner vdd] [dict get $corner temp]]
+            foreach name $names {
+                set cell [::kavel::cell::load [file join $root cells $name.tcl]]
+                set netlist [file join $root build extracted $name.spice]
+                set fixture [file join $root bench rate_$name.tcl]
+                foreach path [list $netlist $fixture] {
+                    if {![file readable $path]} {
+                        error "char: $name has no [file tail $path] ($path)"
+                    }
+                }
+                foreach job [jobs $cell $corner] {
+                    set folder [file join $build $cname $name [dict get $job name]]
+                    lappend all [dict merge $job [dict create \
+                        name $cname/$name/[dict get $job name] \
+                        needs [lmap n [dict get $job needs] {set n $cname/$name/$n}] \
+                        folder $folder roles [::kavel::char::roles $cell] \
+                        header $header netlist $netlist fixture $fixture \
+                        vdd [dict get $corner vdd]]]
+                }
+            }
+        }
+        set start [clock milliseconds]
+        set count [workers]
+        lassign [::kavel::char::pool::run $all $count ::kavel::char::main::launch] results failures seconds
+        set wall [expr {([clock milliseconds] - $start) / 1000.0}]
+        set f [open [file join $build seconds.txt] w]
+        dict for {job time} $seconds {
+            puts $f [format "%-48s %7.1f" $job $time]
+        }
+        puts $f [format "%-48s %7.1f" "all, on $count workers" $wall]
+        close $f
+        puts "char: [llength $all] jobs on $count workers in [format %.0f $wall] s (seconds of each in [file join $build seconds.txt])"
+
+        file mkdir $out
+        set status 0
+        foreach corner $corners {
+            set cname [dict get $corner name]
+            set groups {}
+            set notes {}
+            foreach name $names {
+                set failed [dict filter $failures key $cname/$name/*]
+                if {[dict size $failed]} {
+                    dict for {job message} $failed {
+                        puts stderr "char: job $job failed: $message"
+                    }
+                    puts stderr "char: $name is left out of kavel_$cname.lib"
+                    set status 1
+                    continue
+                }
+                set own {}
+                dict for {job result} [dict filter $results key $cname/$name/*] {
+                    dict set own [lindex [split $job /] end] $result
+                }
+                set cell [::kavel::cell::load [file join $root cells $name.tcl]]
+                if {[catch {
+                    ::kavel::char::cell_group [::kavel::char::roles $cell] \
+                        [area [file join $root build views lef $name.lef]] $own [dict get $corner vdd]
+                } group]} {
+                    puts stderr "char: $name at $cname: $group"
+                    set status 1
+                    continue
+                }
+                lappend groups $group
+                lappend notes {*}[notes $name $own]
+            }
+            set f [open [file join $out kavel_$cname.lib.tmp] w]
+            puts -nonewline $f [::kavel::char::library_text $corner $notes $groups]
+            close $f
+            file rename -force [file join $out kavel_$cname.lib.tmp] [file join $out kavel_$cname.lib]
+        }
+        return $status
+    }
+
+    # What Liberty has no attribute for: the lowest rate, and the CLK slew that stops the cell.
+    proc notes {name own} {
+        set fmin [dict get $own fmin fmin_mhz]
+        set floor [expr {[lindex $::kavel::rate::fmin_ends 0] / 1e6}]
+        if {$fmin <= $floor} {
+            set rate "at or below the search's floor, $fmin MHz"
+        } else {
+            set rate "$fmin MHz"
+        }
+        set lines [list "$name: lowest clock rate with every strobed level right (the rate bench's" \
+                       "  fmin search): $rate."]
+        set lost [dict get $own leakage lost]
+        if {$lost ne ""} {
+            set states [lmap state $lost {
+                lassign $state c d q
+                format "CLK=%s D=%s Q=%s" $c $d $q
+            }]
+            lappend lines "$name: the DC operating point loses the states [join $states {, }];" \
+                "  their leakage is the supply's mean 20 ns to 40 ns after the state is set."
+        }
+        set limit [dict get $own slew_limit]
+        if {[dict get $limit fails] eq ""} {
+            lappend lines "$name: still right at a CLK slew of [::kavel::char::number time [dict get $limit passes]] ns."
+        } else {
+            lappend lines "$name: stops at a CLK slew between [::kavel::char::number time [dict get $limit passes]]\
+                and [::kavel::char::number time [dict get $limit fails]] ns; max_transition is the tables' last slew."
+        }
+        return $lines
+    }
+
+    proc launch {job given} {
+        variable root
+        set folder [dict get $job folder]
+        file delete -force $folder
+        file mkdir $folder
+        set job [dict remove $job folder]
+        dict set job needs [dict create]
+        dict for {need result} $given {
+            dict set job needs [lindex [split $need /] end] $result
+        }
+        set f [open [file join $folder job.tcl] w]
+        puts $f $job
+        close $f
+        return [list [list [info nameofexecutable] [file join $root tools char_job.tcl] $folder] \
+                    [file join $folder result.tcl]]
+    }
+}
+
+if {[catch {::kavel::char::main::main $argv} status]} {
+    puts stderr "char.tcl: $status"
+    exit 1
+}
+exit $status

@@ -1,0 +1,930 @@
+lappend ::auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require kavel
+package require kavel::rate
+package require kavel::liberty
+package require csv
+
+namespace eval ::kavel::datasheet {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # STATED ENTRIES
+    # Each Liberty's figures are read at its index entries nearest to these, never
+    # interpolated: the rate bench's 20 ps edges and its 5 fF datasheet load.
+    variable clock_slew 20e-12
+    variable data_slew 20e-12
+    variable load 5e-15
+
+    # CORNERS
+    variable corners {
+        typ  {label typical lib liberty/kavel_typ_1p20V_25C.lib
+              kit sg13g2_stdcell_typ_1p20V_25C.lib}
+        slow {label slow lib liberty/kavel_slow_1p08V_125C.lib
+              kit sg13g2_stdcell_slow_1p08V_125C.lib}
+    }
+    variable kit_cell sg13g2_dfrbp_1
+    variable signoff_corner slow_1p08V_125C
+    variable fast_corner {ff 1.32 125}
+
+    # UNITS SHOWN
+    variable shown {time 1e-12 capacitance 1e-15 energy 1e-15 leakage 1e-12}
+    variable names {time ps capacitance fF energy fJ leakage pW}
+
+    # NUMBERS
+    proc number {value what} {
+        if {![string is double -strict $value]} {
+            error "datasheet: $what is '$value', not a number"
+        }
+        return $value
+    }
+
+    # The power of ten from one unit to another; units that differ by no power of ten fail.
+    proc decade {from to} {
+        set exponent [expr {log10(double($from) / double($to))}]
+        if {abs($exponent - round($exponent)) > 1e-6} {
+            error "datasheet: a unit of $from is no power of ten times $to"
+        }
+        return [expr {round($exponent)}]
+    }
+
+    # value times 10**power, written as a plain decimal from value's own digits, so that a
+    # table entry is shown exactly as the Liberty states it.
+    proc shift {value power} {
+        set value [string trim $value]
+        if {![regexp {^([+-]?)([0-9]*)(?:\.([0-9]*))?(?:[eE]([+-]?[0-9]+))?$} $value \
+                  -> sign whole fraction exponent] || "$whole$fraction" eq ""} {
+            error "datasheet: '$value' is not a decimal number"
+        }
+        if {$exponent eq ""} {
+            set exponent 0
+        }
+        set digits $whole$fraction
+        set point [expr {[string length $whole] + [scan $exponent %d] + $power}]
+        if {$point < 1} {
+            set digits [string repeat 0 [expr {1 - $point}]]$digits
+            set point 1
+        }
+        if {$point > [string length $digits]} {
+            append digits [string repeat 0 [expr {$point - [string length $digits]}]]
+        }
+        set whole [string trimleft [string range $digits 0 [expr {$point - 1}]] 0]
+        set fraction [string trimright [string range $digits $point end] 0]
+        if {$whole eq ""} {
+            set whole 0
+        }
+        set text $whole
+        if {$fraction ne ""} {
+            append text .$fraction
+        }
+        if {$sign eq "-" && [string trim $text 0.] ne ""} {
+            set text -$text
+        }
+        return $text
+    }
+
+    # A Liberty value in kind's units, shown in the page's unit for that kind.
+    proc show {value kind factors what} {
+        variable shown
+        number $value $what
+        return [shift $value [decade [dict get $factors $kind] [dict get $shown $kind]]]
+    }
+
+    # A computed figure: four significant digits.
+    proc computed {value} {
+        return [format %.4g $value]
+    }
+
+    # PICKING
+    # The position of the index entry nearest to target; the first of two equally near,
+    # where distances within a part in 1e9 count as equal.
+    proc nearest {index target what} {
+        if {[llength $index] == 0} {
+            error "datasheet: $what has no index"
+        }
+        set best -1
+        set i 0
+        foreach entry $index {
+            number $entry "an index entry of $what"
+            set distance [expr {abs($entry - $target)}]
+            if {$best < 0 || $distance < $best_distance - 1e-9 * max($best_distance, abs($target))} {
+                set best $i
+                set best_distance $distance
+            }
+            incr i
+        }
+        return $best
+    }
+
+    # The position of an index entry equal to value, which another table of the same
+    # entry must hold.
+    proc position {index value what} {
+        set i 0
+        foreach entry $index {
+            number $entry "an index entry of $what"
+            if {abs($entry - $value) <= 1e-9 * max(abs($value), 1e-30)} {
+                return $i
+            }
+            incr i
+        }
+        error "datasheet: $what has no index entry $value (index: $index)"
+    }
+
+    # Least and greatest of a list of {value label}; returns {low low_label high high_label}.
+    proc range {items what} {
+        if {[llength $items] == 0} {
+            error "datasheet: $what is empty"
+        }
+        set low {}
+        set high {}
+        foreach item $items {
+            lassign $item value label
+            number $value "$what ($label)"
+            if {$low eq "" || $value < [lindex $low 0]} {
+                set low $item
+            }
+            if {$high eq "" || $value > [lindex $high 0]} {
+                set high $item
+            }
+        }
+        return [list {*}$low {*}$high]
+    }
+
+    # LIBERTY ACCESS
+    # Each wraps the reader and names the file and the group in any error.
+    proc ask {file what args} {
+        if {[catch {{*}$args} result]} {
+            error "datasheet: $file: $what: $result"
+        }
+        if {$result eq ""} {
+            error "datasheet: $file: no $what"
+        }
+        return $result
+    }
+
+    proc attribute {file group key what} {
+        return [ask $file "$what $key" ::kavel::liberty::attr $group $key]
+    }
+
+    proc timing {file pin related type what} {
+        return [ask $file "timing group of $what to $related, $type" \
+                    ::kavel::liberty::timing $pin $related $type]
+    }
+
+    # One internal_power group of a pin with the given related_pin ("" for none stated).
+    proc internal_power {file pin related what} {
+        set found {}
+        foreach group [::kavel::liberty::groups $pin internal_power] {
+            if {[::kavel::liberty::attr $group related_pin ""] eq $related} {
+                lappend found $group
+            }
+        }
+        set to [expr {$related eq "" ? "" : " related to $related"}]
+        if {[llength $found] != 1} {
+            error "datasheet: $file: $what has [llength $found] internal_power groups$to, not one"
+        }
+        return [lindex $found 0]
+    }
+
+    # A table of group, checked against its indexes.
+    proc table {file group kind what} {
+        set table [ask $file "$what $kind" ::kavel::liberty::table $group $kind]
+        foreach key {index_1 index_2 values} {
+            if {![dict exists $table $key]} {
+                error "datasheet: $file: $what $kind has no $key"
+            }
+        }
+        set rows [dict get $table values]
+        set index_1 [dict get $table index_1]
+        set index_2 [dict get $table index_2]
+        if {[llength $index_1] == 0} {
+            error "datasheet: $file: $what $kind has no index_1"
+        }
+        if {[llength $index_2] == 0} {
+            # one row of values, or one value per row
+            set flat [concat {*}$rows]
+            if {[llength $flat] != [llength $index_1]} {
+                error "datasheet: $file: $what $kind has [llength $flat] values for\
+                       [llength $index_1] index_1 entries"
+            }
+            dict set table values $flat
+        } else {
+            if {[llength $rows] != [llength $index_1]} {
+                error "datasheet: $file: $what $kind has [llength $rows] rows for\
+                       [llength $index_1] index_1 entries"
+            }
+            foreach row $rows {
+                if {[llength $row] != [llength $index_2]} {
+                    error "datasheet: $file: $what $kind has a row of [llength $row] values for\
+                           [llength $index_2] index_2 entries"
+                }
+            }
+        }
+        return $table
+    }
+
+    # The entry at positions i (and j) of a table.
+    proc entry {file table i {j ""}} {
+        if {$j eq ""} {
+            return [lindex [dict get $table values] $i]
+        }
+        return [lindex [dict get $table values] $i $j]
+    }
+
+    # READING ONE LIBERTY
+    # The figures of cell in one Liberty; kit selects the figures the kit's cell is
+    # compared on. Returns a dict of figures (as shown) and entries (their index entries).
+    proc figures {file cell_name clock edge outputs inputs {kit 0}} {
+        variable clock_slew
+        variable data_slew
+        variable load
+        variable shown
+        if {![file readable $file]} {
+            error "datasheet: no Liberty $file"
+        }
+        if {[catch {::kavel::liberty::read $file} lib]} {
+            error "datasheet: $file: $lib"
+        }
+        set factors {}
+        foreach kind {time capacitance voltage} {
+            dict set factors $kind [number [ask $file "$kind unit" ::kavel::liberty::unit $lib $kind] \
+                                        "$file $kind unit"]
+        }
+        if {!$kit} {
+            dict set factors leakage [number [ask $file "leakage unit" \
+                                                  ::kavel::liberty::unit $lib leakage] \
+                                          "$file leakage unit"]
+        }
+        # internal energy: capacitive_load_unit times voltage_unit squared
+        dict set factors energy [expr {[dict get $factors capacitance] \
+                                           * [dict get $factors voltage] ** 2}]
+        set cell [ask $file "cell $cell_name" ::kavel::liberty::cell $lib $cell_name]
+        set f [dict create library [dict get $lib name] file $file]
+
+        # area
+        dict set f area [number [attribute $file $cell area "$cell_name"] "$file $cell_name area"]
+
+        # clock to output
+        lassign $outputs q q_n
+        set q_pin [ask $file "pin $q" ::kavel::liberty::pin $cell $q]
+        set arc [timing $file $q_pin $clock ${edge}_edge "$cell_name $q"]
+        set rise [table $file $arc cell_rise "$cell_name $q"]
+        set i [nearest [dict get $rise index_1] [expr {$clock_slew / [dict get $factors time]}] \
+                   "$file $cell_name $q cell_rise index_1"]
+        set j [nearest [dict get $rise index_2] [expr {$load / [dict get $factors capacitance]}] \
+                   "$file $cell_name $q cell_rise index_2"]
+        set slew [lindex [dict get $rise index_1] $i]
+        set cap [lindex [dict get $rise index_2] $j]
+        dict set f entries delay [list [show $slew time $factors "index"] \
+                                      [show $cap capacitance $factors "index"] \
+                                      [expr {$i + 1}] [expr {$j + 1}]]
+        set kinds {cell_rise clock_to_q_rise cell_fall clock_to_q_fall}
+        if {!$kit} {
+            lappend kinds rise_transition q_rise_slew fall_transition q_fall_slew
+        }
+        foreach {kind key} $kinds {
+            set t [table $file $arc $kind "$cell_name $q"]
+            set ti [position [dict get $t index_1] $slew "$file $cell_name $q $kind index_1"]
+            set tj [position [dict get $t index_2] $cap "$file $cell_name $q $kind index_2"]
+            dict set f $key [show [entry $file $t $ti $tj] time $factors "$file $cell_name $q $kind"]
+        }
+
+        # setup and hold
+        lassign $inputs d
+        set d_pin [ask $file "pin $d" ::kavel::liberty::pin $cell $d]
+        set setup [timing $file $d_pin $clock setup_$edge "$cell_name $d"]
+        set first [table $file $setup rise_constraint "$cell_name $d setup"]
+        set ci [nearest [dict get $first index_1] [expr {$data_slew / [dict get $factors time]}] \
+                    "$file $cell_name $d setup rise_constraint index_1"]
+        set cj [nearest [dict get $first index_2] [expr {$clock_slew / [dict get $factors time]}] \
+                    "$file $cell_name $d setup rise_constraint index_2"]
+        set d_slew [lindex [dict get $first index_1] $ci]
+        set c_slew [lindex [dict get $first index_2] $cj]
+        dict set f entries constraint [list [show $d_slew time $factors "index"] \
+                                           [show $c_slew time $factors "index"] \
+                                           [expr {$ci + 1}] [expr {$cj + 1}]]
+        foreach {type group} [list setup $setup hold [timing $file $d_pin $clock hold_$edge \
+                                                           "$cell_name $d"]] {
+            foreach {kind key} [list rise_constraint ${type}_rise fall_constraint ${type}_fall] {
+                set t [table $file $group $kind "$cell_name $d $type"]
+                set ti [position [dict get $t index_1] $d_slew "$file $cell_name $d $type $kind index_1"]
+                set tj [position [dict get $t index_2] $c_slew "$file $cell_name $d $type $kind index_2"]
+                dict set f $key [show [entry $file $t $ti $tj] time $factors \
+                                     "$file $cell_name $d $type $kind"]
+            }
+        }
+
+        # capacitances
+        set clock_pin [ask $file "pin $clock" ::kavel::liberty::pin $cell $clock]
+        foreach {pin name} [list $clock_pin $clock $d_pin $d] {
+            set text [show [attribute $file $pin capacitance "$cell_name $name"] capacitance $factors \
+                          "$file $cell_name $name capacitance"]
+            if {!$kit} {
+                set rise [show [attribute $file $pin rise_capacitance "$cell_name $name"] \
+                              capacitance $factors "$file $cell_name $name rise_capacitance"]
+                set fall [show [attribute $file $pin fall_capacitance "$cell_name $name"] \
+                              capacitance $factors "$file $cell_name $name fall_capacitance"]
+                append text " (rise $rise, fall $fall)"
+            }
+            dict set f capacitance_$name $text
+        }
+        if {$kit} {
+            return $f
+        }
+
+        # pulse widths and period
+        set width [timing $file $clock_pin $clock min_pulse_width "$cell_name $clock"]
+        set high [table $file $width rise_constraint "$cell_name $clock min_pulse_width"]
+        set wi [nearest [dict get $high index_1] [expr {$clock_slew / [dict get $factors time]}] \
+                    "$file $cell_name $clock min_pulse_width rise_constraint index_1"]
+        set w_slew [lindex [dict get $high index_1] $wi]
+        dict set f entries width [list [show $w_slew time $factors "index"] [expr {$wi + 1}]]
+        foreach {kind key} {rise_constraint width_high fall_constraint width_low} {
+            set t [table $file $width $kind "$cell_name $clock min_pulse_width"]
+            set ti [position [dict get $t index_1] $w_slew \
+                        "$file $cell_name $clock min_pulse_width $kind index_1"]
+            dict set f $key [show [entry $file $t $ti] time $factors \
+                                 "$file $cell_name $clock min_pulse_width $kind"]
+        }
+        set period [number [attribute $file $clock_pin min_period "$cell_name $clock"] \
+                        "$file $cell_name $clock min_period"]
+        if {$period <= 0} {
+            error "datasheet: $file: $cell_name $clock min_period is $period, not positive"
+        }
+        dict set f min_period [show $period time $factors "$file $cell_name $clock min_period"]
+        dict set f rate [computed [expr {1.0 / ($period * [dict get $factors time]) / 1e9}]]
+
+        # leakage
+        dict set f leakage [show [attribute $file $cell cell_leakage_power $cell_name] leakage \
+                                $factors "$file $cell_name cell_leakage_power"]
+        set states {}
+        foreach group [::kavel::liberty::groups $cell leakage_power] {
+            lappend states [list [attribute $file $group value "$cell_name leakage_power"] \
+                                [::kavel::liberty::attr $group when ""]]
+        }
+        lassign [range $states "$file $cell_name leakage_power values"] low low_when high high_when
+        dict set f leakage_states [llength $states]
+        dict set f leakage_low [show $low leakage $factors "$file $cell_name leakage_power"]
+        dict set f leakage_high [show $high leakage $factors "$file $cell_name leakage_power"]
+
+        # internal energy per clock cycle
+        set energy 0.0
+        set terms {}
+        foreach output $outputs {
+            set pin [ask $file "pin $output" ::kavel::liberty::pin $cell $output]
+            set group [internal_power $file $pin $clock "$cell_name $output"]
+            foreach kind {rise_power fall_power} {
+                set t [table $file $group $kind "$cell_name $output internal_power"]
+                set ti [position [dict get $t index_1] $slew \
+                            "$file $cell_name $output $kind index_1"]
+                set tj [position [dict get $t index_2] $cap \
+                            "$file $cell_name $output $kind index_2"]
+                set value [number [entry $file $t $ti $tj] "$file $cell_name $output $kind entry"]
+                set energy [expr {$energy + 0.5 * $value}]
+            }
+        }
+        # A rising CLK edge that changes the state is the outputs' entry; its own rise_power
+        # is that of an edge that changes nothing, so only the falling edge is added.
+        set group [internal_power $file $clock_pin "" "$cell_name $clock"]
+        foreach kind {fall_power} {
+            set t [table $file $group $kind "$cell_name $clock internal_power"]
+            set ti [position [dict get $t index_1] $slew "$file $cell_name $clock $kind index_1"]
+            set value [number [entry $file $t $ti] "$file $cell_name $clock $kind entry"]
+            set energy [expr {$energy + $value}]
+        }
+        dict set f energy [computed [expr {$energy * [dict get $factors energy] \
+                                               / [dict get $shown energy]}]]
+
+        # the flop as Liberty states it
+        set ff [ask $file "ff group of $cell_name" ::kavel::liberty::groups $cell ff]
+        if {[llength $ff] != 1} {
+            error "datasheet: $file: $cell_name has [llength $ff] ff groups, not one"
+        }
+        set ff [lindex $ff 0]
+        dict set f ff [list [regexp -all -inline {[^\s,()\"]+} [dict get $ff name]] \
+                           [attribute $file $ff clocked_on "$cell_name ff"] \
+                           [attribute $file $ff next_state "$cell_name ff"]]
+        set functions {}
+        foreach output $outputs {
+            set pin [ask $file "pin $output" ::kavel::liberty::pin $cell $output]
+            lappend functions $output [attribute $file $pin function "$cell_name $output"]
+        }
+        dict set f functions $functions
+        return $f
+    }
+
+    # SIGNOFF FIGURES
+    # One row of signoff's values.csv at corner where; returns {value unit netlist}.
+    proc signoff_value {file row where} {
+        if {![file readable $file]} {
+            error "datasheet: no signoff figures file $file"
+        }
+        set f [open $file r]
+        set lines [split [string trim [read $f]] \n]
+        close $f
+        set header [csv::split [string trim [lindex $lines 0]]]
+        if {$header ne {row where value unit netlist}} {
+            error "datasheet: $file: header is '[join $header ,]', not 'row,where,value,unit,netlist'"
+        }
+        set found {}
+        set n 1
+        foreach line [lrange $lines 1 end] {
+            incr n
+            set line [string trim $line]
+            if {$line eq ""} {
+                continue
+            }
+            set fields [csv::split $line]
+            if {[llength $fields] != 5} {
+                error "datasheet: $file line $n has [llength $fields] fields, not 5"
+            }
+            if {[lindex $fields 0] eq $row && [lindex $fields 1] eq $where} {
+                lappend found $fields
+            }
+        }
+        if {[llength $found] != 1} {
+            error "datasheet: $file has [llength $found] rows $row at $where, not one"
+        }
+        lassign [lindex $found 0] - - value unit netlist
+        number $value "$file $row at $where"
+        if {$unit ni {GHz MHz kHz}} {
+            error "datasheet: $file: $row at $where has unit '$unit', not GHz, MHz or kHz"
+        }
+        if {$netlist ne "layout"} {
+            error "datasheet: $file: $row at $where comes from the '$netlist' netlist, not the extracted layout"
+        }
+        return [list $value $unit]
+    }
+
+    # FAST-HOT FMIN
+    # The rate bench's output as printed: exactly one line "fmin_mhz = X".
+    proc read_fmin {file} {
+        if {![file readable $file]} {
+            error "datasheet: no rate bench output $file"
+        }
+        set f [open $file r]
+        set text [read $f]
+        close $f
+        set found {}
+        foreach line [split $text \n] {
+            if {[regexp {^\s*fmin_mhz\s*=\s*(\S+)\s*$} $line -> value]} {
+                lappend found $value
+            } elseif {[regexp {^\s*fmin_mhz not bracketed: (.*)$} $line -> why]} {
+                error "datasheet: $file: the fast-hot fmin is not bracketed: $why"
+            }
+        }
+        if {[llength $found] != 1} {
+            error "datasheet: $file has [llength $found] lines 'fmin_mhz = X', not one"
+        }
+        return [number [lindex $found 0] "$file fmin_mhz"]
+    }
+
+    # Runs the rate bench's fmin search at the fast corner, hot, on the extracted netlist;
+    # returns the file that holds its output.
+    proc measure_fmin {cell netlist dir} {
+        variable root
+        variable fast_corner
+        if {![file readable $netlist]} {
+            error "datasheet: no extracted netlist $netlist (make extract writes it)"
+        }
+        file mkdir $dir
+        set header [file join $dir header.spice]
+        ::kavel::rate::write_header $header {*}$fast_corner
+        set out [file join $dir fmin.txt]
+        set cmd [list env SIGNOFF_HEADER=$header SIGNOFF_NETLIST=[file normalize $netlist] \
+                     SIGNOFF_DIR=[file join $dir fast_hot] \
+                     [info nameofexecutable] [file join $root bench rate.tcl] $cell fmin]
+        if {[catch {exec {*}$cmd > $out 2>@1} msg]} {
+            error "datasheet: the rate bench failed at the fast corner: $msg (output in $out)"
+        }
+        return $out
+    }
+
+    proc commit_text {} {
+        variable root
+        if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
+            error "datasheet: no git commit: $commit"
+        }
+        if {[catch {exec git -C $root status --porcelain --untracked-files=no} changes]} {
+            error "datasheet: git status failed: $changes"
+        }
+        set text "make datasheets on commit $commit"
+        if {[string trim $changes] ne ""} {
+            append text " with uncommitted changes"
+        }
+        return $text
+    }
+
+    # CELL SOURCE
+    # Width from the LEF's SIZE of the cell; returns {width height sites}.
+    proc lef_size {file cell} {
+        if {![file readable $file]} {
+            error "datasheet: no LEF $file"
+        }
+        set f [open $file r]
+        set text [read $f]
+        close $f
+        if {![regexp "MACRO\\s+$cell\\s(.*?)\\mEND\\s+$cell\\M" $text -> macro]} {
+            error "datasheet: $file has no MACRO $cell"
+        }
+        if {![regexp {\mSIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $macro -> width height]} {
+            error "datasheet: $file: MACRO $cell has no SIZE"
+        }
+        number $width "$file SIZE width"
+        number $height "$file SIZE height"
+        set site [::kavel::tech::get site_width]
+        set sites [expr {$width / $site}]
+        if {abs($sites - round($sites)) > 1e-6} {
+            error "datasheet: $file: width $width um is no whole number of $site um sites"
+        }
+        return [list $width $height [expr {round($sites)}]]
+    }
+
+    # The clock edge of clocked_on: CLK or !CLK.
+    proc clock_edge {clocked_on} {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*$} $clocked_on -> pin]} {
+            return [list $pin rising]
+        }
+        if {[regexp {^\s*!\s*([A-Za-z_][A-Za-z0-9_]*)\s*$|^\s*([A-Za-z_][A-Za-z0-9_]*)'\s*$} \
+                 $clocked_on -> a b]} {
+            return [list $a$b falling]
+        }
+        error "datasheet: clocked_on '$clocked_on' is neither a pin nor its complement"
+    }
+
+    # The ff's state variables as the function names them: {state inverted}.
+    proc ff_outputs {outputs} {
+        set plain {}
+        set inverted {}
+        foreach {port variable} $outputs {
+            if {$variable eq "IQ"} {
+                lappend plain $port
+            } elseif {$variable eq "IQN"} {
+                lappend inverted $port
+            } else {
+                error "datasheet: output $port is '$variable', not IQ or IQN"
+            }
+        }
+        if {[llength $plain] != 1 || [llength $inverted] != 1} {
+            error "datasheet: the ff needs one output on IQ and one on IQN, not '$outputs'"
+        }
+        return [list {*}$plain {*}$inverted]
+    }
+
+    # The cell's description, its ports with their meaning, and the function table.
+    proc cell_parts {cell_name} {
+        variable root
+        set source [file join $root cells $cell_name.tcl]
+        set cell [::kavel::cell::load $source]
+        set function [dict get $cell function]
+        foreach key {kind clocked_on next_state outputs} {
+            if {![dict exists $function $key]} {
+                error "datasheet: $source: function has no $key"
+            }
+        }
+        if {[dict get $function kind] ne "ff"} {
+            error "datasheet: $source: no datasheet for a cell of kind '[dict get $function kind]'"
+        }
+        lassign [clock_edge [dict get $function clocked_on]] clock edge
+        set d [dict get $function next_state]
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $d]} {
+            error "datasheet: $source: next_state '$d' is not one input"
+        }
+        lassign [ff_outputs [dict get $function outputs]] q q_n
+        set outputs [list $q $q_n]
+
+        set ns ::cell::$cell_name
+        if {[info exists ${ns}::description]} {
+            set description [string trim [set ${ns}::description]]
+        } else {
+            set sense [expr {$edge eq "rising" ? "positive" : "negative"}]
+            set description "a $sense-edge D flip-flop with outputs $q and $q_n"
+        }
+
+        set rows {}
+        set seen {}
+        foreach port [dict get $cell ports] {
+            lassign $port name direction use
+            switch -- $name \
+                $clock {set meaning "clock, $q takes $d at its $edge edge"} \
+                $d {set meaning "data, the next state"} \
+                $q {set meaning "state"} \
+                $q_n {set meaning "inverted state"} \
+                default {
+                    switch -- $use {
+                        power {set meaning "supply"}
+                        ground {set meaning "ground"}
+                        default {error "datasheet: $source: port $name has no part in the function"}
+                    }
+                }
+            lappend rows [list $name $direction $meaning]
+            lappend seen $name
+        }
+        foreach name [list $clock $d $q $q_n] {
+            if {$name ni $seen} {
+                error "datasheet: $source: the function names $name, which is no port"
+            }
+        }
+        return [dict create description $description ports $rows clock $clock edge $edge \
+                    d $d q $q q_n $q_n outputs $outputs \
+                    ff [list [list IQ IQN] $clock $d] \
+                    functions [list $q IQ $q_n IQN] clocked_on [dict get $function clocked_on]]
+    }
+
+    # Liberty and cell source must state the same flop.
+    proc same_function {parts f} {
+        lassign [dict get $f ff] variables clocked_on next_state
+        set file [dict get $f file]
+        if {$variables ne {IQ IQN}} {
+            error "datasheet: $file: ff ($variables), not ff (IQ, IQN)"
+        }
+        if {[string map {" " ""} $clocked_on] ne [string map {" " ""} [dict get $parts clocked_on]]} {
+            error "datasheet: $file: clocked_on '$clocked_on', the cell source has\
+                   '[dict get $parts clocked_on]'"
+        }
+        if {$next_state ne [dict get $parts d]} {
+            error "datasheet: $file: next_state '$next_state', the cell source has '[dict get $parts d]'"
+        }
+        foreach {port variable} [dict get $parts functions] {
+            set stated [string trim [dict get [dict get $f functions] $port]]
+            if {$stated ne $variable} {
+                error "datasheet: $file: $port has function '$stated', the cell source has '$variable'"
+            }
+        }
+    }
+
+    # PAGE
+    proc row {cells} {
+        return "| [join $cells { | }] |"
+    }
+
+    proc rule {n} {
+        return "|[join [lrepeat $n ---] |]|"
+    }
+
+    proc page {cell_name parts lef figures kit run fast fast_run picture} {
+        variable names
+        variable clock_slew
+        variable data_slew
+        variable load
+        variable kit_cell
+        variable signoff_corner
+        variable fast_corner
+        variable corners
+        lassign $lef width height sites
+        set clock [dict get $parts clock]
+        set d [dict get $parts d]
+        set q [dict get $parts q]
+        set q_n [dict get $parts q_n]
+        set edge [dict get $parts edge]
+        set typ [dict get $figures typ]
+        set slow [dict get $figures slow]
+        set t [dict get $names time]
+        set c [dict get $names capacitance]
+
+        set lines [list "<!-- generated by `make datasheets` (tclsh tools/datasheet.tcl $cell_name); do not edit -->"]
+        lappend lines "# $cell_name" ""
+        set description [dict get $parts description]
+        lappend lines "$cell_name is [string trimright $description .]. It is $sites sites wide\
+                       (LEF SIZE $width by $height um) and its Liberty area is [dict get $typ area] um2."
+        if {[dict get $typ area] ne [dict get $slow area]} {
+            lset lines end "[lindex $lines end] The slow Liberty states [dict get $slow area] um2."
+        }
+
+        # ports and function
+        lappend lines "" "## Ports" "" [row {port direction meaning}] [rule 3]
+        foreach port [dict get $parts ports] {
+            lappend lines [row $port]
+        }
+        lappend lines "" "## Function" "" \
+            "$q takes the level of $d at each $edge edge of $clock and holds it until the next one.\
+             $q_n is its complement." "" \
+            [row [list $clock $d "$q next" "$q_n next"]] [rule 4] \
+            [row [list "$edge edge" 0 0 1]] [row [list "$edge edge" 1 1 0]] \
+            [row [list "no $edge edge" any $q $q_n]]
+
+        # layout
+        lappend lines "" "## Layout" "" "!\[Layout of $cell_name\]($picture)" "" \
+            "The picture is drawn from the cell's GDS with the kit's layer colours. It shows Activ,\
+             GatPoly, Cont, Metal1, NWell, pSD and nSD where drawn, the pin labels and the cell\
+             boundary."
+
+        # characterised figures
+        set header [list figure]
+        set entry_rows {}
+        foreach corner {typ slow} {
+            lappend header "[dict get $corners $corner label], `[dict get [dict get $figures $corner] file]`"
+        }
+        foreach corner {typ slow} {
+            lappend header "kit's $kit_cell, [dict get $corners $corner label],\
+                            `[file tail [dict get [dict get $kit $corner] file]]`"
+        }
+        set columns [list $typ $slow [dict get $kit typ] [dict get $kit slow]]
+        lappend lines "" "## Timing, capacitance and power" "" \
+            "Every figure is one entry of a Liberty table, read without interpolation. Each\
+             Liberty gives its figures at its own index entries nearest to a $clock slew of\
+             [computed [expr {$clock_slew / 1e-12}]] ps, a $d slew of\
+             [computed [expr {$data_slew / 1e-12}]] ps and a load of\
+             [computed [expr {$load / 1e-15}]] fF on each output, and the second table lists\
+             these entries. The kit's $kit_cell, a D flip-flop with reset, stands beside\
+             the cell where its Liberty has the same kind of figure. The columns name the\
+             Liberty each figure came from." "" \
+            [row $header] [rule [llength $header]]
+        set figure_rows [list \
+            area "area (um2)" \
+            clock_to_q_rise "$clock to $q rise ($t)" \
+            clock_to_q_fall "$clock to $q fall ($t)" \
+            q_rise_slew "$q rise slew ($t)" \
+            q_fall_slew "$q fall slew ($t)" \
+            setup_rise "setup, $d rising ($t)" \
+            setup_fall "setup, $d falling ($t)" \
+            hold_rise "hold, $d rising ($t)" \
+            hold_fall "hold, $d falling ($t)" \
+            width_high "minimum pulse width, $clock high ($t)" \
+            width_low "minimum pulse width, $clock low ($t)" \
+            min_period "min_period of $clock ($t)" \
+            rate "rate 1/min_period (GHz)" \
+            capacitance_$clock "$clock capacitance ($c)" \
+            capacitance_$d "$d capacitance ($c)" \
+            leakage "leakage, cell_leakage_power ([dict get $names leakage])" \
+            leakage_range "leakage over the states ([dict get $names leakage])" \
+            energy "internal energy per clock cycle ([dict get $names energy])"]
+        foreach {key label} $figure_rows {
+            set cells [list $label]
+            foreach column $columns {
+                if {$key eq "leakage_range" && [dict exists $column leakage_low]} {
+                    lappend cells "[dict get $column leakage_low] to [dict get $column leakage_high]\
+                                   over [dict get $column leakage_states] states"
+                } elseif {[dict exists $column $key]} {
+                    lappend cells [dict get $column $key]
+                } else {
+                    lappend cells ""
+                }
+            }
+            lappend lines [row $cells]
+        }
+
+        # entries
+        lappend lines "" [row [list entry {*}[lrange $header 1 end]]] [rule [llength $header]]
+        foreach {key label} [list \
+            delay "$clock slew and load, index_1 and index_2 entries (delays, slews, output energy)" \
+            constraint "$d slew and $clock slew, index_1 and index_2 entries (setup, hold)" \
+            width "$clock slew, index_1 entry (pulse widths)"] {
+            set cells [list $label]
+            foreach column $columns {
+                if {![dict exists $column entries $key]} {
+                    lappend cells ""
+                    continue
+                }
+                set e [dict get $column entries $key]
+                switch -- $key {
+                    delay {lappend cells "[lindex $e 0] $t, [lindex $e 1] $c (entries [lindex $e 2], [lindex $e 3])"}
+                    constraint {lappend cells "[lindex $e 0] $t, [lindex $e 1] $t (entries [lindex $e 2], [lindex $e 3])"}
+                    width {lappend cells "[lindex $e 0] $t (entry [lindex $e 1])"}
+                }
+            }
+            lappend lines [row $cells]
+        }
+        lappend lines "" \
+            "The internal energy per clock cycle is the sum of half of $q's rise_power and\
+             fall_power entries and half of $q_n's, all related to $clock at the delay entry, and\
+             of $clock's own fall_power entry at the same $clock slew. It is the mean internal\
+             energy of a cycle in which the flop changes state: $clock's own rise_power belongs to\
+             an edge that changes nothing. The energy that\
+             charges the load is not part of it. Liberty states these energies in its\
+             capacitive_load_unit times voltage_unit squared. The rate is 1/min_period."
+
+        # clock-rate limits
+        lassign [dict get $fast fmax] fmax fmax_unit
+        lassign [dict get $fast fmin] fmin fmin_unit
+        lassign $fast_corner process vdd temp
+        lappend lines "" "## Clock-rate limits" "" \
+            "fmax and fmin are the rate bench's limits on the extracted netlist at the slow\
+             corner, hot, at loads of [dict get $fast loads] fF on each output. The fast corner,\
+             hot, lies beyond the specification. Its fmin is given because that corner leaks\
+             most." "" \
+            [row {figure corner value run}] [rule 4] \
+            [row [list fmax "$signoff_corner, extracted" "$fmax $fmax_unit" $run]] \
+            [row [list fmin "$signoff_corner, extracted" "$fmin $fmin_unit" $run]] \
+            [row [list "fmin, beyond the specification" \
+                      "process $process, $vdd V, $temp C, extracted" \
+                      "[dict get $fast fast] MHz" $fast_run]]
+        return [join $lines \n]\n
+    }
+
+    # MAIN
+    proc main {argv} {
+        variable root
+        variable corners
+        variable kit_cell
+        variable signoff_corner
+        if {[llength $argv] < 2 || [llength $argv] % 2} {
+            error "usage: tclsh tools/datasheet.tcl CELL OUT.md ?-run TEXT? ?-typ LIB? ?-slow LIB?\
+                   ?-kit-typ LIB? ?-kit-slow LIB? ?-values CSV? ?-lef LEF? ?-picture PNG?\
+                   ?-netlist SPICE? ?-dir DIR? ?-fast-fmin FILE?"
+        }
+        set argv [lassign $argv cell_name out]
+        set kit_lib [file join [::kavel::kit::dir] libs.ref sg13g2_stdcell lib]
+        set options [dict create \
+            -run [expr {[info exists ::env(SIGNOFF_RUN)] ? $::env(SIGNOFF_RUN) : ""}] \
+            -typ [file join $root [dict get $corners typ lib]] \
+            -slow [file join $root [dict get $corners slow lib]] \
+            -kit-typ [file join $kit_lib [dict get $corners typ kit]] \
+            -kit-slow [file join $kit_lib [dict get $corners slow kit]] \
+            -values [file join $root build signoff kavel spec values.csv] \
+            -lef [file join $root build views lef $cell_name.lef] \
+            -picture [file join $root build png $cell_name.png] \
+            -netlist [file join $root build extracted $cell_name.spice] \
+            -dir [file join $root build datasheet $cell_name] \
+            -fast-fmin ""]
+        foreach {key value} $argv {
+            if {![dict exists $options $key]} {
+                error "datasheet: unknown option $key"
+            }
+            dict set options $key $value
+        }
+        set run [string trim [dict get $options -run]]
+        if {$run eq ""} {
+            error "datasheet: no signoff run named (set SIGNOFF_RUN, e.g. \"signoff run on commit 8002b04\")"
+        }
+
+        set parts [cell_parts $cell_name]
+        set lef [lef_size [dict get $options -lef] $cell_name]
+        set picture [dict get $options -picture]
+        if {![file readable $picture]} {
+            error "datasheet: no layout picture $picture"
+        }
+        set f [open $picture rb]
+        set magic [read $f 8]
+        close $f
+        if {$magic ne "\x89PNG\r\n\x1a\n"} {
+            error "datasheet: $picture is no PNG"
+        }
+
+        set args [list [dict get $parts clock] [dict get $parts edge] [dict get $parts outputs] \
+                      [list [dict get $parts d]]]
+        set figures {}
+        set kit {}
+        foreach corner {typ slow} {
+            set file [dict get $options -$corner]
+            set f [figures $file $cell_name {*}$args]
+            same_function $parts $f
+            dict set f file [relative $file]
+            dict set figures $corner $f
+            set file [dict get $options -kit-$corner]
+            set f [figures $file $kit_cell {*}$args 1]
+            dict set kit $corner $f
+        }
+
+        set values [dict get $options -values]
+        set loads {}
+        set fixture [::kavel::rate::load_fixture [file join $root bench rate_$cell_name.tcl]]
+        foreach load [dict get $fixture loads] {
+            lappend loads [computed [expr {$load / 1e-15}]]
+        }
+        set fast [dict create loads [join $loads " and "] \
+            fmax [signoff_value $values ${cell_name}_fmax $signoff_corner] \
+            fmin [signoff_value $values ${cell_name}_fmin $signoff_corner]]
+        if {[dict get $options -fast-fmin] ne ""} {
+            set file [dict get $options -fast-fmin]
+            dict set fast fast [read_fmin $file]
+            set fast_run "rate bench output in [relative $file]"
+        } else {
+            set file [measure_fmin $cell_name [dict get $options -netlist] [dict get $options -dir]]
+            dict set fast fast [read_fmin $file]
+            set fast_run [commit_text]
+        }
+
+        set text [page $cell_name $parts $lef $figures $kit $run $fast $fast_run $cell_name.png]
+        set folder [file dirname [file normalize $out]]
+        file mkdir $folder
+        set beside [file join $folder $cell_name.png]
+        if {[file normalize $picture] ne $beside} {
+            file copy -force $picture $beside
+        }
+        set f [open $out.part w]
+        puts -nonewline $f $text
+        close $f
+        file rename -force $out.part $out
+    }
+
+    # A path inside the repository relative to it, any other path as given.
+    proc relative {path} {
+        variable root
+        set path [file normalize $path]
+        if {[string first $root/ $path] == 0} {
+            return [string range $path [string length $root/] end]
+        }
+        return $path
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    set out [lindex $::argv 1]
+    if {[catch {::kavel::datasheet::main $::argv} message]} {
+        puts stderr $message
+        if {$out ne ""} {
+            file delete -force $out $out.part
+        }
+        exit 1
+    }
+    exit 0
+}

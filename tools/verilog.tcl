@@ -1,0 +1,373 @@
+namespace eval ::kavel::verilog {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+lappend auto_path [file join $::kavel::verilog::root lib]
+package require kavel
+package require kavel::liberty
+
+namespace eval ::kavel::verilog {
+    # Table entries of the specify block, as 0-based {index_1 index_2} positions. delay:
+    # clock transition and output load; constraint: data transition and clock transition.
+    variable entry {delay {2 3} constraint {1 1}}
+    variable variables {
+        delay      {input_net_transition total_output_net_capacitance}
+        constraint {constrained_pin_transition related_pin_transition}
+    }
+
+    variable liberty_files {
+        liberty/kavel_typ_1p20V_25C.lib
+        liberty/kavel_slow_1p08V_125C.lib
+    }
+    variable states {IQ IQN}
+
+    # EXPRESSIONS
+    # A Liberty function (! and ' invert, then ^, then & * or a space, then | +) as a
+    # fully parenthesised Verilog expression over names.
+    proc expression {text names} {
+        set tokens [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[01]|[!'&*|+^()]|\S} $text]
+        set pos 0
+        set result [expr_or $tokens pos $names $text]
+        if {$pos < [llength $tokens]} {
+            error "verilog: '[lindex $tokens $pos]' is out of place in '$text'"
+        }
+        return $result
+    }
+
+    proc expr_or {tokens posvar names text} {
+        upvar 1 $posvar pos
+        set left [expr_and $tokens pos $names $text]
+        while {[lindex $tokens $pos] in {| +}} {
+            incr pos
+            set left "($left | [expr_and $tokens pos $names $text])"
+        }
+        return $left
+    }
+
+    # A space between two operands is an AND, as in Liberty.
+    proc expr_and {tokens posvar names text} {
+        upvar 1 $posvar pos
+        set left [expr_xor $tokens pos $names $text]
+        while 1 {
+            set token [lindex $tokens $pos]
+            if {$token in {& *}} {
+                incr pos
+            } elseif {$token eq "!" || $token eq "(" || [regexp {^[A-Za-z_0-9]} $token]} {
+                # juxtaposed operand
+            } else {
+                return $left
+            }
+            set left "($left & [expr_xor $tokens pos $names $text])"
+        }
+    }
+
+    proc expr_xor {tokens posvar names text} {
+        upvar 1 $posvar pos
+        set left [expr_unary $tokens pos $names $text]
+        while {[lindex $tokens $pos] eq "^"} {
+            incr pos
+            set left "($left ^ [expr_unary $tokens pos $names $text])"
+        }
+        return $left
+    }
+
+    proc expr_unary {tokens posvar names text} {
+        upvar 1 $posvar pos
+        set token [lindex $tokens $pos]
+        incr pos
+        if {$token eq "!"} {
+            set operand "~[expr_unary $tokens pos $names $text]"
+        } elseif {$token eq "("} {
+            set operand [expr_or $tokens pos $names $text]
+            if {[lindex $tokens $pos] ne ")"} {
+                error "verilog: '(' is not closed in '$text'"
+            }
+            incr pos
+        } elseif {$token in {0 1}} {
+            set operand "1'b$token"
+        } elseif {[regexp {^[A-Za-z_]} $token]} {
+            if {$token ni $names} {
+                error "verilog: '$text' names $token, which is not one of: [join $names {, }]"
+            }
+            set operand $token
+        } elseif {$token eq ""} {
+            error "verilog: '$text' ends where an operand is due"
+        } else {
+            error "verilog: '$token' is out of place in '$text'"
+        }
+        while {[lindex $tokens $pos] eq "'"} {
+            incr pos
+            set operand "~$operand"
+        }
+        return $operand
+    }
+
+    # Names an expression uses, in the order of names.
+    proc support {text names} {
+        set used [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $text]
+        return [lmap name $names {expr {$name in $used ? $name : [continue]}}]
+    }
+
+    # CELL
+    # The cell's signal ports and its flop, checked: {outputs inputs clock edge next
+    # functions}, next and functions as Verilog.
+    proc flop {cell} {
+        variable states
+        set name [dict get $cell name]
+        set function [dict get $cell function]
+        if {![dict exists $function kind] || [dict get $function kind] ne "ff"} {
+            error "verilog: $name has no function of kind ff; only flops are modelled"
+        }
+        foreach key {clocked_on next_state outputs} {
+            if {![dict exists $function $key]} {
+                error "verilog: the function of $name has no $key"
+            }
+        }
+        set inputs {}
+        set outputs {}
+        foreach port [dict get $cell ports] {
+            lassign $port pin direction use
+            if {$use in {power ground}} {
+                continue
+            }
+            if {$direction eq "input"} {
+                lappend inputs $pin
+            } elseif {$direction eq "output"} {
+                lappend outputs $pin
+            } else {
+                error "verilog: $name port $pin is an inout signal, which the model cannot drive"
+            }
+        }
+        set clocked_on [string trim [dict get $function clocked_on]]
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)$} $clocked_on -> clock]} {
+            set edge posedge
+        } elseif {[regexp {^!\s*([A-Za-z_][A-Za-z0-9_]*)$} $clocked_on -> clock]} {
+            set edge negedge
+        } else {
+            error "verilog: $name is clocked on '$clocked_on', not on one pin or its inverse"
+        }
+        if {$clock ni $inputs} {
+            error "verilog: $name is clocked on $clock, which is not one of its inputs"
+        }
+        set data [lmap pin $inputs {expr {$pin eq $clock ? [continue] : $pin}}]
+        set next [expression [dict get $function next_state] $data]
+        set functions {}
+        foreach {pin text} [dict get $function outputs] {
+            if {$pin ni $outputs} {
+                error "verilog: the function of $name gives $pin, which is not one of its outputs"
+            }
+            dict set functions $pin [expression $text $states]
+        }
+        foreach pin $outputs {
+            if {![dict exists $functions $pin]} {
+                error "verilog: the function of $name gives no function for output $pin"
+            }
+        }
+        return [dict create outputs $outputs inputs $inputs clock $clock edge $edge \
+                    next $next data [support [dict get $function next_state] $data] \
+                    functions $functions]
+    }
+
+    # The Liberty's flop must be the cell source's: state names, clock, next state and
+    # each output's function.
+    proc agree {file lib name flop} {
+        variable states
+        set cell [::kavel::liberty::cell $lib $name]
+        set ffs [::kavel::liberty::groups $cell ff]
+        if {[llength $ffs] != 1} {
+            error "verilog: $file: $name has [llength $ffs] ff groups, not one"
+        }
+        set ff [lindex $ffs 0]
+        if {[regexp -all -inline {[^,\s]+} [dict get $ff name]] ne $states} {
+            error "verilog: $file: the ff group of $name names '[dict get $ff name]',\
+                   not '[join $states {, }]'"
+        }
+        set clocked_on [::kavel::liberty::attr $ff clocked_on]
+        set clock [expr {[dict get $flop edge] eq "posedge" ? "" : "~"}][dict get $flop clock]
+        if {[expression $clocked_on [dict get $flop inputs]] ne $clock} {
+            error "verilog: $file: $name is clocked on '$clocked_on', and its cell source differs"
+        }
+        set next_state [::kavel::liberty::attr $ff next_state]
+        if {[expression $next_state [dict get $flop inputs]] ne [dict get $flop next]} {
+            error "verilog: $file: $name has next_state '$next_state', and its cell source differs"
+        }
+        dict for {pin verilog} [dict get $flop functions] {
+            set function [::kavel::liberty::attr [::kavel::liberty::pin $cell $pin] function]
+            if {[expression $function $states] ne $verilog} {
+                error "verilog: $file: $name pin $pin has function '$function',\
+                       and its cell source differs"
+            }
+        }
+        return $cell
+    }
+
+    # TABLE ENTRIES
+    # One entry of a table, in ns. The template must order its variables as the entry
+    # assumes, and the entry's index values must be those of every other table of its
+    # kind, which at (a dict what -> index values) records.
+    proc entry_of {atvar lib group kind what pin} {
+        variable entry
+        variable variables
+        upvar 1 $atvar at
+        set table [::kavel::liberty::table $group $kind]
+        set template [dict get [lindex [::kavel::liberty::groups $group $kind] 0] name]
+        set found [concat [::kavel::liberty::groups $lib lu_table_template $template] \
+                       [::kavel::liberty::groups $lib power_lut_template $template]]
+        if {[llength $found] != 1} {
+            error "verilog: $kind ($template) has no template that names its variables"
+        }
+        set want [dict get $variables $what]
+        set have [list [::kavel::liberty::attr [lindex $found 0] variable_1 ""] \
+                      [::kavel::liberty::attr [lindex $found 0] variable_2 ""]]
+        if {$have ne $want} {
+            error "verilog: template $template has variables '$have', not '$want'"
+        }
+        lassign [dict get $entry $what] i j
+        set value [lindex [dict get $table values] $i $j]
+        if {$value eq "" || $j >= [llength [dict get $table index_2]]} {
+            error "verilog: $kind ($template) has no entry at index_1 $i, index_2 $j"
+        }
+        set values [list [lindex [dict get $table index_1] $i] \
+                        [lindex [dict get $table index_2] $j]]
+        if {[dict exists $at $what] && [dict get $at $what] ne $values} {
+            error "verilog: $kind ($template) of $pin has other index values at the entry\
+                   ([join $values {, }]) than the tables before it\
+                   ([join [dict get $at $what] {, }])"
+        }
+        dict set at $what $values
+        return [format %.4g [expr {$value * [::kavel::liberty::unit $lib time] / 1e-9}]]
+    }
+
+    # MODEL
+    # The model of a loaded cell source, with its delays from the typical Liberty.
+    proc model {source typ_file slow_file header} {
+        variable entry
+        variable states
+        set name [dict get $source name]
+        set flop [flop $source]
+        set libs {}
+        foreach file [list $typ_file $slow_file] {
+            set lib [::kavel::liberty::read $file]
+            agree $file $lib $name $flop
+            lappend libs $lib
+        }
+        set typ [lindex $libs 0]
+        set cell [::kavel::liberty::cell $typ $name]
+        set clock [dict get $flop clock]
+        set edge [dict get $flop edge]
+        set outputs [dict get $flop outputs]
+        set inputs [dict get $flop inputs]
+        set direction [expr {$edge eq "posedge" ? "rising" : "falling"}]
+        set time [::kavel::liberty::unit $typ time]
+        set load [::kavel::liberty::unit $typ capacitance]
+
+        # specify lines; each comment names one pair of index values for the lines below it
+        set paths {}
+        set at {}
+        foreach pin $outputs {
+            set timing [::kavel::liberty::timing [::kavel::liberty::pin $cell $pin] $clock \
+                            ${direction}_edge]
+            set rise [entry_of at $typ $timing cell_rise delay $pin]
+            set fall [entry_of at $typ $timing cell_fall delay $pin]
+            lappend paths "\t\t($edge $clock => ($pin : [dict get $flop next])) = ($rise, $fall);"
+        }
+        set checks {}
+        foreach pin [dict get $flop data] {
+            set timings {}
+            foreach check {setup hold} {
+                set timing [::kavel::liberty::timing [::kavel::liberty::pin $cell $pin] $clock \
+                                ${check}_$direction]
+                set rise [entry_of at $typ $timing rise_constraint constraint $pin]
+                set fall [entry_of at $typ $timing fall_constraint constraint $pin]
+                dict set timings $check [list $rise $fall]
+            }
+            foreach data_edge {posedge negedge} k {0 1} {
+                lappend checks [format "\t\t\$setuphold (%s %s, %s %s, %s, %s, notifier);" \
+                                    $edge $clock $data_edge $pin \
+                                    [lindex [dict get $timings setup] $k] \
+                                    [lindex [dict get $timings hold] $k]]
+            }
+        }
+
+        set text {}
+        lappend text $header "`timescale 1ns/1ps"
+        lappend text "" "// [description $name $flop]" "`celldefine"
+        lappend text "module $name ([join [concat $outputs $inputs] {, }]);" ""
+        lappend text "\toutput [join $outputs {, }];" "\tinput [join $inputs {, }];" \
+            "\treg notifier;" ""
+        lappend text "\t// Function" "\treg [lindex $states 0];" "\twire [lindex $states 1];" \
+            "\twire next_state;" ""
+        lappend text "\tassign next_state = [dict get $flop next];"
+        lappend text "\t// A clock edge that ends in x keeps the state where next_state equals it,\
+                      else makes it x."
+        lappend text "\talways @($edge $clock)" \
+            "\t\tif ($clock === 1'b[expr {$edge eq "posedge" ? 1 : 0}])" \
+            "\t\t\t[lindex $states 0] <= next_state;" \
+            "\t\telse if ([lindex $states 0] !== next_state)" \
+            "\t\t\t[lindex $states 0] <= 1'bx;"
+        lappend text "\talways @(notifier)" "\t\t[lindex $states 0] <= 1'bx;"
+        lappend text "\tassign [lindex $states 1] = ~[lindex $states 0];"
+        foreach pin $outputs {
+            lappend text "\tassign $pin = [dict get $flop functions $pin];"
+        }
+        lappend text "" "\t// Timing" "\tspecify"
+        lassign [dict get $entry delay] i j
+        lassign [dict get $at delay] slew cap
+        lappend text [format "\t\t// typical Liberty, cell_rise and cell_fall at %s transition %s ns\
+                             (index_1 %d) and load %s fF (index_2 %d)" \
+                          $clock [format %.4g [expr {$slew * $time / 1e-9}]] $i \
+                          [format %.4g [expr {$cap * $load / 1e-15}]] $j]
+        lappend text {*}$paths
+        if {[llength $checks] > 0} {
+            lassign [dict get $entry constraint] i j
+            lassign [dict get $at constraint] data_slew clock_slew
+            lappend text [format "\t\t// typical Liberty, %s and %s rise_constraint (posedge)\
+                                 and fall_constraint (negedge) at data transition %s ns\
+                                 (index_1 %d) and %s transition %s ns (index_2 %d)" \
+                              setup_$direction hold_$direction \
+                              [format %.4g [expr {$data_slew * $time / 1e-9}]] $i $clock \
+                              [format %.4g [expr {$clock_slew * $time / 1e-9}]] $j]
+            lappend text {*}$checks
+        }
+        lappend text "\tendspecify" "" "endmodule" "`endcelldefine"
+        return [join $text \n]\n
+    }
+
+    # One short sentence on the cell.
+    proc description {name flop} {
+        set edge [expr {[dict get $flop edge] eq "posedge" ? "positive" : "negative"}]
+        set next [dict get $flop next]
+        set what [expr {$next eq "D" ? "D flip-flop" : "flip-flop on $next"}]
+        return "$name: $edge-edge $what with [join [dict get $flop outputs] { and }];\
+                no reset, so the state starts unknown."
+    }
+
+    proc main {argv} {
+        variable root
+        variable liberty_files
+        if {[llength $argv] ni {2 4}} {
+            error "usage: tclsh tools/verilog.tcl CELL OUT ?TYPICAL_LIBERTY SLOW_LIBERTY?"
+        }
+        lassign $argv name out typ slow
+        if {[llength $argv] == 2} {
+            lassign [lmap f $liberty_files {file join $root $f}] typ slow
+            set header "// Generated by `make verilog` (tclsh tools/verilog.tcl $name) from the\
+                        committed Liberty [join $liberty_files { and }]; do not edit."
+        } else {
+            set header "// Generated by tclsh tools/verilog.tcl [join $argv { }]; do not edit."
+        }
+        set source [::kavel::cell::load [file join $root cells $name.tcl]]
+        set text [model $source $typ $slow $header]
+        file mkdir [file dirname $out]
+        set f [open $out w]
+        puts -nonewline $f $text
+        close $f
+    }
+}
+
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch {::kavel::verilog::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+    exit 0
+}

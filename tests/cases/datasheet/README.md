@@ -1,0 +1,3 @@
+Every number in this folder is made up for tests/datasheet.test: no simulation, signoff run
+or characterisation wrote them, and they stand for no cell. The Liberty files say so in their
+header comments; values.csv, which has no room for a comment, is said to be made up here.
