@@ -13,7 +13,8 @@ of the plan's order of work (*kavel: architecture*, section 15), and sections na
 fix column are the plan's. "Not built yet" means the step that holds the fix has not been
 reached, and the checks it guards stand on ``signoff/pending``. Results named "step 2 run"
 come from ``signoff run signoff/kavel.toml`` on commit cfc645d, which ended SIGNOFF OPEN
-with every failure on the pending list.
+with every failure on the pending list. Results named "step 3 run" come from the signoff run
+inside run F of *kavel: CI budget*, which also ended SIGNOFF OPEN.
 
 First review
 ============
@@ -43,8 +44,11 @@ First review
        covers LEF and Verilog, and Liberty is held by an ``arcs`` re-run and a checksum of
        the extracted netlist.
      - ``tests/make.test`` (``make -n cells`` starts no ngspice, ``make cells`` writes only
-       under ``build/``) passes in ``make test`` (*kavel: CI budget*, Runs). The re-run and
-       checksum tests (step 3) are not built yet.
+       under ``build/``) passes in ``make test`` (*kavel: CI budget*, Runs). The plan
+       changed after this review: CI now characterises on every landing (section 7), so
+       ``[[rebuilt]]`` covers Liberty too and no checksum is needed. ``rebuilt`` passes on
+       both Liberty files and the Verilog model (step 3 run), and ``.ci/run`` checks with
+       ``git diff --exit-code`` that its build changed no tracked file.
    * - DR3
      - A failed ``meas`` voids a rate bench, an unbracketed fmin search prints its floor as
        a figure, and a fixed 2 ps step makes a 100 kHz run take hours.
@@ -185,7 +189,8 @@ Second review
        (section 7).
      - ``case4_ss.sp`` gives a fixed-window setup 19 to 27 ps shorter than at 10% push-out
        (*Second design review: four cases simulated on kv_tspc_dff_1*, Case 4). The
-       characteriser (step 3) is not built yet, and the rule is on its pending rows.
+       characteriser takes setup, hold and pulse widths by this rule (*kavel:
+       characterisation*, Definitions), and signoff's ``arcs`` items pass (step 3 run).
 
 Round 2
 =======
@@ -220,7 +225,14 @@ Round 2
      - Step 3 runs ``signoff run --only liberty,arcs`` on ``kv_tspc_dff_1`` first and
        settles the definition or the capture edge there, with the reason in this row. No
        check is turned off (section 7).
-     - The ``arcs`` items of ``kv_tspc_dff_1`` (step 3). Not built yet.
+     - Settled with no change to the definition. signoff counts a constraint as disturbed
+       when CLK-to-Q grows by more than 1% or the value is lost, and a limit taken at 10%
+       push-out is always followed by more push-out 30% earlier. In
+       ``signoff run --only liberty,arcs,logic,rebuilt``, run on ``kv_tspc_dff_1`` before
+       anything else, every setup, hold and pulse-width item worked at its stated value and
+       was disturbed 30% short of it at both corners (for example hold, D rising, typical:
+       stated 54.98 ps, works at 58.34 ps, disturbed at 38.49 ps). The step 3 run repeats
+       it.
    * - DR15
      - The MC fault's ``build = "make verilog"`` would redraw, extract and re-characterise
        the patched cell, which is a crash, not a catch.
@@ -237,24 +249,28 @@ Round 2
      - Brackets come from the delay tables, with about five steps and 3 x 3 grids or
        smaller, aiming at 20 minutes on 2 cores. CI runs ``git diff --exit-code`` after its
        own ``make lib`` (section 7).
-     - The characteriser's seconds on 2 cores in *kavel: CI budget* (step 3). Not built
-       yet.
+     - Brackets of -1 to +2 times the delay table's CLK-to-Q, five steps, 3 x 3 grids.
+       ``make lib`` took 176 s for ``kv_tspc_dff_1`` at both corners on two cores. Scaled
+       to the library (eight cells like it and the 4/5 at three times), that is about 32
+       minutes, over the 20-minute aim: see finding C3. ``tests/char.test`` characterises
+       only at single points.
    * - DR17
      - A ``[[rebuilt]]`` entry for Liberty before any Liberty is committed fails as "no
        file", and no pending row covers it.
      - minor
      - Each ``[[rebuilt]]`` entry is added in the step that first commits its view
        (section 6).
-     - ``rebuilt`` passes with the Liberty entries (step 3). Not built yet, and the one
-       entry now is LEF's.
+     - ``rebuilt`` passes with the Liberty and Verilog entries, added with the first
+       committed files (step 3 run).
    * - DR18
      - The ``min_period`` patch holds a characterised number, so a moved figure makes the
        patch fail to apply and the fault crash.
      - minor
      - ``make views`` regenerates the patch with the Liberty, and a tcltest applies it with
        ``patch --dry-run`` to a copy (section 13).
-     - That tcltest and ``faults`` item ``liberty_min_period_halved`` caught (step 3). Not
-       built yet, and on ``signoff/pending``.
+     - ``tests/views.test`` applies the committed patch with ``patch --dry-run -p1`` to
+       a copy. ``faults`` caught ``liberty_min_period_halved`` by
+       ``spec:kv_tspc_dff_1_min_period`` (0 at the typical corner) in the step 3 run.
    * - DR19
      - ``kv_tspc_dffand2_1`` had no role in the full block, so its ``routed`` item would
        fail with no locked row to cover it.
@@ -311,4 +327,62 @@ not from a review.
      - serious
      - The drawing refuses the first two and keeps the D pin clear of the VDD contacts.
      - ``tests/draw.test`` (a case on each side of each limit) passes.
+
+Step 3 findings
+===============
+
+Faults found while the characteriser, the views and the datasheet were built. They come
+from runs and from reading the code, not from a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it (result so far)
+   * - C1
+     - Leakage taken as the supply's mean 20 ns to 40 ns after each state was set gave
+       1.03 nW for CLK=0, D=0, Q=0 at the typical corner. signoff's DC operating point gave
+       207.8 nW there, with Q still at 0: with the clock held low the storage node settles
+       part way between the rails and the output inverter conducts.
+     - serious
+     - The leakage job takes the DC operating point from the transient's last node
+       voltages. Four states that the operating point loses (an output leaves its level)
+       keep the transient figure, and the Liberty header names them.
+     - signoff's ``arcs`` leakage items pass at both corners (step 3 run), and
+       ``tests/char.test`` compares one kept state with a 200 ns transient.
+   * - C2
+     - A largest time step tied to the input slew (10 ps above 40 ps slews) made light-load
+       output slews 7% to 9% long against a 1 ps run, past signoff's 5% or 2 ps.
+     - serious
+     - The step follows the output's own edge (a fifth of 25 ps plus 3 ps a fF, within 1 and
+       10 ps), with gear integration, ``trtol=1`` and ``reltol=1e-4``.
+     - ``tests/char.test`` compares the chosen step with a 1 ps run at one point. signoff's
+       delay and slew items pass at both corners (step 3 run).
+   * - C3
+     - ``make lib`` takes 176 s for one flop at both corners on two cores. For eight such
+       cells and the 4/5 at three times, that is about 32 minutes, over the 20-minute aim.
+       The four constraint jobs take about half of it, at about 0.15 s a trial.
+     - serious
+     - None yet. The ways to meet it are fewer trials a bisection (trying only the upper
+       end before bisecting), a 3 x 2 grid, and setup and hold of one D edge in one run.
+       Each must keep the ``arcs`` items passing, and is not tried here.
+     - The seconds of each job in *kavel: CI budget*, run F.
+   * - C4
+     - The datasheet's energy per clock cycle added CLK's rise_power to the outputs'
+       entries, which already hold the rising edge that changes the state.
+     - minor
+     - Only CLK's fall_power is added, and the page says why.
+     - ``tests/datasheet.test`` (datasheet-page-7) checks the sum by hand.
+   * - C5
+     - The divide-by-2 stops working at a CLK slew between 2.15 and 2.56 ns at the slow
+       corner and between 1.08 and 1.28 ns at the typical corner, beyond the tables' last
+       slew.
+     - minor
+     - ``max_transition`` is the tables' last slew, 640 ps, and the header states the slew
+       that stops the cell.
+     - The ``slew_limit`` job in every ``make lib``.
 

@@ -2,7 +2,7 @@
    Written by `make lib` (tclsh tools/char.tcl) from ngspice runs on the netlists of
    `signoff extract`; do not edit. Inputs are driven by straight ramps.
    kv_tspc_dff_1: lowest clock rate with every strobed level right (the rate bench's
-     fmin search) 0.221 MHz.
+     fmin search): 0.221 MHz.
    kv_tspc_dff_1: the DC operating point loses the states CLK=0 D=0 Q=1, CLK=0 D=1 Q=1, CLK=1 D=0 Q=1, CLK=1 D=1 Q=0;
      their leakage is the supply's mean 20 ns to 40 ns after the state is set.
    kv_tspc_dff_1: stops at a CLK slew between 2.1527 and 2.56 ns; max_transition is the tables' last slew. */
@@ -100,9 +100,9 @@ library (kavel_slow_1p08V_125C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0048424;
-      rise_capacitance : 0.0047293;
-      fall_capacitance : 0.0049554;
+      capacitance : 0.0048362;
+      rise_capacitance : 0.0047483;
+      fall_capacitance : 0.0049241;
       max_transition : 0.64;
       min_period : 0.2981;
       timing () {
@@ -120,19 +120,19 @@ library (kavel_slow_1p08V_125C) {
       internal_power () {
         rise_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("-0.00034753, -0.0004647, -0.00057557, -0.0006337, -0.00061566, -0.00051095, -0.00022683");
+          values ("-0.00035164, -0.00046343, -0.0005686, -0.00064051, -0.00062562, -0.00051322, -0.00022897");
         }
         fall_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("0.0044242, 0.0043625, 0.0043382, 0.0043136, 0.0043072, 0.0043118, 0.0043962");
+          values ("0.0043972, 0.0043464, 0.0043077, 0.0042973, 0.004311, 0.0043114, 0.004396");
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0018547;
-      rise_capacitance : 0.001946;
-      fall_capacitance : 0.0017635;
+      capacitance : 0.0018484;
+      rise_capacitance : 0.0019419;
+      fall_capacitance : 0.001755;
       max_transition : 0.64;
       timing () {
         related_pin : "CLK";
@@ -181,11 +181,11 @@ library (kavel_slow_1p08V_125C) {
       internal_power () {
         rise_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("0.00062048, 0.00057582, 0.00052791, 0.00048561, 0.00047889, 0.00050445, 0.00064514");
+          values ("0.00061777, 0.00057077, 0.00051243, 0.0004805, 0.00048334, 0.00050463, 0.00064528");
         }
         fall_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("0.0021803, 0.0021562, 0.0021466, 0.0021386, 0.0021322, 0.0021376, 0.0021847");
+          values ("0.0021767, 0.0021524, 0.0021391, 0.0021337, 0.0021308, 0.0021378, 0.0021848");
         }
       }
     }

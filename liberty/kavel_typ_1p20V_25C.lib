@@ -2,7 +2,7 @@
    Written by `make lib` (tclsh tools/char.tcl) from ngspice runs on the netlists of
    `signoff extract`; do not edit. Inputs are driven by straight ramps.
    kv_tspc_dff_1: lowest clock rate with every strobed level right (the rate bench's
-     fmin search) 0.1 MHz.
+     fmin search): at or below the search's floor, 0.1 MHz.
    kv_tspc_dff_1: the DC operating point loses the states CLK=0 D=0 Q=1, CLK=0 D=1 Q=1, CLK=1 D=0 Q=1, CLK=1 D=1 Q=0;
      their leakage is the supply's mean 20 ns to 40 ns after the state is set.
    kv_tspc_dff_1: stops at a CLK slew between 1.0763 and 1.28 ns; max_transition is the tables' last slew. */
@@ -60,7 +60,7 @@ library (kavel_typ_1p20V_25C) {
   }
   cell (kv_tspc_dff_1) {
     area : 21.7728;
-    cell_leakage_power : 52593;
+    cell_leakage_power : 52592;
     leakage_power () {
       when : "!CLK&!D&!Q&Q_N";
       value : 2.0779e+05;
@@ -100,9 +100,9 @@ library (kavel_typ_1p20V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0050327;
-      rise_capacitance : 0.00494;
-      fall_capacitance : 0.0051254;
+      capacitance : 0.0050465;
+      rise_capacitance : 0.0049545;
+      fall_capacitance : 0.0051385;
       max_transition : 0.64;
       min_period : 0.1917;
       timing () {
@@ -120,19 +120,19 @@ library (kavel_typ_1p20V_25C) {
       internal_power () {
         rise_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("-0.00064708, -0.00078129, -0.00092681, -0.0009481, -0.00083385, -0.00054424, 0.00052723");
+          values ("-0.00066906, -0.00079927, -0.00094475, -0.00096656, -0.00084443, -0.00055418, 0.00051563");
         }
         fall_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("0.0054125, 0.0053546, 0.0053138, 0.0053287, 0.0053124, 0.0053711, 0.0056161");
+          values ("0.0054186, 0.0053487, 0.0053054, 0.0053162, 0.005313, 0.0053709, 0.0056163");
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0019275;
-      rise_capacitance : 0.0020207;
-      fall_capacitance : 0.0018344;
+      capacitance : 0.0019301;
+      rise_capacitance : 0.0020197;
+      fall_capacitance : 0.0018406;
       max_transition : 0.64;
       timing () {
         related_pin : "CLK";
@@ -181,11 +181,11 @@ library (kavel_typ_1p20V_25C) {
       internal_power () {
         rise_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("0.00053999, 0.00048136, 0.00040437, 0.00039502, 0.00038989, 0.00050246, 0.00084623");
+          values ("0.00054169, 0.0004813, 0.00040212, 0.00038351, 0.0003892, 0.0005033, 0.00084674");
         }
         fall_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("0.0026808, 0.002652, 0.0026322, 0.0026149, 0.0026088, 0.0026269, 0.0027906");
+          values ("0.0026805, 0.0026547, 0.0026195, 0.0026041, 0.0026122, 0.0026274, 0.0027909");
         }
       }
     }

@@ -28,6 +28,12 @@ namespace eval ::kavel::char::main {
                     error "char: a corner in $file has no $key"
                 }
             }
+            foreach key {vdd temp} {
+                if {![string is double -strict [dict get $corner $key]]} {
+                    error "char: corner [dict get $corner name] in $file has $key\
+                        '[dict get $corner $key]', not a number"
+                }
+            }
         }
         if {$corners eq ""} {
             error "char: $file states no corner"

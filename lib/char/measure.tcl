@@ -416,7 +416,7 @@ namespace eval ::kavel::char {
             set rc [ramp $slew]
             set period [spacing $rc]
             lappend trials [dict create params [dict create rc $rc P $period cl [lindex $loads 0]] \
-                                tstop [expr {($count + 0.5) * $period}] tmax [time_step [lindex $loads 3]]]
+                                tstop [expr {($count + 0.5) * $period}] tmax [time_step [lindex $loads end]]]
         }
         set saved [saved $roles {vdd vclk vd}]
         set waves [run [file join [dict get $job folder] inputs] "inputs of [dict get $roles name]" \
@@ -519,7 +519,7 @@ namespace eval ::kavel::char {
         set trials [list [dict create params [dict create cl [lindex $loads 0]] tstop $b tmax 0.1e-9]]
         set measures {}
         foreach probe $probes {
-            lappend measures "meas tran [probe_name $probe] find v($probe) at=[format %.6g $b]"
+            lappend measures "meas tran [probe_name $probe] find v($probe) at=[format %.6g [expr {$b - 1e-12}]]"
         }
         set deck [deck "leakage of [dict get $roles name]" [dict get $job header] \
                       [dict get $job netlist] $lines $trials $saved]
@@ -588,7 +588,9 @@ namespace eval ::kavel::char {
         set inside 0
         set ports {}
         set nodes {}
-        foreach line [split [::kavel::rate::read_file $netlist] \n] {
+        # continuation lines joined first
+        set text [regsub -all {\n[ \t]*\+} [::kavel::rate::read_file $netlist] " "]
+        foreach line [split $text \n] {
             set words [regexp -all -inline {\S+} $line]
             set first [string tolower [lindex $words 0]]
             if {$first eq ".subckt" && [lindex $words 1] eq $cell} {

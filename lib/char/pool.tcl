@@ -17,20 +17,40 @@ namespace eval ::kavel::char::pool {
         set seconds {}
         set began {}
         set waiting $jobs
+        set names {}
+        foreach job $jobs {
+            set name [dict get $job name]
+            if {$name in $names} {
+                error "char: job $name is listed twice"
+            }
+            lappend names $name
+        }
         set started 0
         set files {}
         while {1} {
+            # A job whose need failed or was not run is not run either, whatever the order.
+            set lost_one 1
+            while {$lost_one} {
+                set lost_one 0
+                set still {}
+                foreach job $waiting {
+                    set name [dict get $job name]
+                    set lost [lmap need [dict get $job needs] {
+                        if {[dict exists $failures $need]} {set need} else continue
+                    }]
+                    if {$lost ne ""} {
+                        dict set failures $name "not run: it needs [join $lost {, }], which failed"
+                        set lost_one 1
+                    } else {
+                        lappend still $job
+                    }
+                }
+                set waiting $still
+            }
             set still {}
             foreach job $waiting {
                 set name [dict get $job name]
                 set needs [dict get $job needs]
-                set lost [lmap need $needs {
-                    if {[dict exists $failures $need]} {set need} else continue
-                }]
-                if {$lost ne ""} {
-                    dict set failures $name "not run: it needs [join $lost {, }], which failed"
-                    continue
-                }
                 set ready [expr {[llength [lmap need $needs {
                     if {[dict exists $results $need]} {set need} else continue
                 }]] == [llength $needs]}]

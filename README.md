@@ -16,18 +16,19 @@ substrate ties under the rails, as the kit's cells do; the row figures are fixed
 
 | cell | what it is | state |
 |---|---|---|
-| `kv_tspc_dff_1` | TSPC D flip-flop, positive edge, Q and Q_N, 12 sites, sized by `doc/sizing.md` | drawn; clean in sign-off's drc, abutment, lvs, pex, lef, original; extracted at the slow corner, hot: fmax 3.355 GHz, fmin 0.221 MHz (`signoff run signoff/kavel.toml` on commit cfc645d, and the CI runs named in `doc/ci_budget.md`) |
+| `kv_tspc_dff_1` | TSPC D flip-flop, positive edge, Q and Q_N, 12 sites, sized as *kv_tspc_dff_1: sizing* states | through every check of its own: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and its spec rows (fmax 3.355 GHz and fmin 0.221 MHz at the slow corner, hot, extracted; right at its `min_period` at both corners). Its datasheet is *kv_tspc_dff_1* in the datasheets folder. |
 
-Every other cell of the library, the block and the characterised views are not built yet;
-each of their checks stands on `signoff/pending` with its reason.
+Every other cell of the library and the block are not built yet; each of their checks
+stands on `signoff/pending` with its reason. The run that gives these results is named in
+*kavel: CI budget*.
 
 ## Tools
 
 - Magic 8.3 with the kit's `ihp-sg13g2.magicrc` (drawing, GDS, LEF)
-- ngspice 45 with the kit's PSP models (benches and characterisation, later steps)
+- ngspice 45 with the kit's PSP models (benches and characterisation)
 - KLayout's Python module, through `$PYTHON_EXE` (reading the kit's cells)
 - OpenROAD and OpenSTA (the routed block and its timing, later steps)
-- Icarus Verilog (the divider's proof, later steps)
+- Icarus Verilog (the Verilog models' tests; the divider's proof, later steps)
 - `tclsh` 8.6 with tcltest and tcllib
 - `signoff`, the project's sign-off command (`signoff help`). Its last line is the verdict:
   only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is on
@@ -44,10 +45,17 @@ path it looked at; no other kit is ever used in its place.
 
 and further:
 
-    make views         # copies built views into the committed folders (lef/)
-    make signoff       # signoff run signoff/kavel.toml
-    make study-sizing  # the sizing study of kv_tspc_dff_1 (long; rewrites the table in doc/sizing.md)
-    bash .ci/run       # what CI runs: tools, make test, make cells, signoff, the pending list
+    make extract       signoff extract of every drawn cell (build/extracted/)
+    make lib           characterises the extracted cells at both corners (build/views/liberty/)
+    make verilog       Verilog models from the committed Liberty (build/views/verilog/)
+    make datasheets SIGNOFF_RUN="signoff run on commit ..."
+                       one page a cell with its layout picture (build/views/doc/)
+    make views         copies LEF, Liberty, Verilog and datasheets into the committed folders
+                       and regenerates the planted min_period fault
+    make signoff       signoff run signoff/kavel.toml
+    make study-sizing  the sizing study of kv_tspc_dff_1 (long; rewrites the table in doc/sizing.md)
+    bash .ci/run       what CI runs: tools, make test, make cells extract lib verilog, a check
+                       that no tracked file changed, signoff, the pending list
 
 ## Rate benches
 
@@ -67,19 +75,35 @@ The flop is run as a divide-by-2 (D from Q_N) for fmax. For fmin its D comes fro
 that changes 100 ps after each edge, because the divide-by-2 loop made ngspice stop with
 "timestep too small" once a leaking node flipped the flop.
 
+A second bench, `period_CELL` (`bench/period.tcl`), reads the cell's `min_period` from the
+committed Liberty of the corner it runs at and clocks the cell at exactly that period with
+the same strobes, cycles and loads. signoff runs it at both corners.
+
+## Characterisation
+
+`make lib` runs the project's own characteriser (`lib/char`, driven by `tools/char.tcl`) on
+the extracted netlists, with a pool of `nproc` ngspice jobs. Its definitions, axes and
+costs are in *kavel: characterisation*. The Liberty follows the
+kit's conventions (ns, pF, 50% delays, 20%-80% slews, straight-ramp inputs), and the Verilog
+models take their `specify` delays, setup and hold from the committed typical Liberty.
+
 Nothing but `make views` writes into a committed folder; everything else writes under
 `build/`, which is never committed, nor are GDS, Magic or extraction files.
 
 ## Layout of the repository
 
     cells/        one Tcl source a cell
-    lib/kavel/    Tcl package kavel: kit lookup, cell loader, Magic drawing helpers
+    lib/kavel/    Tcl package kavel: kit lookup, cell loader, Magic drawing helpers, rate
+                  bench procedures, Liberty reader
+    lib/char/     Tcl package kavel::char: the characteriser
     tech/         row figures (kavel.tcl) and the script that reads them from the kit
-    tools/        Magic entry script, SPICE writer, kit check
-    bench/        rate benches: the command and one fixture a cell
-    lef/          committed LEF, written by Magic through `make views`
+    tools/        Magic entry script, SPICE writer, kit check, characteriser driver, Verilog
+                  and datasheet writers, KLayout picture script, fault patch writer
+    bench/        rate and period benches: the commands and one fixture a cell
+    lef/ liberty/ verilog/
+                  committed views, written through `make views`
     signoff/      kavel.toml, the locked kavel.limits.toml, and pending
     tests/        tcltest suites, tests/faults/*.patch (planted faults, deliberate test bugs),
                   tests/cases/ (inputs the tests use)
-    doc/          the review table, CI budget, sizing study
+    doc/          the review table, CI budget, sizing study, characterisation, datasheets
     study/        simulation studies with their decks (review cases, sizing)

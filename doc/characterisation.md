@@ -1,0 +1,81 @@
+# kavel: characterisation
+
+`make lib` characterises every drawn cell at both locked corners and writes
+`build/views/liberty/kavel_typ_1p20V_25C.lib` and `kavel_slow_1p08V_125C.lib`. It runs
+ngspice on exactly the netlist that signoff simulates (`build/extracted/CELL.spice`, made by
+`make extract` with `signoff extract`), under a header with the kit's `cornerMOSlv.lib`
+section, temperature and supply of the corner. CI runs it on every landing, and signoff's
+`rebuilt` check compares the result with the committed files in `liberty/`. `make views`
+copies them there, makes the Verilog models from them again and regenerates the planted
+`min_period` fault.
+
+The code is the Tcl package `kavel::char` (`lib/char`): deck text and settings in
+`decks.tcl`, the measurements in `measure.tcl`, the job pool in `pool.tcl` and the Liberty
+text in `liberty.tcl`. `tools/char.tcl` lists the jobs and writes the files, and
+`tools/char_job.tcl` runs one job in a child process.
+
+## Jobs
+
+Each cell has a fixed list of twelve jobs at each corner. A job runs in its own folder
+under `build/char/CORNER/CELL/JOB/`, with the kit's `.spiceinit` beside its decks and one
+ngspice thread. The pool starts `nproc` jobs at a time, longest first, and a job that
+needs the delay tables waits for them.
+
+| job | what one ngspice run sweeps | gives |
+|---|---|---|
+| `delay` | 7 CLK slews by 7 loads (`alterparam`, `reset`, `tran`) | CLK-to-Q and CLK-to-Q_N delays and slews, energy of each output edge |
+| `setup_rise`, `setup_fall`, `hold_rise`, `hold_fall` | the 3 x 3 grid of D slew by CLK slew, one bisection step a run | setup and hold of each D edge |
+| `width_high`, `width_low` | 3 CLK slews, storing 0 and 1, one bisection step a run | `min_pulse_width` of CLK |
+| `inputs` | 7 slews, thirteen input events each | pin capacitance of CLK and D, energy of input edges that move no output |
+| `leakage` | eight instances, one for each CLK, D and Q state | leakage of each state |
+| `fmax`, `fmin` | the rate bench's searches at this corner | `min_period`, and the lowest rate for the header |
+| `slew_limit` | the rate bench's divide-by-2 with slow CLK edges | the CLK slew at which the cell stops working |
+
+A job that fails, prints an error, leaves a waveform missing, garbled or short, or finds an
+output that never reaches its level, is named with its message. `make lib` then exits
+non-zero and the corner's file is written without that cell.
+
+## Definitions
+
+The driver is a straight ramp whose 20%-80% time is the table's slew. Delays run from 50%
+of CLK to 50% of the output, and slews are the output's 20%-80% times, both taken from the
+waveform by linear interpolation between time points. Every output carries the table's load
+at once, so CLK-to-Q_N includes Q's load as well. An output must stand within 10% of its
+rail at the end of every trial; otherwise the job fails.
+
+| figure | how it is measured |
+|---|---|
+| delay and slew tables | Three CLK edges a spacing apart store 0, 1 and 0; D moves a quarter spacing before the second and third, with a 20 ps slew. Axes: CLK slews 10, 20, 40, 80, 160, 320, 640 ps and loads 0.5 to 32 fF, doubling. |
+| setup, hold | The time from D's 50% point to CLK's (setup) or from CLK's to D's (hold) at which CLK-to-Q is 10% longer than with D moved a quarter spacing away, and every output ends at its level. Bisection from -1 to +2 times the delay table's CLK-to-Q at that CLK slew and the lightest load, five steps after both ends are tried (a failing end is widened at most three times). The passing end is stated. Grid: 20, 80, 320 ps for both slews, load 0.5 fF. |
+| `min_pulse_width` | The same rule for the width of a CLK high pulse that ends, or a CLK low pulse that starts, an edge storing a new bit. The wider of storing 0 and 1. The bisection starts at the pulse's own ramp, which is the stated width where the cell works there. |
+| capacitance | Charge drawn from the input's source over the edge's spacing, over the swing, at the first slew. `rise_capacitance` and `fall_capacitance` are means over the events of that edge, and `capacitance` their mean. |
+| leakage | A transient sets each state, and the DC operating point from its last node voltages gives the supply's power. A floating dynamic node settles there where its leakage balances. States whose operating point loses an output level have no standing power of their own, and the header names them. Their figure is the supply's mean from 20 ns to 40 ns after the state is set. `cell_leakage_power` is the mean over the eight states. |
+| internal energy | Energy from VDD over the edge's spacing, less leakage over that time, less half of CV2 for each switching output's load. An edge that moves both outputs has its energy split in half between Q's and Q_N's tables. Input pins carry the energy of edges that move no output. |
+| `min_period` | 1/fmax of the rate bench's fmax search at this corner, on the extracted netlist, rounded up at the printed precision (0.1 ps). The bench `period_kv_tspc_dff_1` clocks the cell at exactly this period at both corners. |
+| `max_transition` | The tables' last slew, 640 ps, on CLK and D. The header gives the CLK slew at which the divide-by-2 stops working (bisected on a log scale up to 16 times the last slew), so that the stated limit can be compared with it. |
+| fmin | The rate bench's fmin search at this corner. Liberty has no attribute for it, so it is written in the header's comment. |
+
+The largest time step follows the output's own edge, a fifth of about 25 ps plus 3 ps a fF
+of load, within 1 and 10 ps. With it tied to the input slew, as first planned, the light-load
+slews came out 7% to 9% long against a 1 ps run. Bisection trials compare a delay with a
+reference run at the same step, so they take 10 ps and a shorter spacing.
+
+## What signoff found
+
+`signoff run` re-simulates the Liberty in its `arcs` check and reads it with OpenSTA and
+Yosys in `liberty`. On the extracted `kv_tspc_dff_1`, every delay, slew, setup, hold and
+pulse-width item passed at both corners, and each constraint was shown to work at its stated
+value and to be disturbed 30% short of it. `logic` passed for Liberty and Verilog at both
+corners.
+
+The first leakage figures were transient means 20 ns to 40 ns after each state was set. At
+the typical corner signoff's DC operating point gave 207.8 nW in the state CLK=0, D=0,
+Q=0, where the transient gave 1.03 nW. With the clock held low, the dynamic storage node
+settles part way between the rails and the output inverter draws current while Q still
+reads 0. The DC figure is the one that lasts, so the job now takes it. The datasheet shows
+the resulting spread, from 0.15 nW to 208 nW over the states at the typical corner.
+
+## Cost
+
+`build/char/seconds.txt` lists each job's seconds after every run. Figures for the whole of
+`make lib` on two cores are in *kavel: CI budget*.
