@@ -250,9 +250,9 @@ Round 2
        smaller, aiming at 20 minutes on 2 cores. CI runs ``git diff --exit-code`` after its
        own ``make lib`` (section 7).
      - Brackets of -1 to +2 times the delay table's CLK-to-Q, five steps, 3 x 3 grids.
-       ``make lib`` took 176 s for ``kv_tspc_dff_1`` at both corners on two cores. Scaled
-       to the library (eight cells like it and the 4/5 at three times), that is about 32
-       minutes, over the 20-minute aim: see finding C3. ``tests/char.test`` characterises
+       ``make lib`` took 153 s for ``kv_tspc_dff_1`` at both corners on two cores (run F).
+       Scaled to the library (eight cells like it and the 4/5 at three times), that is about
+       28 minutes, over the 20-minute aim: see finding C3. ``tests/char.test`` characterises
        only at single points.
    * - DR17
      - A ``[[rebuilt]]`` entry for Liberty before any Liberty is committed fails as "no
@@ -363,9 +363,10 @@ from runs and from reading the code, not from a review.
      - ``tests/char.test`` compares the chosen step with a 1 ps run at one point. signoff's
        delay and slew items pass at both corners (step 3 run).
    * - C3
-     - ``make lib`` takes 176 s for one flop at both corners on two cores. For eight such
-       cells and the 4/5 at three times, that is about 32 minutes, over the 20-minute aim.
-       The four constraint jobs take about half of it, at about 0.15 s a trial.
+     - ``make lib`` takes 153 s for one flop at both corners on two cores (304 job-seconds).
+       For eight such cells and the 4/5 at three times, that is about 28 minutes, over the
+       20-minute aim. The four constraint jobs take 137 of the 304 job-seconds, at about
+       0.15 s a trial.
      - serious
      - None yet. The ways to meet it are fewer trials a bisection (trying only the upper
        end before bisecting), a 3 x 2 grid, and setup and hold of one D edge in one run.

@@ -170,6 +170,9 @@ namespace eval ::kavel::test::datasheet {
     test datasheet-page-6 {leakage and its range over the states} {
         regexp -all -inline -line {^\| leakage.*$} [lindex $good 1]
     } {{| leakage, cell_leakage_power (pW) | 150.2 | 160.2 |  |  |} {| leakage over the states (pW) | 140.1 to 170.3 over 8 states | 150.1 to 180.3 over 8 states |  |  |}}
+    test datasheet-page-6b {the highest leakage names its state at each corner} {
+        regexp -inline -line {^Leakage is.*$} [lindex $good 1]
+    } {{Leakage is the supply's standing power in each state of the inputs and outputs (for a state that does not last, the Liberty's header says how it was taken). The highest is 170.3 pW in `CLK&!D&!Q&Q_N` at the typical corner and 180.3 pW in `CLK&!D&!Q&Q_N` at the slow corner.}}
     # typical: (0.0024 + 0.0016) / 2 + (0.0030 + 0.0010) / 2 + 0.0008 pJ, CLK's fall_power
     # only: its rise_power (0.0013) belongs to an edge that changes nothing
     test datasheet-page-7 {energy per cycle sums half of each output's entries and CLK's fall} {

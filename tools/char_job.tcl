@@ -2,8 +2,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require kavel::char
 
-# One characterisation job, in its own folder: job.tcl holds the job, result.tcl gets its
-# result. Any error exits non-zero with the message, and writes no result.
+# job.tcl in, result.tcl out; an error writes no result
 if {[catch {
     if {[llength $argv] != 1} {
         error "usage: tclsh tools/char_job.tcl FOLDER"

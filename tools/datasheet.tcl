@@ -364,6 +364,7 @@ namespace eval ::kavel::datasheet {
         dict set f leakage_states [llength $states]
         dict set f leakage_low [show $low leakage $factors "$file $cell_name leakage_power"]
         dict set f leakage_high [show $high leakage $factors "$file $cell_name leakage_power"]
+        dict set f leakage_high_when $high_when
 
         # internal energy per clock cycle
         set energy 0.0
@@ -783,7 +784,17 @@ namespace eval ::kavel::datasheet {
             }
             lappend lines [row $cells]
         }
+        set highest {}
+        foreach corner {typ slow} column [list $typ $slow] {
+            lappend highest "[dict get $column leakage_high] [dict get $names leakage] in\
+                `[dict get $column leakage_high_when]` at the [dict get $corners $corner label]\
+                corner"
+        }
         lappend lines "" \
+            "Leakage is the supply's standing power in each state of the inputs and outputs\
+             (for a state that does not last, the Liberty's header says how it was taken). The\
+             highest is [join $highest { and }]." \
+            "" \
             "The internal energy per clock cycle is the sum of half of $q's rise_power and\
              fall_power entries and half of $q_n's, all related to $clock at the delay entry, and\
              of $clock's own fall_power entry at the same $clock slew. It is the mean internal\

@@ -1,5 +1,3 @@
-# The planted fault that halves a cell's min_period in a Liberty file: a unified diff with
-# three lines of context, written beside its first lines that say what it is.
 if {[llength $argv] != 3} {
     puts stderr "usage: tclsh tools/fault_min_period.tcl CELL LIBERTY PATCH"
     exit 2
@@ -42,6 +40,7 @@ if {![string is double -strict $value] || $value <= 0} {
 set digits [expr {[string first . $value] < 0 ? 0 : [string length $value] - [string first . $value] - 1}]
 set halved [format %.${digits}f [expr {$value / 2.0}]]
 
+# unified diff, three lines of context
 set first [expr {max(0, $at - 3)}]
 set last [expr {min([llength $lines] - 1, $at + 3)}]
 set count [expr {$last - $first + 1}]

@@ -147,10 +147,7 @@ namespace eval ::kavel::char {
             lappend trials [{*}$make $point [dict get $point reference]] \
                 [{*}$make $point [dict get $point low]] [{*}$make $point [dict get $point high]]
         }
-        set waves [run [file join $folder step_[incr batch]] "$name step $batch" \
-                       [dict get $job header] [dict get $job netlist] \
-                       [dict get [lindex $trials 0] circuit] [lmap t $trials {dict remove $t circuit}] \
-                       [dict get [lindex $trials 0] saved]]
+        set waves [step_run $job $folder $name [incr batch] $trials]
         set state {}
         set i 0
         foreach point $points {
@@ -189,10 +186,7 @@ namespace eval ::kavel::char {
             if {$trials eq ""} {
                 break
             }
-            set waves [run [file join $folder step_[incr batch]] "$name step $batch" \
-                           [dict get $job header] [dict get $job netlist] \
-                           [dict get [lindex $trials 0] circuit] [lmap t $trials {dict remove $t circuit}] \
-                           [dict get [lindex $trials 0] saved]]
+            set waves [step_run $job $folder $name [incr batch] $trials]
             foreach pair $which wave $waves trial $trials {
                 lassign $pair i side
                 set entry [lindex $state $i]
@@ -229,10 +223,7 @@ namespace eval ::kavel::char {
             if {$trials eq ""} {
                 break
             }
-            set waves [run [file join $folder step_[incr batch]] "$name step $batch" \
-                           [dict get $job header] [dict get $job netlist] \
-                           [dict get [lindex $trials 0] circuit] [lmap t $trials {dict remove $t circuit}] \
-                           [dict get [lindex $trials 0] saved]]
+            set waves [step_run $job $folder $name [incr batch] $trials]
             foreach pair $which wave $waves trial $trials {
                 lassign $pair i middle
                 set entry [lindex $state $i]
@@ -249,6 +240,14 @@ namespace eval ::kavel::char {
             lappend result [expr {[dict get $entry low_pass] ? [dict get $entry low] : [dict get $entry high]}]
         }
         return $result
+    }
+
+    # One bisection step: its trials share the first one's circuit and saved vectors.
+    proc step_run {job folder name batch trials} {
+        return [run [file join $folder step_$batch] "$name step $batch" \
+                    [dict get $job header] [dict get $job netlist] \
+                    [dict get [lindex $trials 0] circuit] [lmap t $trials {dict remove $t circuit}] \
+                    [dict get [lindex $trials 0] saved]]
     }
 
     # Judges a constraint or width trial; reference is the reference delay, or "" for the

@@ -18,9 +18,9 @@ substrate ties under the rails, as the kit's cells do; the row figures are fixed
 |---|---|---|
 | `kv_tspc_dff_1` | TSPC D flip-flop, positive edge, Q and Q_N, 12 sites, sized as *kv_tspc_dff_1: sizing* states | through every check of its own: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and its spec rows (fmax 3.355 GHz and fmin 0.221 MHz at the slow corner, hot, extracted; right at its `min_period` at both corners). Its datasheet is *kv_tspc_dff_1* in the datasheets folder. |
 
-Every other cell of the library and the block are not built yet; each of their checks
-stands on `signoff/pending` with its reason. The run that gives these results is named in
-*kavel: CI budget*.
+These results come from the signoff run inside run F of *kavel: CI budget* (commit d33312e),
+which ended SIGNOFF OPEN. Every other cell of the library and the block are not built yet;
+each of their checks stands on `signoff/pending` with its reason.
 
 ## Tools
 

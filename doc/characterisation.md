@@ -63,13 +63,15 @@ reference run at the same step, so they take 10 ps and a shorter spacing.
 ## What signoff found
 
 `signoff run` re-simulates the Liberty in its `arcs` check and reads it with OpenSTA and
-Yosys in `liberty`. On the extracted `kv_tspc_dff_1`, every delay, slew, setup, hold and
-pulse-width item passed at both corners, and each constraint was shown to work at its stated
-value and to be disturbed 30% short of it. `logic` passed for Liberty and Verilog at both
-corners.
+Yosys in `liberty`. In the signoff run inside run F of *kavel: CI budget* (commit d33312e),
+every delay, slew, setup, hold, pulse-width, capacitance, energy and leakage item of the
+extracted `kv_tspc_dff_1` passed at both corners, and each constraint was shown to work at
+its stated value and to be disturbed 30% short of it. `logic` passed for Liberty and Verilog
+at both corners, and `period_kv_tspc_dff_1` gave 1 at both.
 
-The first leakage figures were transient means 20 ns to 40 ns after each state was set. At
-the typical corner signoff's DC operating point gave 207.8 nW in the state CLK=0, D=0,
+The first leakage figures were transient means 20 ns to 40 ns after each state was set. In
+`signoff run --only liberty,arcs,logic,rebuilt` on the working tree before commit 004d309,
+signoff's DC operating point gave 207.8 nW at the typical corner in the state CLK=0, D=0,
 Q=0, where the transient gave 1.03 nW. With the clock held low, the dynamic storage node
 settles part way between the rails and the output inverter draws current while Q still
 reads 0. The DC figure is the one that lasts, so the job now takes it. The datasheet shows
