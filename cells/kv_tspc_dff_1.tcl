@@ -74,6 +74,14 @@ proc ::cell::kv_tspc_dff_1::draw {sizes} {
     foreach {key v} [list wp_clk $wp_clk wp_read $wp_read wp_hold $wp_hold wp_out $wp_out] {
         if {$v > 3.30 - $ypb + 1e-9} { error "kv_tspc_dff_1: $key = $v um does not fit the p row" }
     }
+    # The channel's Metal1 tracks are placed for 0.13 um gates: longer ones break M1.b there.
+    if {abs($l - 0.13) > 1e-9} {
+        error "kv_tspc_dff_1: l = $l um; the channel's Metal1 tracks are placed for 0.13 um gates"
+    }
+    # Below 0.665 um the CLK bus above the p row comes within Gat.b of the x contact's pad.
+    if {$wp_clk < 0.665 - 1e-9} {
+        error "kv_tspc_dff_1: wp_clk = $wp_clk um puts the CLK bus within Gat.b of the x contact"
+    }
     # the CLK contact above the p row stays clear of the VDD rail
     set clock_top [expr {$ypb + $wp_clk + 0.07 + $l / 2.0 + [r cont] / 2.0 + [r metal1_encl]}]
     set rail_bottom [expr {[$t site_height] - [$t rail_width] / 2.0}]

@@ -5,7 +5,17 @@
      fmin search): 0.221 MHz.
    kv_tspc_dff_1: the DC operating point loses the states CLK=0 D=0 Q=1, CLK=0 D=1 Q=1, CLK=1 D=0 Q=1, CLK=1 D=1 Q=0;
      their leakage is the supply's mean 20 ns to 40 ns after the state is set.
-   kv_tspc_dff_1: stops at a CLK slew between 2.1527 and 2.56 ns; max_transition is the tables' last slew. */
+   kv_tspc_dff_1: stops at a CLK slew between 2.1527 and 2.56 ns; max_transition is the tables' last slew.
+   kv_tspc_dffand2_1: lowest clock rate with every strobed level right (the rate bench's
+     fmin search): 0.192 MHz.
+   kv_tspc_dffand2_1: the DC operating point loses the states CLK=0 D1=0 D2=0 Q=1, CLK=0 D1=0 D2=1 Q=1, CLK=0 D1=1 D2=0 Q=1, CLK=0 D1=1 D2=1 Q=1, CLK=1 D1=0 D2=0 Q=1, CLK=1 D1=0 D2=1 Q=1, CLK=1 D1=1 D2=0 Q=1, CLK=1 D1=1 D2=1 Q=0;
+     their leakage is the supply's mean 20 ns to 40 ns after the state is set.
+   kv_tspc_dffand2_1: stops at a CLK slew between 2.1527 and 2.56 ns; max_transition is the tables' last slew.
+   kv_tspc_div2_1: lowest clock rate with every strobed level right (the rate bench's
+     fmin search): at or below the search's floor, 0.1 MHz.
+   kv_tspc_div2_1: the DC operating point loses the states CLK=0 Q=1, CLK=1 Q=0;
+     their leakage is the supply's mean 20 ns to 40 ns after the state is set.
+   kv_tspc_div2_1: stops at a CLK slew between 1.8102 and 2.1527 ns; max_transition is the tables' last slew. */
 library (kavel_slow_1p08V_125C) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -60,14 +70,14 @@ library (kavel_slow_1p08V_125C) {
   }
   cell (kv_tspc_dff_1) {
     area : 21.7728;
-    cell_leakage_power : 2301.3;
+    cell_leakage_power : 2314.4;
     leakage_power () {
       when : "!CLK&!D&!Q&Q_N";
       value : 2852.3;
     }
     leakage_power () {
       when : "!CLK&!D&Q&!Q_N";
-      value : 1631.9;
+      value : 1708.7;
     }
     leakage_power () {
       when : "!CLK&D&!Q&Q_N";
@@ -75,7 +85,7 @@ library (kavel_slow_1p08V_125C) {
     }
     leakage_power () {
       when : "!CLK&D&Q&!Q_N";
-      value : 2075.7;
+      value : 2075.6;
     }
     leakage_power () {
       when : "CLK&!D&!Q&Q_N";
@@ -83,11 +93,11 @@ library (kavel_slow_1p08V_125C) {
     }
     leakage_power () {
       when : "CLK&!D&Q&!Q_N";
-      value : 5194.9;
+      value : 5204.8;
     }
     leakage_power () {
       when : "CLK&D&!Q&Q_N";
-      value : 869.88;
+      value : 887.51;
     }
     leakage_power () {
       when : "CLK&D&Q&!Q_N";
@@ -120,11 +130,11 @@ library (kavel_slow_1p08V_125C) {
       internal_power () {
         rise_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("-0.00035164, -0.00046343, -0.0005686, -0.00064051, -0.00062562, -0.00051322, -0.00022897");
+          values ("-0.00035165, -0.00046344, -0.00056861, -0.00064053, -0.00062564, -0.00051326, -0.00022902");
         }
         fall_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("0.0043972, 0.0043464, 0.0043077, 0.0042973, 0.004311, 0.0043114, 0.004396");
+          values ("0.0043972, 0.0043464, 0.0043077, 0.0042972, 0.004311, 0.0043114, 0.004396");
         }
       }
     }
@@ -181,11 +191,11 @@ library (kavel_slow_1p08V_125C) {
       internal_power () {
         rise_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("0.00061777, 0.00057077, 0.00051243, 0.0004805, 0.00048334, 0.00050463, 0.00064528");
+          values ("0.00061776, 0.00057076, 0.00051242, 0.00048048, 0.00048332, 0.00050459, 0.00064522");
         }
         fall_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("0.0021767, 0.0021524, 0.0021391, 0.0021337, 0.0021308, 0.0021378, 0.0021848");
+          values ("0.0021767, 0.0021524, 0.0021391, 0.0021337, 0.0021307, 0.0021377, 0.0021848");
         }
       }
     }
@@ -257,12 +267,12 @@ library (kavel_slow_1p08V_125C) {
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
             "0.0028537, 0.0028793, 0.0029143, 0.0029652, 0.0030137, 0.0030649, 0.0030988", \
-            "0.0028286, 0.0028518, 0.0028865, 0.0029289, 0.0029971, 0.0030373, 0.0030735", \
+            "0.0028286, 0.0028518, 0.0028865, 0.0029289, 0.0029971, 0.0030372, 0.0030735", \
             "0.0027957, 0.0028121, 0.0028476, 0.0028896, 0.0029529, 0.0030084, 0.0030473", \
             "0.00276, 0.0027797, 0.0028134, 0.0028604, 0.0029195, 0.0029774, 0.0030206", \
             "0.0027189, 0.0027362, 0.0027649, 0.0028067, 0.0028595, 0.0029164, 0.0029664", \
-            "0.0026986, 0.0027122, 0.0027342, 0.0027761, 0.0028254, 0.0028852, 0.0029402", \
-            "0.0027016, 0.0027133, 0.0027339, 0.0027667, 0.0028136, 0.0028679, 0.0029249" \
+            "0.0026986, 0.0027122, 0.0027342, 0.0027761, 0.0028253, 0.0028852, 0.0029402", \
+            "0.0027016, 0.0027133, 0.0027339, 0.0027666, 0.0028136, 0.0028678, 0.0029249" \
           );
         }
         fall_power (energy_7x7) {
@@ -270,12 +280,12 @@ library (kavel_slow_1p08V_125C) {
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
             "0.003808, 0.0038375, 0.0038625, 0.0039145, 0.003979, 0.0040158, 0.0040518", \
-            "0.003746, 0.0037563, 0.0037919, 0.0038402, 0.0039038, 0.003945, 0.0039865", \
-            "0.0036711, 0.0036911, 0.0037173, 0.0037676, 0.0038139, 0.0038613, 0.003905", \
+            "0.003746, 0.0037563, 0.0037918, 0.0038402, 0.0039038, 0.003945, 0.0039865", \
+            "0.0036711, 0.0036911, 0.0037173, 0.0037676, 0.0038139, 0.0038613, 0.0039049", \
             "0.0036115, 0.0036316, 0.0036643, 0.0037097, 0.0037585, 0.0038066, 0.0038401", \
-            "0.0035772, 0.0035967, 0.0036286, 0.0036728, 0.0037213, 0.0037681, 0.0038023", \
-            "0.0035806, 0.0036028, 0.0036366, 0.0036804, 0.0037312, 0.0037825, 0.0038225", \
-            "0.0036648, 0.0036831, 0.0037135, 0.0037576, 0.0038165, 0.0038635, 0.0039116" \
+            "0.0035771, 0.0035967, 0.0036286, 0.0036728, 0.0037213, 0.0037681, 0.0038023", \
+            "0.0035806, 0.0036028, 0.0036366, 0.0036804, 0.0037312, 0.0037825, 0.0038224", \
+            "0.0036648, 0.0036831, 0.0037135, 0.0037576, 0.0038165, 0.0038634, 0.0039115" \
           );
         }
       }
@@ -348,12 +358,12 @@ library (kavel_slow_1p08V_125C) {
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
             "0.003808, 0.0038375, 0.0038625, 0.0039145, 0.003979, 0.0040158, 0.0040518", \
-            "0.003746, 0.0037563, 0.0037919, 0.0038402, 0.0039038, 0.003945, 0.0039865", \
-            "0.0036711, 0.0036911, 0.0037173, 0.0037676, 0.0038139, 0.0038613, 0.003905", \
+            "0.003746, 0.0037563, 0.0037918, 0.0038402, 0.0039038, 0.003945, 0.0039865", \
+            "0.0036711, 0.0036911, 0.0037173, 0.0037676, 0.0038139, 0.0038613, 0.0039049", \
             "0.0036115, 0.0036316, 0.0036643, 0.0037097, 0.0037585, 0.0038066, 0.0038401", \
-            "0.0035772, 0.0035967, 0.0036286, 0.0036728, 0.0037213, 0.0037681, 0.0038023", \
-            "0.0035806, 0.0036028, 0.0036366, 0.0036804, 0.0037312, 0.0037825, 0.0038225", \
-            "0.0036648, 0.0036831, 0.0037135, 0.0037576, 0.0038165, 0.0038635, 0.0039116" \
+            "0.0035771, 0.0035967, 0.0036286, 0.0036728, 0.0037213, 0.0037681, 0.0038023", \
+            "0.0035806, 0.0036028, 0.0036366, 0.0036804, 0.0037312, 0.0037825, 0.0038224", \
+            "0.0036648, 0.0036831, 0.0037135, 0.0037576, 0.0038165, 0.0038634, 0.0039115" \
           );
         }
         fall_power (energy_7x7) {
@@ -361,12 +371,656 @@ library (kavel_slow_1p08V_125C) {
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
             "0.0028537, 0.0028793, 0.0029143, 0.0029652, 0.0030137, 0.0030649, 0.0030988", \
-            "0.0028286, 0.0028518, 0.0028865, 0.0029289, 0.0029971, 0.0030373, 0.0030735", \
+            "0.0028286, 0.0028518, 0.0028865, 0.0029289, 0.0029971, 0.0030372, 0.0030735", \
             "0.0027957, 0.0028121, 0.0028476, 0.0028896, 0.0029529, 0.0030084, 0.0030473", \
             "0.00276, 0.0027797, 0.0028134, 0.0028604, 0.0029195, 0.0029774, 0.0030206", \
             "0.0027189, 0.0027362, 0.0027649, 0.0028067, 0.0028595, 0.0029164, 0.0029664", \
-            "0.0026986, 0.0027122, 0.0027342, 0.0027761, 0.0028254, 0.0028852, 0.0029402", \
-            "0.0027016, 0.0027133, 0.0027339, 0.0027667, 0.0028136, 0.0028679, 0.0029249" \
+            "0.0026986, 0.0027122, 0.0027342, 0.0027761, 0.0028253, 0.0028852, 0.0029402", \
+            "0.0027016, 0.0027133, 0.0027339, 0.0027666, 0.0028136, 0.0028678, 0.0029249" \
+          );
+        }
+      }
+    }
+  }
+  cell (kv_tspc_dffand2_1) {
+    area : 23.5872;
+    cell_leakage_power : 2726.5;
+    leakage_power () {
+      when : "!CLK&!D1&!D2&!Q&Q_N";
+      value : 2802.3;
+    }
+    leakage_power () {
+      when : "!CLK&!D1&!D2&Q&!Q_N";
+      value : 2842.4;
+    }
+    leakage_power () {
+      when : "!CLK&!D1&D2&!Q&Q_N";
+      value : 2869.1;
+    }
+    leakage_power () {
+      when : "!CLK&!D1&D2&Q&!Q_N";
+      value : 1725.5;
+    }
+    leakage_power () {
+      when : "!CLK&D1&!D2&!Q&Q_N";
+      value : 2859.9;
+    }
+    leakage_power () {
+      when : "!CLK&D1&!D2&Q&!Q_N";
+      value : 2955.2;
+    }
+    leakage_power () {
+      when : "!CLK&D1&D2&!Q&Q_N";
+      value : 3518.4;
+    }
+    leakage_power () {
+      when : "!CLK&D1&D2&Q&!Q_N";
+      value : 2437.8;
+    }
+    leakage_power () {
+      when : "CLK&!D1&!D2&!Q&Q_N";
+      value : 1169;
+    }
+    leakage_power () {
+      when : "CLK&!D1&!D2&Q&!Q_N";
+      value : 5982;
+    }
+    leakage_power () {
+      when : "CLK&!D1&D2&!Q&Q_N";
+      value : 1233.1;
+    }
+    leakage_power () {
+      when : "CLK&!D1&D2&Q&!Q_N";
+      value : 5290.3;
+    }
+    leakage_power () {
+      when : "CLK&D1&!D2&!Q&Q_N";
+      value : 1225.9;
+    }
+    leakage_power () {
+      when : "CLK&D1&!D2&Q&!Q_N";
+      value : 4632.7;
+    }
+    leakage_power () {
+      when : "CLK&D1&D2&!Q&Q_N";
+      value : 608.07;
+    }
+    leakage_power () {
+      when : "CLK&D1&D2&Q&!Q_N";
+      value : 1472.5;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D1&D2";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.0048797;
+      rise_capacitance : 0.0047827;
+      fall_capacitance : 0.0049768;
+      max_transition : 0.64;
+      min_period : 0.3146;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_3) {
+          index_1 ("0.02, 0.08, 0.32");
+          values ("0.10497, 0.13333, 0.53333");
+        }
+        fall_constraint (width_3) {
+          index_1 ("0.02, 0.08, 0.32");
+          values ("0.090644, 0.13333, 0.53333");
+        }
+      }
+      internal_power () {
+        rise_power (energy_7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          values ("-0.00036367, -0.00047508, -0.00057986, -0.00065787, -0.00064371, -0.00053132, -0.00024267");
+        }
+        fall_power (energy_7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          values ("0.0045105, 0.0044549, 0.0044092, 0.0043922, 0.0044043, 0.0044018, 0.0044834");
+        }
+      }
+    }
+    pin (D1) {
+      direction : input;
+      capacitance : 0.0026319;
+      rise_capacitance : 0.0027666;
+      fall_capacitance : 0.0024972;
+      max_transition : 0.64;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.02, 0.08, 0.32");
+          values ( \
+            "0.068749, 0.076556, 0.061872", \
+            "0.096873, 0.10073, 0.080433", \
+            "0.1625, 0.17326, 0.11756" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.02, 0.08, 0.32");
+          values ( \
+            "0.10507, 0.12519, 0.20207", \
+            "0.13372, 0.14226, 0.22632", \
+            "0.20536, 0.22761, 0.29906" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.02, 0.08, 0.32");
+          values ( \
+            "0.047759, 0.073973, 0.15357", \
+            "0.033431, 0.056902, 0.12932", \
+            "0.019104, 0.056902, 0.12932" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.02, 0.08, 0.32");
+          values ( \
+            "-0.062499, -0.080585, -0.12374", \
+            "-0.081248, -0.10476, -0.1423", \
+            "-0.12812, -0.14505, -0.1918" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (energy_7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          values ("0.00093856, 0.00088435, 0.00081728, 0.00075562, 0.00072065, 0.00075307, 0.00091308");
+        }
+        fall_power (energy_7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          values ("0.0027192, 0.0026775, 0.0026495, 0.0026334, 0.0026217, 0.0026241, 0.0026605");
+        }
+      }
+    }
+    pin (D2) {
+      direction : input;
+      capacitance : 0.0022558;
+      rise_capacitance : 0.0023352;
+      fall_capacitance : 0.0021764;
+      max_transition : 0.64;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.02, 0.08, 0.32");
+          values ( \
+            "0.078122, 0.088643, 0.061873", \
+            "0.10625, 0.11282, 0.080434", \
+            "0.17187, 0.18534, 0.13612" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.02, 0.08, 0.32");
+          values ( \
+            "0.11952, 0.14241, 0.22637", \
+            "0.14821, 0.1595, 0.25062", \
+            "0.21993, 0.24495, 0.32339" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.02, 0.08, 0.32");
+          values ( \
+            "0.04781, 0.074054, 0.15361", \
+            "0.019124, 0.056964, 0.12935", \
+            "-0.009562, 0.022786, 0.1051" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.02, 0.08, 0.32");
+          values ( \
+            "-0.071872, -0.092672, -0.14231", \
+            "-0.090621, -0.11685, -0.17943", \
+            "-0.14374, -0.1652, -0.22274" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (energy_7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          values ("0.0015658, 0.0015271, 0.0014864, 0.0014437, 0.0014185, 0.0014254, 0.0015033");
+        }
+        fall_power (energy_7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          values ("0.0028078, 0.0027891, 0.002782, 0.0027763, 0.0027722, 0.0027798, 0.0028147");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.032;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.093148, 0.095828, 0.10103, 0.11035, 0.12833, 0.16184, 0.22714", \
+            "0.099998, 0.10266, 0.10782, 0.11753, 0.13524, 0.16885, 0.23419", \
+            "0.11148, 0.11419, 0.11921, 0.12864, 0.1464, 0.17999, 0.24538", \
+            "0.12894, 0.1317, 0.13695, 0.14676, 0.16476, 0.19842, 0.26385", \
+            "0.15712, 0.15991, 0.16515, 0.1749, 0.19287, 0.2266, 0.29206", \
+            "0.19799, 0.20093, 0.20648, 0.21666, 0.23519, 0.26918, 0.33456", \
+            "0.24792, 0.25117, 0.25723, 0.26816, 0.28754, 0.32219, 0.38785" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.043119, 0.045415, 0.050273, 0.060696, 0.082357, 0.12705, 0.21859", \
+            "0.043944, 0.046114, 0.050806, 0.061253, 0.082934, 0.12746, 0.21883", \
+            "0.044895, 0.046949, 0.051771, 0.061908, 0.083551, 0.12785, 0.21917", \
+            "0.045627, 0.047653, 0.05245, 0.062628, 0.084111, 0.12835, 0.21945", \
+            "0.046714, 0.04867, 0.053383, 0.063383, 0.084558, 0.12863, 0.21961", \
+            "0.052558, 0.054185, 0.058357, 0.067789, 0.08801, 0.13042, 0.22019", \
+            "0.063187, 0.064395, 0.067855, 0.076044, 0.095009, 0.13546, 0.22299" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.14786, 0.15036, 0.15533, 0.16456, 0.18161, 0.2141, 0.27739", \
+            "0.15299, 0.15564, 0.1606, 0.16988, 0.18698, 0.21945, 0.28269", \
+            "0.16377, 0.16629, 0.1711, 0.18011, 0.19701, 0.22941, 0.29266", \
+            "0.18229, 0.18485, 0.18977, 0.19898, 0.2161, 0.24847, 0.31169", \
+            "0.21351, 0.21608, 0.22098, 0.23018, 0.24722, 0.27961, 0.3428", \
+            "0.25871, 0.26129, 0.2662, 0.27542, 0.29261, 0.32506, 0.38823", \
+            "0.32022, 0.32281, 0.32775, 0.33702, 0.3542, 0.38665, 0.44978" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.037674, 0.039882, 0.044369, 0.054053, 0.073924, 0.11456, 0.19754", \
+            "0.037839, 0.039937, 0.044541, 0.054146, 0.073912, 0.11463, 0.19761", \
+            "0.037936, 0.04007, 0.044485, 0.054137, 0.073991, 0.11462, 0.19761", \
+            "0.037967, 0.040165, 0.044677, 0.054292, 0.07411, 0.11462, 0.19762", \
+            "0.038145, 0.040135, 0.044815, 0.054376, 0.074163, 0.11471, 0.19764", \
+            "0.038595, 0.0408, 0.04528, 0.05481, 0.074438, 0.11491, 0.19774", \
+            "0.039649, 0.041688, 0.046119, 0.055415, 0.07496, 0.11515, 0.19776" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.0028097, 0.0028338, 0.0028665, 0.002913, 0.0029784, 0.0030224, 0.0030592", \
+            "0.0027858, 0.0028061, 0.0028434, 0.0028899, 0.0029476, 0.0029956, 0.0030323", \
+            "0.0027534, 0.0027729, 0.002805, 0.0028506, 0.0029144, 0.0029679, 0.0030075", \
+            "0.002718, 0.0027372, 0.0027712, 0.0028183, 0.0028806, 0.002932, 0.0029753", \
+            "0.0026777, 0.002695, 0.0027233, 0.0027656, 0.0028179, 0.0028743, 0.0029238", \
+            "0.0026576, 0.0026713, 0.0026932, 0.002735, 0.0027841, 0.0028436, 0.0028982", \
+            "0.0026604, 0.0026722, 0.0026928, 0.0027255, 0.0027722, 0.0028264, 0.0028832" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.0038176, 0.0038297, 0.0038746, 0.0039194, 0.0039707, 0.0040255, 0.0040569", \
+            "0.0037519, 0.0037724, 0.0038043, 0.0038588, 0.0039117, 0.0039529, 0.0039941", \
+            "0.0036886, 0.0037083, 0.0037394, 0.0037839, 0.0038343, 0.003885, 0.0039204", \
+            "0.0036333, 0.0036531, 0.0036855, 0.0037304, 0.0037802, 0.0038282, 0.0038622", \
+            "0.0036008, 0.0036203, 0.003652, 0.0036962, 0.0037429, 0.0037921, 0.0038264", \
+            "0.0036054, 0.0036268, 0.003659, 0.0037027, 0.0037525, 0.0038055, 0.0038459", \
+            "0.003687, 0.0037053, 0.0037355, 0.0037797, 0.0038376, 0.0038853, 0.0039331" \
+          );
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : output;
+      function : "IQN";
+      max_capacitance : 0.032;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.18108, 0.18729, 0.19951, 0.22298, 0.26826, 0.35701, 0.5328", \
+            "0.18626, 0.19256, 0.20479, 0.2283, 0.27364, 0.36239, 0.53813", \
+            "0.19702, 0.20326, 0.2153, 0.23854, 0.28371, 0.37231, 0.5481", \
+            "0.21555, 0.22184, 0.23398, 0.25743, 0.30276, 0.39141, 0.5671", \
+            "0.2468, 0.25306, 0.2652, 0.28863, 0.33388, 0.42254, 0.59823", \
+            "0.29222, 0.29852, 0.31067, 0.33408, 0.37937, 0.46797, 0.64364", \
+            "0.35384, 0.36012, 0.37225, 0.39569, 0.44102, 0.5296, 0.70521" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.021598, 0.024486, 0.03052, 0.04296, 0.067691, 0.11727, 0.21702", \
+            "0.021582, 0.024535, 0.030691, 0.042885, 0.067673, 0.11727, 0.21702", \
+            "0.021281, 0.024564, 0.030404, 0.042698, 0.067768, 0.11725, 0.21702", \
+            "0.021558, 0.024581, 0.030582, 0.042921, 0.067722, 0.11732, 0.21699", \
+            "0.021356, 0.024519, 0.030685, 0.042921, 0.067713, 0.11723, 0.21695", \
+            "0.021651, 0.024541, 0.030539, 0.04282, 0.0678, 0.11719, 0.21696", \
+            "0.021538, 0.024698, 0.030849, 0.042976, 0.067732, 0.11723, 0.21701" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.12968, 0.13631, 0.14924, 0.17374, 0.22181, 0.31544, 0.50095", \
+            "0.13672, 0.14334, 0.1562, 0.18107, 0.22885, 0.32254, 0.50809", \
+            "0.14845, 0.1551, 0.16785, 0.19239, 0.24017, 0.33383, 0.51941", \
+            "0.16612, 0.17282, 0.18578, 0.21069, 0.25868, 0.35236, 0.53797", \
+            "0.19451, 0.20117, 0.21409, 0.23892, 0.28687, 0.38056, 0.56621", \
+            "0.23671, 0.24352, 0.25662, 0.28153, 0.32971, 0.42328, 0.60863", \
+            "0.28922, 0.29627, 0.30976, 0.33525, 0.3837, 0.47732, 0.66247" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.021857, 0.024849, 0.030638, 0.042801, 0.066931, 0.11492, 0.21167", \
+            "0.022037, 0.024952, 0.030754, 0.042807, 0.067002, 0.11502, 0.21174", \
+            "0.0222, 0.025018, 0.031068, 0.042808, 0.066846, 0.11503, 0.21178", \
+            "0.022311, 0.025168, 0.03115, 0.042987, 0.066999, 0.11511, 0.21183", \
+            "0.022237, 0.02522, 0.030942, 0.043041, 0.067045, 0.11512, 0.21176", \
+            "0.023108, 0.025861, 0.031477, 0.043392, 0.067298, 0.1151, 0.21177", \
+            "0.024454, 0.027114, 0.032771, 0.044251, 0.067897, 0.1154, 0.21189" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.0038176, 0.0038297, 0.0038746, 0.0039194, 0.0039707, 0.0040255, 0.0040569", \
+            "0.0037519, 0.0037724, 0.0038043, 0.0038588, 0.0039117, 0.0039529, 0.0039941", \
+            "0.0036886, 0.0037083, 0.0037394, 0.0037839, 0.0038343, 0.003885, 0.0039204", \
+            "0.0036333, 0.0036531, 0.0036855, 0.0037304, 0.0037802, 0.0038282, 0.0038622", \
+            "0.0036008, 0.0036203, 0.003652, 0.0036962, 0.0037429, 0.0037921, 0.0038264", \
+            "0.0036054, 0.0036268, 0.003659, 0.0037027, 0.0037525, 0.0038055, 0.0038459", \
+            "0.003687, 0.0037053, 0.0037355, 0.0037797, 0.0038376, 0.0038853, 0.0039331" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.0028097, 0.0028338, 0.0028665, 0.002913, 0.0029784, 0.0030224, 0.0030592", \
+            "0.0027858, 0.0028061, 0.0028434, 0.0028899, 0.0029476, 0.0029956, 0.0030323", \
+            "0.0027534, 0.0027729, 0.002805, 0.0028506, 0.0029144, 0.0029679, 0.0030075", \
+            "0.002718, 0.0027372, 0.0027712, 0.0028183, 0.0028806, 0.002932, 0.0029753", \
+            "0.0026777, 0.002695, 0.0027233, 0.0027656, 0.0028179, 0.0028743, 0.0029238", \
+            "0.0026576, 0.0026713, 0.0026932, 0.002735, 0.0027841, 0.0028436, 0.0028982", \
+            "0.0026604, 0.0026722, 0.0026928, 0.0027255, 0.0027722, 0.0028264, 0.0028832" \
+          );
+        }
+      }
+    }
+  }
+  cell (kv_tspc_div2_1) {
+    area : 19.9584;
+    cell_leakage_power : 8.2203e+05;
+    leakage_power () {
+      when : "!CLK&!Q&Q_N";
+      value : 2171.7;
+    }
+    leakage_power () {
+      when : "!CLK&Q&!Q_N";
+      value : 1744.8;
+    }
+    leakage_power () {
+      when : "CLK&!Q&Q_N";
+      value : 1672.5;
+    }
+    leakage_power () {
+      when : "CLK&Q&!Q_N";
+      value : 3.2825e+06;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "IQN";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.0051825;
+      rise_capacitance : 0.00528;
+      fall_capacitance : 0.005085;
+      max_transition : 0.64;
+      min_period : 0.2751;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_3) {
+          index_1 ("0.02, 0.08, 0.32");
+          values ("0.10544, 0.13333, 0.53333");
+        }
+        fall_constraint (width_3) {
+          index_1 ("0.02, 0.08, 0.32");
+          values ("0.076598, 0.13333, 0.53333");
+        }
+      }
+      internal_power () {
+        rise_power (energy_7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          values ("0, 0, 0, 0, 0, 0, 0");
+        }
+        fall_power (energy_7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          values ("0.0042529, 0.0041611, 0.0040394, 0.0038751, 0.0035405, 0.002829, 0.0015001");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.032;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.13494, 0.13816, 0.14421, 0.15528, 0.17541, 0.21093, 0.27745", \
+            "0.14342, 0.14682, 0.15306, 0.16439, 0.18447, 0.22058, 0.28726", \
+            "0.15737, 0.16075, 0.16703, 0.1783, 0.19826, 0.23445, 0.30133", \
+            "0.17645, 0.17997, 0.18655, 0.19838, 0.21909, 0.25555, 0.32265", \
+            "0.20584, 0.20938, 0.21599, 0.22791, 0.24883, 0.2854, 0.35262", \
+            "0.25331, 0.257, 0.26385, 0.27603, 0.29714, 0.33385, 0.40102", \
+            "0.31393, 0.31799, 0.32549, 0.33875, 0.36138, 0.39972, 0.46806" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.054826, 0.056776, 0.061074, 0.070836, 0.091505, 0.13396, 0.22278", \
+            "0.056371, 0.058189, 0.062574, 0.072227, 0.092648, 0.13488, 0.22345", \
+            "0.058496, 0.060231, 0.064424, 0.074057, 0.094174, 0.13608, 0.22429", \
+            "0.060252, 0.062004, 0.066211, 0.075699, 0.095915, 0.13747, 0.22517", \
+            "0.061269, 0.062848, 0.067152, 0.076583, 0.096688, 0.1381, 0.22558", \
+            "0.066016, 0.067284, 0.071055, 0.079807, 0.098824, 0.13917, 0.2259", \
+            "0.076936, 0.07792, 0.081127, 0.089242, 0.10752, 0.14619, 0.23029" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.1486, 0.15132, 0.15651, 0.16621, 0.18387, 0.21634, 0.27943", \
+            "0.15383, 0.15661, 0.16186, 0.17155, 0.18917, 0.22175, 0.28482", \
+            "0.16479, 0.16747, 0.17259, 0.18204, 0.19951, 0.232, 0.29512", \
+            "0.18366, 0.18639, 0.19162, 0.20129, 0.21889, 0.25131, 0.31445", \
+            "0.21499, 0.21774, 0.22292, 0.23256, 0.25004, 0.28248, 0.3456", \
+            "0.25996, 0.2627, 0.26791, 0.27759, 0.29526, 0.32786, 0.39103", \
+            "0.32175, 0.32452, 0.32977, 0.33951, 0.35717, 0.38971, 0.45281" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.038514, 0.040737, 0.045296, 0.054807, 0.074009, 0.11379, 0.196", \
+            "0.038407, 0.040663, 0.04532, 0.054737, 0.074124, 0.1138, 0.19606", \
+            "0.038548, 0.040769, 0.045337, 0.05481, 0.074128, 0.11374, 0.19603", \
+            "0.038643, 0.040774, 0.045412, 0.054798, 0.074034, 0.1138, 0.19614", \
+            "0.038679, 0.040884, 0.045443, 0.054839, 0.074103, 0.11385, 0.19617", \
+            "0.038979, 0.041302, 0.045869, 0.055204, 0.07447, 0.11415, 0.19637", \
+            "0.039951, 0.042102, 0.046583, 0.055902, 0.074894, 0.11425, 0.19625" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.0035531, 0.0035599, 0.0035778, 0.0036108, 0.0036245, 0.003606, 0.003495", \
+            "0.0035033, 0.0035194, 0.0035403, 0.0035667, 0.0035871, 0.003573, 0.003464", \
+            "0.0034536, 0.0034651, 0.0034834, 0.003507, 0.0035288, 0.0035137, 0.0034063", \
+            "0.0033786, 0.0033894, 0.0034088, 0.0034301, 0.0034469, 0.003433, 0.0033323", \
+            "0.0032557, 0.0032655, 0.0032813, 0.0033026, 0.0033214, 0.0033055, 0.0032045", \
+            "0.0030554, 0.003063, 0.0030741, 0.0030878, 0.0030968, 0.0030765, 0.0029765", \
+            "0.0027157, 0.0027197, 0.0027263, 0.0027341, 0.0027374, 0.0027095, 0.0026054" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.0047904, 0.0048076, 0.0048296, 0.0048565, 0.004861, 0.0048259, 0.004701", \
+            "0.0046755, 0.0046961, 0.0047152, 0.0047409, 0.00475, 0.0047248, 0.0045978", \
+            "0.0045601, 0.0045739, 0.0045944, 0.0046182, 0.004629, 0.0045899, 0.0044636", \
+            "0.0044438, 0.0044581, 0.0044815, 0.0045029, 0.0045107, 0.0044754, 0.0043479", \
+            "0.0043207, 0.0043345, 0.0043551, 0.0043778, 0.0043849, 0.0043488, 0.0042199", \
+            "0.0041544, 0.0041698, 0.0041906, 0.0042127, 0.0042258, 0.004196, 0.0040705", \
+            "0.0039028, 0.0039155, 0.0039349, 0.0039579, 0.0039766, 0.0039403, 0.0038266" \
+          );
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : output;
+      function : "IQN";
+      max_capacitance : 0.032;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.18228, 0.1887, 0.201, 0.22464, 0.27011, 0.35872, 0.53437", \
+            "0.18754, 0.19396, 0.20633, 0.22997, 0.27546, 0.36414, 0.53978", \
+            "0.1985, 0.20483, 0.21705, 0.24045, 0.28577, 0.37442, 0.55008", \
+            "0.21736, 0.22375, 0.23607, 0.25969, 0.30523, 0.39377, 0.56943", \
+            "0.24873, 0.2551, 0.2674, 0.29097, 0.33639, 0.42494, 0.60059", \
+            "0.29386, 0.30028, 0.3126, 0.33622, 0.38176, 0.47042, 0.6461", \
+            "0.35577, 0.36217, 0.37449, 0.39816, 0.44368, 0.53223, 0.70786" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.021593, 0.024797, 0.030771, 0.042942, 0.067639, 0.11726, 0.21711", \
+            "0.021898, 0.024756, 0.030794, 0.043029, 0.067754, 0.11725, 0.21705", \
+            "0.021871, 0.024741, 0.030788, 0.042976, 0.067752, 0.11738, 0.21713", \
+            "0.021674, 0.024684, 0.030861, 0.042773, 0.067754, 0.11739, 0.21707", \
+            "0.02187, 0.024777, 0.030802, 0.042771, 0.067762, 0.11735, 0.21707", \
+            "0.021827, 0.024759, 0.030872, 0.042871, 0.067809, 0.11742, 0.21716", \
+            "0.022023, 0.024934, 0.030998, 0.043179, 0.067792, 0.11738, 0.21718" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.17476, 0.18189, 0.19558, 0.22161, 0.27132, 0.36619, 0.55251", \
+            "0.18362, 0.19095, 0.20483, 0.23108, 0.28071, 0.3761, 0.56249", \
+            "0.19813, 0.20542, 0.21935, 0.24551, 0.29494, 0.39028, 0.57677", \
+            "0.2177, 0.22515, 0.23935, 0.26608, 0.31621, 0.41172, 0.59831", \
+            "0.24733, 0.25479, 0.26904, 0.29584, 0.34615, 0.44171, 0.62838", \
+            "0.29574, 0.30331, 0.31763, 0.34448, 0.39468, 0.49016, 0.67672", \
+            "0.35893, 0.36689, 0.38194, 0.40981, 0.46123, 0.55751, 0.7443" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.023769, 0.026566, 0.032507, 0.044032, 0.06798, 0.11576, 0.21229", \
+            "0.024001, 0.026912, 0.032578, 0.04441, 0.068172, 0.11584, 0.21238", \
+            "0.024371, 0.027026, 0.032954, 0.044645, 0.068341, 0.11594, 0.21243", \
+            "0.024688, 0.027511, 0.033119, 0.04485, 0.068498, 0.11606, 0.21255", \
+            "0.02482, 0.027662, 0.033223, 0.044964, 0.0686, 0.11614, 0.21258", \
+            "0.025232, 0.028005, 0.033524, 0.044918, 0.068491, 0.11609, 0.2125", \
+            "0.026859, 0.029568, 0.034969, 0.046215, 0.069489, 0.11658, 0.21257" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.0047904, 0.0048076, 0.0048296, 0.0048565, 0.004861, 0.0048259, 0.004701", \
+            "0.0046755, 0.0046961, 0.0047152, 0.0047409, 0.00475, 0.0047248, 0.0045978", \
+            "0.0045601, 0.0045739, 0.0045944, 0.0046182, 0.004629, 0.0045899, 0.0044636", \
+            "0.0044438, 0.0044581, 0.0044815, 0.0045029, 0.0045107, 0.0044754, 0.0043479", \
+            "0.0043207, 0.0043345, 0.0043551, 0.0043778, 0.0043849, 0.0043488, 0.0042199", \
+            "0.0041544, 0.0041698, 0.0041906, 0.0042127, 0.0042258, 0.004196, 0.0040705", \
+            "0.0039028, 0.0039155, 0.0039349, 0.0039579, 0.0039766, 0.0039403, 0.0038266" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.0035531, 0.0035599, 0.0035778, 0.0036108, 0.0036245, 0.003606, 0.003495", \
+            "0.0035033, 0.0035194, 0.0035403, 0.0035667, 0.0035871, 0.003573, 0.003464", \
+            "0.0034536, 0.0034651, 0.0034834, 0.003507, 0.0035288, 0.0035137, 0.0034063", \
+            "0.0033786, 0.0033894, 0.0034088, 0.0034301, 0.0034469, 0.003433, 0.0033323", \
+            "0.0032557, 0.0032655, 0.0032813, 0.0033026, 0.0033214, 0.0033055, 0.0032045", \
+            "0.0030554, 0.003063, 0.0030741, 0.0030878, 0.0030968, 0.0030765, 0.0029765", \
+            "0.0027157, 0.0027197, 0.0027263, 0.0027341, 0.0027374, 0.0027095, 0.0026054" \
           );
         }
       }

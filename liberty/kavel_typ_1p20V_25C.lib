@@ -5,7 +5,17 @@
      fmin search): at or below the search's floor, 0.1 MHz.
    kv_tspc_dff_1: the DC operating point loses the states CLK=0 D=0 Q=1, CLK=0 D=1 Q=1, CLK=1 D=0 Q=1, CLK=1 D=1 Q=0;
      their leakage is the supply's mean 20 ns to 40 ns after the state is set.
-   kv_tspc_dff_1: stops at a CLK slew between 1.0763 and 1.28 ns; max_transition is the tables' last slew. */
+   kv_tspc_dff_1: stops at a CLK slew between 1.0763 and 1.28 ns; max_transition is the tables' last slew.
+   kv_tspc_dffand2_1: lowest clock rate with every strobed level right (the rate bench's
+     fmin search): at or below the search's floor, 0.1 MHz.
+   kv_tspc_dffand2_1: the DC operating point loses the states CLK=0 D1=0 D2=0 Q=1, CLK=0 D1=0 D2=1 Q=1, CLK=0 D1=1 D2=0 Q=1, CLK=0 D1=1 D2=1 Q=1, CLK=1 D1=0 D2=0 Q=1, CLK=1 D1=0 D2=1 Q=1, CLK=1 D1=1 D2=0 Q=1, CLK=1 D1=1 D2=1 Q=0;
+     their leakage is the supply's mean 20 ns to 40 ns after the state is set.
+   kv_tspc_dffand2_1: stops at a CLK slew between 1.28 and 1.5222 ns; max_transition is the tables' last slew.
+   kv_tspc_div2_1: lowest clock rate with every strobed level right (the rate bench's
+     fmin search): at or below the search's floor, 0.1 MHz.
+   kv_tspc_div2_1: the DC operating point loses the states CLK=0 Q=1, CLK=1 Q=0;
+     their leakage is the supply's mean 20 ns to 40 ns after the state is set.
+   kv_tspc_div2_1: stops at a CLK slew between 0.9051 and 1.0763 ns; max_transition is the tables' last slew. */
 library (kavel_typ_1p20V_25C) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -60,14 +70,14 @@ library (kavel_typ_1p20V_25C) {
   }
   cell (kv_tspc_dff_1) {
     area : 21.7728;
-    cell_leakage_power : 52592;
+    cell_leakage_power : 52604;
     leakage_power () {
       when : "!CLK&!D&!Q&Q_N";
       value : 2.0779e+05;
     }
     leakage_power () {
       when : "!CLK&!D&Q&!Q_N";
-      value : 931.08;
+      value : 1000.1;
     }
     leakage_power () {
       when : "!CLK&D&!Q&Q_N";
@@ -83,11 +93,11 @@ library (kavel_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK&!D&Q&!Q_N";
-      value : 1240.1;
+      value : 1240.7;
     }
     leakage_power () {
       when : "CLK&D&!Q&Q_N";
-      value : 146.59;
+      value : 168.76;
     }
     leakage_power () {
       when : "CLK&D&Q&!Q_N";
@@ -120,11 +130,11 @@ library (kavel_typ_1p20V_25C) {
       internal_power () {
         rise_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("-0.00066906, -0.00079927, -0.00094475, -0.00096656, -0.00084443, -0.00055418, 0.00051563");
+          values ("-0.00066907, -0.00079929, -0.00094477, -0.00096657, -0.00084445, -0.00055421, 0.00051558");
         }
         fall_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("0.0054186, 0.0053487, 0.0053054, 0.0053162, 0.005313, 0.0053709, 0.0056163");
+          values ("0.0054185, 0.0053487, 0.0053053, 0.0053162, 0.005313, 0.0053709, 0.0056163");
         }
       }
     }
@@ -181,11 +191,11 @@ library (kavel_typ_1p20V_25C) {
       internal_power () {
         rise_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("0.00054169, 0.0004813, 0.00040212, 0.00038351, 0.0003892, 0.0005033, 0.00084674");
+          values ("0.00054168, 0.00048129, 0.00040211, 0.0003835, 0.00038917, 0.00050327, 0.00084669");
         }
         fall_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("0.0026805, 0.0026547, 0.0026195, 0.0026041, 0.0026122, 0.0026274, 0.0027909");
+          values ("0.0026805, 0.0026547, 0.0026195, 0.0026041, 0.0026122, 0.0026274, 0.0027908");
         }
       }
     }
@@ -259,9 +269,9 @@ library (kavel_typ_1p20V_25C) {
             "0.0034817, 0.0035086, 0.0035602, 0.0036312, 0.0037015, 0.0037617, 0.0037979", \
             "0.003441, 0.003466, 0.0035234, 0.0035793, 0.0036496, 0.0037153, 0.0037617", \
             "0.0033972, 0.003424, 0.0034689, 0.0035282, 0.003597, 0.0036622, 0.0037166", \
-            "0.0033441, 0.0033684, 0.0034047, 0.0034643, 0.0035345, 0.0036052, 0.00366", \
+            "0.0033441, 0.0033683, 0.0034047, 0.0034643, 0.0035345, 0.0036052, 0.00366", \
             "0.0033023, 0.0033284, 0.0033655, 0.0034166, 0.0034807, 0.0035496, 0.0036135", \
-            "0.0033116, 0.003328, 0.0033566, 0.0033999, 0.0034574, 0.0035281, 0.0035859", \
+            "0.0033116, 0.003328, 0.0033565, 0.0033999, 0.0034574, 0.003528, 0.0035859", \
             "0.0033817, 0.0033895, 0.0034056, 0.0034333, 0.00347, 0.0035266, 0.0035842" \
           );
         }
@@ -274,8 +284,8 @@ library (kavel_typ_1p20V_25C) {
             "0.0044195, 0.00444, 0.0044898, 0.0045491, 0.0046043, 0.0046664, 0.0047136", \
             "0.0043726, 0.0043904, 0.0044332, 0.004486, 0.0045486, 0.0046034, 0.0046483", \
             "0.0043597, 0.0043788, 0.0044245, 0.0044838, 0.0045468, 0.0046095, 0.0046591", \
-            "0.0044508, 0.0044721, 0.0045158, 0.0045739, 0.004633, 0.0046931, 0.0047602", \
-            "0.0048029, 0.0048191, 0.0048551, 0.0049115, 0.0049744, 0.0050456, 0.0051135" \
+            "0.0044508, 0.0044721, 0.0045158, 0.0045739, 0.004633, 0.0046931, 0.0047601", \
+            "0.0048029, 0.0048191, 0.0048551, 0.0049114, 0.0049744, 0.0050456, 0.0051135" \
           );
         }
       }
@@ -352,8 +362,8 @@ library (kavel_typ_1p20V_25C) {
             "0.0044195, 0.00444, 0.0044898, 0.0045491, 0.0046043, 0.0046664, 0.0047136", \
             "0.0043726, 0.0043904, 0.0044332, 0.004486, 0.0045486, 0.0046034, 0.0046483", \
             "0.0043597, 0.0043788, 0.0044245, 0.0044838, 0.0045468, 0.0046095, 0.0046591", \
-            "0.0044508, 0.0044721, 0.0045158, 0.0045739, 0.004633, 0.0046931, 0.0047602", \
-            "0.0048029, 0.0048191, 0.0048551, 0.0049115, 0.0049744, 0.0050456, 0.0051135" \
+            "0.0044508, 0.0044721, 0.0045158, 0.0045739, 0.004633, 0.0046931, 0.0047601", \
+            "0.0048029, 0.0048191, 0.0048551, 0.0049114, 0.0049744, 0.0050456, 0.0051135" \
           );
         }
         fall_power (energy_7x7) {
@@ -363,10 +373,654 @@ library (kavel_typ_1p20V_25C) {
             "0.0034817, 0.0035086, 0.0035602, 0.0036312, 0.0037015, 0.0037617, 0.0037979", \
             "0.003441, 0.003466, 0.0035234, 0.0035793, 0.0036496, 0.0037153, 0.0037617", \
             "0.0033972, 0.003424, 0.0034689, 0.0035282, 0.003597, 0.0036622, 0.0037166", \
-            "0.0033441, 0.0033684, 0.0034047, 0.0034643, 0.0035345, 0.0036052, 0.00366", \
+            "0.0033441, 0.0033683, 0.0034047, 0.0034643, 0.0035345, 0.0036052, 0.00366", \
             "0.0033023, 0.0033284, 0.0033655, 0.0034166, 0.0034807, 0.0035496, 0.0036135", \
-            "0.0033116, 0.003328, 0.0033566, 0.0033999, 0.0034574, 0.0035281, 0.0035859", \
+            "0.0033116, 0.003328, 0.0033565, 0.0033999, 0.0034574, 0.003528, 0.0035859", \
             "0.0033817, 0.0033895, 0.0034056, 0.0034333, 0.00347, 0.0035266, 0.0035842" \
+          );
+        }
+      }
+    }
+  }
+  cell (kv_tspc_dffand2_1) {
+    area : 23.5872;
+    cell_leakage_power : 52719;
+    leakage_power () {
+      when : "!CLK&!D1&!D2&!Q&Q_N";
+      value : 2.078e+05;
+    }
+    leakage_power () {
+      when : "!CLK&!D1&!D2&Q&!Q_N";
+      value : 2123.4;
+    }
+    leakage_power () {
+      when : "!CLK&!D1&D2&!Q&Q_N";
+      value : 2.078e+05;
+    }
+    leakage_power () {
+      when : "!CLK&!D1&D2&Q&!Q_N";
+      value : 1005.3;
+    }
+    leakage_power () {
+      when : "!CLK&D1&!D2&!Q&Q_N";
+      value : 2.078e+05;
+    }
+    leakage_power () {
+      when : "!CLK&D1&!D2&Q&!Q_N";
+      value : 2189.4;
+    }
+    leakage_power () {
+      when : "!CLK&D1&D2&!Q&Q_N";
+      value : 2.0781e+05;
+    }
+    leakage_power () {
+      when : "!CLK&D1&D2&Q&!Q_N";
+      value : 1100.1;
+    }
+    leakage_power () {
+      when : "CLK&!D1&!D2&!Q&Q_N";
+      value : 233.78;
+    }
+    leakage_power () {
+      when : "CLK&!D1&!D2&Q&!Q_N";
+      value : 1328.7;
+    }
+    leakage_power () {
+      when : "CLK&!D1&D2&!Q&Q_N";
+      value : 223.72;
+    }
+    leakage_power () {
+      when : "CLK&!D1&D2&Q&!Q_N";
+      value : 1299.8;
+    }
+    leakage_power () {
+      when : "CLK&D1&!D2&!Q&Q_N";
+      value : 223.62;
+    }
+    leakage_power () {
+      when : "CLK&D1&!D2&Q&!Q_N";
+      value : 1052.8;
+    }
+    leakage_power () {
+      when : "CLK&D1&D2&!Q&Q_N";
+      value : -67.261;
+    }
+    leakage_power () {
+      when : "CLK&D1&D2&Q&!Q_N";
+      value : 1588.7;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D1&D2";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.0050874;
+      rise_capacitance : 0.0049964;
+      fall_capacitance : 0.0051785;
+      max_transition : 0.64;
+      min_period : 0.2012;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_3) {
+          index_1 ("0.02, 0.08, 0.32");
+          values ("0.070052, 0.13333, 0.53333");
+        }
+        fall_constraint (width_3) {
+          index_1 ("0.02, 0.08, 0.32");
+          values ("0.060872, 0.13333, 0.53333");
+        }
+      }
+      internal_power () {
+        rise_power (energy_7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          values ("-0.0006915, -0.00082358, -0.00096, -0.00099668, -0.00087162, -0.00057476, 0.0005138");
+        }
+        fall_power (energy_7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          values ("0.0055488, 0.0054742, 0.0054231, 0.0054341, 0.0054245, 0.0054812, 0.0057202");
+        }
+      }
+    }
+    pin (D1) {
+      direction : input;
+      capacitance : 0.0027204;
+      rise_capacitance : 0.0028501;
+      fall_capacitance : 0.0025908;
+      max_transition : 0.64;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.02, 0.08, 0.32");
+          values ( \
+            "0.045002, 0.044123, 0.016502", \
+            "0.069549, 0.068942, 0.028878", \
+            "0.10637, 0.11031, 0.05363" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.02, 0.08, 0.32");
+          values ( \
+            "0.067318, 0.084083, 0.1358", \
+            "0.085677, 0.10701, 0.16839", \
+            "0.14076, 0.15288, 0.20099" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.02, 0.08, 0.32");
+          values ( \
+            "0.030599, 0.049685, 0.10321", \
+            "0.021419, 0.049685, 0.086913", \
+            "0.021419, 0.049685, 0.10321" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.02, 0.08, 0.32");
+          values ( \
+            "-0.040911, -0.055154, -0.082508", \
+            "-0.059321, -0.079973, -0.094884", \
+            "-0.083868, -0.099276, -0.12789" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (energy_7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          values ("0.00090435, 0.0008158, 0.00070186, 0.00064886, 0.00066873, 0.00078176, 0.0011738");
+        }
+        fall_power (energy_7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          values ("0.0033547, 0.0032898, 0.0032503, 0.0032233, 0.0032282, 0.0032263, 0.0033629");
+        }
+      }
+    }
+    pin (D2) {
+      direction : input;
+      capacitance : 0.0023495;
+      rise_capacitance : 0.0024322;
+      fall_capacitance : 0.0022668;
+      max_transition : 0.64;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.02, 0.08, 0.32");
+          values ( \
+            "0.051101, 0.052396, 0.016502", \
+            "0.069497, 0.068943, 0.028879", \
+            "0.11242, 0.11858, 0.066008" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.02, 0.08, 0.32");
+          values ( \
+            "0.076469, 0.095546, 0.15208", \
+            "0.094822, 0.11848, 0.18467", \
+            "0.15906, 0.1758, 0.23355" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.02, 0.08, 0.32");
+          values ( \
+            "0.030588, 0.049684, 0.1032", \
+            "0.012235, 0.038218, 0.086904", \
+            "0.0030588, 0.026753, 0.070609" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.08, 0.32");
+          index_2 ("0.02, 0.08, 0.32");
+          values ( \
+            "-0.047013, -0.063427, -0.094887", \
+            "-0.063365, -0.085489, -0.11964", \
+            "-0.094025, -0.11307, -0.14852" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (energy_7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          values ("0.0017528, 0.001709, 0.0016139, 0.0015626, 0.0015673, 0.0015878, 0.0018397");
+        }
+        fall_power (energy_7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          values ("0.0034669, 0.0034523, 0.0034223, 0.0034085, 0.0034069, 0.0034016, 0.0035188");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.032;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.059992, 0.061697, 0.065028, 0.071106, 0.082482, 0.10389, 0.14559", \
+            "0.065458, 0.067193, 0.070564, 0.076781, 0.088097, 0.10956, 0.15122", \
+            "0.074503, 0.076231, 0.079481, 0.085625, 0.096919, 0.11836, 0.1602", \
+            "0.088247, 0.089992, 0.093333, 0.099493, 0.1107, 0.13222, 0.17395", \
+            "0.10818, 0.11, 0.1135, 0.11986, 0.13124, 0.15281, 0.19455", \
+            "0.13202, 0.13397, 0.13765, 0.14437, 0.15627, 0.17814, 0.21995", \
+            "0.15227, 0.15458, 0.15887, 0.16649, 0.17955, 0.2022, 0.24402" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.029061, 0.030339, 0.033056, 0.039529, 0.053471, 0.08237, 0.14145", \
+            "0.029564, 0.03082, 0.033546, 0.039842, 0.053855, 0.082557, 0.14168", \
+            "0.029965, 0.031238, 0.033903, 0.040299, 0.054196, 0.082796, 0.14184", \
+            "0.030436, 0.031798, 0.034499, 0.040667, 0.054409, 0.083038, 0.14192", \
+            "0.033446, 0.034422, 0.036788, 0.042814, 0.05569, 0.083806, 0.14205", \
+            "0.038475, 0.039127, 0.041297, 0.046743, 0.059125, 0.086055, 0.14323", \
+            "0.051246, 0.051176, 0.052633, 0.056766, 0.067474, 0.091657, 0.14596" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.093229, 0.09477, 0.097793, 0.10332, 0.1136, 0.13309, 0.17097", \
+            "0.097917, 0.099604, 0.10267, 0.10817, 0.11837, 0.13798, 0.17584", \
+            "0.10702, 0.10864, 0.1116, 0.11702, 0.12714, 0.14667, 0.18463", \
+            "0.1223, 0.12387, 0.1269, 0.13232, 0.14258, 0.16206, 0.19996", \
+            "0.14443, 0.146, 0.14905, 0.15466, 0.16498, 0.1845, 0.22231", \
+            "0.17383, 0.17544, 0.17848, 0.18398, 0.19426, 0.21381, 0.25175", \
+            "0.21584, 0.21747, 0.22053, 0.2261, 0.23636, 0.25593, 0.29383" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.024244, 0.025451, 0.028065, 0.03355, 0.045306, 0.069785, 0.11969", \
+            "0.024458, 0.025567, 0.028078, 0.033542, 0.045388, 0.069733, 0.1197", \
+            "0.024512, 0.025622, 0.02818, 0.033631, 0.045416, 0.069822, 0.11974", \
+            "0.024429, 0.025466, 0.028154, 0.033653, 0.045364, 0.069787, 0.11964", \
+            "0.024713, 0.025776, 0.028391, 0.033864, 0.045671, 0.069917, 0.11971", \
+            "0.025324, 0.02645, 0.02893, 0.034306, 0.045873, 0.07011, 0.11982", \
+            "0.026356, 0.027324, 0.029633, 0.035056, 0.046364, 0.070333, 0.11996" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.0034204, 0.0034474, 0.0034979, 0.0035633, 0.0036391, 0.003702, 0.0037448", \
+            "0.0033834, 0.0034104, 0.003457, 0.00352, 0.0035902, 0.0036574, 0.0037008", \
+            "0.0033366, 0.0033654, 0.0034088, 0.0034717, 0.0035405, 0.0036059, 0.0036607", \
+            "0.0032868, 0.0033109, 0.0033475, 0.0034072, 0.0034762, 0.0035475, 0.0036011", \
+            "0.0032455, 0.0032718, 0.0033093, 0.0033614, 0.0034239, 0.0034919, 0.0035587", \
+            "0.0032554, 0.0032716, 0.0033002, 0.0033437, 0.0034011, 0.0034725, 0.0035277", \
+            "0.0033256, 0.0033337, 0.0033498, 0.0033774, 0.0034141, 0.0034707, 0.0035282" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.004619, 0.0046363, 0.0046847, 0.0047439, 0.0048051, 0.0048666, 0.004915", \
+            "0.0045283, 0.0045514, 0.0046004, 0.004657, 0.00472, 0.0047852, 0.00483", \
+            "0.0044481, 0.0044684, 0.0045147, 0.0045739, 0.0046333, 0.0046877, 0.0047385", \
+            "0.0044004, 0.0044227, 0.0044622, 0.0045167, 0.0045794, 0.0046345, 0.0046817", \
+            "0.0043881, 0.0044119, 0.0044524, 0.0045101, 0.004574, 0.0046398, 0.004691", \
+            "0.0044786, 0.0045003, 0.0045411, 0.0046015, 0.0046564, 0.0047192, 0.0047884", \
+            "0.004828, 0.004841, 0.0048803, 0.0049348, 0.0049952, 0.0050704, 0.005137" \
+          );
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : output;
+      function : "IQN";
+      max_capacitance : 0.032;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.11331, 0.11717, 0.12462, 0.13897, 0.16653, 0.22053, 0.32737", \
+            "0.11804, 0.12197, 0.12953, 0.1438, 0.1713, 0.22542, 0.33224", \
+            "0.12714, 0.13101, 0.13847, 0.15267, 0.18009, 0.23411, 0.34104", \
+            "0.14242, 0.14632, 0.15375, 0.16797, 0.19552, 0.2495, 0.35634", \
+            "0.16464, 0.16854, 0.17596, 0.1903, 0.21793, 0.27194, 0.3787", \
+            "0.19411, 0.19799, 0.20548, 0.21971, 0.24725, 0.30121, 0.40821", \
+            "0.23632, 0.24021, 0.24768, 0.26196, 0.28941, 0.34342, 0.45024" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.014013, 0.015948, 0.019432, 0.02736, 0.043285, 0.07556, 0.1399", \
+            "0.014257, 0.015972, 0.019594, 0.0273, 0.04326, 0.075576, 0.1399", \
+            "0.014246, 0.015978, 0.019607, 0.027348, 0.043262, 0.075558, 0.13969", \
+            "0.014029, 0.015731, 0.019567, 0.027284, 0.043267, 0.075541, 0.1399", \
+            "0.014177, 0.015852, 0.019542, 0.027394, 0.043271, 0.075551, 0.13985", \
+            "0.014229, 0.0161, 0.01969, 0.027378, 0.043101, 0.075443, 0.13984", \
+            "0.014476, 0.016195, 0.019743, 0.02749, 0.043335, 0.075554, 0.13971" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.082078, 0.086188, 0.094256, 0.1096, 0.1394, 0.19746, 0.31239", \
+            "0.087696, 0.091834, 0.099903, 0.11537, 0.14509, 0.2032, 0.31808", \
+            "0.096856, 0.10097, 0.10895, 0.12431, 0.154, 0.2121, 0.3271", \
+            "0.11068, 0.11482, 0.12288, 0.13824, 0.16782, 0.22592, 0.34087", \
+            "0.13114, 0.1353, 0.14337, 0.15894, 0.18854, 0.24653, 0.36143", \
+            "0.15608, 0.16039, 0.16871, 0.1844, 0.21424, 0.27229, 0.38701", \
+            "0.17908, 0.1837, 0.19252, 0.20886, 0.23912, 0.29723, 0.4115" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.013908, 0.015726, 0.019071, 0.026353, 0.04113, 0.071201, 0.13074", \
+            "0.013967, 0.015778, 0.019163, 0.026435, 0.041192, 0.071205, 0.13082", \
+            "0.014137, 0.015822, 0.019163, 0.026472, 0.041247, 0.071204, 0.13084", \
+            "0.014215, 0.015844, 0.019227, 0.026507, 0.041233, 0.071082, 0.13085", \
+            "0.014105, 0.015966, 0.019418, 0.026563, 0.041276, 0.071221, 0.13084", \
+            "0.015147, 0.01684, 0.020169, 0.027036, 0.041657, 0.071295, 0.13068", \
+            "0.017015, 0.018546, 0.021549, 0.028169, 0.042246, 0.07175, 0.13087" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.004619, 0.0046363, 0.0046847, 0.0047439, 0.0048051, 0.0048666, 0.004915", \
+            "0.0045283, 0.0045514, 0.0046004, 0.004657, 0.00472, 0.0047852, 0.00483", \
+            "0.0044481, 0.0044684, 0.0045147, 0.0045739, 0.0046333, 0.0046877, 0.0047385", \
+            "0.0044004, 0.0044227, 0.0044622, 0.0045167, 0.0045794, 0.0046345, 0.0046817", \
+            "0.0043881, 0.0044119, 0.0044524, 0.0045101, 0.004574, 0.0046398, 0.004691", \
+            "0.0044786, 0.0045003, 0.0045411, 0.0046015, 0.0046564, 0.0047192, 0.0047884", \
+            "0.004828, 0.004841, 0.0048803, 0.0049348, 0.0049952, 0.0050704, 0.005137" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.0034204, 0.0034474, 0.0034979, 0.0035633, 0.0036391, 0.003702, 0.0037448", \
+            "0.0033834, 0.0034104, 0.003457, 0.00352, 0.0035902, 0.0036574, 0.0037008", \
+            "0.0033366, 0.0033654, 0.0034088, 0.0034717, 0.0035405, 0.0036059, 0.0036607", \
+            "0.0032868, 0.0033109, 0.0033475, 0.0034072, 0.0034762, 0.0035475, 0.0036011", \
+            "0.0032455, 0.0032718, 0.0033093, 0.0033614, 0.0034239, 0.0034919, 0.0035587", \
+            "0.0032554, 0.0032716, 0.0033002, 0.0033437, 0.0034011, 0.0034725, 0.0035277", \
+            "0.0033256, 0.0033337, 0.0033498, 0.0033774, 0.0034141, 0.0034707, 0.0035282" \
+          );
+        }
+      }
+    }
+  }
+  cell (kv_tspc_div2_1) {
+    area : 19.9584;
+    cell_leakage_power : 2.0228e+06;
+    leakage_power () {
+      when : "!CLK&!Q&Q_N";
+      value : 1.3889e+05;
+    }
+    leakage_power () {
+      when : "!CLK&Q&!Q_N";
+      value : 921.88;
+    }
+    leakage_power () {
+      when : "CLK&!Q&Q_N";
+      value : 789.62;
+    }
+    leakage_power () {
+      when : "CLK&Q&!Q_N";
+      value : 7.9508e+06;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "IQN";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.0053845;
+      rise_capacitance : 0.0054994;
+      fall_capacitance : 0.0052697;
+      max_transition : 0.64;
+      min_period : 0.1807;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_3) {
+          index_1 ("0.02, 0.08, 0.32");
+          values ("0.070515, 0.13333, 0.53333");
+        }
+        fall_constraint (width_3) {
+          index_1 ("0.02, 0.08, 0.32");
+          values ("0.051924, 0.13333, 0.53333");
+        }
+      }
+      internal_power () {
+        rise_power (energy_7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          values ("0, 0, 0, 0, 0, 0, 0");
+        }
+        fall_power (energy_7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          values ("0.0041864, 0.0040344, 0.0037977, 0.003389, 0.0025509, 0.0009085, -0.0021641");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.032;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.085699, 0.087731, 0.091648, 0.098747, 0.11161, 0.13438, 0.17689", \
+            "0.092228, 0.094534, 0.098575, 0.10561, 0.11873, 0.14173, 0.18435", \
+            "0.1025, 0.10465, 0.10867, 0.11601, 0.12895, 0.15206, 0.1948", \
+            "0.11691, 0.11911, 0.12326, 0.13081, 0.1441, 0.16724, 0.21001", \
+            "0.1397, 0.14193, 0.1461, 0.15361, 0.16679, 0.19001, 0.23272", \
+            "0.1687, 0.17111, 0.17563, 0.1837, 0.19764, 0.22157, 0.26483", \
+            "0.19599, 0.19869, 0.20368, 0.21253, 0.22751, 0.25263, 0.29654" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.036755, 0.037671, 0.040393, 0.046447, 0.059334, 0.086766, 0.14407", \
+            "0.037704, 0.038673, 0.041353, 0.047406, 0.060096, 0.087333, 0.14458", \
+            "0.038839, 0.039889, 0.04238, 0.048431, 0.060934, 0.088056, 0.14497", \
+            "0.039587, 0.040396, 0.042874, 0.049013, 0.061706, 0.088658, 0.14537", \
+            "0.041318, 0.042003, 0.044324, 0.049947, 0.062365, 0.089038, 0.1454", \
+            "0.046943, 0.047504, 0.049496, 0.054973, 0.066773, 0.092243, 0.14726", \
+            "0.057353, 0.057368, 0.058684, 0.063182, 0.07412, 0.09828, 0.15094" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.094235, 0.095889, 0.099111, 0.10503, 0.1155, 0.13522, 0.17296", \
+            "0.099152, 0.1009, 0.10416, 0.11006, 0.12061, 0.14015, 0.17791", \
+            "0.10849, 0.11018, 0.11334, 0.1191, 0.1297, 0.14935, 0.18708", \
+            "0.12385, 0.12553, 0.12872, 0.13443, 0.1449, 0.16449, 0.20228", \
+            "0.14585, 0.14757, 0.15078, 0.15673, 0.16736, 0.18697, 0.22481", \
+            "0.17541, 0.1771, 0.18032, 0.18619, 0.19682, 0.21642, 0.25417", \
+            "0.2179, 0.21961, 0.22288, 0.22882, 0.23944, 0.25919, 0.29709" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.024808, 0.026116, 0.028735, 0.03415, 0.045493, 0.06945, 0.11883", \
+            "0.024804, 0.026099, 0.028803, 0.034146, 0.045606, 0.069369, 0.11886", \
+            "0.024824, 0.026237, 0.028752, 0.034019, 0.045472, 0.069419, 0.11886", \
+            "0.024973, 0.02619, 0.028639, 0.034066, 0.045622, 0.069358, 0.1189", \
+            "0.025293, 0.026475, 0.029094, 0.034426, 0.045847, 0.069555, 0.11895", \
+            "0.025583, 0.026817, 0.029499, 0.034541, 0.045914, 0.069652, 0.11891", \
+            "0.026467, 0.027605, 0.030125, 0.035438, 0.046555, 0.070067, 0.11915" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.0040982, 0.0041058, 0.004117, 0.0041288, 0.0041093, 0.0040019, 0.0036726", \
+            "0.0040253, 0.0040414, 0.0040499, 0.0040552, 0.004043, 0.0039338, 0.0036073", \
+            "0.0039361, 0.0039431, 0.003954, 0.0039633, 0.0039393, 0.0038259, 0.0035009", \
+            "0.0037913, 0.0037967, 0.0038102, 0.0038148, 0.0037935, 0.0036776, 0.0033524", \
+            "0.0035411, 0.0035464, 0.0035474, 0.0035437, 0.0035045, 0.0033863, 0.0030651", \
+            "0.0031228, 0.0031247, 0.0031217, 0.0031102, 0.0030589, 0.002929, 0.0026023", \
+            "0.0023588, 0.0023511, 0.0023354, 0.0023074, 0.0022402, 0.0020941, 0.0017504" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.0055455, 0.0055509, 0.0055655, 0.0055793, 0.0055212, 0.0053889, 0.0050498", \
+            "0.0053781, 0.0053977, 0.0054143, 0.0054202, 0.0053727, 0.005239, 0.0048957", \
+            "0.0052199, 0.0052278, 0.0052461, 0.0052477, 0.0052149, 0.0050726, 0.0047312", \
+            "0.0050572, 0.0050658, 0.0050818, 0.0050787, 0.0050324, 0.0048923, 0.0045474", \
+            "0.0048472, 0.0048528, 0.0048631, 0.0048752, 0.0048326, 0.0046988, 0.0043564", \
+            "0.0045385, 0.0045473, 0.0045585, 0.0045708, 0.0045151, 0.0043876, 0.0040641", \
+            "0.0040762, 0.0040823, 0.004091, 0.0040927, 0.0040529, 0.00393, 0.0036035" \
+          );
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : output;
+      function : "IQN";
+      max_capacitance : 0.032;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.11468, 0.11863, 0.12623, 0.14069, 0.16824, 0.22235, 0.32911", \
+            "0.1196, 0.12364, 0.13128, 0.14576, 0.17335, 0.2273, 0.33407", \
+            "0.12895, 0.13289, 0.14046, 0.15476, 0.18244, 0.23651, 0.34324", \
+            "0.1443, 0.14826, 0.15583, 0.17011, 0.19766, 0.25169, 0.35846", \
+            "0.16642, 0.17042, 0.17799, 0.19247, 0.22014, 0.27418, 0.381", \
+            "0.19598, 0.19996, 0.20755, 0.22195, 0.24959, 0.30358, 0.41044", \
+            "0.23866, 0.24265, 0.25026, 0.26472, 0.29238, 0.34649, 0.45332" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.014229, 0.016201, 0.019741, 0.027391, 0.043335, 0.075618, 0.13996", \
+            "0.014214, 0.015941, 0.019694, 0.027423, 0.043236, 0.075557, 0.13978", \
+            "0.014219, 0.016153, 0.019616, 0.027369, 0.043343, 0.075592, 0.13983", \
+            "0.014321, 0.016212, 0.019795, 0.027357, 0.043167, 0.075617, 0.13977", \
+            "0.014365, 0.016256, 0.019615, 0.027414, 0.043345, 0.075421, 0.1399", \
+            "0.014379, 0.016031, 0.019945, 0.027417, 0.043266, 0.075425, 0.13999", \
+            "0.014493, 0.01612, 0.019947, 0.027543, 0.043374, 0.075396, 0.13995" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.10973, 0.11417, 0.12279, 0.13901, 0.16996, 0.229, 0.34439", \
+            "0.11649, 0.12123, 0.12998, 0.14614, 0.17732, 0.23648, 0.35194", \
+            "0.12703, 0.13162, 0.14035, 0.15679, 0.18774, 0.24699, 0.3625", \
+            "0.14159, 0.14625, 0.15511, 0.17177, 0.20299, 0.26224, 0.37777", \
+            "0.16467, 0.16932, 0.17816, 0.19472, 0.22576, 0.28499, 0.40048", \
+            "0.19489, 0.1997, 0.2089, 0.22598, 0.25757, 0.31708, 0.4327", \
+            "0.22418, 0.2293, 0.23899, 0.25675, 0.28912, 0.34932, 0.46503" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.014973, 0.016914, 0.020283, 0.027382, 0.041829, 0.071704, 0.13103", \
+            "0.015202, 0.017076, 0.020433, 0.027555, 0.042076, 0.071665, 0.13119", \
+            "0.01554, 0.017221, 0.020601, 0.027726, 0.042133, 0.071766, 0.13109", \
+            "0.015756, 0.017351, 0.020723, 0.027785, 0.042128, 0.07184, 0.13128", \
+            "0.015571, 0.01755, 0.020811, 0.027864, 0.042115, 0.071838, 0.13124", \
+            "0.016659, 0.018259, 0.02158, 0.028447, 0.042465, 0.071982, 0.13125", \
+            "0.01796, 0.019606, 0.022746, 0.029295, 0.043373, 0.072495, 0.13137" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.0055455, 0.0055509, 0.0055655, 0.0055793, 0.0055212, 0.0053889, 0.0050498", \
+            "0.0053781, 0.0053977, 0.0054143, 0.0054202, 0.0053727, 0.005239, 0.0048957", \
+            "0.0052199, 0.0052278, 0.0052461, 0.0052477, 0.0052149, 0.0050726, 0.0047312", \
+            "0.0050572, 0.0050658, 0.0050818, 0.0050787, 0.0050324, 0.0048923, 0.0045474", \
+            "0.0048472, 0.0048528, 0.0048631, 0.0048752, 0.0048326, 0.0046988, 0.0043564", \
+            "0.0045385, 0.0045473, 0.0045585, 0.0045708, 0.0045151, 0.0043876, 0.0040641", \
+            "0.0040762, 0.0040823, 0.004091, 0.0040927, 0.0040529, 0.00393, 0.0036035" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
+          values ( \
+            "0.0040982, 0.0041058, 0.004117, 0.0041288, 0.0041093, 0.0040019, 0.0036726", \
+            "0.0040253, 0.0040414, 0.0040499, 0.0040552, 0.004043, 0.0039338, 0.0036073", \
+            "0.0039361, 0.0039431, 0.003954, 0.0039633, 0.0039393, 0.0038259, 0.0035009", \
+            "0.0037913, 0.0037967, 0.0038102, 0.0038148, 0.0037935, 0.0036776, 0.0033524", \
+            "0.0035411, 0.0035464, 0.0035474, 0.0035437, 0.0035045, 0.0033863, 0.0030651", \
+            "0.0031228, 0.0031247, 0.0031217, 0.0031102, 0.0030589, 0.002929, 0.0026023", \
+            "0.0023588, 0.0023511, 0.0023354, 0.0023074, 0.0022402, 0.0020941, 0.0017504" \
           );
         }
       }

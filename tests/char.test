@@ -53,7 +53,7 @@ namespace eval ::kavel::test::char {
         variable netlist
         variable tmp
         return [dict merge [dict create roles $roles vdd $vdd header $header netlist $netlist \
-                                folder [file join $tmp $name]] [dict create {*}$args]]
+                                folder [file join $tmp $name] arc {}] [dict create {*}$args]]
     }
 
     # The error of a script, or "no error: <result>".
@@ -86,10 +86,65 @@ namespace eval ::kavel::test::char {
     test char-roles-3 {an output with another state is refused} -body {
         other_cell function {kind ff clocked_on CLK next_state D outputs {Q IQ Q_N IQ_N}}
     } -result {char: output Q_N states 'IQ_N', not IQ or IQN}
-    test char-roles-4 {a second data input is refused} -body {
+    test char-roles-4 {a data input that the next state ignores is refused} -body {
         other_cell ports {{CLK input signal} {D input signal} {E input signal}
                           {Q output signal} {Q_N output signal} {VDD inout power} {VSS inout ground}}
-    } -result {char: kv_tspc_dff_1 has data inputs 'D E' and next state 'D'; only a plain D input is characterised}
+    } -result {char: no levels of the other inputs let E alone set the next state of kv_tspc_dff_1}
+
+    # A cell of the same ports with two data inputs and another next state.
+    proc two_inputs {next} {
+        variable cell
+        set changed $cell
+        dict set changed ports {{CLK input signal} {D1 input signal} {D2 input signal}
+            {Q output signal} {Q_N output signal} {VDD inout power} {VSS inout ground}}
+        dict set changed function [list kind ff clocked_on CLK next_state $next outputs {Q IQ Q_N IQN}]
+        return [::kavel::char::roles $changed]
+    }
+    test char-roles-5 {the side levels of an AND and an OR} -body {
+        list [dict get [two_inputs D1&D2] sides] [dict get [two_inputs D1|D2] sides]
+    } -result {{D1 {D2 1} D2 {D1 1}} {D1 {D2 0} D2 {D1 0}}}
+    test char-roles-6 {the next state of an AND with unequal inputs, in both orders} -body {
+        set and [two_inputs D1&D2]
+        lmap levels {{D1 1 D2 0} {D1 0 D2 1} {D1 1 D2 1}} {
+            ::kavel::char::next_state $and $levels
+        }
+    } -result {0 0 1}
+    test char-roles-7 {moving one input ties the other to its side level} -body {
+        set nets [dict get [::kavel::char::moving [two_inputs D1&D2] D2] nets]
+        list [dict get $nets D1] [dict get $nets D2]
+    } -result {vdd d}
+    test char-roles-8 {a next state that names no input is refused} -body {
+        refusal {two_inputs D1&X}
+    } -result {char: next state 'D1&X' of kv_tspc_dff_1 cannot be evaluated}
+
+    # The flop's ports without D, as a toggle.
+    proc toggle {start} {
+        variable cell
+        set changed $cell
+        dict set changed ports {{CLK input signal} {Q output signal} {Q_N output signal}
+            {VDD inout power} {VSS inout ground}}
+        set function {kind ff clocked_on CLK next_state IQN outputs {Q IQ Q_N IQN}}
+        if {$start ne ""} {
+            dict set function start $start
+        }
+        dict set changed function $function
+        return [::kavel::char::roles $changed]
+    }
+    test char-roles-9 {a toggle starts from its stated nodes, and its edges store 1 then 0} -body {
+        set toggled [toggle {s 1}]
+        list [dict get $toggled toggle] [dict get $toggled start] [::kavel::char::edge_bits $toggled] \
+            [::kavel::char::edge_bits [two_inputs D1&D2]]
+    } -result {1 {s 1} {1 0 2 1} {1 1 2 0}}
+    test char-roles-10 {a toggle without power-up nodes is refused} -body {
+        refusal {toggle ""}
+    } -result {char: the toggle cell kv_tspc_dff_1 states no power-up nodes (function key start)}
+    test char-roles-11 {a toggle's circuit sets its power-up nodes} -body {
+        lsearch -inline -all [::kavel::char::circuit [toggle {s 1}] {clk 0}] .ic*
+    } -result [list {.ic v(xdut.s)={vdd}}]
+    test char-roles-12 {a state reads as the clock, the data inputs and the first output} -body {
+        ::kavel::char::state_text [two_inputs D1&D2] {1 0 1 0}
+    } -result {CLK=1 D1=0 D2=1 Q=0}
+
     test char-axes-1 {a slew off the axis is refused} -body {
         list [::kavel::char::table_index {0.02e-9 0.08e-9 0.32e-9} 0.08e-9] \
             [refusal {::kavel::char::table_index {0.02e-9 0.08e-9 0.32e-9} 0.081e-9}]
@@ -547,15 +602,15 @@ namespace eval ::kavel::test::char {
         axes {*}$one_point
     } -body {
         set results [made_up]
-        dict set results delay Q/cell_rise NaN
+        dict set results delay_D Q/cell_rise NaN
         refusal {group $results}
     } -cleanup restore -result {char: Q cell_rise: 'NaN' is not a number}
     test char-liberty-8 {a missing job result fails} -setup {
         axes {*}$one_point
     } -body {
-        set results [dict remove [made_up] hold_fall]
+        set results [dict remove [made_up] hold_fall_D]
         refusal {group $results}
-    } -cleanup restore -result {key "hold_fall" not known in dictionary}
+    } -cleanup restore -result {key "hold_fall_D" not known in dictionary}
 
     # CORNERS OF TOOLS/CHAR.TCL
     # The script runs its main when sourced, so it is sourced in an interpreter of its own

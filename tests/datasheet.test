@@ -265,6 +265,257 @@ namespace eval ::kavel::test::datasheet {
             -slow [variant kavel_slow.lib {{function : "IQN"} {function : "IQ"}}]
     } refused
 
+    # THE MERGED-AND FLOP AND THE TOGGLE
+    # A copy of the repository with stand-ins for both cells' sources and rate fixtures, and
+    # their Liberty cases from the liberty folder of the cases.
+    source [file join $root tests repo_copy.tcl]
+    variable copy [file join $tmp repo]
+    ::kavel::test::copy_repo $root $copy
+    variable liberty_cases [file join $copy tests cases liberty]
+    foreach name {kv_tspc_dffand2_1 kv_tspc_div2_1} short {dffand2 div2} {
+        file copy -force [file join $cases $name.tcl] [file join $copy cells $name.tcl]
+        file copy -force [file join $cases rate_$name.tcl] [file join $copy bench rate_$name.tcl]
+        foreach corner {typ slow} {
+            file copy -force [file join $root tests cases liberty ${short}_$corner.lib] \
+                [file join $liberty_cases ${short}_$corner.lib]
+        }
+    }
+    variable new_cells {
+        kv_tspc_dffand2_1 {short dffand2 width 6.240}
+        kv_tspc_div2_1 {short div2 width 5.760}
+    }
+
+    # As generate, for one of the two cells in the copy.
+    proc generate_new {name args} {
+        variable cases
+        variable copy
+        variable tmp
+        variable png
+        variable new_cells
+        variable liberty_cases
+        set short [dict get $new_cells $name short]
+        set lef [file join $tmp $name.lef]
+        set f [open $lef w]
+        puts $f "MACRO $name\n  CLASS CORE ;\n  SIZE [dict get $new_cells $name width] BY 3.780 ;\nEND $name\nEND LIBRARY"
+        close $f
+        set out [file join $tmp page_new $name.md]
+        file delete -force [file dirname $out]
+        set options [dict create \
+            -run "signoff run on commit 0000000" \
+            -typ [file join $liberty_cases ${short}_typ.lib] \
+            -slow [file join $liberty_cases ${short}_slow.lib] \
+            -kit-typ [file join $cases kit_typ.lib] \
+            -kit-slow [file join $cases kit_slow.lib] \
+            -values [file join $cases values.csv] \
+            -lef $lef \
+            -picture $png \
+            -fast-fmin [file join $copy tests cases datasheet fast_fmin.txt]]
+        foreach {key value} $args {
+            dict set options $key $value
+        }
+        set cmd [list env -u SIGNOFF_RUN [info nameofexecutable] [file join $copy tools datasheet.tcl] \
+                     $name $out {*}$options]
+        if {[catch {exec {*}$cmd 2>@1} message]} {
+            if {[file exists $out]} {
+                return [list 2 "failed, yet wrote $out: $message"]
+            }
+            return [list 1 $message]
+        }
+        return [list 0 [read_text $out]]
+    }
+
+    proc refused_new {name expect args} {
+        lassign [generate_new $name {*}$args] code text
+        if {$code == 1 && [string first $expect $text] >= 0} {
+            return refused
+        }
+        return "exit $code: $text"
+    }
+
+    # A copy of a Liberty case of the liberty folder, changed as variant does.
+    proc liberty_variant {name map} {
+        variable liberty_cases
+        return [variant [file join $liberty_cases $name] $map variant_$name]
+    }
+
+    # The cell source of the copy changed by map for the length of body; returns body's result.
+    proc with_source {name map body} {
+        variable copy
+        set file [file join $copy cells $name.tcl]
+        set f [open $file r]
+        set good [read $f]
+        close $f
+        set text $good
+        foreach {from to} $map {
+            if {[string first $from $text] < 0} {
+                error "source variant of $name: '$from' is not in it"
+            }
+            set text [string map [list $from $to] $text]
+        }
+        set f [open $file w]
+        puts -nonewline $f $text
+        close $f
+        try {
+            return [uplevel 1 $body]
+        } finally {
+            set f [open $file w]
+            puts -nonewline $f $good
+            close $f
+        }
+    }
+
+    variable and_page [generate_new kv_tspc_dffand2_1]
+    test datasheet-and-1 {the AND flop's cases give a page that says what the cell is} -body {
+        lassign $and_page code text
+        if {$code} {
+            return $text
+        }
+        lindex [split $text \n] 3
+    } -result {kv_tspc_dffand2_1 is a positive-edge D flip-flop whose input stage takes D1 AND D2, with outputs Q and Q_N. It is 13 sites wide (LEF SIZE 6.240 by 3.780 um) and its Liberty area is 23.5872 um2.}
+    test datasheet-and-2 {its ports and its function table over all four D1 and D2 levels} -body {
+        regexp -all -inline -line {^\| (?:CLK|D1|D2|no rising edge|rising edge) \|.*$} [lindex $and_page 1]
+    } -result {{| CLK | input | clock, Q takes D1 AND D2 at its rising edge |}\
+                   {| D1 | input | data, ANDed with D2 into the next state |}\
+                   {| D2 | input | data, ANDed with D1 into the next state |}\
+                   {| CLK | D1 | D2 | Q next | Q_N next |}\
+                   {| rising edge | 0 | 0 | 0 | 1 |} {| rising edge | 0 | 1 | 0 | 1 |}\
+                   {| rising edge | 1 | 0 | 0 | 1 |} {| rising edge | 1 | 1 | 1 | 0 |}\
+                   {| no rising edge | any | any | Q | Q_N |}}
+    # D1's setup rise_constraint at entry 1, 1 is 0.02 ns typical and 0.12 ns slow, D2's
+    # 0.06 and 0.16 ns. The kit's columns add sg13g2_and2_1's cell_rise from A (B) at entry
+    # 1, 1 (0.0662 and 0.0711 ns typical, 0.1062 and 0.1111 ns slow) to sg13g2_dfrbp_1's
+    # setup of D rising (0.0651 and 0.1651 ns), and cell_fall (0.0563 and 0.0602 ns, 0.0963 and
+    # 0.1002 ns) to its setup of D falling (0.0751 and 0.1751 ns).
+    test datasheet-and-3 {setup of each data input; the kit's is the gate's delay plus the flop's setup} -body {
+        regexp -all -inline -line {^\| setup, .*$} [lindex $and_page 1]
+    } -result {{| setup, D1 rising (ps) | 20 | 120 | 131.3 | 271.3 |}\
+                   {| setup, D1 falling (ps) | 30 | 130 | 131.4 | 271.4 |}\
+                   {| setup, D2 rising (ps) | 60 | 160 | 136.2 | 276.2 |}\
+                   {| setup, D2 falling (ps) | 70 | 170 | 135.3 | 275.3 |}}
+    test datasheet-and-4 {hold of each data input; none in the kit's columns} -body {
+        regexp -all -inline -line {^\| hold, .*$} [lindex $and_page 1]
+    } -result {{| hold, D1 rising (ps) | -10 | 90 |  |  |} {| hold, D1 falling (ps) | -20 | 80 |  |  |}\
+                   {| hold, D2 rising (ps) | 5 | 105 |  |  |} {| hold, D2 falling (ps) | -5 | 95 |  |  |}}
+    test datasheet-and-5 {area and capacitances; the kit's area is the sum, its D1 and D2 are A and B} -body {
+        regexp -all -inline -line {^\| (?:area|D1 cap|D2 cap).*$} [lindex $and_page 1]
+    } -result {{| area (um2) | 23.5872 | 23.5872 | 61.6896 | 61.6896 |}\
+                   {| D1 capacitance (fF) | 1.4 (rise 1.5, fall 1.3) | 1.3 (rise 1.4, fall 1.2) | 2.54 | 2.43 |}\
+                   {| D2 capacitance (fF) | 1.6 (rise 1.7, fall 1.5) | 1.5 (rise 1.6, fall 1.4) | 2.53 | 2.42 |}}
+    test datasheet-and-6 {the kit's columns name both cells, and the gate's entries are listed} -body {
+        set text [lindex $and_page 1]
+        list [regexp -all {kit's sg13g2_and2_1 and sg13g2_dfrbp_1, (?:typical|slow)} $text] \
+            [regexp -inline -line {^\| D1 and D2 slew and load.*$} $text] \
+            [regexp -all -inline -line {^\| D. slew and CLK slew.*$} $text]
+    } -result {4 {{| D1 and D2 slew and load of sg13g2_and2_1, index_1 and index_2 entries (its delays) |  |  | 18.6 ps, 1 fF (entries 1, 1) | 18.6 ps, 1 fF (entries 1, 1) |}}\
+                   {{| D1 slew and CLK slew, index_1 and index_2 entries (setup, hold) | 20 ps, 20 ps (entries 1, 1) | 20 ps, 20 ps (entries 1, 1) | 18.6 ps, 18.6 ps (entries 1, 1) | 18.6 ps, 18.6 ps (entries 1, 1) |}\
+                    {| D2 slew and CLK slew, index_1 and index_2 entries (setup, hold) | 20 ps, 20 ps (entries 1, 1) | 20 ps, 20 ps (entries 1, 1) | 18.6 ps, 18.6 ps (entries 1, 1) | 18.6 ps, 18.6 ps (entries 1, 1) |}}}
+    test datasheet-and-7 {the page says what the kit's columns sum} -body {
+        set text [lindex $and_page 1]
+        lmap sentence {
+            {The kit has no merged-AND flop. Its way to the same function is sg13g2_and2_1 in front of sg13g2_dfrbp_1}
+            {The setup of D1 (D2) rising is sg13g2_and2_1's cell_rise from A (B) to X plus sg13g2_dfrbp_1's setup of D rising}
+            {read at its index entries nearest to a 20 ps input slew and to sg13g2_dfrbp_1's D capacitance, which is its load}
+        } {expr {[string first $sentence $text] >= 0}}
+    } -result {1 1 1}
+    # typical: (0.00323 + 0.00423) / 2 + (0.00523 + 0.00623) / 2 + 0.0022 pJ; slow: each
+    # output entry 0.001 pJ more and CLK's fall_power 0.0032 pJ
+    test datasheet-and-8 {energy per cycle as for the flop} -body {
+        regexp -inline -line {^\| internal energy.*$} [lindex $and_page 1]
+    } -result {{| internal energy per clock cycle (fJ) | 11.66 | 14.66 |  |  |}}
+    # sg13g2_dfrbp_1's D at 15.5 fF lies nearer the gate's 23.4 fF entry than its 1 fF one:
+    # A's cell_rise there is 0.0672 ns
+    test datasheet-and-9 {the gate's load entry is the one nearest the flop's D capacitance} -body {
+        lassign [generate_new kv_tspc_dffand2_1 -kit-typ [variant kit_typ.lib \
+                    {"capacitance : 0.00154954" "capacitance : 0.0154954"}]] code text
+        if {$code} {
+            return $text
+        }
+        list [regexp -inline -line {^\| setup, D1 rising.*$} $text] \
+            [lindex [split [regexp -inline -line {^\| D1 and D2 slew and load.*$} $text] |] 4]
+    } -result {{{| setup, D1 rising (ps) | 20 | 120 | 132.3 | 271.3 |}} { 18.6 ps, 23.4 fF (entries 1, 2) }}
+    test datasheet-and-10 {a Liberty without pin D2} {
+        refused_new kv_tspc_dffand2_1 {has no pin (D2)} \
+            -slow [liberty_variant dffand2_slow.lib {{pin (D2)} {pin (D3)}}]
+    } refused
+    test datasheet-and-11 {a kit Liberty without sg13g2_and2_1} {
+        refused_new kv_tspc_dffand2_1 {has no cell (sg13g2_and2_1)} \
+            -kit-slow [variant kit_slow.lib {{cell (sg13g2_and2_1)} {cell (sg13g2_and2_2)}}]
+    } refused
+    test datasheet-and-12 {a Liberty whose next_state is D1 alone} {
+        refused_new kv_tspc_dffand2_1 {next_state 'D1', the cell source has 'D1&D2'} \
+            -typ [liberty_variant dffand2_typ.lib {{next_state : "D1&D2"} {next_state : "D1"}}]
+    } refused
+    test datasheet-and-13 {a source on the AND of three inputs} {
+        with_source kv_tspc_dffand2_1 {{next_state  "D1&D2"} {next_state  "D1&D2&D1"}} {
+            refused_new kv_tspc_dffand2_1 {next_state 'D1&D2&D1' is neither one input, the AND of two inputs nor IQN}
+        }
+    } refused
+
+    variable toggle_page [generate_new kv_tspc_div2_1]
+    test datasheet-toggle-1 {the toggle's cases give a page that says what the cell is} -body {
+        lassign $toggle_page code text
+        if {$code} {
+            return $text
+        }
+        lindex [split $text \n] 3
+    } -result {kv_tspc_div2_1 is a positive-edge toggle cell (divide-by-2) with outputs Q and Q_N. It is 12 sites wide (LEF SIZE 5.760 by 3.780 um) and its Liberty area is 21.7728 um2.}
+    test datasheet-toggle-2 {its function: Q next is Q_N, from state 0 at power-up} -body {
+        set text [lindex $toggle_page 1]
+        list {*}[regexp -all -inline -line {^\| (?:CLK|no rising edge|rising edge) \|.*$} $text] \
+            {*}[regexp -inline -line {^The cell has no reset.*$} $text]
+    } -result {{| CLK | input | clock, Q takes Q_N at its rising edge |} {| CLK | Q next | Q_N next |}\
+                   {| rising edge | Q_N | Q |} {| no rising edge | Q | Q_N |}\
+                   {The cell has no reset. Its characterisation and its Verilog model start it in state 0 (Q low), with node s at VDD at power-up.}}
+    test datasheet-toggle-3 {no setup, hold or data rows} -body {
+        set labels {}
+        foreach line [regexp -all -inline -line {^\| [^|]* \|} [lindex $toggle_page 1]] {
+            lappend labels [string trim $line "| "]
+        }
+        lsearch -all -inline -regexp $labels {setup|hold|^D|constraint}
+    } -result {}
+    # Q's cell_rise at entry 2, 4 is 0.513 ns typical and 0.613 ns slow; the energy is
+    # (0.00363 + 0.00463) / 2 + (0.00563 + 0.00663) / 2 + 0.0026 pJ typical, and each entry
+    # 0.001 pJ more with CLK's fall_power 0.0036 pJ slow.
+    test datasheet-toggle-4 {delay and energy per cycle, every cycle a change} -body {
+        regexp -all -inline -line {^\| (?:CLK to Q rise|internal energy).*$} [lindex $toggle_page 1]
+    } -result {{| CLK to Q rise (ps) | 513 | 613 | 150 | 250 |} {| internal energy per clock cycle (fJ) | 12.86 | 15.86 |  |  |}}
+    test datasheet-toggle-5 {its rate limits are signoff's rows of the toggle} -body {
+        regexp -all -inline -line {^\| (?:fmax|fmin) \|.*$} [lindex $toggle_page 1]
+    } -result {{| fmax | slow_1p08V_125C, extracted | 3.781 GHz | signoff run on commit 0000000 |} {| fmin | slow_1p08V_125C, extracted | 0.298 MHz | signoff run on commit 0000000 |}}
+    test datasheet-toggle-6 {the kit's flop stands beside it, and the page says why} -body {
+        set text [lindex $toggle_page 1]
+        list [regexp -all {kit's sg13g2_dfrbp_1, (?:typical|slow)} $text] \
+            [string first "The kit has no toggle cell, so its sg13g2_dfrbp_1" $text]
+    } -match glob -result {4 [0-9]*}
+    test datasheet-toggle-7 {a toggle source without power-up nodes} {
+        with_source kv_tspc_div2_1 {"        start       {s 1}\n" ""} {
+            refused_new kv_tspc_div2_1 {the toggle states no power-up nodes (function key start)}
+        }
+    } refused
+    foreach {name start} {8 {s 2} 9 {s} 10 {s 1 y}} {
+        test datasheet-toggle-$name "a toggle source with start '$start'" {
+            with_source kv_tspc_div2_1 [list "start       {s 1}" "start       {$start}"] {
+                refused_new kv_tspc_div2_1 "start '$start' is not pairs of a node and a level 0 or 1"
+            }
+        } refused
+    }
+    test datasheet-toggle-11 {a toggle whose CLK rise_power at the stated entry is not zero} {
+        refused_new kv_tspc_div2_1 {rise_power entry is 0.0001, not 0} \
+            -slow [liberty_variant div2_slow.lib {{values ("0, 0, 0, 0, 0, 0, 0")} {values ("0, 0.0001, 0, 0, 0, 0, 0")}}]
+    } refused
+    test datasheet-toggle-12 {no fmin row of the toggle} {
+        refused_new kv_tspc_div2_1 {has 0 rows kv_tspc_div2_1_fmin at slow_1p08V_125C} \
+            -values [variant values.csv {"kv_tspc_div2_1_fmin,slow_1p08V_125C,0.298,MHz,layout\n" ""}]
+    } refused
+    test datasheet-toggle-13 {a Liberty whose toggle keeps its state} {
+        refused_new kv_tspc_div2_1 {next_state 'IQ', the cell source has 'IQN'} \
+            -typ [liberty_variant div2_typ.lib {{next_state : "IQN"} {next_state : "IQ"}}]
+    } refused
+    test datasheet-toggle-14 {a Liberty without the toggle's pin Q_N} {
+        refused_new kv_tspc_div2_1 {has no pin (Q_N)} \
+            -typ [liberty_variant div2_typ.lib {{pin (Q_N)} {pin (QB)}}]
+    } refused
+
     # THE PICTURE
     # The kit's own flop from the kit's GDS: the cell's own GDS is not built in a clean
     # checkout. Well under a second a run.

@@ -56,24 +56,47 @@ namespace eval ::kavel::char::main {
         return $count
     }
 
-    # The fixed list of jobs of a cell at a corner, longest first.
-    proc jobs {cell corner} {
-        set jobs {}
-        foreach {kind arc needs} {
-            fmin {} {}  fmax {} {}  delay {} {}  slew_limit {} {}  inputs {} {}  leakage {} {}
-            constraint {setup rise} delay  constraint {setup fall} delay
-            constraint {hold rise} delay   constraint {hold fall} delay
-            width high delay  width low delay
-        } {
-            set name $kind
-            if {$kind eq "constraint"} {
-                set name [join $arc _]
-            } elseif {$kind eq "width"} {
-                set name width_$arc
+    # The fixed list of jobs of a cell, longest first: for every data input its delay
+    # tables (moving that input), input figures, setup and hold; for a toggle, none of these
+    # but one delay and one input job.
+    proc jobs {roles} {
+        set data [dict get $roles data]
+        set jobs [list [job fmin] [job fmax]]
+        if {$data eq ""} {
+            lappend jobs [job delay delay {}]
+            set first delay
+        } else {
+            foreach pin $data {
+                lappend jobs [job delay_$pin delay $pin]
             }
-            lappend jobs [dict create name $name kind $kind arc $arc needs $needs]
+            set first delay_[lindex $data 0]
+        }
+        lappend jobs [job slew_limit]
+        if {$data eq ""} {
+            lappend jobs [job inputs inputs {}]
+        }
+        foreach pin $data {
+            lappend jobs [job inputs_$pin inputs $pin]
+        }
+        lappend jobs [job leakage]
+        foreach pin $data {
+            foreach kind {setup hold} {
+                foreach edge {rise fall} {
+                    lappend jobs [job ${kind}_${edge}_$pin constraint [list $kind $edge $pin] delay_$pin]
+                }
+            }
+        }
+        foreach kind {high low} {
+            lappend jobs [job width_$kind width [list $kind [lindex $data 0]] $first]
         }
         return $jobs
+    }
+
+    proc job {name {kind ""} {arc {}} {needs {}}} {
+        if {$kind eq ""} {
+            set kind $name
+        }
+        return [dict create name $name kind $kind arc $arc needs $needs]
     }
 
     proc main {argv} {
@@ -105,7 +128,7 @@ namespace eval ::kavel::char::main {
                         error "char: $name has no [file tail $path] ($path)"
                     }
                 }
-                foreach job [jobs $cell $corner] {
+                foreach job [jobs [::kavel::char::roles $cell]] {
                     set folder [file join $build $cname $name [dict get $job name]]
                     lappend all [dict merge $job [dict create \
                         name $cname/$name/[dict get $job name] \
@@ -158,7 +181,7 @@ namespace eval ::kavel::char::main {
                     continue
                 }
                 lappend groups $group
-                lappend notes {*}[notes $name $own]
+                lappend notes {*}[notes $name $own [::kavel::char::roles $cell]]
             }
             set f [open [file join $out kavel_$cname.lib.tmp] w]
             puts -nonewline $f [::kavel::char::library_text $corner $notes $groups]
@@ -169,7 +192,7 @@ namespace eval ::kavel::char::main {
     }
 
     # What Liberty has no attribute for: the lowest rate, and the CLK slew that stops the cell.
-    proc notes {name own} {
+    proc notes {name own roles} {
         set fmin [dict get $own fmin fmin_mhz]
         set floor [expr {[lindex $::kavel::rate::fmin_ends 0] / 1e6}]
         if {$fmin <= $floor} {
@@ -181,10 +204,7 @@ namespace eval ::kavel::char::main {
                        "  fmin search): $rate."]
         set lost [dict get $own leakage lost]
         if {$lost ne ""} {
-            set states [lmap state $lost {
-                lassign $state c d q
-                format "CLK=%s D=%s Q=%s" $c $d $q
-            }]
+            set states [lmap state $lost {::kavel::char::state_text $roles $state}]
             lappend lines "$name: the DC operating point loses the states [join $states {, }];" \
                 "  their leakage is the supply's mean 20 ns to 40 ns after the state is set."
         }

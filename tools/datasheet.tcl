@@ -22,6 +22,8 @@ namespace eval ::kavel::datasheet {
               kit sg13g2_stdcell_slow_1p08V_125C.lib}
     }
     variable kit_cell sg13g2_dfrbp_1
+    variable kit_data D
+    variable kit_and sg13g2_and2_1
     variable signoff_corner slow_1p08V_125C
     variable fast_corner {ff 1.32 125}
 
@@ -231,8 +233,9 @@ namespace eval ::kavel::datasheet {
 
     # READING ONE LIBERTY
     # The figures of cell in one Liberty; kit selects the figures the kit's cell is
-    # compared on. Returns a dict of figures (as shown) and entries (their index entries).
-    proc figures {file cell_name clock edge outputs inputs {kit 0}} {
+    # compared on, and gate, for the kit, names an AND gate in front of it (gate_in_front).
+    # Returns a dict of figures (as shown) and entries (their index entries).
+    proc figures {file cell_name clock edge outputs inputs {kit 0} {gate ""}} {
         variable clock_slew
         variable data_slew
         variable load
@@ -287,34 +290,41 @@ namespace eval ::kavel::datasheet {
             dict set f $key [show [entry $file $t $ti $tj] time $factors "$file $cell_name $q $kind"]
         }
 
-        # setup and hold
-        lassign $inputs d
-        set d_pin [ask $file "pin $d" ::kavel::liberty::pin $cell $d]
-        set setup [timing $file $d_pin $clock setup_$edge "$cell_name $d"]
-        set first [table $file $setup rise_constraint "$cell_name $d setup"]
-        set ci [nearest [dict get $first index_1] [expr {$data_slew / [dict get $factors time]}] \
-                    "$file $cell_name $d setup rise_constraint index_1"]
-        set cj [nearest [dict get $first index_2] [expr {$clock_slew / [dict get $factors time]}] \
-                    "$file $cell_name $d setup rise_constraint index_2"]
-        set d_slew [lindex [dict get $first index_1] $ci]
-        set c_slew [lindex [dict get $first index_2] $cj]
-        dict set f entries constraint [list [show $d_slew time $factors "index"] \
-                                           [show $c_slew time $factors "index"] \
-                                           [expr {$ci + 1}] [expr {$cj + 1}]]
-        foreach {type group} [list setup $setup hold [timing $file $d_pin $clock hold_$edge \
-                                                           "$cell_name $d"]] {
-            foreach {kind key} [list rise_constraint ${type}_rise fall_constraint ${type}_fall] {
-                set t [table $file $group $kind "$cell_name $d $type"]
-                set ti [position [dict get $t index_1] $d_slew "$file $cell_name $d $type $kind index_1"]
-                set tj [position [dict get $t index_2] $c_slew "$file $cell_name $d $type $kind index_2"]
-                dict set f $key [show [entry $file $t $ti $tj] time $factors \
-                                     "$file $cell_name $d $type $kind"]
+        # setup and hold of each data input
+        set data_pins {}
+        foreach d $inputs {
+            set d_pin [ask $file "pin $d" ::kavel::liberty::pin $cell $d]
+            dict set data_pins $d $d_pin
+            set setup [timing $file $d_pin $clock setup_$edge "$cell_name $d"]
+            set first [table $file $setup rise_constraint "$cell_name $d setup"]
+            set ci [nearest [dict get $first index_1] [expr {$data_slew / [dict get $factors time]}] \
+                        "$file $cell_name $d setup rise_constraint index_1"]
+            set cj [nearest [dict get $first index_2] [expr {$clock_slew / [dict get $factors time]}] \
+                        "$file $cell_name $d setup rise_constraint index_2"]
+            set d_slew [lindex [dict get $first index_1] $ci]
+            set c_slew [lindex [dict get $first index_2] $cj]
+            dict set f entries constraint/$d [list [show $d_slew time $factors "index"] \
+                                                  [show $c_slew time $factors "index"] \
+                                                  [expr {$ci + 1}] [expr {$cj + 1}]]
+            foreach {type group} [list setup $setup hold [timing $file $d_pin $clock hold_$edge \
+                                                               "$cell_name $d"]] {
+                foreach {kind key} [list rise_constraint ${type}_rise fall_constraint ${type}_fall] {
+                    set t [table $file $group $kind "$cell_name $d $type"]
+                    set ti [position [dict get $t index_1] $d_slew "$file $cell_name $d $type $kind index_1"]
+                    set tj [position [dict get $t index_2] $c_slew "$file $cell_name $d $type $kind index_2"]
+                    dict set f $key/$d [show [entry $file $t $ti $tj] time $factors \
+                                           "$file $cell_name $d $type $kind"]
+                }
             }
         }
 
         # capacitances
         set clock_pin [ask $file "pin $clock" ::kavel::liberty::pin $cell $clock]
-        foreach {pin name} [list $clock_pin $clock $d_pin $d] {
+        set pins [list $clock_pin $clock]
+        dict for {d d_pin} $data_pins {
+            lappend pins $d_pin $d
+        }
+        foreach {pin name} $pins {
             set text [show [attribute $file $pin capacitance "$cell_name $name"] capacitance $factors \
                           "$file $cell_name $name capacitance"]
             if {!$kit} {
@@ -325,6 +335,13 @@ namespace eval ::kavel::datasheet {
                 append text " (rise $rise, fall $fall)"
             }
             dict set f capacitance_$name $text
+        }
+        if {$gate ne ""} {
+            if {[llength $inputs] != 1} {
+                error "datasheet: $file: the gate in front of $cell_name needs one data input,\
+                       not '$inputs'"
+            }
+            set f [gate_in_front $file $lib $factors $f $cell_name [lindex $inputs 0] $gate]
         }
         if {$kit} {
             return $f
@@ -391,6 +408,17 @@ namespace eval ::kavel::datasheet {
             set value [number [entry $file $t $ti] "$file $cell_name $clock $kind entry"]
             set energy [expr {$energy + $value}]
         }
+        # Every active edge of a toggle changes its state, so the outputs' entries must hold
+        # all of that edge's energy.
+        if {[llength $inputs] == 0} {
+            set t [table $file $group rise_power "$cell_name $clock internal_power"]
+            set ti [position [dict get $t index_1] $slew "$file $cell_name $clock rise_power index_1"]
+            set value [number [entry $file $t $ti] "$file $cell_name $clock rise_power entry"]
+            if {$value != 0} {
+                error "datasheet: $file: $cell_name has no data input, so every $edge $clock edge\
+                       changes its state, yet $clock's rise_power entry is $value, not 0"
+            }
+        }
         dict set f energy [computed [expr {$energy * [dict get $factors energy] \
                                                / [dict get $shown energy]}]]
 
@@ -410,6 +438,81 @@ namespace eval ::kavel::datasheet {
         }
         dict set f functions $functions
         return $f
+    }
+
+    # The kit's AND gate in front of its flop, as the kit's way to a flop on an AND of
+    # inputs. gate is {cell pins}, pins the cell's data inputs in the order of the gate's
+    # inputs; the flop's figures f of its data input d become those of the pair. The gate's
+    # delay is read at its entries nearest to the data slew and to the capacitance of d, its
+    # load, and added to the flop's setup for the same edge.
+    proc gate_in_front {file lib factors f flop_name d gate} {
+        variable data_slew
+        lassign $gate gate_name pins
+        set flop [ask $file "cell $flop_name" ::kavel::liberty::cell $lib $flop_name]
+        set cell [ask $file "cell $gate_name" ::kavel::liberty::cell $lib $gate_name]
+        set inputs {}
+        set outputs {}
+        foreach pin [::kavel::liberty::groups $cell pin] {
+            switch -- [::kavel::liberty::attr $pin direction ""] {
+                input {lappend inputs [dict get $pin name]}
+                output {lappend outputs [dict get $pin name]}
+            }
+        }
+        if {[llength $inputs] != [llength $pins] || [llength $outputs] != 1} {
+            error "datasheet: $file: $gate_name has inputs '$inputs' and outputs '$outputs',\
+                   not [llength $pins] inputs and one output"
+        }
+        set load [number [attribute $file [ask $file "pin $d" ::kavel::liberty::pin $flop $d] \
+                              capacitance "$flop_name $d"] "$file $flop_name $d capacitance"]
+        set out [ask $file "pin [lindex $outputs 0]" ::kavel::liberty::pin $cell [lindex $outputs 0]]
+        dict set f gate [list $gate_name $inputs [lindex $outputs 0]]
+        dict set f area [plus [number [attribute $file $cell area $gate_name] "$file $gate_name area"] \
+                             [dict get $f area]]
+        set at {}
+        foreach input $inputs pin $pins {
+            set what "$gate_name [lindex $outputs 0] from $input"
+            set arc [timing $file $out $input combinational $what]
+            set rise [table $file $arc cell_rise $what]
+            if {$at eq ""} {
+                set i [nearest [dict get $rise index_1] [expr {$data_slew / [dict get $factors time]}] \
+                           "$file $what cell_rise index_1"]
+                set j [nearest [dict get $rise index_2] $load "$file $what cell_rise index_2"]
+                set at [list [lindex [dict get $rise index_1] $i] [lindex [dict get $rise index_2] $j]]
+                dict set f entries gate [list [show [lindex $at 0] time $factors "index"] \
+                                             [show [lindex $at 1] capacitance $factors "index"] \
+                                             [expr {$i + 1}] [expr {$j + 1}]]
+            }
+            foreach {kind edge} {cell_rise rise cell_fall fall} {
+                set t [table $file $arc $kind $what]
+                set ti [position [dict get $t index_1] [lindex $at 0] "$file $what $kind index_1"]
+                set tj [position [dict get $t index_2] [lindex $at 1] "$file $what $kind index_2"]
+                set delay [show [entry $file $t $ti $tj] time $factors "$file $what $kind"]
+                dict set f setup_$edge/$pin [plus $delay [dict get $f setup_$edge/$d]]
+            }
+            set input_pin [ask $file "pin $input" ::kavel::liberty::pin $cell $input]
+            dict set f capacitance_$pin [show [attribute $file $input_pin capacitance \
+                                                   "$gate_name $input"] capacitance $factors \
+                                             "$file $gate_name $input capacitance"]
+            dict set f entries constraint/$pin [dict get $f entries constraint/$d]
+        }
+        foreach key [list setup_rise/$d setup_fall/$d hold_rise/$d hold_fall/$d capacitance_$d] {
+            dict unset f $key
+        }
+        dict unset f entries constraint/$d
+        return $f
+    }
+
+    # The exact sum of two decimal numbers, as a plain decimal.
+    proc plus {a b} {
+        set places 0
+        foreach value [list $a $b] {
+            set text [shift $value 0]
+            set point [string first . $text]
+            if {$point >= 0} {
+                set places [expr {max($places, [string length $text] - $point - 1)}]
+            }
+        }
+        return [shift [expr {[shift $a $places] + [shift $b $places]}] -$places]
     }
 
     # SIGNOFF FIGURES
@@ -570,7 +673,9 @@ namespace eval ::kavel::datasheet {
         return [list {*}$plain {*}$inverted]
     }
 
-    # The cell's description, its ports with their meaning, and the function table.
+    # The cell's description, its ports with their meaning, and its kind: a D flip-flop
+    # (next_state one input), a flip-flop on the AND of two inputs, or a toggle (next_state
+    # IQN, no data input) with the power-up nodes that hold its state 0.
     proc cell_parts {cell_name} {
         variable root
         set source [file join $root cells $cell_name.tcl]
@@ -585,48 +690,94 @@ namespace eval ::kavel::datasheet {
             error "datasheet: $source: no datasheet for a cell of kind '[dict get $function kind]'"
         }
         lassign [clock_edge [dict get $function clocked_on]] clock edge
-        set d [dict get $function next_state]
-        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $d]} {
-            error "datasheet: $source: next_state '$d' is not one input"
+        set next [string map {" " ""} [dict get $function next_state]]
+        set name_re {[A-Za-z_][A-Za-z0-9_]*}
+        set start {}
+        if {$next eq "IQN"} {
+            set kind toggle
+            set data {}
+            if {![dict exists $function start]} {
+                error "datasheet: $source: the toggle states no power-up nodes (function key start)"
+            }
+            set start [dict get $function start]
+            set pairs [expr {![catch {llength $start} count] && $count > 0 && $count % 2 == 0}]
+            if {$pairs} {
+                foreach {node level} $start {
+                    if {![regexp "^$name_re\$" $node] || $level ni {0 1}} {
+                        set pairs 0
+                    }
+                }
+            }
+            if {!$pairs} {
+                error "datasheet: $source: start '$start' is not pairs of a node and a level 0 or 1"
+            }
+        } elseif {[regexp "^$name_re\$" $next] && $next ni {IQ IQN}} {
+            set kind d
+            set data [list $next]
+        } elseif {[regexp "^($name_re)&($name_re)\$" $next -> first second]
+                  && $first ne $second && [lsearch -exact {IQ IQN} $first] < 0
+                  && [lsearch -exact {IQ IQN} $second] < 0} {
+            set kind and
+            set data [list $first $second]
+        } else {
+            error "datasheet: $source: next_state '[dict get $function next_state]' is neither one\
+                   input, the AND of two inputs nor IQN"
         }
         lassign [ff_outputs [dict get $function outputs]] q q_n
         set outputs [list $q $q_n]
 
         set ns ::cell::$cell_name
+        set sense [expr {$edge eq "rising" ? "positive" : "negative"}]
         if {[info exists ${ns}::description]} {
             set description [string trim [set ${ns}::description]]
-        } else {
-            set sense [expr {$edge eq "rising" ? "positive" : "negative"}]
+        } elseif {$kind eq "d"} {
             set description "a $sense-edge D flip-flop with outputs $q and $q_n"
+        } elseif {$kind eq "and"} {
+            set description "a $sense-edge D flip-flop whose input stage takes [join $data { AND }],\
+                             with outputs $q and $q_n"
+        } else {
+            set description "a $sense-edge toggle cell (divide-by-2) with outputs $q and $q_n"
         }
 
+        # what the clock stores
+        switch -- $kind {
+            d {set stored [lindex $data 0]}
+            and {set stored [join $data " AND "]}
+            toggle {set stored $q_n}
+        }
         set rows {}
         set seen {}
         foreach port [dict get $cell ports] {
             lassign $port name direction use
-            switch -- $name \
-                $clock {set meaning "clock, $q takes $d at its $edge edge"} \
-                $d {set meaning "data, the next state"} \
-                $q {set meaning "state"} \
-                $q_n {set meaning "inverted state"} \
-                default {
-                    switch -- $use {
-                        power {set meaning "supply"}
-                        ground {set meaning "ground"}
-                        default {error "datasheet: $source: port $name has no part in the function"}
-                    }
-                }
+            if {$name eq $clock} {
+                set meaning "clock, $q takes $stored at its $edge edge"
+            } elseif {$name in $data && $kind eq "d"} {
+                set meaning "data, the next state"
+            } elseif {$name in $data} {
+                set other [lindex $data [expr {1 - [lsearch -exact $data $name]}]]
+                set meaning "data, ANDed with $other into the next state"
+            } elseif {$name eq $q} {
+                set meaning "state"
+            } elseif {$name eq $q_n} {
+                set meaning "inverted state"
+            } elseif {$use eq "power"} {
+                set meaning "supply"
+            } elseif {$use eq "ground"} {
+                set meaning "ground"
+            } else {
+                error "datasheet: $source: port $name has no part in the function"
+            }
             lappend rows [list $name $direction $meaning]
             lappend seen $name
         }
-        foreach name [list $clock $d $q $q_n] {
+        foreach name [list $clock {*}$data $q $q_n] {
             if {$name ni $seen} {
                 error "datasheet: $source: the function names $name, which is no port"
             }
         }
         return [dict create description $description ports $rows clock $clock edge $edge \
-                    d $d q $q q_n $q_n outputs $outputs \
-                    ff [list [list IQ IQN] $clock $d] \
+                    kind $kind data $data start $start q $q q_n $q_n outputs $outputs \
+                    ff [list [list IQ IQN] $clock $next] \
                     functions [list $q IQ $q_n IQN] clocked_on [dict get $function clocked_on]]
     }
 
@@ -641,8 +792,9 @@ namespace eval ::kavel::datasheet {
             error "datasheet: $file: clocked_on '$clocked_on', the cell source has\
                    '[dict get $parts clocked_on]'"
         }
-        if {$next_state ne [dict get $parts d]} {
-            error "datasheet: $file: next_state '$next_state', the cell source has '[dict get $parts d]'"
+        set next [lindex [dict get $parts ff] 2]
+        if {[string map {" " ""} $next_state] ne $next} {
+            error "datasheet: $file: next_state '$next_state', the cell source has '$next'"
         }
         foreach {port variable} [dict get $parts functions] {
             set stated [string trim [dict get [dict get $f functions] $port]]
@@ -667,12 +819,14 @@ namespace eval ::kavel::datasheet {
         variable data_slew
         variable load
         variable kit_cell
+        variable kit_data
         variable signoff_corner
         variable fast_corner
         variable corners
         lassign $lef width height sites
         set clock [dict get $parts clock]
-        set d [dict get $parts d]
+        set data [dict get $parts data]
+        set kind [dict get $parts kind]
         set q [dict get $parts q]
         set q_n [dict get $parts q_n]
         set edge [dict get $parts edge]
@@ -695,12 +849,41 @@ namespace eval ::kavel::datasheet {
         foreach port [dict get $parts ports] {
             lappend lines [row $port]
         }
-        lappend lines "" "## Function" "" \
-            "$q takes the level of $d at each $edge edge of $clock and holds it until the next one.\
-             $q_n is its complement." "" \
-            [row [list $clock $d "$q next" "$q_n next"]] [rule 4] \
-            [row [list "$edge edge" 0 0 1]] [row [list "$edge edge" 1 1 0]] \
-            [row [list "no $edge edge" any $q $q_n]]
+        lappend lines "" "## Function" ""
+        switch -- $kind {
+            d {
+                set d [lindex $data 0]
+                lappend lines \
+                    "$q takes the level of $d at each $edge edge of $clock and holds it until the next one.\
+                     $q_n is its complement." "" \
+                    [row [list $clock $d "$q next" "$q_n next"]] [rule 4] \
+                    [row [list "$edge edge" 0 0 1]] [row [list "$edge edge" 1 1 0]] \
+                    [row [list "no $edge edge" any $q $q_n]]
+            }
+            and {
+                lappend lines \
+                    "$q takes the level of [join $data { AND }] at each $edge edge of $clock and holds\
+                     it until the next one. $q_n is its complement." "" \
+                    [row [list $clock {*}$data "$q next" "$q_n next"]] [rule 5]
+                foreach {a b} {0 0 0 1 1 0 1 1} {
+                    lappend lines [row [list "$edge edge" $a $b [expr {$a & $b}] [expr {!($a & $b)}]]]
+                }
+                lappend lines [row [list "no $edge edge" any any $q $q_n]]
+            }
+            toggle {
+                set nodes [lmap {node level} [dict get $parts start] {
+                    format "%s at %s" $node [expr {$level ? "VDD" : "VSS"}]
+                }]
+                lappend lines \
+                    "$q takes the level of $q_n at each $edge edge of $clock, so the cell toggles and\
+                     divides the clock by 2. $q_n is the complement of $q." "" \
+                    [row [list $clock "$q next" "$q_n next"]] [rule 3] \
+                    [row [list "$edge edge" $q_n $q]] [row [list "no $edge edge" $q $q_n]] "" \
+                    "The cell has no reset. Its characterisation and its Verilog model start it in\
+                     state 0 ($q low), with [expr {[llength $nodes] > 1 ? "nodes" : "node"}]\
+                     [join $nodes { and }] at power-up."
+            }
+        }
 
         # layout
         lappend lines "" "## Layout" "" "!\[Layout of $cell_name\]($picture)" "" \
@@ -709,24 +892,61 @@ namespace eval ::kavel::datasheet {
              boundary."
 
         # characterised figures
+        if {$kind eq "and"} {
+            lassign [dict get $kit typ gate] gate gate_inputs gate_output
+            set kit_name "$gate and $kit_cell"
+        } else {
+            set kit_name $kit_cell
+        }
         set header [list figure]
-        set entry_rows {}
         foreach corner {typ slow} {
             lappend header "[dict get $corners $corner label], `[dict get [dict get $figures $corner] file]`"
         }
         foreach corner {typ slow} {
-            lappend header "kit's $kit_cell, [dict get $corners $corner label],\
+            lappend header "kit's $kit_name, [dict get $corners $corner label],\
                             `[file tail [dict get [dict get $kit $corner] file]]`"
         }
         set columns [list $typ $slow [dict get $kit typ] [dict get $kit slow]]
+        set stated "a $clock slew of [computed [expr {$clock_slew / 1e-12}]] ps"
+        if {[llength $data] > 0} {
+            append stated ", a [join $data { and }] slew of [computed [expr {$data_slew / 1e-12}]] ps"
+        }
+        append stated " and a load of [computed [expr {$load / 1e-15}]] fF on each output"
+        switch -- $kind {
+            d {
+                set kit_text "The kit's $kit_cell, a D flip-flop with reset, stands beside the cell\
+                              where its Liberty has the same kind of figure."
+            }
+            and {
+                lassign $gate_inputs a b
+                lassign $data d1 d2
+                set x $gate_output
+                set kit_text "The kit has no merged-AND flop. Its way to the same function is $gate\
+                    in front of $kit_cell, a D flip-flop with reset, and the kit's columns show that\
+                    pair where its Liberty has the same kind of figure. Its area is the sum of the\
+                    two cells' areas. The setup of $d1 ($d2) rising is $gate's cell_rise from $a\
+                    ($b) to $x plus $kit_cell's setup of $kit_data rising, and the setup of $d1\
+                    ($d2) falling is $gate's cell_fall from $a ($b) to $x plus $kit_cell's setup\
+                    of $kit_data falling. $gate's delays are read at its index entries nearest to\
+                    a [computed [expr {$data_slew / 1e-12}]] ps input slew and to $kit_cell's\
+                    $kit_data capacitance, which is its load, and the second table lists them. The\
+                    capacitance of $d1 ($d2) is that of $a ($b). The kit's columns give no hold\
+                    for $d1 and $d2. The gate's delay shortens $kit_cell's hold by its shortest\
+                    value, which a single table entry does not give. Every other figure of the\
+                    kit's columns is $kit_cell's."
+            }
+            toggle {
+                set kit_text "The kit has no toggle cell, so its $kit_cell, a D flip-flop with reset\
+                              that divides by 2 with $kit_data taken from its Q_N, stands beside the\
+                              cell where its Liberty has the same kind of figure."
+            }
+        }
+        # the kit's columns of the AND flop hold sums
+        set every [expr {$kind eq "and" ? "Every figure of the cell" : "Every figure"}]
         lappend lines "" "## Timing, capacitance and power" "" \
-            "Every figure is one entry of a Liberty table, read without interpolation. Each\
-             Liberty gives its figures at its own index entries nearest to a $clock slew of\
-             [computed [expr {$clock_slew / 1e-12}]] ps, a $d slew of\
-             [computed [expr {$data_slew / 1e-12}]] ps and a load of\
-             [computed [expr {$load / 1e-15}]] fF on each output, and the second table lists\
-             these entries. The kit's $kit_cell, a D flip-flop with reset, stands beside\
-             the cell where its Liberty has the same kind of figure. The columns name the\
+            "$every is one entry of a Liberty table, read without interpolation. Each\
+             Liberty gives its figures at its own index entries nearest to $stated, and the\
+             second table lists these entries. $kit_text The columns name the\
              Liberty each figure came from." "" \
             [row $header] [rule [llength $header]]
         set figure_rows [list \
@@ -734,20 +954,27 @@ namespace eval ::kavel::datasheet {
             clock_to_q_rise "$clock to $q rise ($t)" \
             clock_to_q_fall "$clock to $q fall ($t)" \
             q_rise_slew "$q rise slew ($t)" \
-            q_fall_slew "$q fall slew ($t)" \
-            setup_rise "setup, $d rising ($t)" \
-            setup_fall "setup, $d falling ($t)" \
-            hold_rise "hold, $d rising ($t)" \
-            hold_fall "hold, $d falling ($t)" \
+            q_fall_slew "$q fall slew ($t)"]
+        foreach d $data {
+            lappend figure_rows \
+                setup_rise/$d "setup, $d rising ($t)" \
+                setup_fall/$d "setup, $d falling ($t)" \
+                hold_rise/$d "hold, $d rising ($t)" \
+                hold_fall/$d "hold, $d falling ($t)"
+        }
+        lappend figure_rows \
             width_high "minimum pulse width, $clock high ($t)" \
             width_low "minimum pulse width, $clock low ($t)" \
             min_period "min_period of $clock ($t)" \
             rate "rate 1/min_period (GHz)" \
-            capacitance_$clock "$clock capacitance ($c)" \
-            capacitance_$d "$d capacitance ($c)" \
+            capacitance_$clock "$clock capacitance ($c)"
+        foreach d $data {
+            lappend figure_rows capacitance_$d "$d capacitance ($c)"
+        }
+        lappend figure_rows \
             leakage "leakage, cell_leakage_power ([dict get $names leakage])" \
             leakage_range "leakage over the states ([dict get $names leakage])" \
-            energy "internal energy per clock cycle ([dict get $names energy])"]
+            energy "internal energy per clock cycle ([dict get $names energy])"
         foreach {key label} $figure_rows {
             set cells [list $label]
             foreach column $columns {
@@ -765,10 +992,18 @@ namespace eval ::kavel::datasheet {
 
         # entries
         lappend lines "" [row [list entry {*}[lrange $header 1 end]]] [rule [llength $header]]
-        foreach {key label} [list \
-            delay "$clock slew and load, index_1 and index_2 entries (delays, slews, output energy)" \
-            constraint "$d slew and $clock slew, index_1 and index_2 entries (setup, hold)" \
-            width "$clock slew, index_1 entry (pulse widths)"] {
+        set entry_rows [list delay \
+            "$clock slew and load, index_1 and index_2 entries (delays, slews, output energy)"]
+        foreach d $data {
+            lappend entry_rows constraint/$d \
+                "$d slew and $clock slew, index_1 and index_2 entries (setup, hold)"
+        }
+        if {$kind eq "and"} {
+            lappend entry_rows gate "[join $data { and }] slew and load of $gate,\
+                index_1 and index_2 entries (its delays)"
+        }
+        lappend entry_rows width "$clock slew, index_1 entry (pulse widths)"
+        foreach {key label} $entry_rows {
             set cells [list $label]
             foreach column $columns {
                 if {![dict exists $column entries $key]} {
@@ -776,9 +1011,9 @@ namespace eval ::kavel::datasheet {
                     continue
                 }
                 set e [dict get $column entries $key]
-                switch -- $key {
-                    delay {lappend cells "[lindex $e 0] $t, [lindex $e 1] $c (entries [lindex $e 2], [lindex $e 3])"}
-                    constraint {lappend cells "[lindex $e 0] $t, [lindex $e 1] $t (entries [lindex $e 2], [lindex $e 3])"}
+                switch -glob -- $key {
+                    delay - gate {lappend cells "[lindex $e 0] $t, [lindex $e 1] $c (entries [lindex $e 2], [lindex $e 3])"}
+                    constraint/* {lappend cells "[lindex $e 0] $t, [lindex $e 1] $t (entries [lindex $e 2], [lindex $e 3])"}
                     width {lappend cells "[lindex $e 0] $t (entry [lindex $e 1])"}
                 }
             }
@@ -790,6 +1025,14 @@ namespace eval ::kavel::datasheet {
                 `[dict get $column leakage_high_when]` at the [dict get $corners $corner label]\
                 corner"
         }
+        if {$kind eq "toggle"} {
+            set cycle "It is the internal energy of every cycle, because each one changes the\
+                       state. $clock's own rise_power entry is zero, because the outputs' tables\
+                       hold the energy of every $edge edge."
+        } else {
+            set cycle "It is the mean internal energy of a cycle in which the flop changes state:\
+                       $clock's own rise_power belongs to an edge that changes nothing."
+        }
         lappend lines "" \
             "Leakage is the supply's standing power in each state of the inputs and outputs\
              (for a state that does not last, the Liberty's header says how it was taken). The\
@@ -797,9 +1040,7 @@ namespace eval ::kavel::datasheet {
             "" \
             "The internal energy per clock cycle is the sum of half of $q's rise_power and\
              fall_power entries and half of $q_n's, all related to $clock at the delay entry, and\
-             of $clock's own fall_power entry at the same $clock slew. It is the mean internal\
-             energy of a cycle in which the flop changes state: $clock's own rise_power belongs to\
-             an edge that changes nothing. The energy that\
+             of $clock's own fall_power entry at the same $clock slew. $cycle The energy that\
              charges the load is not part of it. Liberty states these energies in its\
              capacitive_load_unit times voltage_unit squared. The rate is 1/min_period."
 
@@ -826,6 +1067,8 @@ namespace eval ::kavel::datasheet {
         variable root
         variable corners
         variable kit_cell
+        variable kit_data
+        variable kit_and
         variable signoff_corner
         if {[llength $argv] < 2 || [llength $argv] % 2} {
             error "usage: tclsh tools/datasheet.tcl CELL OUT.md ?-run TEXT? ?-typ LIB? ?-slow LIB?\
@@ -870,18 +1113,22 @@ namespace eval ::kavel::datasheet {
             error "datasheet: $picture is no PNG"
         }
 
-        set args [list [dict get $parts clock] [dict get $parts edge] [dict get $parts outputs] \
-                      [list [dict get $parts d]]]
+        # The kit's flop stands beside every cell; an AND flop has the kit's AND gate in front
+        # of it, and a toggle no data input.
+        set args [list [dict get $parts clock] [dict get $parts edge] [dict get $parts outputs]]
+        set data [dict get $parts data]
+        set kit_inputs [expr {[llength $data] > 0 ? [list $kit_data] : {}}]
+        set gate [expr {[dict get $parts kind] eq "and" ? [list $kit_and $data] : ""}]
         set figures {}
         set kit {}
         foreach corner {typ slow} {
             set file [dict get $options -$corner]
-            set f [figures $file $cell_name {*}$args]
+            set f [figures $file $cell_name {*}$args $data]
             same_function $parts $f
             dict set f file [relative $file]
             dict set figures $corner $f
             set file [dict get $options -kit-$corner]
-            set f [figures $file $kit_cell {*}$args 1]
+            set f [figures $file $kit_cell {*}$args $kit_inputs 1 $gate]
             dict set kit $corner $f
         }
 

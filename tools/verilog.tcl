@@ -108,8 +108,10 @@ namespace eval ::kavel::verilog {
     }
 
     # CELL
-    # The cell's signal ports and its flop, checked: {outputs inputs clock edge next
-    # functions}, next and functions as Verilog.
+    # The cell's signal ports and its flop, checked: {outputs inputs clock edge next data
+    # functions start}, next and functions as Verilog. next may name the state as well as
+    # the inputs; data are the inputs it names. start is 1 where the function states
+    # power-up nodes (key start), which hold state 0.
     proc flop {cell} {
         variable states
         set name [dict get $cell name]
@@ -149,7 +151,11 @@ namespace eval ::kavel::verilog {
             error "verilog: $name is clocked on $clock, which is not one of its inputs"
         }
         set data [lmap pin $inputs {expr {$pin eq $clock ? [continue] : $pin}}]
-        set next [expression [dict get $function next_state] $data]
+        set next [expression [dict get $function next_state] [concat $data $states]]
+        set start [dict exists $function start]
+        if {$start} {
+            check_start $name [dict get $function start]
+        }
         set functions {}
         foreach {pin text} [dict get $function outputs] {
             if {$pin ni $outputs} {
@@ -164,7 +170,23 @@ namespace eval ::kavel::verilog {
         }
         return [dict create outputs $outputs inputs $inputs clock $clock edge $edge \
                     next $next data [support [dict get $function next_state] $data] \
-                    functions $functions]
+                    functions $functions start $start]
+    }
+
+    # Power-up nodes: pairs of a node of the subcircuit and its level, 0 or 1 of vdd.
+    proc check_start {name start} {
+        set pairs [expr {![catch {llength $start} count] && $count > 0 && $count % 2 == 0}]
+        if {$pairs} {
+            foreach {node level} $start {
+                if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $node] || $level ni {0 1}} {
+                    set pairs 0
+                }
+            }
+        }
+        if {!$pairs} {
+            error "verilog: the function of $name has start '$start', not pairs of a node and\
+                   a level 0 or 1"
+        }
     }
 
     # The Liberty's flop must be the cell source's: state names, clock, next state and
@@ -187,7 +209,7 @@ namespace eval ::kavel::verilog {
             error "verilog: $file: $name is clocked on '$clocked_on', and its cell source differs"
         }
         set next_state [::kavel::liberty::attr $ff next_state]
-        if {[expression $next_state [dict get $flop inputs]] ne [dict get $flop next]} {
+        if {[expression $next_state [concat [dict get $flop inputs] $states]] ne [dict get $flop next]} {
             error "verilog: $file: $name has next_state '$next_state', and its cell source differs"
         }
         dict for {pin verilog} [dict get $flop functions] {
@@ -292,10 +314,17 @@ namespace eval ::kavel::verilog {
         lappend text $header "`timescale 1ns/1ps"
         lappend text "" "// [description $name $flop]" "`celldefine"
         lappend text "module $name ([join [concat $outputs $inputs] {, }]);" ""
-        lappend text "\toutput [join $outputs {, }];" "\tinput [join $inputs {, }];" \
-            "\treg notifier;" ""
+        lappend text "\toutput [join $outputs {, }];" "\tinput [join $inputs {, }];"
+        if {[llength $checks] > 0} {
+            lappend text "\treg notifier;"
+        }
+        lappend text ""
         lappend text "\t// Function" "\treg [lindex $states 0];" "\twire [lindex $states 1];" \
             "\twire next_state;" ""
+        if {[dict get $flop start]} {
+            lappend text "\t// The power-up nodes of the cell source hold state 0." \
+                "\tinitial [lindex $states 0] = 1'b0;"
+        }
         lappend text "\tassign next_state = [dict get $flop next];"
         lappend text "\t// A clock edge that ends in x keeps the state where next_state equals it,\
                       else makes it x."
@@ -304,7 +333,9 @@ namespace eval ::kavel::verilog {
             "\t\t\t[lindex $states 0] <= next_state;" \
             "\t\telse if ([lindex $states 0] !== next_state)" \
             "\t\t\t[lindex $states 0] <= 1'bx;"
-        lappend text "\talways @(notifier)" "\t\t[lindex $states 0] <= 1'bx;"
+        if {[llength $checks] > 0} {
+            lappend text "\talways @(notifier)" "\t\t[lindex $states 0] <= 1'bx;"
+        }
         lappend text "\tassign [lindex $states 1] = ~[lindex $states 0];"
         foreach pin $outputs {
             lappend text "\tassign $pin = [dict get $flop functions $pin];"
@@ -334,11 +365,22 @@ namespace eval ::kavel::verilog {
 
     # One short sentence on the cell.
     proc description {name flop} {
+        variable states
         set edge [expr {[dict get $flop edge] eq "posedge" ? "positive" : "negative"}]
         set next [dict get $flop next]
-        set what [expr {$next eq "D" ? "D flip-flop" : "flip-flop on $next"}]
-        return "$name: $edge-edge $what with [join [dict get $flop outputs] { and }];\
-                no reset, so the state starts unknown."
+        if {$next eq "D"} {
+            set what "D flip-flop"
+        } elseif {$next in [list [lindex $states 1] "~[lindex $states 0]"]} {
+            set what "toggle flip-flop"
+        } else {
+            set what "flip-flop on $next"
+        }
+        if {[dict get $flop start]} {
+            set reset "no reset; the model starts in state 0 ([lindex $states 0] = 0)"
+        } else {
+            set reset "no reset, so the state starts unknown"
+        }
+        return "$name: $edge-edge $what with [join [dict get $flop outputs] { and }]; $reset."
     }
 
     proc main {argv} {

@@ -40,30 +40,36 @@ namespace eval ::kavel::char {
         return [expr {min($step_cap, max($step_floor, $edge / 5.0))}]
     }
 
-    # The cell's roles from its source: clock, data inputs, outputs with their state
-    # (IQ or IQN), and the net that the decks give each port.
+    # The cell's roles from its source: clock, data inputs with the levels that let each
+    # one set the next state alone (sides), outputs with their state (IQ or IQN), and the
+    # net that the decks give each port. A toggle cell (next state IQN, no data input)
+    # starts from the nodes its source states for power-up, which hold the state 0.
     proc roles {cell} {
+        set name [dict get $cell name]
         set function [dict get $cell function]
         if {[dict get $function kind] ne "ff"} {
-            error "char: [dict get $cell name] is not a flip-flop; only kind ff is characterised"
+            error "char: $name is not a flip-flop; only kind ff is characterised"
         }
         set clock [dict get $function clocked_on]
+        set next [string trim [dict get $function next_state]]
         set data {}
         set outputs {}
         set nets {}
+        set ports {}
         foreach port [dict get $cell ports] {
-            lassign $port name direction use
+            lassign $port pin direction use
+            lappend ports $pin
             switch -- $use {
-                power  { dict set nets $name vdd }
-                ground { dict set nets $name 0 }
+                power  { dict set nets $pin vdd }
+                ground { dict set nets $pin 0 }
                 default {
-                    if {$name eq $clock} {
-                        dict set nets $name clk
+                    if {$pin eq $clock} {
+                        dict set nets $pin clk
                     } elseif {$direction eq "input"} {
-                        lappend data $name
-                        dict set nets $name d
+                        lappend data $pin
+                        dict set nets $pin d
                     } else {
-                        dict set nets $name [string tolower $name]
+                        dict set nets $pin [string tolower $pin]
                     }
                 }
             }
@@ -74,12 +80,78 @@ namespace eval ::kavel::char {
             }
             lappend outputs $pin $state
         }
-        if {[llength $data] != 1 || [dict get $function next_state] ne [lindex $data 0]} {
-            error "char: [dict get $cell name] has data inputs '$data' and next state\
-                '[dict get $function next_state]'; only a plain D input is characterised"
+        set roles [dict create name $name ports $ports clock $clock data $data \
+                       outputs $outputs nets $nets next $next toggle 0 start {} sides {}]
+        if {$data eq ""} {
+            if {$next ne "IQN"} {
+                error "char: $name has no data input and next state '$next'; only a toggle (IQN) is characterised"
+            }
+            if {![dict exists $function start] || [llength [dict get $function start]] % 2} {
+                error "char: the toggle cell $name states no power-up nodes (function key start)"
+            }
+            dict set roles toggle 1
+            dict set roles start [dict get $function start]
+            return $roles
         }
-        return [dict create clock $clock data [lindex $data 0] outputs $outputs nets $nets \
-                    name [dict get $cell name] ports [lmap p [dict get $cell ports] {lindex $p 0}]]
+        foreach pin $data {
+            dict set roles sides $pin [sides $roles $pin]
+        }
+        return $roles
+    }
+
+    # The next state for levels of the data inputs (a dict pin -> 0 or 1).
+    proc next_state {roles levels} {
+        set expression [dict get $roles next]
+        foreach pin [lsort -decreasing [dict get $roles data]] {
+            set expression [regsub -all "\\m$pin\\M" $expression [dict get $levels $pin]]
+        }
+        set expression [string map {& && | || ! !} $expression]
+        if {[regexp {[A-Za-z_]} $expression] || [catch {expr $expression} value]} {
+            error "char: next state '[dict get $roles next]' of [dict get $roles name] cannot be evaluated"
+        }
+        return [expr {$value ? 1 : 0}]
+    }
+
+    # Levels of the other data inputs under which pin alone sets the next state.
+    proc sides {roles pin} {
+        set others [lsearch -all -inline -not -exact [dict get $roles data] $pin]
+        set count [llength $others]
+        for {set code 0} {$code < (1 << $count)} {incr code} {
+            set levels {}
+            set k 0
+            foreach other $others {
+                dict set levels $other [expr {($code >> ($count - 1 - $k)) & 1}]
+                incr k
+            }
+            set follows 1
+            foreach bit {0 1} {
+                if {[next_state $roles [dict merge $levels [dict create $pin $bit]]] != $bit} {
+                    set follows 0
+                }
+            }
+            if {$follows} {
+                return $levels
+            }
+        }
+        error "char: no levels of the other inputs let $pin alone set the next state of [dict get $roles name]"
+    }
+
+    # The roles with pin on the deck's data net d and the other data inputs tied to their
+    # side levels.
+    proc moving {roles pin} {
+        if {$pin eq ""} {
+            return $roles
+        }
+        dict for {other level} [dict get $roles sides $pin] {
+            dict set roles nets $other [expr {$level ? "vdd" : "0"}]
+        }
+        return $roles
+    }
+
+    # The bit each judged edge of the delay deck stores: edges 1 and 2 of three. The data
+    # decks store 0, 1, 0; a toggle from its power-up state 0 stores 1, 0, 1.
+    proc edge_bits {roles} {
+        return [expr {[dict get $roles toggle] ? {1 0 2 1} : {1 1 2 0}}]
     }
 
     # The level an output shows for a stored bit.
@@ -166,6 +238,9 @@ namespace eval ::kavel::char {
         lappend lines "XDUT [join $nets] [dict get $roles name]"
         foreach {pin state} [dict get $roles outputs] {
             lappend lines "CL$pin [dict get $roles nets $pin] 0 {cl}"
+        }
+        foreach {node level} [dict get $roles start] {
+            lappend lines ".ic v(xdut.$node)={[expr {$level ? "vdd" : "0"}]}"
         }
         return $lines
     }

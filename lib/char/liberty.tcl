@@ -128,8 +128,10 @@ namespace eval ::kavel::char {
         set data [dict get $roles data]
         set outputs [dict get $roles outputs]
         set n [expr {[llength $outputs] / 2}]
-        set delay [dict get $results delay]
-        set inputs [dict get $results inputs]
+        set delay [merged_delays $results]
+        # jobs of a toggle have no data input in their names
+        set suffix [expr {$data eq "" ? "" : "_[lindex $data 0]"}]
+        set inputs [dict get $results inputs$suffix]
 
         set lines [list "  cell ($name) \{" "    area : [format %.4f $area];"]
 
@@ -142,9 +144,9 @@ namespace eval ::kavel::char {
         set leakage [expr {$total / ([llength $states] / 2)}]
         lappend lines "    cell_leakage_power : [number leakage $leakage leakage];"
         foreach {state power} $states {
-            lassign $state c d q
+            set q [lindex $state end]
             set when {}
-            foreach {pin level} [list $clock $c $data $d] {
+            foreach pin [list $clock {*}$data] level [lrange $state 0 end-1] {
                 lappend when [expr {$level ? $pin : "!$pin"}]
             }
             foreach {pin output} $outputs {
@@ -155,7 +157,7 @@ namespace eval ::kavel::char {
         }
 
         lappend lines "    ff (IQ, IQN) \{" "      clocked_on : \"$clock\";" \
-            "      next_state : \"$data\";" "    \}"
+            "      next_state : \"[dict get $roles next]\";" "    \}"
 
         # clock pin
         lassign [input_pin $clock clock $inputs $leakage] head power
@@ -170,21 +172,23 @@ namespace eval ::kavel::char {
         }
         lappend lines "      \}" {*}$power "    \}"
 
-        # data pin
-        lassign [input_pin $data data $inputs $leakage] head power
-        lappend lines {*}$head "      max_transition : [number time $last max_transition];"
-        foreach kind {setup hold} {
-            lappend lines "      timing () \{" "        related_pin : \"$clock\";" \
-                "        timing_type : ${kind}_rising;"
-            foreach {table edge} {rise_constraint rise fall_constraint fall} {
-                lappend lines {*}[table 8 $table constraint_3x3 time \
-                    [list $constraint_slews time $constraint_slews time] \
-                    [rows [dict get $results ${kind}_$edge values] [llength $constraint_slews]] \
-                    "$data ${kind}_$edge"]
+        # data pins
+        foreach pin $data {
+            lassign [input_pin $pin data [dict get $results inputs_$pin] $leakage] head power
+            lappend lines {*}$head "      max_transition : [number time $last max_transition];"
+            foreach kind {setup hold} {
+                lappend lines "      timing () \{" "        related_pin : \"$clock\";" \
+                    "        timing_type : ${kind}_rising;"
+                foreach {table edge} {rise_constraint rise fall_constraint fall} {
+                    lappend lines {*}[table 8 $table constraint_3x3 time \
+                        [list $constraint_slews time $constraint_slews time] \
+                        [rows [dict get $results ${kind}_${edge}_$pin values] [llength $constraint_slews]] \
+                        "$pin ${kind}_$edge"]
+                }
+                lappend lines "      \}"
             }
-            lappend lines "      \}"
+            lappend lines {*}$power "    \}"
         }
-        lappend lines {*}$power "    \}"
 
         # outputs
         set width [llength $loads]
@@ -221,6 +225,42 @@ namespace eval ::kavel::char {
         return $lines
     }
 
+    # The delay jobs' tables, one job a data input that moves: delays and slews the slowest
+    # of them (signoff wants the slowest side state), energies and windows their mean.
+    proc merged_delays {results} {
+        set jobs [dict keys $results delay*]
+        if {$jobs eq ""} {
+            error "char: no delay job"
+        }
+        if {[llength $jobs] == 1} {
+            return [dict get $results [lindex $jobs 0]]
+        }
+        dict for {job result} [dict filter $results key delay*] {
+            dict for {key values} $result {
+                foreach value $values {
+                    if {![string is double -strict $value] || $value != $value} {
+                        error "char: $job $key: '$value' is not a number"
+                    }
+                }
+            }
+        }
+        set merged {}
+        dict for {key values} [dict get $results [lindex $jobs 0]] {
+            set lists [lmap job $jobs {dict get $results $job $key}]
+            set combined {}
+            for {set i 0} {$i < [llength $values]} {incr i} {
+                set column [lmap list $lists {lindex $list $i}]
+                if {[string match energy/* $key] || [string match window/* $key]} {
+                    lappend combined [expr {[tcl::mathop::+ {*}$column] / double([llength $column])}]
+                } else {
+                    lappend combined [tcl::mathfunc::max {*}$column]
+                }
+            }
+            dict set merged $key $combined
+        }
+        return $merged
+    }
+
     # An input pin's capacitance (at the first slew) and internal energy, less leakage.
     proc input_pin {pin role inputs leakage} {
         variable slews
@@ -235,10 +275,15 @@ namespace eval ::kavel::char {
             "      fall_capacitance : [number capacitance $fall "$pin capacitance"];"
         set power [list "      internal_power () \{"]
         foreach {kind edge} {rise_power rise fall_power fall} {
-            set values [lmap energy [dict get $inputs energy/${role}_$edge] \
-                            window [dict get $inputs window/${role}_$edge] {
-                expr {$energy - $leakage * $window}
-            }]
+            # zeros where every such edge moves an output, whose tables hold its energy
+            if {![dict exists $inputs energy/${role}_$edge]} {
+                set values [lrepeat [llength $slews] 0.0]
+            } else {
+                set values [lmap energy [dict get $inputs energy/${role}_$edge] \
+                                window [dict get $inputs window/${role}_$edge] {
+                    expr {$energy - $leakage * $window}
+                }]
+            }
             lappend power {*}[table 8 $kind energy_7 energy [list $slews time] [list $values] \
                                   "$pin internal power"]
         }

@@ -67,13 +67,14 @@ namespace eval ::kavel::char {
     }
 
     # DELAY, SLEW AND OUTPUT ENERGY
-    # Edge 0 stores 0, edge 1 stores 1 and edge 2 stores 0 again; D moves a quarter of a
-    # spacing before edges 1 and 2, with a 20 ps slew. Every output carries the table's load.
+    # Three CLK edges a spacing apart; edge_bits says what edges 1 and 2 store. D (the data
+    # input the job moves, the others at their side levels) moves a quarter of a spacing
+    # before edges 1 and 2, with a 20 ps slew. Every output carries the table's load.
     proc job_delay {job} {
         variable slews
         variable loads
         variable data_slew
-        set roles [dict get $job roles]
+        set roles [moving [dict get $job roles] [dict get $job arc]]
         set vdd [dict get $job vdd]
         set stimulus [dict create \
             clk [pwl {0 0 0.5*P 0 0.5*P+rc vdd P vdd P+rc 0 1.5*P 0 1.5*P+rc vdd
@@ -101,7 +102,7 @@ namespace eval ::kavel::char {
                 set period [dict get $trial params P]
                 set rows [dict get $wave rows]
                 set c_clk [column $wave v(clk)]
-                foreach {edge bit} {1 1 2 0} {
+                foreach {edge bit} [edge_bits $roles] {
                     set t [expr {($edge + 0.5) * $period}]
                     set where "slew [fmt $slew] s, load [fmt $load] F, edge $edge"
                     foreach {pin state} [dict get $roles outputs] {
@@ -119,6 +120,7 @@ namespace eval ::kavel::char {
                     if {![settled $wave $roles $vdd $bit [expr {$end - 1e-12}]]} {
                         error "char: the outputs are not at their levels at the end of $where"
                     }
+                    # energies are kept by the bit stored
                     set energy [expr {-$vdd * [integral $rows [column $wave i(vdd)] $t $end]}]
                     dict lappend result energy/$bit $energy
                     dict lappend result window/$bit [expr {$end - $t}]
@@ -274,7 +276,11 @@ namespace eval ::kavel::char {
         variable slews
         variable loads
         set kind [expr {$level ? "rise" : "fall"}]
-        set values [dict get $job needs delay $pin/cell_$kind]
+        set needs [dict get $job needs]
+        if {[dict size $needs] != 1} {
+            error "char: [dict get $job kind] needs one delay job, and has [dict keys $needs]"
+        }
+        set values [dict get [lindex [dict values $needs] 0] $pin/cell_$kind]
         return [lindex $values [expr {[table_index $slews $slew] * [llength $loads]}]]
     }
 
@@ -285,8 +291,8 @@ namespace eval ::kavel::char {
         variable loads
         variable bisection_base
         variable bisection_step
-        set roles [dict get $job roles]
-        lassign [dict get $job arc] kind edge
+        lassign [dict get $job arc] kind edge moved
+        set roles [moving [dict get $job roles] $moved]
         set vdd [dict get $job vdd]
         # the bit that CLK stores at the judged edge
         set bit [expr {$kind eq "setup" ? $edge eq "rise" : $edge eq "fall"}]
@@ -324,7 +330,7 @@ namespace eval ::kavel::char {
                             P [dict get $point P] tau $tau cl $load] \
                 tstop [expr {2 * [dict get $point P]}] tmax [dict get $point tmax]
         }} $circuit $saved [lindex $loads 0]]
-        set values [bisect $job "${kind}_$edge" $points $make \
+        set values [bisect $job "${kind}_${edge}_$moved" $points $make \
                         [list ::kavel::char::judge_trial $job]]
         return [dict create values $values]
     }
@@ -337,8 +343,13 @@ namespace eval ::kavel::char {
         variable bisection_base
         variable bisection_step
         variable data_slew
-        set roles [dict get $job roles]
-        set kind [dict get $job arc]
+        lassign [dict get $job arc] kind moved
+        set roles [moving [dict get $job roles] $moved]
+        # a toggle's judged edge stores what edge 1 of edge_bits stores; a flop, either bit
+        set bits {1 0}
+        if {[dict get $roles toggle]} {
+            set bits [list [dict get [edge_bits $roles] 1]]
+        }
         if {$kind eq "high"} {
             set clk [pwl {0 0 0.5*P 0 0.5*P+rc vdd P vdd P+rc 0 1.5*P 0 1.5*P+rc vdd
                           1.5*P+w vdd 1.5*P+w+rc 0}]
@@ -350,7 +361,7 @@ namespace eval ::kavel::char {
         lassign [dict get $roles outputs] pin state
         set points {}
         foreach clock_slew $constraint_slews {
-            foreach bit {1 0} {
+            foreach bit $bits {
                 set level [shows $state $bit]
                 set rc [ramp $clock_slew]
                 set period [spacing $rc 0 $bisection_base]
@@ -373,8 +384,8 @@ namespace eval ::kavel::char {
         }} $circuit [saved $roles] [lindex $loads 0] [ramp $data_slew]]
         set widths [bisect $job width_$kind $points $make [list ::kavel::char::judge_trial $job]]
         set values {}
-        foreach {one zero} $widths {
-            lappend values [expr {max($one, $zero)}]
+        for {set i 0} {$i < [llength $widths]} {incr i [llength $bits]} {
+            lappend values [tcl::mathfunc::max {*}[lrange $widths $i [expr {$i + [llength $bits] - 1}]]]
         }
         return [dict create values $values]
     }
@@ -382,25 +393,33 @@ namespace eval ::kavel::char {
 
 namespace eval ::kavel::char {
     # INPUT CAPACITANCE AND INPUT ENERGY
-    # Events one spacing apart: {pin level what}, what naming a measured one. The edge
-    # that stores a 1 is the only one that moves an output. No output moves, so the step
-    # follows the input ramps.
+    # Events one spacing apart: {pin level what}, what naming a measured one, D the data
+    # input the job moves. In a flop the edge that stores a 1 is the only one that moves an
+    # output. In a toggle every rising CLK edge moves the outputs, so its rises give only
+    # capacitance. The step follows the input ramps.
     variable input_events {
         {CLK 1 -}          {CLK 0 clock_fall} {D 1 data_rise}   {D 0 data_fall}
         {CLK 1 clock_rise} {D 1 data_rise}    {D 0 data_fall}   {CLK 0 clock_fall}
         {D 1 data_rise}    {CLK 1 -}          {CLK 0 clock_fall} {CLK 1 clock_rise}
         {CLK 0 clock_fall}
     }
+    variable toggle_events {
+        {CLK 1 -}          {CLK 0 clock_fall} {CLK 1 clock_rise} {CLK 0 clock_fall}
+        {CLK 1 clock_rise} {CLK 0 clock_fall} {CLK 1 clock_rise} {CLK 0 clock_fall}
+    }
 
     proc job_inputs {job} {
         variable slews
         variable loads
         variable input_events
-        set roles [dict get $job roles]
+        variable toggle_events
+        set roles [moving [dict get $job roles] [dict get $job arc]]
         set vdd [dict get $job vdd]
+        set toggle [dict get $roles toggle]
+        set events [expr {$toggle ? $toggle_events : $input_events}]
         set points [dict create clk {0 0} d {0 0}]
         set k 0
-        foreach event $input_events {
+        foreach event $events {
             lassign $event pin level
             set net [expr {$pin eq "CLK" ? "clk" : "d"}]
             set v [expr {$level ? "vdd" : "0"}]
@@ -409,7 +428,7 @@ namespace eval ::kavel::char {
             incr k
         }
         set stimulus [dict create clk [pwl [dict get $points clk]] d [pwl [dict get $points d]]]
-        set count [llength $input_events]
+        set count [llength $events]
         set trials {}
         foreach slew $slews {
             set rc [ramp $slew]
@@ -427,12 +446,16 @@ namespace eval ::kavel::char {
             set rows [dict get $wave rows]
             set sums {}
             set k 0
-            foreach event $input_events {
+            foreach event $events {
                 lassign $event pin level what
                 set a [expr {($k + 0.5) * $period}]
                 set b [expr {$a + $period}]
                 incr k
-                if {$what eq "-"} {
+                if {$what eq "-" || ($toggle && $level)} {
+                    if {$what ne "-"} {
+                        set charge [expr {abs([integral $rows [column $wave i(vclk)] $a $b])}]
+                        dict lappend sums $what [list none $charge]
+                    }
                     continue
                 }
                 foreach {out state} [dict get $roles outputs] {
@@ -446,17 +469,16 @@ namespace eval ::kavel::char {
                 set charge [expr {abs([integral $rows [column $wave $source] $a $b])}]
                 dict lappend sums $what [list $energy $charge]
             }
+            # an edge that always moves the outputs has no energy of its own here
             dict for {what pairs} $sums {
-                set energy 0.0
-                set charge 0.0
-                foreach pair $pairs {
-                    set energy [expr {$energy + [lindex $pair 0]}]
-                    set charge [expr {$charge + [lindex $pair 1]}]
-                }
+                set energies [lmap pair $pairs {lindex $pair 0}]
+                set charges [lmap pair $pairs {lindex $pair 1}]
                 set n [llength $pairs]
-                dict lappend result energy/$what [expr {$energy / $n}]
-                dict lappend result capacitance/$what [expr {$charge / $n / $vdd}]
-                dict lappend result window/$what $period
+                if {"none" ni $energies} {
+                    dict lappend result energy/$what [expr {[tcl::mathop::+ {*}$energies] / $n}]
+                    dict lappend result window/$what $period
+                }
+                dict lappend result capacitance/$what [expr {[tcl::mathop::+ {*}$charges] / $n / $vdd}]
             }
         }
         return $result
@@ -482,37 +504,31 @@ namespace eval ::kavel::char {
         set saved {}
         set states {}
         set probes {}
+        set data [dict get $roles data]
+        set count [expr {[llength $data] + 2}]
         set k 0
-        foreach clock {0 1} {
-            foreach data {0 1} {
-                foreach bit {0 1} {
-                    set nets [instance_nets $roles $k]
-                    set q [expr {$bit ? "vdd" : "0"}]
-                    set clk "0 0 1n 0 1.02n {vdd}"
-                    if {!$clock} {
-                        append clk " 2n {vdd} 2.02n 0"
-                    }
-                    set level [expr {$data ? "vdd" : "0"}]
-                    lappend lines "VDD_$k vdd_$k 0 {vdd}" "VCLK_$k clk_$k 0 PWL($clk)" \
-                        "VD_$k d_$k 0 PWL(0 {$q} 3n {$q} 3.02n {$level})" \
-                        "XDUT_$k [join $nets] [dict get $roles name]"
-                    lappend held "VDD_$k vdd_$k 0 {vdd}" "VCLK_$k clk_$k 0 {[expr {$clock ? "vdd" : "0"}]}" \
-                        "VD_$k d_$k 0 {$level}" "XDUT_$k [join $nets] [dict get $roles name]"
-                    lappend saved i(vdd_$k)
-                    foreach {pin state} [dict get $roles outputs] {
-                        set net [dict get $roles nets $pin]_$k
-                        lappend lines "CL${pin}_$k $net 0 {cl}"
-                        lappend held "CL${pin}_$k $net 0 {cl}"
-                        lappend saved v($net)
-                        lappend probes $net
-                    }
-                    foreach node $nodes {
-                        lappend probes xdut_$k.$node
-                    }
-                    lappend states [list $clock $data $bit]
-                    incr k
-                }
+        for {set code 0} {$code < (1 << $count)} {incr code} {
+            # state: CLK, each data input, the stored bit
+            set state {}
+            for {set i [expr {$count - 1}]} {$i >= 0} {incr i -1} {
+                lappend state [expr {($code >> $i) & 1}]
             }
+            set clock [lindex $state 0]
+            set levels [lrange $state 1 end-1]
+            set bit [lindex $state end]
+            set lines [concat $lines [state_stimulus $roles $k $clock $levels $bit transient]]
+            set held [concat $held [state_stimulus $roles $k $clock $levels $bit held]]
+            lappend saved i(vdd_$k)
+            foreach {pin output} [dict get $roles outputs] {
+                set net [dict get $roles nets $pin]_$k
+                lappend saved v($net)
+                lappend probes $net
+            }
+            foreach node $nodes {
+                lappend probes xdut_$k.$node
+            }
+            lappend states $state
+            incr k
         }
         set folder [file join [dict get $job folder] leakage]
         set trials [list [dict create params [dict create cl [lindex $loads 0]] tstop $b tmax 0.1e-9]]
@@ -554,12 +570,12 @@ namespace eval ::kavel::char {
         set lost {}
         set k 0
         foreach state $states {
-            lassign $state clock data bit
+            set bit [lindex $state end]
             foreach {pin output} [dict get $roles outputs] {
                 set v [value_at $rows [column $wave v([dict get $roles nets $pin]_$k)] $b]
                 set want [expr {[shows $output $bit] ? $vdd : 0.0}]
                 if {abs($v - $want) > 0.1 * $vdd} {
-                    error "char: state CLK=$clock D=$data Q=$bit is lost in the transient: $pin at [fmt $v] V"
+                    error "char: state [state_text $roles $state] is lost in the transient: $pin at [fmt $v] V"
                 }
             }
             set keeps 1
@@ -580,6 +596,69 @@ namespace eval ::kavel::char {
             incr k
         }
         return [dict create states $result lost $lost]
+    }
+
+    # One leakage instance k: its supply, sources and cell. The transient stores the bit with
+    # one CLK edge (a toggle: one or two edges from its power-up state 0), then takes CLK
+    # to its level and the data inputs to theirs; held gives the same levels as DC sources.
+    proc state_stimulus {roles k clock levels bit mode} {
+        set lines [list "VDD_$k vdd_$k 0 {vdd}"]
+        set data [dict get $roles data]
+        if {$mode eq "held"} {
+            lappend lines "VCLK_$k clk_$k 0 {[expr {$clock ? "vdd" : "0"}]}"
+            foreach pin $data level $levels {
+                lappend lines "V${pin}_$k [string tolower $pin]_$k 0 {[expr {$level ? "vdd" : "0"}]}"
+            }
+        } else {
+            set edges [expr {[dict get $roles toggle] && !$bit ? 2 : 1}]
+            set clk "0 0"
+            for {set e 0} {$e < $edges} {incr e} {
+                append clk " [expr {1 + 2 * $e}]n 0 [expr {1 + 2 * $e}].02n {vdd}"
+                if {$e < $edges - 1 || !$clock} {
+                    append clk " [expr {2 + 2 * $e}]n {vdd} [expr {2 + 2 * $e}].02n 0"
+                }
+            }
+            lappend lines "VCLK_$k clk_$k 0 PWL($clk)"
+            # before the edge, levels that store the bit: the first input at the bit, the
+            # others at its side levels
+            if {$data ne ""} {
+                set before [dict merge [dict get $roles sides [lindex $data 0]] \
+                                [dict create [lindex $data 0] $bit]]
+                foreach pin $data level $levels {
+                    set from [expr {[dict get $before $pin] ? "vdd" : "0"}]
+                    set to [expr {$level ? "vdd" : "0"}]
+                    lappend lines "V${pin}_$k [string tolower $pin]_$k 0 PWL(0 {$from} 5n {$from} 5.02n {$to})"
+                }
+            }
+        }
+        set nets {}
+        foreach port [dict get $roles ports] {
+            set net [dict get $roles nets $port]
+            if {$port in $data} {
+                set net [string tolower $port]
+            }
+            lappend nets [expr {$net eq "0" ? "0" : "${net}_$k"}]
+        }
+        lappend lines "XDUT_$k [join $nets] [dict get $roles name]"
+        foreach {pin output} [dict get $roles outputs] {
+            lappend lines "CL${pin}_$k [dict get $roles nets $pin]_$k 0 {cl}"
+        }
+        if {$mode ne "held"} {
+            foreach {node level} [dict get $roles start] {
+                lappend lines ".ic v(xdut_$k.$node)={[expr {$level ? "vdd" : "0"}]}"
+            }
+        }
+        return $lines
+    }
+
+    # A state as CLK=1 D=0 Q=1.
+    proc state_text {roles state} {
+        set words {}
+        foreach pin [list [dict get $roles clock] {*}[dict get $roles data] [lindex [dict get $roles outputs] 0]] \
+                level $state {
+            lappend words $pin=$level
+        }
+        return [join $words]
     }
 
     # Nets inside a cell's subcircuit that are not its ports.
@@ -610,15 +689,6 @@ namespace eval ::kavel::char {
             error "char: $netlist has no subcircuit $cell"
         }
         return $nodes
-    }
-
-    proc instance_nets {roles k} {
-        set nets {}
-        foreach port [dict get $roles ports] {
-            set net [dict get $roles nets $port]
-            lappend nets [expr {$net eq "0" ? "0" : "${net}_$k"}]
-        }
-        return $nets
     }
 
     proc probe_name {probe} {

@@ -1,5 +1,6 @@
-/* The kit's sg13g2_dfrbp_1 at corner slow_1p08V_125C, cut down to the groups the datasheet reads.
-   Made-up numbers for tests/datasheet.test: they are not the kit's. */
+/* The kit's sg13g2_dfrbp_1 and sg13g2_and2_1 at corner slow_1p08V_125C, cut down to the
+   groups the datasheet reads. Made-up numbers for tests/datasheet.test: they are not
+   the kit's. */
 library (sg13g2_stdcell_slow_1p08V_125C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -125,6 +126,75 @@ library (sg13g2_stdcell_slow_1p08V_125C) {
                   "0.1781, 0.1782, 0.1783, 0.1784");
         }
       }
+    }
+  }
+  cell (sg13g2_and2_1) {
+    area : 9.072;
+    pin (X) {
+      direction : "output";
+      function : "(A*B)";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ("0.1062, 0.1072, 0.1082, 0.1092, 0.1102, 0.1112, 0.1122", \
+                  "0.1162, 0.1172, 0.1182, 0.1192, 0.1202, 0.1212, 0.1222", \
+                  "0.1262, 0.1272, 0.1282, 0.1292, 0.1302, 0.1312, 0.1322", \
+                  "0.1362, 0.1372, 0.1382, 0.1392, 0.1402, 0.1412, 0.1422", \
+                  "0.1462, 0.1472, 0.1482, 0.1492, 0.1502, 0.1512, 0.1522", \
+                  "0.1562, 0.1572, 0.1582, 0.1592, 0.1602, 0.1612, 0.1622", \
+                  "0.1662, 0.1672, 0.1682, 0.1692, 0.1702, 0.1712, 0.1722");
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ("0.0963, 0.0973, 0.0983, 0.0993, 0.1003, 0.1013, 0.1023", \
+                  "0.1063, 0.1073, 0.1083, 0.1093, 0.1103, 0.1113, 0.1123", \
+                  "0.1163, 0.1173, 0.1183, 0.1193, 0.1203, 0.1213, 0.1223", \
+                  "0.1263, 0.1273, 0.1283, 0.1293, 0.1303, 0.1313, 0.1323", \
+                  "0.1363, 0.1373, 0.1383, 0.1393, 0.1403, 0.1413, 0.1423", \
+                  "0.1463, 0.1473, 0.1483, 0.1493, 0.1503, 0.1513, 0.1523", \
+                  "0.1563, 0.1573, 0.1583, 0.1593, 0.1603, 0.1613, 0.1623");
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ("0.1111, 0.1121, 0.1131, 0.1141, 0.1151, 0.1161, 0.1171", \
+                  "0.1211, 0.1221, 0.1231, 0.1241, 0.1251, 0.1261, 0.1271", \
+                  "0.1311, 0.1321, 0.1331, 0.1341, 0.1351, 0.1361, 0.1371", \
+                  "0.1411, 0.1421, 0.1431, 0.1441, 0.1451, 0.1461, 0.1471", \
+                  "0.1511, 0.1521, 0.1531, 0.1541, 0.1551, 0.1561, 0.1571", \
+                  "0.1611, 0.1621, 0.1631, 0.1641, 0.1651, 0.1661, 0.1671", \
+                  "0.1711, 0.1721, 0.1731, 0.1741, 0.1751, 0.1761, 0.1771");
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ("0.1002, 0.1012, 0.1022, 0.1032, 0.1042, 0.1052, 0.1062", \
+                  "0.1102, 0.1112, 0.1122, 0.1132, 0.1142, 0.1152, 0.1162", \
+                  "0.1202, 0.1212, 0.1222, 0.1232, 0.1242, 0.1252, 0.1262", \
+                  "0.1302, 0.1312, 0.1322, 0.1332, 0.1342, 0.1352, 0.1362", \
+                  "0.1402, 0.1412, 0.1422, 0.1432, 0.1442, 0.1452, 0.1462", \
+                  "0.1502, 0.1512, 0.1522, 0.1532, 0.1542, 0.1552, 0.1562", \
+                  "0.1602, 0.1612, 0.1622, 0.1632, 0.1642, 0.1652, 0.1662");
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      capacitance : 0.00243;
+    }
+    pin (B) {
+      direction : "input";
+      capacitance : 0.00242;
     }
   }
 }

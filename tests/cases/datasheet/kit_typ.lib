@@ -1,5 +1,6 @@
-/* The kit's sg13g2_dfrbp_1 at corner typ_1p20V_25C, cut down to the groups the datasheet reads.
-   Made-up numbers for tests/datasheet.test: they are not the kit's. */
+/* The kit's sg13g2_dfrbp_1 and sg13g2_and2_1 at corner typ_1p20V_25C, cut down to the
+   groups the datasheet reads. Made-up numbers for tests/datasheet.test: they are not
+   the kit's. */
 library (sg13g2_stdcell_typ_1p20V_25C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -125,6 +126,75 @@ library (sg13g2_stdcell_typ_1p20V_25C) {
                   "0.0781, 0.0782, 0.0783, 0.0784");
         }
       }
+    }
+  }
+  cell (sg13g2_and2_1) {
+    area : 9.072;
+    pin (X) {
+      direction : "output";
+      function : "(A*B)";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ("0.0662, 0.0672, 0.0682, 0.0692, 0.0702, 0.0712, 0.0722", \
+                  "0.0762, 0.0772, 0.0782, 0.0792, 0.0802, 0.0812, 0.0822", \
+                  "0.0862, 0.0872, 0.0882, 0.0892, 0.0902, 0.0912, 0.0922", \
+                  "0.0962, 0.0972, 0.0982, 0.0992, 0.1002, 0.1012, 0.1022", \
+                  "0.1062, 0.1072, 0.1082, 0.1092, 0.1102, 0.1112, 0.1122", \
+                  "0.1162, 0.1172, 0.1182, 0.1192, 0.1202, 0.1212, 0.1222", \
+                  "0.1262, 0.1272, 0.1282, 0.1292, 0.1302, 0.1312, 0.1322");
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ("0.0563, 0.0573, 0.0583, 0.0593, 0.0603, 0.0613, 0.0623", \
+                  "0.0663, 0.0673, 0.0683, 0.0693, 0.0703, 0.0713, 0.0723", \
+                  "0.0763, 0.0773, 0.0783, 0.0793, 0.0803, 0.0813, 0.0823", \
+                  "0.0863, 0.0873, 0.0883, 0.0893, 0.0903, 0.0913, 0.0923", \
+                  "0.0963, 0.0973, 0.0983, 0.0993, 0.1003, 0.1013, 0.1023", \
+                  "0.1063, 0.1073, 0.1083, 0.1093, 0.1103, 0.1113, 0.1123", \
+                  "0.1163, 0.1173, 0.1183, 0.1193, 0.1203, 0.1213, 0.1223");
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ("0.0711, 0.0721, 0.0731, 0.0741, 0.0751, 0.0761, 0.0771", \
+                  "0.0811, 0.0821, 0.0831, 0.0841, 0.0851, 0.0861, 0.0871", \
+                  "0.0911, 0.0921, 0.0931, 0.0941, 0.0951, 0.0961, 0.0971", \
+                  "0.1011, 0.1021, 0.1031, 0.1041, 0.1051, 0.1061, 0.1071", \
+                  "0.1111, 0.1121, 0.1131, 0.1141, 0.1151, 0.1161, 0.1171", \
+                  "0.1211, 0.1221, 0.1231, 0.1241, 0.1251, 0.1261, 0.1271", \
+                  "0.1311, 0.1321, 0.1331, 0.1341, 0.1351, 0.1361, 0.1371");
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ("0.0602, 0.0612, 0.0622, 0.0632, 0.0642, 0.0652, 0.0662", \
+                  "0.0702, 0.0712, 0.0722, 0.0732, 0.0742, 0.0752, 0.0762", \
+                  "0.0802, 0.0812, 0.0822, 0.0832, 0.0842, 0.0852, 0.0862", \
+                  "0.0902, 0.0912, 0.0922, 0.0932, 0.0942, 0.0952, 0.0962", \
+                  "0.1002, 0.1012, 0.1022, 0.1032, 0.1042, 0.1052, 0.1062", \
+                  "0.1102, 0.1112, 0.1122, 0.1132, 0.1142, 0.1152, 0.1162", \
+                  "0.1202, 0.1212, 0.1222, 0.1232, 0.1242, 0.1252, 0.1262");
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      capacitance : 0.00254;
+    }
+    pin (B) {
+      direction : "input";
+      capacitance : 0.00253;
     }
   }
 }
