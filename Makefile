@@ -78,9 +78,11 @@ test:
 signoff: cells
 	signoff run signoff/kavel.toml
 
-# Long; never part of CI.
-study-sizing: | kit
-	$(TCLSH) study/sizing/run.tcl
+# Long; never part of CI. The merged-AND flop's study compares it with the extracted flop.
+study-sizing: $(BUILD)/extracted/kv_tspc_dff_1.spice | kit
+	for cell in kv_tspc_dff_1 kv_tspc_dffand2_1 kv_tspc_div2_1; do \
+		$(TCLSH) study/sizing/run.tcl $$cell || exit 1; \
+	done
 
 # DATASHEETS
 # One page for every cell of the committed typical Liberty. SIGNOFF_RUN names the signoff

@@ -14,7 +14,8 @@ fix column are the plan's. "Not built yet" means the step that holds the fix has
 reached, and the checks it guards stand on ``signoff/pending``. Results named "step 2 run"
 come from ``signoff run signoff/kavel.toml`` on commit cfc645d, which ended SIGNOFF OPEN
 with every failure on the pending list. Results named "step 3 run" come from the signoff run
-inside run F of *kavel: CI budget*, which also ended SIGNOFF OPEN.
+inside run F of *kavel: CI budget*, and "step 4 run" from the one inside its run H; both
+ended SIGNOFF OPEN.
 
 First review
 ============
@@ -350,8 +351,9 @@ from runs and from reading the code, not from a review.
        part way between the rails and the output inverter conducts.
      - serious
      - The leakage job takes the DC operating point from the transient's last node
-       voltages. Four states that the operating point loses (an output leaves its level)
-       keep the transient figure, and the Liberty header names them.
+       voltages. For a state that the operating point loses (an output leaves its level)
+       the figure is that of the state the cell settles into, since a transient mean gave
+       -67 pW for one of them; the Liberty header names those states.
      - signoff's ``arcs`` leakage items pass at both corners (step 3 run), and
        ``tests/char.test`` compares one kept state with a 200 ns transient.
    * - C2
@@ -386,4 +388,64 @@ from runs and from reading the code, not from a review.
      - ``max_transition`` is the tables' last slew, 640 ps, and the header states the slew
        that stops the cell.
      - The ``slew_limit`` job in every ``make lib``.
+
+Step 4 findings
+===============
+
+Faults found while ``kv_tspc_dffand2_1`` and ``kv_tspc_div2_1`` were drawn, sized and
+characterised. They come from runs and from reading the code, not from a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it (result so far)
+   * - F1
+     - The flop's drawing accepted a clock pmos under 0.665 um and a gate length over
+       0.13 um, and drew them with Magic rule errors (Gat.b between the CLK bus and the x
+       contact, M1.b in the channel).
+     - minor
+     - The drawing refuses both, naming the size. The committed sizes draw as before.
+     - ``tests/draw.test`` (draw-6b, draw-6c), a case on each side of each limit.
+   * - F2
+     - The merged-AND flop's stage 1 cannot be as fast as the flop's in 13 sites: the n row
+       takes at most 0.70 um, so the series nmos stack is weaker than the flop's single
+       read nmos.
+     - minor
+     - None in this cell. Its fmax is 5.2% under the flop's, inside the 15% aim; folding
+       the stack would cost about two sites.
+     - ``rate_kv_tspc_dffand2_1`` in the step 4 run: 3.179 GHz against the flop's 3.355 GHz.
+   * - F3
+     - The toggle cell misses the 5 GHz stretch aim at the slow corner: the output
+       inverters set fmax, and doubling them gained only about 7% because the storage node
+       then slows.
+     - minor
+     - None: a stretch row, printed and not binding. The specification's floor of 3.0 GHz
+       is met.
+     - ``kv_tspc_div2_1_fmax_slow_stretch`` printed as missed at 3.636 GHz in the step 4 run.
+   * - F4
+     - A flop with two data inputs has more than one side state for an output edge, and
+       signoff compares a delay table with the slowest of them.
+     - serious
+     - The characteriser runs one delay job for each data input, the others at the levels
+       that let it set the next state alone, and takes the slowest delay and slew at each
+       entry.
+     - ``arcs`` items of ``kv_tspc_dffand2_1`` pass at both corners in the step 4 run.
+   * - F5
+     - A stopped clock costs standing power in the dynamic cells: with CLK held high and Q
+       high the toggle cell's DC operating point draws 3.28 uW at the slow corner.
+     - minor
+     - None in the cells. The Liberty states it, and the datasheet names the highest state
+       at each corner.
+     - ``arcs`` leakage items in the step 4 run, and the datasheets.
+   * - F6
+     - Yosys's ``read_verilog -specify`` refuses the models' ``$setuphold`` lines. signoff
+       reads the models with Icarus, and Yosys reads them without ``-specify``.
+     - minor
+     - Not mended: no flow here reads the models' timing with Yosys.
+     - None.
 

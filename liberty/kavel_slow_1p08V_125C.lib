@@ -4,17 +4,17 @@
    kv_tspc_dff_1: lowest clock rate with every strobed level right (the rate bench's
      fmin search): 0.221 MHz.
    kv_tspc_dff_1: the DC operating point loses the states CLK=0 D=0 Q=1, CLK=0 D=1 Q=1, CLK=1 D=0 Q=1, CLK=1 D=1 Q=0;
-     their leakage is the supply's mean 20 ns to 40 ns after the state is set.
+     their leakage is that of the state the cell settles into with the same inputs.
    kv_tspc_dff_1: stops at a CLK slew between 2.1527 and 2.56 ns; max_transition is the tables' last slew.
    kv_tspc_dffand2_1: lowest clock rate with every strobed level right (the rate bench's
      fmin search): 0.192 MHz.
    kv_tspc_dffand2_1: the DC operating point loses the states CLK=0 D1=0 D2=0 Q=1, CLK=0 D1=0 D2=1 Q=1, CLK=0 D1=1 D2=0 Q=1, CLK=0 D1=1 D2=1 Q=1, CLK=1 D1=0 D2=0 Q=1, CLK=1 D1=0 D2=1 Q=1, CLK=1 D1=1 D2=0 Q=1, CLK=1 D1=1 D2=1 Q=0;
-     their leakage is the supply's mean 20 ns to 40 ns after the state is set.
+     their leakage is that of the state the cell settles into with the same inputs.
    kv_tspc_dffand2_1: stops at a CLK slew between 2.1527 and 2.56 ns; max_transition is the tables' last slew.
    kv_tspc_div2_1: lowest clock rate with every strobed level right (the rate bench's
      fmin search): at or below the search's floor, 0.1 MHz.
    kv_tspc_div2_1: the DC operating point loses the states CLK=0 Q=1, CLK=1 Q=0;
-     their leakage is the supply's mean 20 ns to 40 ns after the state is set.
+     their leakage is that of the state the cell settles into with the same inputs.
    kv_tspc_div2_1: stops at a CLK slew between 1.8102 and 2.1527 ns; max_transition is the tables' last slew. */
 library (kavel_slow_1p08V_125C) {
   delay_model : table_lookup;
@@ -70,14 +70,14 @@ library (kavel_slow_1p08V_125C) {
   }
   cell (kv_tspc_dff_1) {
     area : 21.7728;
-    cell_leakage_power : 2314.4;
+    cell_leakage_power : 2159.1;
     leakage_power () {
       when : "!CLK&!D&!Q&Q_N";
       value : 2852.3;
     }
     leakage_power () {
       when : "!CLK&!D&Q&!Q_N";
-      value : 1708.7;
+      value : 2850.2;
     }
     leakage_power () {
       when : "!CLK&D&!Q&Q_N";
@@ -85,7 +85,7 @@ library (kavel_slow_1p08V_125C) {
     }
     leakage_power () {
       when : "!CLK&D&Q&!Q_N";
-      value : 2075.6;
+      value : 3153.5;
     }
     leakage_power () {
       when : "CLK&!D&!Q&Q_N";
@@ -93,11 +93,11 @@ library (kavel_slow_1p08V_125C) {
     }
     leakage_power () {
       when : "CLK&!D&Q&!Q_N";
-      value : 5204.8;
+      value : 1217.3;
     }
     leakage_power () {
       when : "CLK&D&!Q&Q_N";
-      value : 887.51;
+      value : 1413.2;
     }
     leakage_power () {
       when : "CLK&D&Q&!Q_N";
@@ -130,11 +130,11 @@ library (kavel_slow_1p08V_125C) {
       internal_power () {
         rise_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("-0.00035165, -0.00046344, -0.00056861, -0.00064053, -0.00062564, -0.00051326, -0.00022902");
+          values ("-0.00035149, -0.00046327, -0.00056843, -0.00064031, -0.00062537, -0.00051285, -0.00022837");
         }
         fall_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("0.0043972, 0.0043464, 0.0043077, 0.0042972, 0.004311, 0.0043114, 0.004396");
+          values ("0.0043974, 0.0043466, 0.0043079, 0.0042975, 0.0043112, 0.0043118, 0.0043966");
         }
       }
     }
@@ -191,11 +191,11 @@ library (kavel_slow_1p08V_125C) {
       internal_power () {
         rise_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("0.00061776, 0.00057076, 0.00051242, 0.00048048, 0.00048332, 0.00050459, 0.00064522");
+          values ("0.00061792, 0.00057093, 0.0005126, 0.0004807, 0.0004836, 0.000505, 0.00064587");
         }
         fall_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("0.0021767, 0.0021524, 0.0021391, 0.0021337, 0.0021307, 0.0021377, 0.0021848");
+          values ("0.0021768, 0.0021526, 0.0021392, 0.0021339, 0.002131, 0.0021381, 0.0021854");
         }
       }
     }
@@ -266,26 +266,26 @@ library (kavel_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.0028537, 0.0028793, 0.0029143, 0.0029652, 0.0030137, 0.0030649, 0.0030988", \
-            "0.0028286, 0.0028518, 0.0028865, 0.0029289, 0.0029971, 0.0030372, 0.0030735", \
-            "0.0027957, 0.0028121, 0.0028476, 0.0028896, 0.0029529, 0.0030084, 0.0030473", \
-            "0.00276, 0.0027797, 0.0028134, 0.0028604, 0.0029195, 0.0029774, 0.0030206", \
-            "0.0027189, 0.0027362, 0.0027649, 0.0028067, 0.0028595, 0.0029164, 0.0029664", \
-            "0.0026986, 0.0027122, 0.0027342, 0.0027761, 0.0028253, 0.0028852, 0.0029402", \
-            "0.0027016, 0.0027133, 0.0027339, 0.0027666, 0.0028136, 0.0028678, 0.0029249" \
+            "0.0028538, 0.0028794, 0.0029144, 0.0029652, 0.0030138, 0.003065, 0.0030989", \
+            "0.0028287, 0.0028519, 0.0028865, 0.0029289, 0.0029972, 0.0030373, 0.0030736", \
+            "0.0027957, 0.0028121, 0.0028476, 0.0028897, 0.0029529, 0.0030085, 0.0030474", \
+            "0.00276, 0.0027797, 0.0028135, 0.0028604, 0.0029195, 0.0029775, 0.0030207", \
+            "0.002719, 0.0027363, 0.002765, 0.0028067, 0.0028596, 0.0029165, 0.0029665", \
+            "0.0026987, 0.0027123, 0.0027343, 0.0027762, 0.0028255, 0.0028853, 0.0029404", \
+            "0.0027017, 0.0027135, 0.0027341, 0.0027668, 0.0028138, 0.002868, 0.0029251" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.003808, 0.0038375, 0.0038625, 0.0039145, 0.003979, 0.0040158, 0.0040518", \
-            "0.003746, 0.0037563, 0.0037918, 0.0038402, 0.0039038, 0.003945, 0.0039865", \
-            "0.0036711, 0.0036911, 0.0037173, 0.0037676, 0.0038139, 0.0038613, 0.0039049", \
-            "0.0036115, 0.0036316, 0.0036643, 0.0037097, 0.0037585, 0.0038066, 0.0038401", \
-            "0.0035771, 0.0035967, 0.0036286, 0.0036728, 0.0037213, 0.0037681, 0.0038023", \
-            "0.0035806, 0.0036028, 0.0036366, 0.0036804, 0.0037312, 0.0037825, 0.0038224", \
-            "0.0036648, 0.0036831, 0.0037135, 0.0037576, 0.0038165, 0.0038634, 0.0039115" \
+            "0.003808, 0.0038376, 0.0038626, 0.0039146, 0.003979, 0.0040158, 0.0040519", \
+            "0.003746, 0.0037563, 0.0037919, 0.0038403, 0.0039038, 0.0039451, 0.0039866", \
+            "0.0036711, 0.0036912, 0.0037174, 0.0037676, 0.0038139, 0.0038613, 0.0039051", \
+            "0.0036116, 0.0036316, 0.0036644, 0.0037098, 0.0037585, 0.0038067, 0.0038403", \
+            "0.0035772, 0.0035968, 0.0036287, 0.0036728, 0.0037214, 0.0037682, 0.0038025", \
+            "0.0035807, 0.0036029, 0.0036367, 0.0036805, 0.0037314, 0.0037827, 0.0038226", \
+            "0.0036649, 0.0036832, 0.0037137, 0.0037577, 0.0038166, 0.0038636, 0.0039118" \
           );
         }
       }
@@ -357,26 +357,26 @@ library (kavel_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.003808, 0.0038375, 0.0038625, 0.0039145, 0.003979, 0.0040158, 0.0040518", \
-            "0.003746, 0.0037563, 0.0037918, 0.0038402, 0.0039038, 0.003945, 0.0039865", \
-            "0.0036711, 0.0036911, 0.0037173, 0.0037676, 0.0038139, 0.0038613, 0.0039049", \
-            "0.0036115, 0.0036316, 0.0036643, 0.0037097, 0.0037585, 0.0038066, 0.0038401", \
-            "0.0035771, 0.0035967, 0.0036286, 0.0036728, 0.0037213, 0.0037681, 0.0038023", \
-            "0.0035806, 0.0036028, 0.0036366, 0.0036804, 0.0037312, 0.0037825, 0.0038224", \
-            "0.0036648, 0.0036831, 0.0037135, 0.0037576, 0.0038165, 0.0038634, 0.0039115" \
+            "0.003808, 0.0038376, 0.0038626, 0.0039146, 0.003979, 0.0040158, 0.0040519", \
+            "0.003746, 0.0037563, 0.0037919, 0.0038403, 0.0039038, 0.0039451, 0.0039866", \
+            "0.0036711, 0.0036912, 0.0037174, 0.0037676, 0.0038139, 0.0038613, 0.0039051", \
+            "0.0036116, 0.0036316, 0.0036644, 0.0037098, 0.0037585, 0.0038067, 0.0038403", \
+            "0.0035772, 0.0035968, 0.0036287, 0.0036728, 0.0037214, 0.0037682, 0.0038025", \
+            "0.0035807, 0.0036029, 0.0036367, 0.0036805, 0.0037314, 0.0037827, 0.0038226", \
+            "0.0036649, 0.0036832, 0.0037137, 0.0037577, 0.0038166, 0.0038636, 0.0039118" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.0028537, 0.0028793, 0.0029143, 0.0029652, 0.0030137, 0.0030649, 0.0030988", \
-            "0.0028286, 0.0028518, 0.0028865, 0.0029289, 0.0029971, 0.0030372, 0.0030735", \
-            "0.0027957, 0.0028121, 0.0028476, 0.0028896, 0.0029529, 0.0030084, 0.0030473", \
-            "0.00276, 0.0027797, 0.0028134, 0.0028604, 0.0029195, 0.0029774, 0.0030206", \
-            "0.0027189, 0.0027362, 0.0027649, 0.0028067, 0.0028595, 0.0029164, 0.0029664", \
-            "0.0026986, 0.0027122, 0.0027342, 0.0027761, 0.0028253, 0.0028852, 0.0029402", \
-            "0.0027016, 0.0027133, 0.0027339, 0.0027666, 0.0028136, 0.0028678, 0.0029249" \
+            "0.0028538, 0.0028794, 0.0029144, 0.0029652, 0.0030138, 0.003065, 0.0030989", \
+            "0.0028287, 0.0028519, 0.0028865, 0.0029289, 0.0029972, 0.0030373, 0.0030736", \
+            "0.0027957, 0.0028121, 0.0028476, 0.0028897, 0.0029529, 0.0030085, 0.0030474", \
+            "0.00276, 0.0027797, 0.0028135, 0.0028604, 0.0029195, 0.0029775, 0.0030207", \
+            "0.002719, 0.0027363, 0.002765, 0.0028067, 0.0028596, 0.0029165, 0.0029665", \
+            "0.0026987, 0.0027123, 0.0027343, 0.0027762, 0.0028255, 0.0028853, 0.0029404", \
+            "0.0027017, 0.0027135, 0.0027341, 0.0027668, 0.0028138, 0.002868, 0.0029251" \
           );
         }
       }
@@ -384,14 +384,14 @@ library (kavel_slow_1p08V_125C) {
   }
   cell (kv_tspc_dffand2_1) {
     area : 23.5872;
-    cell_leakage_power : 2726.5;
+    cell_leakage_power : 2143.8;
     leakage_power () {
       when : "!CLK&!D1&!D2&!Q&Q_N";
       value : 2802.3;
     }
     leakage_power () {
       when : "!CLK&!D1&!D2&Q&!Q_N";
-      value : 2842.4;
+      value : 2802.3;
     }
     leakage_power () {
       when : "!CLK&!D1&D2&!Q&Q_N";
@@ -399,7 +399,7 @@ library (kavel_slow_1p08V_125C) {
     }
     leakage_power () {
       when : "!CLK&!D1&D2&Q&!Q_N";
-      value : 1725.5;
+      value : 2869.1;
     }
     leakage_power () {
       when : "!CLK&D1&!D2&!Q&Q_N";
@@ -407,7 +407,7 @@ library (kavel_slow_1p08V_125C) {
     }
     leakage_power () {
       when : "!CLK&D1&!D2&Q&!Q_N";
-      value : 2955.2;
+      value : 2859.9;
     }
     leakage_power () {
       when : "!CLK&D1&D2&!Q&Q_N";
@@ -415,7 +415,7 @@ library (kavel_slow_1p08V_125C) {
     }
     leakage_power () {
       when : "!CLK&D1&D2&Q&!Q_N";
-      value : 2437.8;
+      value : 3518.4;
     }
     leakage_power () {
       when : "CLK&!D1&!D2&!Q&Q_N";
@@ -423,7 +423,7 @@ library (kavel_slow_1p08V_125C) {
     }
     leakage_power () {
       when : "CLK&!D1&!D2&Q&!Q_N";
-      value : 5982;
+      value : 1169;
     }
     leakage_power () {
       when : "CLK&!D1&D2&!Q&Q_N";
@@ -431,7 +431,7 @@ library (kavel_slow_1p08V_125C) {
     }
     leakage_power () {
       when : "CLK&!D1&D2&Q&!Q_N";
-      value : 5290.3;
+      value : 1233.1;
     }
     leakage_power () {
       when : "CLK&D1&!D2&!Q&Q_N";
@@ -439,11 +439,11 @@ library (kavel_slow_1p08V_125C) {
     }
     leakage_power () {
       when : "CLK&D1&!D2&Q&!Q_N";
-      value : 4632.7;
+      value : 1225.9;
     }
     leakage_power () {
       when : "CLK&D1&D2&!Q&Q_N";
-      value : 608.07;
+      value : 1472.5;
     }
     leakage_power () {
       when : "CLK&D1&D2&Q&!Q_N";
@@ -476,11 +476,11 @@ library (kavel_slow_1p08V_125C) {
       internal_power () {
         rise_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("-0.00036367, -0.00047508, -0.00057986, -0.00065787, -0.00064371, -0.00053132, -0.00024267");
+          values ("-0.00036306, -0.00047444, -0.00057916, -0.00065705, -0.00064266, -0.0005298, -0.00024023");
         }
         fall_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("0.0045105, 0.0044549, 0.0044092, 0.0043922, 0.0044043, 0.0044018, 0.0044834");
+          values ("0.0045111, 0.0044555, 0.0044099, 0.004393, 0.0044054, 0.0044034, 0.0044858");
         }
       }
     }
@@ -537,11 +537,11 @@ library (kavel_slow_1p08V_125C) {
       internal_power () {
         rise_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("0.00093856, 0.00088435, 0.00081728, 0.00075562, 0.00072065, 0.00075307, 0.00091308");
+          values ("0.00093917, 0.00088499, 0.00081797, 0.00075644, 0.0007217, 0.00075459, 0.00091553");
         }
         fall_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("0.0027192, 0.0026775, 0.0026495, 0.0026334, 0.0026217, 0.0026241, 0.0026605");
+          values ("0.0027198, 0.0026781, 0.0026502, 0.0026342, 0.0026227, 0.0026256, 0.0026629");
         }
       }
     }
@@ -598,11 +598,11 @@ library (kavel_slow_1p08V_125C) {
       internal_power () {
         rise_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("0.0015658, 0.0015271, 0.0014864, 0.0014437, 0.0014185, 0.0014254, 0.0015033");
+          values ("0.0015665, 0.0015278, 0.0014871, 0.0014445, 0.0014195, 0.001427, 0.0015057");
         }
         fall_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("0.0028078, 0.0027891, 0.002782, 0.0027763, 0.0027722, 0.0027798, 0.0028147");
+          values ("0.0028084, 0.0027897, 0.0027827, 0.0027771, 0.0027733, 0.0027813, 0.0028172");
         }
       }
     }
@@ -673,26 +673,26 @@ library (kavel_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.0028097, 0.0028338, 0.0028665, 0.002913, 0.0029784, 0.0030224, 0.0030592", \
-            "0.0027858, 0.0028061, 0.0028434, 0.0028899, 0.0029476, 0.0029956, 0.0030323", \
-            "0.0027534, 0.0027729, 0.002805, 0.0028506, 0.0029144, 0.0029679, 0.0030075", \
-            "0.002718, 0.0027372, 0.0027712, 0.0028183, 0.0028806, 0.002932, 0.0029753", \
-            "0.0026777, 0.002695, 0.0027233, 0.0027656, 0.0028179, 0.0028743, 0.0029238", \
-            "0.0026576, 0.0026713, 0.0026932, 0.002735, 0.0027841, 0.0028436, 0.0028982", \
-            "0.0026604, 0.0026722, 0.0026928, 0.0027255, 0.0027722, 0.0028264, 0.0028832" \
+            "0.0028098, 0.0028339, 0.0028667, 0.0029132, 0.0029786, 0.0030227, 0.0030595", \
+            "0.0027859, 0.0028063, 0.0028436, 0.0028901, 0.0029478, 0.0029959, 0.0030327", \
+            "0.0027536, 0.0027731, 0.0028052, 0.0028508, 0.0029147, 0.0029682, 0.003008", \
+            "0.0027182, 0.0027374, 0.0027714, 0.0028185, 0.0028808, 0.0029324, 0.0029757", \
+            "0.002678, 0.0026953, 0.0027236, 0.0027659, 0.0028182, 0.0028747, 0.0029243", \
+            "0.0026579, 0.0026717, 0.0026935, 0.0027354, 0.0027845, 0.0028441, 0.0028988", \
+            "0.0026611, 0.0026728, 0.0026934, 0.0027261, 0.0027729, 0.0028272, 0.0028841" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.0038176, 0.0038297, 0.0038746, 0.0039194, 0.0039707, 0.0040255, 0.0040569", \
-            "0.0037519, 0.0037724, 0.0038043, 0.0038588, 0.0039117, 0.0039529, 0.0039941", \
-            "0.0036886, 0.0037083, 0.0037394, 0.0037839, 0.0038343, 0.003885, 0.0039204", \
-            "0.0036333, 0.0036531, 0.0036855, 0.0037304, 0.0037802, 0.0038282, 0.0038622", \
-            "0.0036008, 0.0036203, 0.003652, 0.0036962, 0.0037429, 0.0037921, 0.0038264", \
-            "0.0036054, 0.0036268, 0.003659, 0.0037027, 0.0037525, 0.0038055, 0.0038459", \
-            "0.003687, 0.0037053, 0.0037355, 0.0037797, 0.0038376, 0.0038853, 0.0039331" \
+            "0.0038178, 0.0038298, 0.0038747, 0.0039196, 0.0039709, 0.0040258, 0.0040573", \
+            "0.0037521, 0.0037726, 0.0038045, 0.003859, 0.0039119, 0.0039532, 0.0039945", \
+            "0.0036888, 0.0037085, 0.0037396, 0.0037841, 0.0038345, 0.0038853, 0.0039208", \
+            "0.0036335, 0.0036533, 0.0036857, 0.0037307, 0.0037805, 0.0038286, 0.0038626", \
+            "0.0036011, 0.0036205, 0.0036523, 0.0036965, 0.0037432, 0.0037924, 0.0038269", \
+            "0.0036058, 0.0036272, 0.0036594, 0.0037031, 0.003753, 0.003806, 0.0038465", \
+            "0.0036876, 0.0037059, 0.0037361, 0.0037803, 0.0038383, 0.0038861, 0.0039339" \
           );
         }
       }
@@ -764,26 +764,26 @@ library (kavel_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.0038176, 0.0038297, 0.0038746, 0.0039194, 0.0039707, 0.0040255, 0.0040569", \
-            "0.0037519, 0.0037724, 0.0038043, 0.0038588, 0.0039117, 0.0039529, 0.0039941", \
-            "0.0036886, 0.0037083, 0.0037394, 0.0037839, 0.0038343, 0.003885, 0.0039204", \
-            "0.0036333, 0.0036531, 0.0036855, 0.0037304, 0.0037802, 0.0038282, 0.0038622", \
-            "0.0036008, 0.0036203, 0.003652, 0.0036962, 0.0037429, 0.0037921, 0.0038264", \
-            "0.0036054, 0.0036268, 0.003659, 0.0037027, 0.0037525, 0.0038055, 0.0038459", \
-            "0.003687, 0.0037053, 0.0037355, 0.0037797, 0.0038376, 0.0038853, 0.0039331" \
+            "0.0038178, 0.0038298, 0.0038747, 0.0039196, 0.0039709, 0.0040258, 0.0040573", \
+            "0.0037521, 0.0037726, 0.0038045, 0.003859, 0.0039119, 0.0039532, 0.0039945", \
+            "0.0036888, 0.0037085, 0.0037396, 0.0037841, 0.0038345, 0.0038853, 0.0039208", \
+            "0.0036335, 0.0036533, 0.0036857, 0.0037307, 0.0037805, 0.0038286, 0.0038626", \
+            "0.0036011, 0.0036205, 0.0036523, 0.0036965, 0.0037432, 0.0037924, 0.0038269", \
+            "0.0036058, 0.0036272, 0.0036594, 0.0037031, 0.003753, 0.003806, 0.0038465", \
+            "0.0036876, 0.0037059, 0.0037361, 0.0037803, 0.0038383, 0.0038861, 0.0039339" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.0028097, 0.0028338, 0.0028665, 0.002913, 0.0029784, 0.0030224, 0.0030592", \
-            "0.0027858, 0.0028061, 0.0028434, 0.0028899, 0.0029476, 0.0029956, 0.0030323", \
-            "0.0027534, 0.0027729, 0.002805, 0.0028506, 0.0029144, 0.0029679, 0.0030075", \
-            "0.002718, 0.0027372, 0.0027712, 0.0028183, 0.0028806, 0.002932, 0.0029753", \
-            "0.0026777, 0.002695, 0.0027233, 0.0027656, 0.0028179, 0.0028743, 0.0029238", \
-            "0.0026576, 0.0026713, 0.0026932, 0.002735, 0.0027841, 0.0028436, 0.0028982", \
-            "0.0026604, 0.0026722, 0.0026928, 0.0027255, 0.0027722, 0.0028264, 0.0028832" \
+            "0.0028098, 0.0028339, 0.0028667, 0.0029132, 0.0029786, 0.0030227, 0.0030595", \
+            "0.0027859, 0.0028063, 0.0028436, 0.0028901, 0.0029478, 0.0029959, 0.0030327", \
+            "0.0027536, 0.0027731, 0.0028052, 0.0028508, 0.0029147, 0.0029682, 0.003008", \
+            "0.0027182, 0.0027374, 0.0027714, 0.0028185, 0.0028808, 0.0029324, 0.0029757", \
+            "0.002678, 0.0026953, 0.0027236, 0.0027659, 0.0028182, 0.0028747, 0.0029243", \
+            "0.0026579, 0.0026717, 0.0026935, 0.0027354, 0.0027845, 0.0028441, 0.0028988", \
+            "0.0026611, 0.0026728, 0.0026934, 0.0027261, 0.0027729, 0.0028272, 0.0028841" \
           );
         }
       }
@@ -791,18 +791,18 @@ library (kavel_slow_1p08V_125C) {
   }
   cell (kv_tspc_div2_1) {
     area : 19.9584;
-    cell_leakage_power : 8.2203e+05;
+    cell_leakage_power : 1.6423e+06;
     leakage_power () {
       when : "!CLK&!Q&Q_N";
       value : 2171.7;
     }
     leakage_power () {
       when : "!CLK&Q&!Q_N";
-      value : 1744.8;
+      value : 2171.7;
     }
     leakage_power () {
       when : "CLK&!Q&Q_N";
-      value : 1672.5;
+      value : 3.2825e+06;
     }
     leakage_power () {
       when : "CLK&Q&!Q_N";
@@ -839,7 +839,7 @@ library (kavel_slow_1p08V_125C) {
         }
         fall_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("0.0042529, 0.0041611, 0.0040394, 0.0038751, 0.0035405, 0.002829, 0.0015001");
+          values ("0.0033916, 0.0032587, 0.003055, 0.0027267, 0.0020639, 0.00069613, -0.0019453");
         }
       }
     }
@@ -910,26 +910,26 @@ library (kavel_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.0035531, 0.0035599, 0.0035778, 0.0036108, 0.0036245, 0.003606, 0.003495", \
-            "0.0035033, 0.0035194, 0.0035403, 0.0035667, 0.0035871, 0.003573, 0.003464", \
-            "0.0034536, 0.0034651, 0.0034834, 0.003507, 0.0035288, 0.0035137, 0.0034063", \
-            "0.0033786, 0.0033894, 0.0034088, 0.0034301, 0.0034469, 0.003433, 0.0033323", \
-            "0.0032557, 0.0032655, 0.0032813, 0.0033026, 0.0033214, 0.0033055, 0.0032045", \
-            "0.0030554, 0.003063, 0.0030741, 0.0030878, 0.0030968, 0.0030765, 0.0029765", \
-            "0.0027157, 0.0027197, 0.0027263, 0.0027341, 0.0027374, 0.0027095, 0.0026054" \
+            "0.0033326, 0.0033343, 0.003342, 0.0033545, 0.0033271, 0.0032266, 0.0029516", \
+            "0.0032726, 0.0032836, 0.0032942, 0.0033001, 0.0032795, 0.0031833, 0.0029103", \
+            "0.0032023, 0.0032087, 0.0032168, 0.0032199, 0.0032007, 0.0031036, 0.002832", \
+            "0.0030863, 0.0030921, 0.0031012, 0.003102, 0.0030778, 0.0029818, 0.002717", \
+            "0.0028815, 0.0028861, 0.0028917, 0.0028924, 0.0028702, 0.0027723, 0.0025072", \
+            "0.002517, 0.0025196, 0.0025203, 0.0025136, 0.0024816, 0.0023792, 0.0021151", \
+            "0.0018492, 0.0018481, 0.0018444, 0.0018317, 0.001794, 0.0016841, 0.0014159" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.0047904, 0.0048076, 0.0048296, 0.0048565, 0.004861, 0.0048259, 0.004701", \
-            "0.0046755, 0.0046961, 0.0047152, 0.0047409, 0.00475, 0.0047248, 0.0045978", \
-            "0.0045601, 0.0045739, 0.0045944, 0.0046182, 0.004629, 0.0045899, 0.0044636", \
-            "0.0044438, 0.0044581, 0.0044815, 0.0045029, 0.0045107, 0.0044754, 0.0043479", \
-            "0.0043207, 0.0043345, 0.0043551, 0.0043778, 0.0043849, 0.0043488, 0.0042199", \
-            "0.0041544, 0.0041698, 0.0041906, 0.0042127, 0.0042258, 0.004196, 0.0040705", \
-            "0.0039028, 0.0039155, 0.0039349, 0.0039579, 0.0039766, 0.0039403, 0.0038266" \
+            "0.0045699, 0.004582, 0.0045938, 0.0046002, 0.0045637, 0.0044465, 0.0041576", \
+            "0.0044448, 0.0044603, 0.0044691, 0.0044742, 0.0044424, 0.0043351, 0.004044", \
+            "0.0043089, 0.0043175, 0.0043278, 0.0043311, 0.0043009, 0.0041797, 0.0038893", \
+            "0.0041515, 0.0041607, 0.0041739, 0.0041748, 0.0041415, 0.0040242, 0.0037327", \
+            "0.0039465, 0.0039551, 0.0039655, 0.0039677, 0.0039337, 0.0038156, 0.0035226", \
+            "0.0036161, 0.0036263, 0.0036369, 0.0036384, 0.0036105, 0.0034987, 0.0032091", \
+            "0.0030364, 0.0030439, 0.003053, 0.0030555, 0.0030332, 0.0029149, 0.0026371" \
           );
         }
       }
@@ -1001,26 +1001,26 @@ library (kavel_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.0047904, 0.0048076, 0.0048296, 0.0048565, 0.004861, 0.0048259, 0.004701", \
-            "0.0046755, 0.0046961, 0.0047152, 0.0047409, 0.00475, 0.0047248, 0.0045978", \
-            "0.0045601, 0.0045739, 0.0045944, 0.0046182, 0.004629, 0.0045899, 0.0044636", \
-            "0.0044438, 0.0044581, 0.0044815, 0.0045029, 0.0045107, 0.0044754, 0.0043479", \
-            "0.0043207, 0.0043345, 0.0043551, 0.0043778, 0.0043849, 0.0043488, 0.0042199", \
-            "0.0041544, 0.0041698, 0.0041906, 0.0042127, 0.0042258, 0.004196, 0.0040705", \
-            "0.0039028, 0.0039155, 0.0039349, 0.0039579, 0.0039766, 0.0039403, 0.0038266" \
+            "0.0045699, 0.004582, 0.0045938, 0.0046002, 0.0045637, 0.0044465, 0.0041576", \
+            "0.0044448, 0.0044603, 0.0044691, 0.0044742, 0.0044424, 0.0043351, 0.004044", \
+            "0.0043089, 0.0043175, 0.0043278, 0.0043311, 0.0043009, 0.0041797, 0.0038893", \
+            "0.0041515, 0.0041607, 0.0041739, 0.0041748, 0.0041415, 0.0040242, 0.0037327", \
+            "0.0039465, 0.0039551, 0.0039655, 0.0039677, 0.0039337, 0.0038156, 0.0035226", \
+            "0.0036161, 0.0036263, 0.0036369, 0.0036384, 0.0036105, 0.0034987, 0.0032091", \
+            "0.0030364, 0.0030439, 0.003053, 0.0030555, 0.0030332, 0.0029149, 0.0026371" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.0035531, 0.0035599, 0.0035778, 0.0036108, 0.0036245, 0.003606, 0.003495", \
-            "0.0035033, 0.0035194, 0.0035403, 0.0035667, 0.0035871, 0.003573, 0.003464", \
-            "0.0034536, 0.0034651, 0.0034834, 0.003507, 0.0035288, 0.0035137, 0.0034063", \
-            "0.0033786, 0.0033894, 0.0034088, 0.0034301, 0.0034469, 0.003433, 0.0033323", \
-            "0.0032557, 0.0032655, 0.0032813, 0.0033026, 0.0033214, 0.0033055, 0.0032045", \
-            "0.0030554, 0.003063, 0.0030741, 0.0030878, 0.0030968, 0.0030765, 0.0029765", \
-            "0.0027157, 0.0027197, 0.0027263, 0.0027341, 0.0027374, 0.0027095, 0.0026054" \
+            "0.0033326, 0.0033343, 0.003342, 0.0033545, 0.0033271, 0.0032266, 0.0029516", \
+            "0.0032726, 0.0032836, 0.0032942, 0.0033001, 0.0032795, 0.0031833, 0.0029103", \
+            "0.0032023, 0.0032087, 0.0032168, 0.0032199, 0.0032007, 0.0031036, 0.002832", \
+            "0.0030863, 0.0030921, 0.0031012, 0.003102, 0.0030778, 0.0029818, 0.002717", \
+            "0.0028815, 0.0028861, 0.0028917, 0.0028924, 0.0028702, 0.0027723, 0.0025072", \
+            "0.002517, 0.0025196, 0.0025203, 0.0025136, 0.0024816, 0.0023792, 0.0021151", \
+            "0.0018492, 0.0018481, 0.0018444, 0.0018317, 0.001794, 0.0016841, 0.0014159" \
           );
         }
       }

@@ -4,17 +4,17 @@
    kv_tspc_dff_1: lowest clock rate with every strobed level right (the rate bench's
      fmin search): at or below the search's floor, 0.1 MHz.
    kv_tspc_dff_1: the DC operating point loses the states CLK=0 D=0 Q=1, CLK=0 D=1 Q=1, CLK=1 D=0 Q=1, CLK=1 D=1 Q=0;
-     their leakage is the supply's mean 20 ns to 40 ns after the state is set.
+     their leakage is that of the state the cell settles into with the same inputs.
    kv_tspc_dff_1: stops at a CLK slew between 1.0763 and 1.28 ns; max_transition is the tables' last slew.
    kv_tspc_dffand2_1: lowest clock rate with every strobed level right (the rate bench's
      fmin search): at or below the search's floor, 0.1 MHz.
    kv_tspc_dffand2_1: the DC operating point loses the states CLK=0 D1=0 D2=0 Q=1, CLK=0 D1=0 D2=1 Q=1, CLK=0 D1=1 D2=0 Q=1, CLK=0 D1=1 D2=1 Q=1, CLK=1 D1=0 D2=0 Q=1, CLK=1 D1=0 D2=1 Q=1, CLK=1 D1=1 D2=0 Q=1, CLK=1 D1=1 D2=1 Q=0;
-     their leakage is the supply's mean 20 ns to 40 ns after the state is set.
+     their leakage is that of the state the cell settles into with the same inputs.
    kv_tspc_dffand2_1: stops at a CLK slew between 1.28 and 1.5222 ns; max_transition is the tables' last slew.
    kv_tspc_div2_1: lowest clock rate with every strobed level right (the rate bench's
      fmin search): at or below the search's floor, 0.1 MHz.
    kv_tspc_div2_1: the DC operating point loses the states CLK=0 Q=1, CLK=1 Q=0;
-     their leakage is the supply's mean 20 ns to 40 ns after the state is set.
+     their leakage is that of the state the cell settles into with the same inputs.
    kv_tspc_div2_1: stops at a CLK slew between 0.9051 and 1.0763 ns; max_transition is the tables' last slew. */
 library (kavel_typ_1p20V_25C) {
   delay_model : table_lookup;
@@ -70,14 +70,14 @@ library (kavel_typ_1p20V_25C) {
   }
   cell (kv_tspc_dff_1) {
     area : 21.7728;
-    cell_leakage_power : 52604;
+    cell_leakage_power : 1.0434e+05;
     leakage_power () {
       when : "!CLK&!D&!Q&Q_N";
       value : 2.0779e+05;
     }
     leakage_power () {
       when : "!CLK&!D&Q&!Q_N";
-      value : 1000.1;
+      value : 2.0779e+05;
     }
     leakage_power () {
       when : "!CLK&D&!Q&Q_N";
@@ -85,7 +85,7 @@ library (kavel_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK&D&Q&!Q_N";
-      value : 1061.7;
+      value : 2.0777e+05;
     }
     leakage_power () {
       when : "CLK&!D&!Q&Q_N";
@@ -93,11 +93,11 @@ library (kavel_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK&!D&Q&!Q_N";
-      value : 1240.7;
+      value : 220.33;
     }
     leakage_power () {
       when : "CLK&D&!Q&Q_N";
-      value : 168.76;
+      value : 1580.2;
     }
     leakage_power () {
       when : "CLK&D&Q&!Q_N";
@@ -130,11 +130,11 @@ library (kavel_typ_1p20V_25C) {
       internal_power () {
         rise_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("-0.00066907, -0.00079929, -0.00094477, -0.00096657, -0.00084445, -0.00055421, 0.00051558");
+          values ("-0.0007234, -0.0008562, -0.0010068, -0.001039, -0.00093757, -0.00068872, 0.00029829");
         }
         fall_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("0.0054185, 0.0053487, 0.0053053, 0.0053162, 0.005313, 0.0053709, 0.0056163");
+          values ("0.0053642, 0.0052918, 0.0052433, 0.0052438, 0.0052198, 0.0052364, 0.005399");
         }
       }
     }
@@ -191,11 +191,11 @@ library (kavel_typ_1p20V_25C) {
       internal_power () {
         rise_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("0.00054168, 0.00048129, 0.00040211, 0.0003835, 0.00038917, 0.00050327, 0.00084669");
+          values ("0.00048736, 0.00042438, 0.00034003, 0.00031107, 0.00029605, 0.00036875, 0.0006294");
         }
         fall_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("0.0026805, 0.0026547, 0.0026195, 0.0026041, 0.0026122, 0.0026274, 0.0027908");
+          values ("0.0026262, 0.0025978, 0.0025574, 0.0025316, 0.0025191, 0.0024929, 0.0025735");
         }
       }
     }
@@ -266,26 +266,26 @@ library (kavel_typ_1p20V_25C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.0034817, 0.0035086, 0.0035602, 0.0036312, 0.0037015, 0.0037617, 0.0037979", \
-            "0.003441, 0.003466, 0.0035234, 0.0035793, 0.0036496, 0.0037153, 0.0037617", \
-            "0.0033972, 0.003424, 0.0034689, 0.0035282, 0.003597, 0.0036622, 0.0037166", \
-            "0.0033441, 0.0033683, 0.0034047, 0.0034643, 0.0035345, 0.0036052, 0.00366", \
-            "0.0033023, 0.0033284, 0.0033655, 0.0034166, 0.0034807, 0.0035496, 0.0036135", \
-            "0.0033116, 0.003328, 0.0033565, 0.0033999, 0.0034574, 0.003528, 0.0035859", \
-            "0.0033817, 0.0033895, 0.0034056, 0.0034333, 0.00347, 0.0035266, 0.0035842" \
+            "0.0034678, 0.0034944, 0.0035453, 0.003615, 0.0036828, 0.0037378, 0.0037636", \
+            "0.0034265, 0.0034511, 0.0035079, 0.0035625, 0.0036302, 0.0036907, 0.0037268", \
+            "0.0033814, 0.0034078, 0.0034521, 0.0035101, 0.0035763, 0.0036363, 0.0036804", \
+            "0.0033256, 0.0033496, 0.0033853, 0.0034436, 0.0035112, 0.0035767, 0.0036212", \
+            "0.0032787, 0.0033044, 0.0033409, 0.0033907, 0.0034523, 0.003516, 0.0035695", \
+            "0.0032777, 0.0032938, 0.0033216, 0.0033637, 0.0034186, 0.0034841, 0.0035316", \
+            "0.0033271, 0.0033346, 0.00335, 0.0033764, 0.0034105, 0.0034619, 0.0035092" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.0046038, 0.0046191, 0.0046768, 0.0047435, 0.0048054, 0.004854, 0.0049009", \
-            "0.0045131, 0.004534, 0.0045746, 0.0046345, 0.0046919, 0.0047529, 0.0048094", \
-            "0.0044195, 0.00444, 0.0044898, 0.0045491, 0.0046043, 0.0046664, 0.0047136", \
-            "0.0043726, 0.0043904, 0.0044332, 0.004486, 0.0045486, 0.0046034, 0.0046483", \
-            "0.0043597, 0.0043788, 0.0044245, 0.0044838, 0.0045468, 0.0046095, 0.0046591", \
-            "0.0044508, 0.0044721, 0.0045158, 0.0045739, 0.004633, 0.0046931, 0.0047601", \
-            "0.0048029, 0.0048191, 0.0048551, 0.0049114, 0.0049744, 0.0050456, 0.0051135" \
+            "0.0045899, 0.0046049, 0.004662, 0.0047273, 0.0047866, 0.0048301, 0.0048666", \
+            "0.0044986, 0.0045191, 0.0045591, 0.0046177, 0.0046725, 0.0047283, 0.0047745", \
+            "0.0044036, 0.0044238, 0.004473, 0.004531, 0.0045836, 0.0046405, 0.0046774", \
+            "0.0043542, 0.0043716, 0.0044138, 0.0044653, 0.0045253, 0.0045749, 0.0046095", \
+            "0.0043361, 0.0043549, 0.0044, 0.004458, 0.0045183, 0.0045758, 0.0046151", \
+            "0.0044168, 0.0044379, 0.0044809, 0.0045376, 0.0045942, 0.0046492, 0.0047058", \
+            "0.0047482, 0.0047641, 0.0047995, 0.0048545, 0.0049149, 0.0049809, 0.0050385" \
           );
         }
       }
@@ -357,26 +357,26 @@ library (kavel_typ_1p20V_25C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.0046038, 0.0046191, 0.0046768, 0.0047435, 0.0048054, 0.004854, 0.0049009", \
-            "0.0045131, 0.004534, 0.0045746, 0.0046345, 0.0046919, 0.0047529, 0.0048094", \
-            "0.0044195, 0.00444, 0.0044898, 0.0045491, 0.0046043, 0.0046664, 0.0047136", \
-            "0.0043726, 0.0043904, 0.0044332, 0.004486, 0.0045486, 0.0046034, 0.0046483", \
-            "0.0043597, 0.0043788, 0.0044245, 0.0044838, 0.0045468, 0.0046095, 0.0046591", \
-            "0.0044508, 0.0044721, 0.0045158, 0.0045739, 0.004633, 0.0046931, 0.0047601", \
-            "0.0048029, 0.0048191, 0.0048551, 0.0049114, 0.0049744, 0.0050456, 0.0051135" \
+            "0.0045899, 0.0046049, 0.004662, 0.0047273, 0.0047866, 0.0048301, 0.0048666", \
+            "0.0044986, 0.0045191, 0.0045591, 0.0046177, 0.0046725, 0.0047283, 0.0047745", \
+            "0.0044036, 0.0044238, 0.004473, 0.004531, 0.0045836, 0.0046405, 0.0046774", \
+            "0.0043542, 0.0043716, 0.0044138, 0.0044653, 0.0045253, 0.0045749, 0.0046095", \
+            "0.0043361, 0.0043549, 0.0044, 0.004458, 0.0045183, 0.0045758, 0.0046151", \
+            "0.0044168, 0.0044379, 0.0044809, 0.0045376, 0.0045942, 0.0046492, 0.0047058", \
+            "0.0047482, 0.0047641, 0.0047995, 0.0048545, 0.0049149, 0.0049809, 0.0050385" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.0034817, 0.0035086, 0.0035602, 0.0036312, 0.0037015, 0.0037617, 0.0037979", \
-            "0.003441, 0.003466, 0.0035234, 0.0035793, 0.0036496, 0.0037153, 0.0037617", \
-            "0.0033972, 0.003424, 0.0034689, 0.0035282, 0.003597, 0.0036622, 0.0037166", \
-            "0.0033441, 0.0033683, 0.0034047, 0.0034643, 0.0035345, 0.0036052, 0.00366", \
-            "0.0033023, 0.0033284, 0.0033655, 0.0034166, 0.0034807, 0.0035496, 0.0036135", \
-            "0.0033116, 0.003328, 0.0033565, 0.0033999, 0.0034574, 0.003528, 0.0035859", \
-            "0.0033817, 0.0033895, 0.0034056, 0.0034333, 0.00347, 0.0035266, 0.0035842" \
+            "0.0034678, 0.0034944, 0.0035453, 0.003615, 0.0036828, 0.0037378, 0.0037636", \
+            "0.0034265, 0.0034511, 0.0035079, 0.0035625, 0.0036302, 0.0036907, 0.0037268", \
+            "0.0033814, 0.0034078, 0.0034521, 0.0035101, 0.0035763, 0.0036363, 0.0036804", \
+            "0.0033256, 0.0033496, 0.0033853, 0.0034436, 0.0035112, 0.0035767, 0.0036212", \
+            "0.0032787, 0.0033044, 0.0033409, 0.0033907, 0.0034523, 0.003516, 0.0035695", \
+            "0.0032777, 0.0032938, 0.0033216, 0.0033637, 0.0034186, 0.0034841, 0.0035316", \
+            "0.0033271, 0.0033346, 0.00335, 0.0033764, 0.0034105, 0.0034619, 0.0035092" \
           );
         }
       }
@@ -384,14 +384,14 @@ library (kavel_typ_1p20V_25C) {
   }
   cell (kv_tspc_dffand2_1) {
     area : 23.5872;
-    cell_leakage_power : 52719;
+    cell_leakage_power : 1.0418e+05;
     leakage_power () {
       when : "!CLK&!D1&!D2&!Q&Q_N";
       value : 2.078e+05;
     }
     leakage_power () {
       when : "!CLK&!D1&!D2&Q&!Q_N";
-      value : 2123.4;
+      value : 2.078e+05;
     }
     leakage_power () {
       when : "!CLK&!D1&D2&!Q&Q_N";
@@ -399,7 +399,7 @@ library (kavel_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK&!D1&D2&Q&!Q_N";
-      value : 1005.3;
+      value : 2.0779e+05;
     }
     leakage_power () {
       when : "!CLK&D1&!D2&!Q&Q_N";
@@ -407,7 +407,7 @@ library (kavel_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK&D1&!D2&Q&!Q_N";
-      value : 2189.4;
+      value : 2.0779e+05;
     }
     leakage_power () {
       when : "!CLK&D1&D2&!Q&Q_N";
@@ -415,7 +415,7 @@ library (kavel_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "!CLK&D1&D2&Q&!Q_N";
-      value : 1100.1;
+      value : 2.0781e+05;
     }
     leakage_power () {
       when : "CLK&!D1&!D2&!Q&Q_N";
@@ -423,7 +423,7 @@ library (kavel_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK&!D1&!D2&Q&!Q_N";
-      value : 1328.7;
+      value : 233.78;
     }
     leakage_power () {
       when : "CLK&!D1&D2&!Q&Q_N";
@@ -431,7 +431,7 @@ library (kavel_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK&!D1&D2&Q&!Q_N";
-      value : 1299.8;
+      value : 223.72;
     }
     leakage_power () {
       when : "CLK&D1&!D2&!Q&Q_N";
@@ -439,11 +439,11 @@ library (kavel_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK&D1&!D2&Q&!Q_N";
-      value : 1052.8;
+      value : 223.62;
     }
     leakage_power () {
       when : "CLK&D1&D2&!Q&Q_N";
-      value : -67.261;
+      value : 1588.7;
     }
     leakage_power () {
       when : "CLK&D1&D2&Q&!Q_N";
@@ -476,11 +476,11 @@ library (kavel_typ_1p20V_25C) {
       internal_power () {
         rise_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("-0.0006915, -0.00082358, -0.00096, -0.00099668, -0.00087162, -0.00057476, 0.0005138");
+          values ("-0.00074554, -0.00088019, -0.0010218, -0.0010687, -0.00096426, -0.00070856, 0.00029765");
         }
         fall_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("0.0055488, 0.0054742, 0.0054231, 0.0054341, 0.0054245, 0.0054812, 0.0057202");
+          values ("0.0054948, 0.0054176, 0.0053614, 0.0053621, 0.0053318, 0.0053474, 0.005504");
         }
       }
     }
@@ -537,11 +537,11 @@ library (kavel_typ_1p20V_25C) {
       internal_power () {
         rise_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("0.00090435, 0.0008158, 0.00070186, 0.00064886, 0.00066873, 0.00078176, 0.0011738");
+          values ("0.00085031, 0.00075919, 0.0006401, 0.00057681, 0.00057609, 0.00064796, 0.00095769");
         }
         fall_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("0.0033547, 0.0032898, 0.0032503, 0.0032233, 0.0032282, 0.0032263, 0.0033629");
+          values ("0.0033007, 0.0032332, 0.0031886, 0.0031513, 0.0031356, 0.0030925, 0.0031467");
         }
       }
     }
@@ -598,11 +598,11 @@ library (kavel_typ_1p20V_25C) {
       internal_power () {
         rise_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("0.0017528, 0.001709, 0.0016139, 0.0015626, 0.0015673, 0.0015878, 0.0018397");
+          values ("0.0016987, 0.0016524, 0.0015521, 0.0014906, 0.0014746, 0.001454, 0.0016235");
         }
         fall_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("0.0034669, 0.0034523, 0.0034223, 0.0034085, 0.0034069, 0.0034016, 0.0035188");
+          values ("0.0034129, 0.0033957, 0.0033605, 0.0033364, 0.0033143, 0.0032678, 0.0033026");
         }
       }
     }
@@ -673,26 +673,26 @@ library (kavel_typ_1p20V_25C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.0034204, 0.0034474, 0.0034979, 0.0035633, 0.0036391, 0.003702, 0.0037448", \
-            "0.0033834, 0.0034104, 0.003457, 0.00352, 0.0035902, 0.0036574, 0.0037008", \
-            "0.0033366, 0.0033654, 0.0034088, 0.0034717, 0.0035405, 0.0036059, 0.0036607", \
-            "0.0032868, 0.0033109, 0.0033475, 0.0034072, 0.0034762, 0.0035475, 0.0036011", \
-            "0.0032455, 0.0032718, 0.0033093, 0.0033614, 0.0034239, 0.0034919, 0.0035587", \
-            "0.0032554, 0.0032716, 0.0033002, 0.0033437, 0.0034011, 0.0034725, 0.0035277", \
-            "0.0033256, 0.0033337, 0.0033498, 0.0033774, 0.0034141, 0.0034707, 0.0035282" \
+            "0.0034066, 0.0034332, 0.0034832, 0.0035472, 0.0036205, 0.0036782, 0.0037107", \
+            "0.0033689, 0.0033956, 0.0034415, 0.0035032, 0.0035709, 0.003633, 0.003666", \
+            "0.0033208, 0.0033493, 0.003392, 0.0034537, 0.0035199, 0.0035802, 0.0036247", \
+            "0.0032684, 0.0032922, 0.0033282, 0.0033866, 0.003453, 0.0035192, 0.0035626", \
+            "0.003222, 0.003248, 0.0032848, 0.0033357, 0.0033956, 0.0034585, 0.003515", \
+            "0.0032217, 0.0032375, 0.0032655, 0.0033077, 0.0033625, 0.0034288, 0.0034736", \
+            "0.0032712, 0.003279, 0.0032945, 0.0033208, 0.0033549, 0.0034063, 0.0034536" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.004619, 0.0046363, 0.0046847, 0.0047439, 0.0048051, 0.0048666, 0.004915", \
-            "0.0045283, 0.0045514, 0.0046004, 0.004657, 0.00472, 0.0047852, 0.00483", \
-            "0.0044481, 0.0044684, 0.0045147, 0.0045739, 0.0046333, 0.0046877, 0.0047385", \
-            "0.0044004, 0.0044227, 0.0044622, 0.0045167, 0.0045794, 0.0046345, 0.0046817", \
-            "0.0043881, 0.0044119, 0.0044524, 0.0045101, 0.004574, 0.0046398, 0.004691", \
-            "0.0044786, 0.0045003, 0.0045411, 0.0046015, 0.0046564, 0.0047192, 0.0047884", \
-            "0.004828, 0.004841, 0.0048803, 0.0049348, 0.0049952, 0.0050704, 0.005137" \
+            "0.0046052, 0.0046221, 0.0046699, 0.0047278, 0.0047864, 0.0048428, 0.0048809", \
+            "0.0045139, 0.0045366, 0.0045849, 0.0046403, 0.0047007, 0.0047607, 0.0047953", \
+            "0.0044324, 0.0044523, 0.004498, 0.0045559, 0.0046127, 0.004662, 0.0047025", \
+            "0.004382, 0.0044041, 0.0044429, 0.0044961, 0.0045563, 0.0046062, 0.0046431", \
+            "0.0043646, 0.0043881, 0.004428, 0.0044844, 0.0045457, 0.0046064, 0.0046472", \
+            "0.0044449, 0.0044662, 0.0045064, 0.0045655, 0.0046178, 0.0046755, 0.0047344", \
+            "0.0047736, 0.0047863, 0.004825, 0.0048782, 0.004936, 0.005006, 0.0050624" \
           );
         }
       }
@@ -764,26 +764,26 @@ library (kavel_typ_1p20V_25C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.004619, 0.0046363, 0.0046847, 0.0047439, 0.0048051, 0.0048666, 0.004915", \
-            "0.0045283, 0.0045514, 0.0046004, 0.004657, 0.00472, 0.0047852, 0.00483", \
-            "0.0044481, 0.0044684, 0.0045147, 0.0045739, 0.0046333, 0.0046877, 0.0047385", \
-            "0.0044004, 0.0044227, 0.0044622, 0.0045167, 0.0045794, 0.0046345, 0.0046817", \
-            "0.0043881, 0.0044119, 0.0044524, 0.0045101, 0.004574, 0.0046398, 0.004691", \
-            "0.0044786, 0.0045003, 0.0045411, 0.0046015, 0.0046564, 0.0047192, 0.0047884", \
-            "0.004828, 0.004841, 0.0048803, 0.0049348, 0.0049952, 0.0050704, 0.005137" \
+            "0.0046052, 0.0046221, 0.0046699, 0.0047278, 0.0047864, 0.0048428, 0.0048809", \
+            "0.0045139, 0.0045366, 0.0045849, 0.0046403, 0.0047007, 0.0047607, 0.0047953", \
+            "0.0044324, 0.0044523, 0.004498, 0.0045559, 0.0046127, 0.004662, 0.0047025", \
+            "0.004382, 0.0044041, 0.0044429, 0.0044961, 0.0045563, 0.0046062, 0.0046431", \
+            "0.0043646, 0.0043881, 0.004428, 0.0044844, 0.0045457, 0.0046064, 0.0046472", \
+            "0.0044449, 0.0044662, 0.0045064, 0.0045655, 0.0046178, 0.0046755, 0.0047344", \
+            "0.0047736, 0.0047863, 0.004825, 0.0048782, 0.004936, 0.005006, 0.0050624" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.0034204, 0.0034474, 0.0034979, 0.0035633, 0.0036391, 0.003702, 0.0037448", \
-            "0.0033834, 0.0034104, 0.003457, 0.00352, 0.0035902, 0.0036574, 0.0037008", \
-            "0.0033366, 0.0033654, 0.0034088, 0.0034717, 0.0035405, 0.0036059, 0.0036607", \
-            "0.0032868, 0.0033109, 0.0033475, 0.0034072, 0.0034762, 0.0035475, 0.0036011", \
-            "0.0032455, 0.0032718, 0.0033093, 0.0033614, 0.0034239, 0.0034919, 0.0035587", \
-            "0.0032554, 0.0032716, 0.0033002, 0.0033437, 0.0034011, 0.0034725, 0.0035277", \
-            "0.0033256, 0.0033337, 0.0033498, 0.0033774, 0.0034141, 0.0034707, 0.0035282" \
+            "0.0034066, 0.0034332, 0.0034832, 0.0035472, 0.0036205, 0.0036782, 0.0037107", \
+            "0.0033689, 0.0033956, 0.0034415, 0.0035032, 0.0035709, 0.003633, 0.003666", \
+            "0.0033208, 0.0033493, 0.003392, 0.0034537, 0.0035199, 0.0035802, 0.0036247", \
+            "0.0032684, 0.0032922, 0.0033282, 0.0033866, 0.003453, 0.0035192, 0.0035626", \
+            "0.003222, 0.003248, 0.0032848, 0.0033357, 0.0033956, 0.0034585, 0.003515", \
+            "0.0032217, 0.0032375, 0.0032655, 0.0033077, 0.0033625, 0.0034288, 0.0034736", \
+            "0.0032712, 0.003279, 0.0032945, 0.0033208, 0.0033549, 0.0034063, 0.0034536" \
           );
         }
       }
@@ -791,18 +791,18 @@ library (kavel_typ_1p20V_25C) {
   }
   cell (kv_tspc_div2_1) {
     area : 19.9584;
-    cell_leakage_power : 2.0228e+06;
+    cell_leakage_power : 4.0448e+06;
     leakage_power () {
       when : "!CLK&!Q&Q_N";
       value : 1.3889e+05;
     }
     leakage_power () {
       when : "!CLK&Q&!Q_N";
-      value : 921.88;
+      value : 1.3889e+05;
     }
     leakage_power () {
       when : "CLK&!Q&Q_N";
-      value : 789.62;
+      value : 7.9508e+06;
     }
     leakage_power () {
       when : "CLK&Q&!Q_N";
@@ -839,7 +839,7 @@ library (kavel_typ_1p20V_25C) {
         }
         fall_power (energy_7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          values ("0.0041864, 0.0040344, 0.0037977, 0.003389, 0.0025509, 0.0009085, -0.0021641");
+          values ("0.0020633, 0.0018102, 0.0013713, 0.00055825, -0.0010887, -0.0043487, -0.010656");
         }
       }
     }
@@ -910,26 +910,26 @@ library (kavel_typ_1p20V_25C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.0040982, 0.0041058, 0.004117, 0.0041288, 0.0041093, 0.0040019, 0.0036726", \
-            "0.0040253, 0.0040414, 0.0040499, 0.0040552, 0.004043, 0.0039338, 0.0036073", \
-            "0.0039361, 0.0039431, 0.003954, 0.0039633, 0.0039393, 0.0038259, 0.0035009", \
-            "0.0037913, 0.0037967, 0.0038102, 0.0038148, 0.0037935, 0.0036776, 0.0033524", \
-            "0.0035411, 0.0035464, 0.0035474, 0.0035437, 0.0035045, 0.0033863, 0.0030651", \
-            "0.0031228, 0.0031247, 0.0031217, 0.0031102, 0.0030589, 0.002929, 0.0026023", \
-            "0.0023588, 0.0023511, 0.0023354, 0.0023074, 0.0022402, 0.0020941, 0.0017504" \
+            "0.0035548, 0.0035497, 0.0035357, 0.0034969, 0.0033763, 0.0030667, 0.002333", \
+            "0.0034566, 0.0034601, 0.0034433, 0.0033981, 0.0032848, 0.0029734, 0.0022424", \
+            "0.0033168, 0.0033112, 0.0032969, 0.0032556, 0.0031305, 0.0028149, 0.0020855", \
+            "0.003071, 0.0030638, 0.003052, 0.003006, 0.0028836, 0.0025655, 0.0018359", \
+            "0.0026185, 0.0026112, 0.0025869, 0.0025327, 0.0023925, 0.002072, 0.0013464", \
+            "0.0017958, 0.0017851, 0.0017569, 0.0016948, 0.0015424, 0.0012103, 0.00047922", \
+            "0.00022308, 0.00020273, 0.00016174, 8.3242e-05, -8.5125e-05, -0.00043342, -0.0011815" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.0055455, 0.0055509, 0.0055655, 0.0055793, 0.0055212, 0.0053889, 0.0050498", \
-            "0.0053781, 0.0053977, 0.0054143, 0.0054202, 0.0053727, 0.005239, 0.0048957", \
-            "0.0052199, 0.0052278, 0.0052461, 0.0052477, 0.0052149, 0.0050726, 0.0047312", \
-            "0.0050572, 0.0050658, 0.0050818, 0.0050787, 0.0050324, 0.0048923, 0.0045474", \
-            "0.0048472, 0.0048528, 0.0048631, 0.0048752, 0.0048326, 0.0046988, 0.0043564", \
-            "0.0045385, 0.0045473, 0.0045585, 0.0045708, 0.0045151, 0.0043876, 0.0040641", \
-            "0.0040762, 0.0040823, 0.004091, 0.0040927, 0.0040529, 0.00393, 0.0036035" \
+            "0.0050021, 0.0049949, 0.0049842, 0.0049474, 0.0047882, 0.0044538, 0.0037103", \
+            "0.0048094, 0.0048163, 0.0048077, 0.0047631, 0.0046145, 0.0042786, 0.0035308", \
+            "0.0046006, 0.0045959, 0.004589, 0.00454, 0.0044061, 0.0040616, 0.0033158", \
+            "0.0043368, 0.0043329, 0.0043235, 0.0042699, 0.0041225, 0.0037802, 0.0030309", \
+            "0.0039247, 0.0039176, 0.0039026, 0.0038642, 0.0037205, 0.0033845, 0.0026377", \
+            "0.0032115, 0.0032077, 0.0031936, 0.0031554, 0.0029986, 0.0026689, 0.001941", \
+            "0.0019405, 0.0019339, 0.0019173, 0.0018685, 0.0017276, 0.0014025, 0.00067161" \
           );
         }
       }
@@ -1001,26 +1001,26 @@ library (kavel_typ_1p20V_25C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.0055455, 0.0055509, 0.0055655, 0.0055793, 0.0055212, 0.0053889, 0.0050498", \
-            "0.0053781, 0.0053977, 0.0054143, 0.0054202, 0.0053727, 0.005239, 0.0048957", \
-            "0.0052199, 0.0052278, 0.0052461, 0.0052477, 0.0052149, 0.0050726, 0.0047312", \
-            "0.0050572, 0.0050658, 0.0050818, 0.0050787, 0.0050324, 0.0048923, 0.0045474", \
-            "0.0048472, 0.0048528, 0.0048631, 0.0048752, 0.0048326, 0.0046988, 0.0043564", \
-            "0.0045385, 0.0045473, 0.0045585, 0.0045708, 0.0045151, 0.0043876, 0.0040641", \
-            "0.0040762, 0.0040823, 0.004091, 0.0040927, 0.0040529, 0.00393, 0.0036035" \
+            "0.0050021, 0.0049949, 0.0049842, 0.0049474, 0.0047882, 0.0044538, 0.0037103", \
+            "0.0048094, 0.0048163, 0.0048077, 0.0047631, 0.0046145, 0.0042786, 0.0035308", \
+            "0.0046006, 0.0045959, 0.004589, 0.00454, 0.0044061, 0.0040616, 0.0033158", \
+            "0.0043368, 0.0043329, 0.0043235, 0.0042699, 0.0041225, 0.0037802, 0.0030309", \
+            "0.0039247, 0.0039176, 0.0039026, 0.0038642, 0.0037205, 0.0033845, 0.0026377", \
+            "0.0032115, 0.0032077, 0.0031936, 0.0031554, 0.0029986, 0.0026689, 0.001941", \
+            "0.0019405, 0.0019339, 0.0019173, 0.0018685, 0.0017276, 0.0014025, 0.00067161" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032");
           values ( \
-            "0.0040982, 0.0041058, 0.004117, 0.0041288, 0.0041093, 0.0040019, 0.0036726", \
-            "0.0040253, 0.0040414, 0.0040499, 0.0040552, 0.004043, 0.0039338, 0.0036073", \
-            "0.0039361, 0.0039431, 0.003954, 0.0039633, 0.0039393, 0.0038259, 0.0035009", \
-            "0.0037913, 0.0037967, 0.0038102, 0.0038148, 0.0037935, 0.0036776, 0.0033524", \
-            "0.0035411, 0.0035464, 0.0035474, 0.0035437, 0.0035045, 0.0033863, 0.0030651", \
-            "0.0031228, 0.0031247, 0.0031217, 0.0031102, 0.0030589, 0.002929, 0.0026023", \
-            "0.0023588, 0.0023511, 0.0023354, 0.0023074, 0.0022402, 0.0020941, 0.0017504" \
+            "0.0035548, 0.0035497, 0.0035357, 0.0034969, 0.0033763, 0.0030667, 0.002333", \
+            "0.0034566, 0.0034601, 0.0034433, 0.0033981, 0.0032848, 0.0029734, 0.0022424", \
+            "0.0033168, 0.0033112, 0.0032969, 0.0032556, 0.0031305, 0.0028149, 0.0020855", \
+            "0.003071, 0.0030638, 0.003052, 0.003006, 0.0028836, 0.0025655, 0.0018359", \
+            "0.0026185, 0.0026112, 0.0025869, 0.0025327, 0.0023925, 0.002072, 0.0013464", \
+            "0.0017958, 0.0017851, 0.0017569, 0.0016948, 0.0015424, 0.0012103, 0.00047922", \
+            "0.00022308, 0.00020273, 0.00016174, 8.3242e-05, -8.5125e-05, -0.00043342, -0.0011815" \
           );
         }
       }

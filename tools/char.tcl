@@ -206,7 +206,7 @@ namespace eval ::kavel::char::main {
         if {$lost ne ""} {
             set states [lmap state $lost {::kavel::char::state_text $roles $state}]
             lappend lines "$name: the DC operating point loses the states [join $states {, }];" \
-                "  their leakage is the supply's mean 20 ns to 40 ns after the state is set."
+                "  their leakage is that of the state the cell settles into with the same inputs."
         }
         set limit [dict get $own slew_limit]
         if {[dict get $limit fails] eq ""} {

@@ -14,7 +14,7 @@ namespace eval ::kavel::char {
     variable widenings 3                ;# bracket widenings at most
     variable step_floor 1e-12           ;# largest time step: a fifth of the output's own
     variable step_cap 10e-12            ;# edge, within these
-    variable leakage_window {20e-9 40e-9}
+    variable leakage_stop 40e-9         ;# the leakage transient ends here, long settled
     # Bisections compare a trial with its own reference at the same step, so they take a
     # coarser step and shorter spacing, at the lightest load.
     variable bisection_step 10e-12

@@ -486,19 +486,19 @@ namespace eval ::kavel::char {
 
     # LEAKAGE
     # Each state in an instance of its own. A transient sets it (CLK stores Q, then CLK and
-    # D take the state's levels) and gives every node's voltage at its end; the DC
-    # operating point from those voltages gives the supply's power. A dynamic node that
-    # floats settles where its leakage balances, so a clock held low can cost far more than
-    # the moment after the edge shows. A state that the operating point loses (an output
-    # leaves its level) has no standing power of its own: its figure is the supply's mean
-    # over a late window of the transient, and the job says which states those are.
+    # the data inputs take the state's levels) and gives every node's voltage at its end;
+    # the DC operating point from those voltages gives the supply's power. A dynamic node
+    # that floats settles where its leakage balances, so a clock held low can cost far more
+    # than the moment after the edge shows. Where the operating point loses the state (an
+    # output leaves its level), its power is that of the state the cell settles into, and
+    # the job says which states those are.
     proc job_leakage {job} {
-        variable leakage_window
+        variable leakage_stop
         variable loads
         set roles [dict get $job roles]
         set vdd [dict get $job vdd]
         set nodes [inner_nodes [dict get $job netlist] [dict get $roles name]]
-        lassign $leakage_window a b
+        set b $leakage_stop
         set lines {}
         set held {}
         set saved {}
@@ -586,10 +586,8 @@ namespace eval ::kavel::char {
                     set keeps 0
                 }
             }
-            if {$keeps} {
-                set power [number_of $found power_$k]
-            } else {
-                set power [expr {-$vdd * [integral $rows [column $wave i(vdd_$k)] $a $b] / ($b - $a)}]
+            set power [number_of $found power_$k]
+            if {!$keeps} {
                 lappend lost $state
             }
             lappend result $state $power

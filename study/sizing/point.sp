@@ -1,4 +1,4 @@
-* kv_tspc_dff_1 as a divide-by-2 at 1 GHz: CLK-to-Q and supply energy per CLK cycle
+* a TSPC cell as a divide-by-2 at 1 GHz: CLK-to-Q and supply energy per CLK cycle
 .include header.spice
 .include cell.spice
 .param per=1n cl=5f ramp=33.3p half='vdd/2'
@@ -8,10 +8,10 @@ VDD vdd 0 {vdd}
 VCK clk 0 PULSE(0 {vdd} {per/2} {ramp} {ramp} {per/2-ramp} {per})
 
 * CELL AND LOADS
-XDUT clk qn q qn vdd 0 kv_tspc_dff_1
+* dut.spice holds the cell's instance and start, from the cell's study (run.tcl)
+.include dut.spice
 CL1 q 0 {cl}
 CL2 qn 0 {cl}
-.ic v(xdut.s)=0
 
 * MEASUREMENTS
 * Q rises at even edges and falls at odd ones; edge k starts at per/2 + (k-1) per

@@ -1,0 +1,271 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+namespace eval ::kavel::test::sizing {
+    namespace import ::tcltest::*
+
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable cases [file join $root tests cases sizing]
+    uplevel #0 [list source [file join $root study sizing run.tcl]]
+
+    close [file tempfile tmp kavel_sizing]
+    file delete $tmp
+    file mkdir $tmp
+
+    proc read_case {name} {
+        variable cases
+        return [::sizing::read_text [file join $cases $name]]
+    }
+
+    # The error of a script, or "no error: <result>".
+    proc refusal {script} {
+        if {[catch {uplevel 1 $script} msg]} {
+            return $msg
+        }
+        return "no error: $msg"
+    }
+
+    # A result that meets the flop's rows unless args say otherwise.
+    proc result {name fmax args} {
+        return [dict merge [dict create name $name sizes {} magic_drc 0 fmax_slow $fmax \
+                                fmin_slow 0.2 gap_slow {}] [dict create {*}$args]]
+    }
+
+    # The flop's stored results, each checked against the alternative asked for.
+    proc stored {todo} {
+        variable cases
+        set results {}
+        foreach {name sizes} $todo {
+            set file [file join $cases kv_tspc_dff_1 $name.txt]
+            if {![file exists $file]} {
+                error "no stored result for $name"
+            }
+            set result [::sizing::read_text $file]
+            if {[dict get $result sizes] ne $sizes} {
+                error "$name asks for '$sizes', stored '[dict get $result sizes]'"
+            }
+            lappend results $result
+        }
+        return $results
+    }
+
+    # A study file written to a temporary folder, loaded as cell made_up.
+    proc load_made_up {text} {
+        variable tmp
+        set saved $::sizing::here
+        set ::sizing::here $tmp
+        ::sizing::write_text [file join $tmp made_up.tcl] $text
+        try {
+            return [::sizing::load_study made_up]
+        } finally {
+            set ::sizing::here $saved
+        }
+    }
+
+    # THE FLOP'S TABLE
+    test sizing-flop-1 {the flop's phases and table from its stored results are the note's} -body {
+        set study [::sizing::load_study kv_tspc_dff_1]
+        lassign [::sizing::study $study [::sizing::rows $::sizing::limits kv_tspc_dff_1] \
+                     [namespace code stored]] phases chosen
+        set text [::sizing::table [dict get $study columns] $phases $chosen {} \
+                      "`make study-sizing` on commit 5379e61 with 14 alternatives, 2026-12-19"]
+        expr {$text eq [string trimright [read_case kv_tspc_dff_1_table.md] \n]}
+    } -result 1
+    test sizing-flop-2 {the source's sizes are those of the chosen alternative} -body {
+        set study [::sizing::load_study kv_tspc_dff_1]
+        lassign [::sizing::study $study {fmax 2.5 fmin 10} [namespace code stored]] phases chosen
+        ::sizing::source_alternative $phases \
+            [dict get [::kavel::cell::load [file join $root cells kv_tspc_dff_1.tcl]] sizes]
+    } -result c_0.70_1.00_r0.75_o0.70_1.20
+
+    # CHOICE
+    test sizing-best-1 {the higher slow fmax wins, listed second} -body {
+        dict get [::sizing::best [list [result a 2.9] [result b 3.1]] {fmax 2.5 fmin 10}] name
+    } -result b
+    test sizing-best-2 {the higher slow fmax wins, listed first} -body {
+        dict get [::sizing::best [list [result a 3.1] [result b 2.9]] {fmax 2.5 fmin 10}] name
+    } -result a
+    test sizing-best-3 {a tie goes to the one listed first} -body {
+        dict get [::sizing::best [list [result a 3.0] [result b 3.0]] {fmax 2.5 fmin 10}] name
+    } -result a
+    test sizing-best-4 {an fmax just below the row is passed over, one at the row is not} -body {
+        list [dict get [::sizing::best [list [result a 2.499] [result b 2.5]] {fmax 2.5 fmin 10}] name] \
+            [refusal {::sizing::best [list [result a 2.499]] {fmax 2.5 fmin 10}}]
+    } -result {b {sizing: no alternative meets the slow-corner rows}}
+    test sizing-best-5 {an fmin just above the row is passed over, one at the row is not} -body {
+        dict get [::sizing::best [list [result a 3.5 fmin_slow 10.01] [result b 3.0 fmin_slow 10]] \
+                      {fmax 2.5 fmin 10}] name
+    } -result b
+    test sizing-best-6 {a rule error, a gap, a drawing that failed or a missing figure are passed over} -body {
+        refusal {::sizing::best [list [result a 3.5 magic_drc 1] [result b 3.4 gap_slow 2.1e6] \
+                                     [result c 3.3 failed "not drawn"] \
+                                     [result d "not bracketed: passes at the upper end"]] \
+                     {fmax 2.5 fmin 10}}
+    } -result {sizing: no alternative meets the slow-corner rows}
+
+    # ROWS
+    test sizing-rows-1 {each cell's rows come from the locked limits, not its stretch rows} -body {
+        lmap cell {kv_tspc_dff_1 kv_tspc_dffand2_1 kv_tspc_div2_1} {
+            ::sizing::rows $::sizing::limits $cell
+        }
+    } -result {{fmax 2.5 fmin 10} {fmax 2.5 fmin 10} {fmax 3.0 fmin 10}}
+    test sizing-rows-2 {a missing row fails} -body {
+        refusal {::sizing::rows [file join $cases limits_no_fmin.toml] made_up}
+    } -result "sizing: [file join $cases limits_no_fmin.toml] has no row made_up_fmin"
+    test sizing-rows-3 {a row with no number fails} -body {
+        refusal {::sizing::rows [file join $cases limits_garbled.toml] made_up}
+    } -result "sizing: row made_up_fmax in [file join $cases limits_garbled.toml] has no number for min"
+
+    # ALTERNATIVES
+    test sizing-alternatives-1 {the first phase names its widths, from the start sizes} -body {
+        ::sizing::alternatives {kind widths keys {wn_clk wp_clk} tag c values {{0.40 0.60}}} "" \
+            {wn_clk 0.70 wp_clk 1.00 wn_and 0.60}
+    } -result {c_0.40_0.60 {wn_clk 0.40 wp_clk 0.60 wn_and 0.60}}
+    test sizing-alternatives-2 {later phases start from the base and carry its name} -body {
+        ::sizing::alternatives {kind widths keys wn_and tag a values {0.45 0.70}} \
+            {name c_0.70_1.00 sizes {wn_clk 0.70 wp_clk 1.00 wn_and 0.60}} {}
+    } -result {c_0.70_1.00_a0.45 {wn_clk 0.70 wp_clk 1.00 wn_and 0.45} c_0.70_1.00_a0.70 {wn_clk 0.70 wp_clk 1.00 wn_and 0.70}}
+    test sizing-alternatives-3 {ratios scale the clock widths onto the grid} -body {
+        ::sizing::alternatives {kind ratio keys read tag r values 0.75} \
+            {name c sizes {wn_clk 0.70 wp_clk 1.05 wn_read 0.35 wp_read 0.50}} {}
+    } -result {c_r0.75 {wn_clk 0.70 wp_clk 1.05 wn_read 0.525 wp_read 0.790}}
+
+    # STUDY FILES
+    test sizing-load-1 {a cell with no study file fails} -body {
+        refusal {::sizing::load_study no_such_cell}
+    } -result "sizing: no study of no_such_cell ([file join $root study sizing no_such_cell.tcl])"
+    test sizing-load-2 {a phase of an unknown kind fails} -body {
+        refusal {load_made_up "start {wn_clk 0.7}\nphase scale wn_clk c {0.5}\n"}
+    } -result "sizing: [file join $tmp made_up.tcl]: phase kind 'scale' is not widths or ratio"
+    test sizing-load-3 {a value with the wrong count of widths fails} -body {
+        refusal {load_made_up "phase widths {wn_clk wp_clk} c {{0.5 0.7} {0.6}}\n"}
+    } -result "sizing: [file join $tmp made_up.tcl]: phase c: '0.6' does not give one width for each of wn_clk wp_clk"
+    test sizing-load-4 {a study with no deck lines fails} -body {
+        refusal {load_made_up "start {wn_clk 0.7}\nphase widths wn_clk c {0.5}\ncolumn {wn clock} wn_clk\n"}
+    } -result "sizing: [file join $tmp made_up.tcl] sets no point"
+    test sizing-load-5 {each new cell starts from its source's sizes} -body {
+        set study [::sizing::load_study kv_tspc_dffand2_1]
+        list [dict get $study start wp_read] [dict get $study start wn_and] \
+            [dict keys [dict get $study comparisons]]
+    } -result {0.90 0.60 kv_tspc_dff_1_and2}
+
+    # KIT NETLIST
+    test sizing-kit-1 {the kit cell keeps its devices with pre_layout=0 and its nonzero capacitors} -body {
+        ::sizing::kit_netlist [read_case magic_netlist.spice] made_up
+    } -result [join {
+        {.subckt made_up Y VSS VDD A}
+        {X0 Y A VDD VDD sg13_lv_pmos ad=0.1p pd=1u as=0.1p ps=1u w=0.84u l=0.13u pre_layout=0}
+        {X1 Y A VSS VSS sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=0.64u l=0.13u pre_layout=0}
+        {C0 A VDD 0.06801f}
+        {C2 a_1_2# VSS 0.00643f}
+        {.ends}
+    } \n]\n
+    test sizing-kit-2 {a netlist without the cell fails} -body {
+        refusal {::sizing::kit_netlist [read_case magic_netlist.spice] sg13g2_and2_1}
+    } -result {sizing: Magic's netlist holds no subcircuit sg13g2_and2_1}
+    test sizing-kit-3 {a capacitor without a value fails} -body {
+        refusal {::sizing::kit_netlist [read_case garbled_cap.spice] made_up}
+    } -result {sizing: made_up: capacitor 'C0 A VDD some' has no value in farads}
+    test sizing-kit-4 {Magic extracts the kit's sg13g2_and2_1 with its ports and six devices} -body {
+        set build [file join $tmp kit]
+        exec env CELL=sg13g2_and2_1 BUILD=$build magic -dnull -noconsole \
+            -rcfile [::kavel::kit::magicrc] [file join $root study sizing extract_kit_cell.tcl] 2>@1
+        set text [::sizing::kit_netlist [::sizing::read_text [file join $build sg13g2_and2_1.spice]] \
+                      sg13g2_and2_1]
+        list [lsort [::sizing::subckt_ports $text sg13g2_and2_1]] \
+            [regexp -all -line {^X\S+ .* sg13_lv_[np]mos .* pre_layout=0$} $text]
+    } -result {{A B VDD VSS X} 6}
+    test sizing-kit-5 {a kit cell that is not in the kit's GDS fails} -body {
+        list [catch {exec env CELL=sg13g2_no_such_cell BUILD=[file join $tmp kit_none] \
+                         magic -dnull -noconsole -rcfile [::kavel::kit::magicrc] \
+                         [file join $root study sizing extract_kit_cell.tcl] 2>@1} out] \
+            [regexp {holds no cell sg13g2_no_such_cell} $out]
+    } -result {1 1}
+
+    # EXTRACTED CELL
+    # the flop at the sizes of the stored netlist
+    variable extracted_flop [::kavel::cell::with_sizes \
+        [::kavel::cell::load [file join $root cells kv_tspc_dff_1.tcl]] \
+        {wn_clk 0.70 wp_clk 1.00 wn_read 0.525 wp_read 0.75 wn_hold 0.525 wp_hold 0.75
+         wn_out 0.70 wp_out 1.20 l 0.13}]
+    test sizing-devices-1 {the flop's extracted netlist holds its source's devices} -body {
+        ::sizing::same_devices [read_case kv_tspc_dff_1_extracted.spice] $extracted_flop extracted
+    } -result {}
+    test sizing-devices-2 {a device of another width fails} -body {
+        set text [string map {"w=1.2u" "w=1.1u"} [read_case kv_tspc_dff_1_extracted.spice]]
+        refusal {::sizing::same_devices $text $extracted_flop extracted}
+    } -result "sizing: extracted does not hold the devices of [file join $root cells kv_tspc_dff_1.tcl] (make extract)"
+    test sizing-devices-3 {a missing device fails} -body {
+        set text [regsub -line {^X12 .*$} [read_case kv_tspc_dff_1_extracted.spice] ""]
+        refusal {::sizing::same_devices $text $extracted_flop extracted}
+    } -result "sizing: extracted does not hold the devices of [file join $root cells kv_tspc_dff_1.tcl] (make extract)"
+
+    # WRAPPER
+    variable flop ".subckt flop CLK D Q Q_N VDD VSS\n.ends flop\n"
+    variable gate ".subckt gate X VSS VDD B A\n.ends\n"
+    variable flop_map {CLK CLK D and_out Q Q Q_N Q_N VDD VDD VSS VSS}
+    test sizing-wrapper-1 {parts are joined by port name, in each part's own order} -body {
+        ::sizing::wrapper pair {CLK D1 D2 Q Q_N VDD VSS} \
+            [list XFLOP cell flop $flop_map XAND kit gate {A D1 B D2 X and_out VDD VDD VSS VSS}] \
+            [list $flop $gate]
+    } -result ".subckt pair CLK D1 D2 Q Q_N VDD VSS\nXFLOP CLK and_out Q Q_N VDD VSS flop\nXAND and_out VSS VDD D2 D1 gate\n.ends pair\n"
+    test sizing-wrapper-2 {a part's port left out of its map fails} -body {
+        refusal {::sizing::wrapper pair {CLK D1 D2 Q Q_N VDD VSS} \
+                     [list XFLOP cell flop $flop_map XAND kit gate {A D1 X and_out VDD VDD VSS VSS}] \
+                     [list $flop $gate]}
+    } -result {sizing: pair leaves port B of gate unconnected}
+    test sizing-wrapper-3 {a map that names a port the part lacks fails} -body {
+        refusal {::sizing::wrapper pair {CLK D1 D2 Q Q_N VDD VSS} \
+                     [list XFLOP cell flop $flop_map XAND kit gate {A D1 B D2 C D2 X and_out VDD VDD VSS VSS}] \
+                     [list $flop $gate]}
+    } -result {sizing: pair connects gate's port C, which gate lacks}
+    test sizing-wrapper-4 {a wrapper port that reaches no part fails} -body {
+        refusal {::sizing::wrapper pair {CLK D1 D2 Q Q_N VDD VSS} \
+                     [list XFLOP cell flop $flop_map XAND kit gate {A D1 B D1 X and_out VDD VDD VSS VSS}] \
+                     [list $flop $gate]}
+    } -result {sizing: pair leaves its port D2 unconnected}
+    test sizing-wrapper-5 {a part with no subcircuit in its netlist fails} -body {
+        refusal {::sizing::wrapper pair {CLK} [list XFLOP cell flop {CLK CLK}] [list $gate]}
+    } -result {sizing: no subcircuit flop in its netlist}
+
+    # AREA
+    test sizing-lef-1 {the area is that of the named macro, not the first one's} -body {
+        lmap cell {second_cell first_cell} {
+            format %.4f [::sizing::lef_area [file join $cases two_macros.lef] $cell]
+        }
+    } -result {9.0720 5.4432}
+    test sizing-lef-2 {a macro without a SIZE fails} -body {
+        refusal {::sizing::lef_area [file join $cases two_macros.lef] no_size}
+    } -result "sizing: [file join $cases two_macros.lef]: MACRO no_size states no SIZE"
+    test sizing-lef-3 {a missing macro fails} -body {
+        refusal {::sizing::lef_area [file join $cases two_macros.lef] third_cell}
+    } -result "sizing: [file join $cases two_macros.lef] has no MACRO third_cell"
+
+    # NOTE
+    test sizing-doc-1 {a note without the cell's markers fails and is left as it was} -body {
+        set saved $::sizing::doc
+        set ::sizing::doc [file join $tmp note.md]
+        ::sizing::write_text $::sizing::doc "<!-- begin table other -->\n<!-- end table other -->\n"
+        try {
+            list [refusal {::sizing::write_doc made_up text}] [::sizing::read_text $::sizing::doc]
+        } finally {
+            set ::sizing::doc $saved
+        }
+    } -result [list "sizing: [file join $tmp note.md] has no table markers for made_up" \
+                   "<!-- begin table other -->\n<!-- end table other -->\n"]
+    test sizing-doc-2 {only the cell's own table is replaced} -body {
+        set saved $::sizing::doc
+        set ::sizing::doc [file join $tmp note.md]
+        ::sizing::write_text $::sizing::doc "<!-- begin table a -->\nold a\n<!-- end table a -->\n<!-- begin table b -->\nold b\n<!-- end table b -->\n"
+        try {
+            ::sizing::write_doc b "new b"
+            ::sizing::read_text $::sizing::doc
+        } finally {
+            set ::sizing::doc $saved
+        }
+    } -result "<!-- begin table a -->\nold a\n<!-- end table a -->\n<!-- begin table b -->\nnew b\n<!-- end table b -->\n"
+
+    file delete -force $tmp
+    cleanupTests
+}
+namespace delete ::kavel::test::sizing

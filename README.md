@@ -16,7 +16,11 @@ substrate ties under the rails, as the kit's cells do; the row figures are fixed
 
 | cell | what it is | state |
 |---|---|---|
-| `kv_tspc_dff_1` | TSPC D flip-flop, positive edge, Q and Q_N, 12 sites, sized as *kv_tspc_dff_1: sizing* states | through every check of its own: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and its spec rows (fmax 3.355 GHz and fmin 0.221 MHz at the slow corner, hot, extracted; right at its `min_period` at both corners). Its datasheet is *kv_tspc_dff_1* in the datasheets folder. |
+| `kv_tspc_dff_1` | TSPC D flip-flop, positive edge, Q and Q_N, 12 sites, sized as *kavel: sizing* states | through every check of its own: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and its spec rows (fmax 3.355 GHz and fmin 0.221 MHz at the slow corner, hot, extracted; right at its `min_period` at both corners) |
+| `kv_tspc_dffand2_1` | TSPC flop whose first stage takes D1 AND D2 (the 4/5 paper's merged-AND flip-flop), Q and Q_N, 13 sites | through every check of its own (fmax 3.179 GHz, fmin 0.192 MHz; right at its `min_period`); the planted D1/CLK swap is caught by `logic` |
+| `kv_tspc_div2_1` | TSPC toggle cell (divide-by-2) with Q and Q_N, no reset (its storage node starts high), 11 sites | through every check of its own (fmax 3.636 GHz, under the 5 GHz stretch aim; fmin at the search's floor, 0.1 MHz; right at its `min_period`) |
+
+Each cell has a one-page datasheet in `doc/datasheets/`.
 
 These results come from the signoff run inside run F of *kavel: CI budget* (commit d33312e),
 which ended SIGNOFF OPEN. Every other cell of the library and the block are not built yet;
@@ -53,7 +57,8 @@ and further:
     make views         copies LEF, Liberty, Verilog and datasheets into the committed folders
                        and regenerates the planted min_period fault
     make signoff       signoff run signoff/kavel.toml
-    make study-sizing  the sizing study of kv_tspc_dff_1 (long; rewrites the table in doc/sizing.md)
+    make study-sizing  the sizing studies of the drawn cells (long; rewrites their tables in
+                       doc/sizing.md)
     bash .ci/run       what CI runs: tools, make test, make cells extract lib verilog, a check
                        that no tracked file changed, signoff, the pending list
 

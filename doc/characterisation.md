@@ -16,20 +16,28 @@ text in `liberty.tcl`. `tools/char.tcl` lists the jobs and writes the files, and
 
 ## Jobs
 
-Each cell has a fixed list of twelve jobs at each corner. A job runs in its own folder
-under `build/char/CORNER/CELL/JOB/`, with the kit's `.spiceinit` beside its decks and one
-ngspice thread. The pool starts `nproc` jobs at a time, longest first, and a job that
-needs the delay tables waits for them.
+Each cell has a fixed list of jobs at each corner, made from its source's function. A
+flop gets a delay, an input and four constraint jobs for each data input; that input moves
+while the others stand at levels that let it set the next state alone (for D1 AND D2, the
+other input high). A toggle cell (next state IQN, no data input) gets one delay and one
+input job, starts from the power-up nodes its source states, and has no setup or hold. A
+job runs in its own folder under `build/char/CORNER/CELL/JOB/`, with the kit's `.spiceinit`
+beside its decks and one ngspice thread. The pool starts `nproc` jobs at a time, longest
+first, and a job that needs a delay job's tables waits for it.
 
 | job | what one ngspice run sweeps | gives |
 |---|---|---|
-| `delay` | 7 CLK slews by 7 loads (`alterparam`, `reset`, `tran`) | CLK-to-Q and CLK-to-Q_N delays and slews, energy of each output edge |
-| `setup_rise`, `setup_fall`, `hold_rise`, `hold_fall` | the 3 x 3 grid of D slew by CLK slew, one bisection step a run | setup and hold of each D edge |
-| `width_high`, `width_low` | 3 CLK slews, storing 0 and 1, one bisection step a run | `min_pulse_width` of CLK |
-| `inputs` | 7 slews, thirteen input events each | pin capacitance of CLK and D, energy of input edges that move no output |
-| `leakage` | eight instances, one for each CLK, D and Q state | leakage of each state |
+| `delay_PIN` (a toggle: `delay`) | 7 CLK slews by 7 loads (`alterparam`, `reset`, `tran`) | CLK-to-Q and CLK-to-Q_N delays and slews, energy of each output edge |
+| `setup_rise_PIN`, `setup_fall_PIN`, `hold_rise_PIN`, `hold_fall_PIN` | the 3 x 3 grid of data slew by CLK slew, one bisection step a run | setup and hold of each data edge |
+| `width_high`, `width_low` | 3 CLK slews, storing 0 and 1 (a toggle: the bit its sequence stores), one bisection step a run | `min_pulse_width` of CLK |
+| `inputs_PIN` (a toggle: `inputs`) | 7 slews, thirteen input events each (a toggle: eight CLK edges) | pin capacitance of CLK and the data input, energy of input edges that move no output |
+| `leakage` | one instance for each state of CLK, the data inputs and Q | leakage of each state |
 | `fmax`, `fmin` | the rate bench's searches at this corner | `min_period`, and the lowest rate for the header |
-| `slew_limit` | the rate bench's divide-by-2 with slow CLK edges | the CLK slew at which the cell stops working |
+| `slew_limit` | the rate bench's fixture with slow CLK edges | the CLK slew at which the cell stops working |
+
+Where a flop has more than one data input, its delay and slew tables are the slowest of
+its delay jobs at each entry, because signoff wants the slowest side state, and its energy
+tables their mean.
 
 A job that fails, prints an error, leaves a waveform missing, garbled or short, or finds an
 output that never reaches its level, is named with its message. `make lib` then exits
@@ -49,9 +57,9 @@ rail at the end of every trial; otherwise the job fails.
 | setup, hold | The time from D's 50% point to CLK's (setup) or from CLK's to D's (hold) at which CLK-to-Q is 10% longer than with D moved a quarter spacing away, and every output ends at its level. Bisection from -1 to +2 times the delay table's CLK-to-Q at that CLK slew and the lightest load, five steps after both ends are tried (a failing end is widened at most three times). The passing end is stated. Grid: 20, 80, 320 ps for both slews, load 0.5 fF. |
 | `min_pulse_width` | The same rule for the width of a CLK high pulse that ends, or a CLK low pulse that starts, an edge storing a new bit. The wider of storing 0 and 1. The bisection starts at the pulse's own ramp, which is the stated width where the cell works there. |
 | capacitance | Charge drawn from the input's source over the edge's spacing, over the swing, at the first slew. `rise_capacitance` and `fall_capacitance` are means over the events of that edge, and `capacitance` their mean. |
-| leakage | A transient sets each state, and the DC operating point from its last node voltages gives the supply's power. A floating dynamic node settles there where its leakage balances. States whose operating point loses an output level have no standing power of their own, and the header names them. Their figure is the supply's mean from 20 ns to 40 ns after the state is set. `cell_leakage_power` is the mean over the eight states. |
-| internal energy | Energy from VDD over the edge's spacing, less leakage over that time, less half of CV2 for each switching output's load. An edge that moves both outputs has its energy split in half between Q's and Q_N's tables. Input pins carry the energy of edges that move no output. |
-| `min_period` | 1/fmax of the rate bench's fmax search at this corner, on the extracted netlist, rounded up at the printed precision (0.1 ps). The bench `period_kv_tspc_dff_1` clocks the cell at exactly this period at both corners. |
+| leakage | A transient sets each state, and the DC operating point from its last node voltages gives the supply's power. A floating dynamic node settles there where its leakage balances. Where the operating point loses an output level, the figure is the power of the state the cell settles into with the same inputs, and the header names those states. `cell_leakage_power` is the mean over the states. |
+| internal energy | Energy from VDD over the edge's spacing, less leakage over that time, less half of CV2 for each switching output's load. An edge that moves both outputs has its energy split in half between Q's and Q_N's tables. Input pins carry the energy of edges that move no output. A toggle's rising CLK edge always moves the outputs, so CLK's rise_power there is a table of zeros. |
+| `min_period` | 1/fmax of the rate bench's fmax search at this corner, on the extracted netlist, rounded up at the printed precision (0.1 ps). The bench `period_CELL` clocks the cell at exactly this period at both corners. |
 | `max_transition` | The tables' last slew, 640 ps, on CLK and D. The header gives the CLK slew at which the divide-by-2 stops working (bisected on a log scale up to 16 times the last slew), so that the stated limit can be compared with it. |
 | fmin | The rate bench's fmin search at this corner. Liberty has no attribute for it, so it is written in the header's comment. |
 
@@ -74,8 +82,11 @@ The first leakage figures were transient means 20 ns to 40 ns after each state w
 signoff's DC operating point gave 207.8 nW at the typical corner in the state CLK=0, D=0,
 Q=0, where the transient gave 1.03 nW. With the clock held low, the dynamic storage node
 settles part way between the rails and the output inverter draws current while Q still
-reads 0. The DC figure is the one that lasts, so the job now takes it. The datasheet shows
-the resulting spread, from 0.15 nW to 208 nW over the states at the typical corner.
+reads 0. The DC figure is the one that lasts, so the job now takes it. The states that the
+operating point loses kept their transient figures at first, and one came out at -67 pW at
+the typical corner, a mean of capacitive currents rather than leakage; they now take the DC
+figure of the state they settle into. The datasheets show the resulting spread over the
+states at each corner.
 
 ## Cost
 

@@ -51,9 +51,9 @@ Every figure is one entry of a Liberty table, read without interpolation. Each L
 | rate 1/min_period (GHz) | 5.216 | 3.355 |  |  |
 | CLK capacitance (fF) | 5.0465 (rise 4.9545, fall 5.1385) | 4.8362 (rise 4.7483, fall 4.9241) | 2.79631 | 2.6139 |
 | D capacitance (fF) | 1.9301 (rise 2.0197, fall 1.8406) | 1.8484 (rise 1.9419, fall 1.755) | 1.54954 | 1.46328 |
-| leakage, cell_leakage_power (pW) | 52592 | 2301.3 |  |  |
-| leakage over the states (pW) | 146.59 to 207790 over 8 states | 869.88 to 5194.9 over 8 states |  |  |
-| internal energy per clock cycle (fJ) | 13.56 | 11.12 |  |  |
+| leakage, cell_leakage_power (pW) | 104340 | 2159.1 |  |  |
+| leakage over the states (pW) | 220.33 to 207790 over 8 states | 1217.3 to 3155.3 over 8 states |  |  |
+| internal energy per clock cycle (fJ) | 13.47 | 11.12 |  |  |
 
 | entry | typical, `liberty/kavel_typ_1p20V_25C.lib` | slow, `liberty/kavel_slow_1p08V_125C.lib` | kit's sg13g2_dfrbp_1, typical, `sg13g2_stdcell_typ_1p20V_25C.lib` | kit's sg13g2_dfrbp_1, slow, `sg13g2_stdcell_slow_1p08V_125C.lib` |
 |---|---|---|---|---|
@@ -61,7 +61,7 @@ Every figure is one entry of a Liberty table, read without interpolation. Each L
 | D slew and CLK slew, index_1 and index_2 entries (setup, hold) | 20 ps, 20 ps (entries 1, 1) | 20 ps, 20 ps (entries 1, 1) | 18.6 ps, 18.6 ps (entries 1, 1) | 18.6 ps, 18.6 ps (entries 1, 1) |
 | CLK slew, index_1 entry (pulse widths) | 20 ps (entry 1) | 20 ps (entry 1) |  |  |
 
-Leakage is the supply's standing power in each state of the inputs and outputs (for a state that does not last, the Liberty's header says how it was taken). The highest is 207790 pW in `!CLK&!D&!Q&Q_N` at the typical corner and 5194.9 pW in `CLK&!D&Q&!Q_N` at the slow corner.
+Leakage is the supply's standing power in each state of the inputs and outputs (for a state that does not last, the Liberty's header says how it was taken). The highest is 207790 pW in `!CLK&!D&!Q&Q_N` at the typical corner and 3155.3 pW in `!CLK&D&!Q&Q_N` at the slow corner.
 
 The internal energy per clock cycle is the sum of half of Q's rise_power and fall_power entries and half of Q_N's, all related to CLK at the delay entry, and of CLK's own fall_power entry at the same CLK slew. It is the mean internal energy of a cycle in which the flop changes state: CLK's own rise_power belongs to an edge that changes nothing. The energy that charges the load is not part of it. Liberty states these energies in its capacitive_load_unit times voltage_unit squared. The rate is 1/min_period.
 
@@ -71,6 +71,6 @@ fmax and fmin are the rate bench's limits on the extracted netlist at the slow c
 
 | figure | corner | value | run |
 |---|---|---|---|
-| fmax | slow_1p08V_125C, extracted | 3.355 GHz | signoff run inside CI run F on commit d33312e |
-| fmin | slow_1p08V_125C, extracted | 0.221 MHz | signoff run inside CI run F on commit d33312e |
-| fmin, beyond the specification | process ff, 1.32 V, 125 C, extracted | 8.06 MHz | make datasheets on commit d33312e with uncommitted changes |
+| fmax | slow_1p08V_125C, extracted | 3.355 GHz | signoff run inside CI run H on commit 9eba065 |
+| fmin | slow_1p08V_125C, extracted | 0.221 MHz | signoff run inside CI run H on commit 9eba065 |
+| fmin, beyond the specification | process ff, 1.32 V, 125 C, extracted | 8.06 MHz | make datasheets on commit 9eba065 with uncommitted changes |
