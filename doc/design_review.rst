@@ -251,9 +251,9 @@ Round 2
        smaller, aiming at 20 minutes on 2 cores. CI runs ``git diff --exit-code`` after its
        own ``make lib`` (section 7).
      - Brackets of -1 to +2 times the delay table's CLK-to-Q, five steps, 3 x 3 grids.
-       ``make lib`` took 153 s for ``kv_tspc_dff_1`` at both corners on two cores (run F).
-       Scaled to the library (eight cells like it and the 4/5 at three times), that is about
-       28 minutes, over the 20-minute aim: see finding C3. ``tests/char.test`` characterises
+       ``make lib`` took 153 s for ``kv_tspc_dff_1`` at both corners on two cores (run F)
+       and 539 s for the three drawn cells (run I). Scaled to the library, that is about 34
+       minutes, over the 20-minute aim: see finding C3. ``tests/char.test`` characterises
        only at single points.
    * - DR17
      - A ``[[rebuilt]]`` entry for Liberty before any Liberty is committed fails as "no
@@ -365,15 +365,15 @@ from runs and from reading the code, not from a review.
      - ``tests/char.test`` compares the chosen step with a 1 ps run at one point. signoff's
        delay and slew items pass at both corners (step 3 run).
    * - C3
-     - ``make lib`` takes 153 s for one flop at both corners on two cores (304 job-seconds).
-       For eight such cells and the 4/5 at three times, that is about 28 minutes, over the
-       20-minute aim. The four constraint jobs take 137 of the 304 job-seconds, at about
-       0.15 s a trial.
+     - ``make lib`` takes 153 s for one flop at both corners on two cores (304 job-seconds,
+       run F), and 539 s for the three drawn cells (1078 job-seconds, run I). Scaled to the
+       library, that is about 34 minutes, over the 20-minute aim. The constraint jobs take
+       468 of the 1078 job-seconds, at about 0.15 s a trial.
      - serious
      - None yet. The ways to meet it are fewer trials a bisection (trying only the upper
        end before bisecting), a 3 x 2 grid, and setup and hold of one D edge in one run.
        Each must keep the ``arcs`` items passing, and is not tried here.
-     - The seconds of each job in *kavel: CI budget*, run F.
+     - The seconds of each job in *kavel: CI budget*, runs F and I.
    * - C4
      - The datasheet's energy per clock cycle added CLK's rise_power to the outputs'
        entries, which already hold the rising edge that changes the state.

@@ -22,7 +22,7 @@ substrate ties under the rails, as the kit's cells do; the row figures are fixed
 
 Each cell has a one-page datasheet in `doc/datasheets/`.
 
-These results come from the signoff run inside run F of *kavel: CI budget* (commit d33312e),
+These results come from the signoff run inside run I of *kavel: CI budget* (commit 7530112),
 which ended SIGNOFF OPEN. Every other cell of the library and the block are not built yet;
 each of their checks stands on `signoff/pending` with its reason.
 

@@ -26,20 +26,30 @@ in `report.json` (checks run in parallel, so they overlap).
   with every failure on the pending list, exited 0, and `lock` passed. This is the first run
   that characterises (`make extract`, `make lib`, `make verilog`).
 
+- Run G (not pinned): the same as run F on commit b458647, on this 8-core machine, under
+  `env -i` with PATH, `CI=true` and an empty HOME folder only, 2026-12-19. It ended SIGNOFF
+  OPEN and exited 0: tests 112 s, `make lib` 52 s, signoff 59 s, 226 s in all.
+- Run H: as run F, on commit 9eba065, the first with `kv_tspc_dffand2_1` and
+  `kv_tspc_div2_1`, 2026-12-19. It ended SIGNOFF OPEN and exited 0. A sizing study ran on
+  the other six cores at the same time, so its seconds are high.
+- Run I: as run F, on commit 7530112, 2026-12-20, with nothing else running on the machine.
+  It ended SIGNOFF OPEN with every failure on the pending list, exited 0, and `lock`
+  passed.
+
 In runs A and B the folder of locked files did not lie beside the clone, so signoff's `lock`
 check printed "not applicable".
 
 ## Parts
 
-| part | run A, 8 cores (s) | run B, 2 cores (s) | run C, 8 cores (s) | run E, 2 cores (s) | run F, 2 cores (s) |
-|---|---|---|---|---|---|
-| `make test` | 6 (37 tests) | 6 (37 tests) | 5 (37 tests) | 61 (92 tests) | 109 (342 tests) |
-| `make cells` (one cell) | 1 | 1 | 2 | 1 | 1 |
-| `make extract` | | | | | 2 |
-| `make lib` (one cell, both corners) | | | | | 153 |
-| `make verilog` and `git diff` | | | | | 0 |
-| `signoff run signoff/kavel.toml` | 23 | 43 | 19 | 65 | 77 |
-| whole of `.ci/run` | 30 | 51 | 26 | 128 | 342 |
+| part | run A, 8 cores (s) | run B, 2 cores (s) | run C, 8 cores (s) | run E, 2 cores (s) | run F, 2 cores (s) | run H, 2 cores (s) | run I, 2 cores (s) |
+|---|---|---|---|---|---|---|---|
+| `make test` | 6 (37 tests) | 6 (37 tests) | 5 (37 tests) | 61 (92 tests) | 109 (342 tests) | 141 (427 tests) | 153 (465 tests) |
+| `make cells` | 1 (one cell) | 1 | 2 | 1 | 1 | 3 (three cells) | 3 |
+| `make extract` | | | | | 2 | 6 | 6 |
+| `make lib` (both corners) | | | | | 153 (one cell) | 471 (three cells) | 539 (three cells) |
+| `make verilog` and `git diff` | | | | | 0 | 1 | 1 |
+| `signoff run signoff/kavel.toml` | 23 | 43 | 19 | 65 | 77 | 154 | 156 |
+| whole of `.ci/run` | 30 | 51 | 26 | 128 | 342 | 776 | 858 |
 
 Most of run E's test time is `tests/rate.test`, which runs ngspice on the flop's schematic
 (two full searches and a few single steps). In run F `tests/char.test` adds about 35 s of
@@ -59,25 +69,31 @@ Seconds of each job of `make lib` in run F (`build/char/seconds.txt`), two worke
 | `fmax`, `fmin`, `slew_limit` | 9.4, 8.1, 8.9 | 7.1, 26.9, 8.3 |
 | all jobs | 148.5 | 155.3 |
 
-The 304 job-seconds ran in 153 s of wall time. The plan aims at the whole library, both
-corners, in about 20 minutes on two cores. Eight cells like this one and the 4/5 at three
-times its devices come to about 3340 job-seconds, or 28 minutes on two cores, so the aim is
-not met as built (*kavel: review table*, finding C3).
+The 304 job-seconds ran in 153 s of wall time.
+
+In run I the three cells took 1078 job-seconds in 539 s: `kv_tspc_dff_1` 300,
+`kv_tspc_dffand2_1` 647 (a delay, an input and four constraint jobs for each of its two data
+inputs) and `kv_tspc_div2_1` 131 (no constraints). The constraint jobs took 468 of the 1078.
+Taking the cells still to come as like these (`kv_tspc_dff_2` and `kv_div2_rst_1` as the flop,
+`kv_tspc_dffand2_2` and `kv_sdffand2_1` as the merged-AND flop, `kv_modctl_1` as the toggle,
+the 4/5 at three times the flop), the library comes to about 4000 job-seconds, or 34 minutes
+on two cores. The plan's aim of about 20 minutes is not met as built (*kavel: review table*,
+finding C3), and with tests and signoff growing too, the 60-minute CI budget would be close.
 
 ## signoff checks on two cores
 
-| check | run B (s) | run E (s) | run F (s) |
-|---|---|---|---|
-| spec (run E: the rate bench `rate_kv_tspc_dff_1` at the slow corner, both searches and the grid between them; run F: also `period_kv_tspc_dff_1` at both corners) | 0 | 60 | 62 |
-| arcs (`kv_tspc_dff_1` at both corners) | 0 | 0 to 1 | 68 |
-| drc | 27 | 32 | 65 |
-| abutment | 38 | 43 | 54 |
-| logic (`kv_tspc_dff_1` at both corners, from run F) | 0 to 1 | 0 to 1 | 22 |
-| faults (run F: two planted faults built and judged) | 4 | 3 | 7 |
-| lvs | 2 | 1 | 1 |
-| pex | 2 | 1 | 1 |
-| lef, original, rebuilt, lock, liberty, routed | 0 to 1 each | 0 to 1 each | 0 to 1 each |
+| check | run B (s) | run E (s) | run F (s) | run I (s) |
+|---|---|---|---|---|
+| spec (run E: the rate bench `rate_kv_tspc_dff_1` at the slow corner, both searches and the grid between them; from run F also the period benches at both corners; run I: three cells) | 0 | 60 | 62 | 123 |
+| arcs (run F: `kv_tspc_dff_1` at both corners; run I: three cells) | 0 | 0 to 1 | 68 | 139 |
+| logic (from run F) | 0 to 1 | 0 to 1 | 22 | 102 |
+| drc | 27 | 32 | 65 | 98 |
+| abutment | 38 | 43 | 54 | 44 |
+| faults (run F: two planted faults built and judged; run I: three) | 4 | 3 | 7 | 16 |
+| lvs | 2 | 1 | 1 | 3 |
+| pex | 2 | 1 | 1 | 3 |
+| lef, original, rebuilt, lock, liberty, routed | 0 to 1 each | 0 to 1 each | 0 to 1 each | 0 to 1 each |
 
-Checks run in parallel, so these seconds overlap, and the sum is more than the 77 s that the
-whole signoff run took in run F. The block does not run in CI yet; its seconds come with the
+Checks run in parallel, so these seconds overlap, and their sum is more than the whole
+signoff run (77 s in run F, 156 s in run I). The block does not run in CI yet; its seconds come with the
 step that builds it.
