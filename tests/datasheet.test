@@ -240,6 +240,16 @@ namespace eval ::kavel::test::datasheet {
             -values [variant values.csv {0.357,MHz,layout 0.357,MHz,schematic}]
     } refused
 
+    test datasheet-floor-1 {an fmin at the search's floor says so, and one just above does not} {
+        set rows {}
+        foreach value {0.1 0.101} {
+            lassign [generate -values [variant values.csv [list 0.357,MHz,layout $value,MHz,layout]]] code text
+            lappend rows $code [regexp -inline -line {^\| fmin \|.*$} $text]
+        }
+        set rows
+    } [list 0 [list {| fmin | slow_1p08V_125C, extracted | 0.1 MHz (the search's floor: right there) | signoff run on commit 0000000 |}] \
+           0 [list {| fmin | slow_1p08V_125C, extracted | 0.101 MHz | signoff run on commit 0000000 |}]]
+
     # GARBLED NUMBERS
     foreach {name option file map expect} {
         1 -typ kavel_typ.lib {"area : 21.7728" "area : 21.77x28"} {is '21.77x28', not a number}

@@ -1047,6 +1047,12 @@ namespace eval ::kavel::datasheet {
         # clock-rate limits
         lassign [dict get $fast fmax] fmax fmax_unit
         lassign [dict get $fast fmin] fmin fmin_unit
+        # the rate bench prints its floor for a cell that is right there
+        set floor [expr {[lindex $::kavel::rate::fmin_ends 0] / 1e6}]
+        set fmin_text "$fmin $fmin_unit"
+        if {$fmin_unit eq "MHz" && [string is double -strict $fmin] && $fmin <= $floor} {
+            append fmin_text " (the search's floor: right there)"
+        }
         lassign $fast_corner process vdd temp
         lappend lines "" "## Clock-rate limits" "" \
             "fmax and fmin are the rate bench's limits on the extracted netlist at the slow\
@@ -1055,7 +1061,7 @@ namespace eval ::kavel::datasheet {
              most." "" \
             [row {figure corner value run}] [rule 4] \
             [row [list fmax "$signoff_corner, extracted" "$fmax $fmax_unit" $run]] \
-            [row [list fmin "$signoff_corner, extracted" "$fmin $fmin_unit" $run]] \
+            [row [list fmin "$signoff_corner, extracted" $fmin_text $run]] \
             [row [list "fmin, beyond the specification" \
                       "process $process, $vdd V, $temp C, extracted" \
                       "[dict get $fast fast] MHz" $fast_run]]

@@ -83,4 +83,4 @@ fmax and fmin are the rate bench's limits on the extracted netlist at the slow c
 |---|---|---|---|
 | fmax | slow_1p08V_125C, extracted | 3.179 GHz | signoff run inside CI run H on commit 9eba065 |
 | fmin | slow_1p08V_125C, extracted | 0.192 MHz | signoff run inside CI run H on commit 9eba065 |
-| fmin, beyond the specification | process ff, 1.32 V, 125 C, extracted | 7.5 MHz | make datasheets on commit 9eba065 with uncommitted changes |
+| fmin, beyond the specification | process ff, 1.32 V, 125 C, extracted | 7.5 MHz | make datasheets on commit 3f942a4 with uncommitted changes |
