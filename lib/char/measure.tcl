@@ -518,7 +518,6 @@ namespace eval ::kavel::char {
             set bit [lindex $state end]
             set lines [concat $lines [state_stimulus $roles $k $clock $levels $bit transient]]
             set held [concat $held [state_stimulus $roles $k $clock $levels $bit held]]
-            lappend saved i(vdd_$k)
             foreach {pin output} [dict get $roles outputs] {
                 set net [dict get $roles nets $pin]_$k
                 lappend saved v($net)
@@ -572,7 +571,7 @@ namespace eval ::kavel::char {
         foreach state $states {
             set bit [lindex $state end]
             foreach {pin output} [dict get $roles outputs] {
-                set v [value_at $rows [column $wave v([dict get $roles nets $pin]_$k)] $b]
+                set v [value_at $rows [column $wave v([dict get $roles nets $pin]_$k)] [expr {$b - 1e-12}]]
                 set want [expr {[shows $output $bit] ? $vdd : 0.0}]
                 if {abs($v - $want) > 0.1 * $vdd} {
                     error "char: state [state_text $roles $state] is lost in the transient: $pin at [fmt $v] V"
