@@ -11,20 +11,3 @@ set fixture {
     fmin_nets    {CLK clk D d Q q Q_N qn VDD vdd VSS 0}
     fmin_sources {VD d 0 PULSE(0 {vdd} {per/2+100p} {ramp} {ramp} {per-ramp} {2*per})}
 }
-
-# Q changes at every judged edge, and Q_N is its complement.
-proc toggle {levels} {
-    set q [dict get $levels q]
-    set qn [dict get $levels qn]
-    set k 0
-    foreach a $q b $qn {
-        if {$a == $b} {
-            return "Q and Q_N are both $a at judged edge [expr {$k + 1}]"
-        }
-        if {$k > 0 && $a == [lindex $q [expr {$k - 1}]]} {
-            return "Q stays $a at judged edge [expr {$k + 1}]"
-        }
-        incr k
-    }
-    return ""
-}

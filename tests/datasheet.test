@@ -276,15 +276,13 @@ namespace eval ::kavel::test::datasheet {
     } refused
 
     # THE MERGED-AND FLOP AND THE TOGGLE
-    # A copy of the repository with stand-ins for both cells' sources and rate fixtures, and
-    # their Liberty cases from the liberty folder of the cases.
+    # A copy of the repository, with both cells' Liberty cases from the liberty folder of
+    # the cases.
     source [file join $root tests repo_copy.tcl]
     variable copy [file join $tmp repo]
     ::kavel::test::copy_repo $root $copy
     variable liberty_cases [file join $copy tests cases liberty]
     foreach name {kv_tspc_dffand2_1 kv_tspc_div2_1} short {dffand2 div2} {
-        file copy -force [file join $cases $name.tcl] [file join $copy cells $name.tcl]
-        file copy -force [file join $cases rate_$name.tcl] [file join $copy bench rate_$name.tcl]
         foreach corner {typ slow} {
             file copy -force [file join $root tests cases liberty ${short}_$corner.lib] \
                 [file join $liberty_cases ${short}_$corner.lib]
@@ -292,7 +290,7 @@ namespace eval ::kavel::test::datasheet {
     }
     variable new_cells {
         kv_tspc_dffand2_1 {short dffand2 width 6.240}
-        kv_tspc_div2_1 {short div2 width 5.760}
+        kv_tspc_div2_1 {short div2 width 5.280}
     }
 
     # As generate, for one of the two cells in the copy.
@@ -468,7 +466,7 @@ namespace eval ::kavel::test::datasheet {
             return $text
         }
         lindex [split $text \n] 3
-    } -result {kv_tspc_div2_1 is a positive-edge toggle cell (divide-by-2) with outputs Q and Q_N. It is 12 sites wide (LEF SIZE 5.760 by 3.780 um) and its Liberty area is 21.7728 um2.}
+    } -result {kv_tspc_div2_1 is a positive-edge toggle cell (divide-by-2) with outputs Q and Q_N. It is 11 sites wide (LEF SIZE 5.280 by 3.780 um) and its Liberty area is 21.7728 um2.}
     test datasheet-toggle-2 {its function: Q next is Q_N, from state 0 at power-up} -body {
         set text [lindex $toggle_page 1]
         list {*}[regexp -all -inline -line {^\| (?:CLK|no rising edge|rising edge) \|.*$} $text] \

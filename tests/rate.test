@@ -107,6 +107,18 @@ namespace eval ::kavel::test::rate {
     } 1
 
     # THE FLOP'S CHECK
+    test rate-check-0 {a fixture naming a check that nobody defines is refused} -body {
+        set file [file join $tmp nocheck.tcl]
+        set f [open $file w]
+        puts $f {set fixture {cell kv_tspc_dff_1 nets {} outputs {q} loads {0} start {} check nowhere}}
+        close $f
+        # the fixture's cell source is looked up beside the bench folder of the file
+        file mkdir [file join $tmp bench] [file join $tmp cells]
+        file copy -force [file join $root cells kv_tspc_dff_1.tcl] [file join $tmp cells]
+        file rename -force $file [file join $tmp bench nocheck.tcl]
+        catch {::kavel::rate::load_fixture [file join $tmp bench nocheck.tcl]} message
+        set message
+    } -result "rate: [file join $tmp bench nocheck.tcl] names the check 'nowhere', which neither it nor the rate package defines"
     test rate-check-1 {a toggling Q with its complement passes} {
         ::kavel::rate::fixture::toggle {q {0 1 0 1} qn {1 0 1 0}}
     } {}

@@ -469,7 +469,28 @@ namespace eval ::kavel::rate {
                     report $report]
     }
 
-    # A fixture file sets fixture (a dict) and defines the proc named by its check key.
+    # CHECKS
+    namespace eval fixture {}
+    # Q changes at every judged edge, and Q_N is its complement: the divide-by-2 that every
+    # flop's fmax fixture builds, and the toggle cell.
+    proc ::kavel::rate::fixture::toggle {levels} {
+        set q [dict get $levels q]
+        set qn [dict get $levels qn]
+        set k 0
+        foreach a $q b $qn {
+            if {$a == $b} {
+                return "Q and Q_N are both $a at judged edge [expr {$k + 1}]"
+            }
+            if {$k > 0 && $a == [lindex $q [expr {$k - 1}]]} {
+                return "Q stays $a at judged edge [expr {$k + 1}]"
+            }
+            incr k
+        }
+        return ""
+    }
+
+    # A fixture file sets fixture (a dict); its check key names toggle or a proc the file
+    # defines.
     proc load_fixture {file} {
         namespace eval ::kavel::rate::fixture [list source $file]
         if {![info exists ::kavel::rate::fixture::fixture]} {
@@ -488,7 +509,11 @@ namespace eval ::kavel::rate {
             lappend ports [lindex $port 0]
         }
         dict set fixture ports $ports
-        dict set fixture check [list ::kavel::rate::fixture::[dict get $fixture check]]
+        set check ::kavel::rate::fixture::[dict get $fixture check]
+        if {[info procs $check] eq ""} {
+            error "rate: $file names the check '[dict get $fixture check]', which neither it nor the rate package defines"
+        }
+        dict set fixture check [list $check]
         return $fixture
     }
 }
