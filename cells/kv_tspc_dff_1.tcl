@@ -106,7 +106,6 @@ proc ::cell::kv_tspc_dff_1::draw {sizes} {
     column [dict get $n2 gate y] [dict get $p2 gate y]
     column [dict get $n3 gate s] [dict get $p3 gate s]
     column [dict get $n3 gate Q] [dict get $p3 gate Q]
-    set rail_lo [expr {[$t rail_width] / 2.0}]
     set rail_hi [expr {[$t site_height] - [$t rail_width] / 2.0}]
 
     # supplies
@@ -169,25 +168,9 @@ proc ::cell::kv_tspc_dff_1::draw {sizes} {
     polycont $xs $yc
     gatpoly $xs [expr {$yc - 0.065}] [lindex $g6 1] [expr {$yc + 0.065}]
 
-    # Q: drains joined in the pin strap, widened to the right for a Via1; on to the gate of
-    # the second inverter, whose contact sits left of its column, clear of Q_N
-    set qn [dict get $n3 node Q]
-    set qp [dict get $p3 node Q]
-    set qx1 [dict get $qn cx1]
-    set qx2 [expr {[dict get $qn cx2] + 0.10}]
-    pin Q 2 output signal $qx1 [expr {[dict get $qn cy1] - 0.05}] $qx2 [expr {[dict get $qp cy2] + 0.05}]
-    set g7 [dict get $n3 gate Q]
-    set m7 [polycont [expr {[lindex $g7 1] - 0.15}] $yc]
-    metal1 $qx2 [expr {$yc - 0.08}] [lindex $m7 2] [expr {$yc + 0.08}]
-
-    # Q_N
-    set on [dict get $n3 node Q_N]
-    set op [dict get $p3 node Q_N]
-    pin Q_N 3 output signal [dict get $on cx1] [expr {[dict get $on cy1] - 0.05}] \
-        [expr {[dict get $on cx2] + 0.10}] [expr {[dict get $op cy2] + 0.05}]
-
-    # supply pins on the rails
-    pin VDD 4 inout power 0 $rail_hi $w [expr {$rail_hi + [$t rail_width]}]
-    pin VSS 5 inout ground 0 [expr {-$rail_lo}] $w $rail_lo
+    # outputs and supplies
+    output_q $n3 $p3 $yc 2
+    output_qn $n3 $p3 3
+    supply_pins $w 4
     finish $w
 }

@@ -94,7 +94,6 @@ proc ::cell::kv_tspc_div2_1::draw {sizes} {
             error "kv_tspc_div2_1: $key = $v um brings its diffusion within Gat.d of the s track"
         }
     }
-    set rail_lo [expr {[$t rail_width] / 2.0}]
     set rail_hi [expr {[$t site_height] - [$t rail_width] / 2.0}]
 
     # channel heights: the highest n strap and the lowest p strap that Cnt.c allows
@@ -186,17 +185,8 @@ proc ::cell::kv_tspc_div2_1::draw {sizes} {
     gatpoly [lindex $gs3 0] [lindex $gs3 3] [lindex $gs3 1] $track_top
     gatpoly [lindex $gs1 0] $track_bottom [lindex $gs3 1] $track_top
 
-    # Q: drains joined in the pin strap, widened to the right for a Via1; on to the gate of
-    # the second inverter, whose contact sits left of its column, clear of Q_N
-    set qn [dict get $n3 node Q]
-    set qp [dict get $p3 node Q]
-    set qx1 [dict get $qn cx1]
-    set qx2 [expr {[dict get $qn cx2] + 0.10}]
-    pin Q 1 output signal $qx1 [expr {[dict get $qn cy1] - [r metal1_encl]}] \
-        $qx2 [expr {[dict get $qp cy2] + [r metal1_encl]}]
-    set g7 [dict get $n3 gate Q]
-    set m7 [polycont [expr {[lindex $g7 1] - 0.15}] $yc]
-    metal1 $qx2 $ylo [lindex $m7 2] $yhi
+    # Q, and the link to the Q_N inverter's gate
+    set m7 [output_q $n3 $p3 $yc 1]
 
     # Q_N: the strap, and above the Q contact a pin that reaches left over the Q column to
     # cover a Metal2 track. It keeps 0.22 um from the VDD strap beside it (M1.e).
@@ -208,8 +198,6 @@ proc ::cell::kv_tspc_div2_1::draw {sizes} {
     pin Q_N 2 output signal [expr {[dict get $vdd3 cx2] + 0.22}] [expr {[lindex $m7 3] + [r metal1_space]}] \
         [dict get $on cx2] $qn_top
 
-    # supply pins on the rails
-    pin VDD 3 inout power 0 $rail_hi $w [expr {$rail_hi + [$t rail_width]}]
-    pin VSS 4 inout ground 0 [expr {-$rail_lo}] $w $rail_lo
+    supply_pins $w 3
     finish $w
 }

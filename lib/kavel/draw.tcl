@@ -261,6 +261,39 @@ namespace eval ::kavel::draw {
         port $name use $use
     }
 
+    # The output inverter pair of the TSPC cells, n3 and p3 from run, Q first: Q's drains
+    # joined in its pin strap, widened to the right for a Via1, and on along the track at yc
+    # to the gate of the Q_N inverter, whose contact sits left of its column. Returns the
+    # Metal1 box of that contact.
+    proc output_q {n3 p3 yc index} {
+        set qn [dict get $n3 node Q]
+        set qp [dict get $p3 node Q]
+        set qx2 [expr {[dict get $qn cx2] + 0.10}]
+        pin Q $index output signal [dict get $qn cx1] [expr {[dict get $qn cy1] - [r metal1_encl]}] \
+            $qx2 [expr {[dict get $qp cy2] + [r metal1_encl]}]
+        set g [dict get $n3 gate Q]
+        set m [polycont [expr {[lindex $g 1] - 0.15}] $yc]
+        metal1 $qx2 [expr {$yc - [r cont] / 2.0}] [lindex $m 2] [expr {$yc + [r cont] / 2.0}]
+        return $m
+    }
+
+    # Q_N's drains joined in its pin strap, widened to the right like Q's.
+    proc output_qn {n3 p3 index} {
+        set on [dict get $n3 node Q_N]
+        set op [dict get $p3 node Q_N]
+        pin Q_N $index output signal [dict get $on cx1] [expr {[dict get $on cy1] - [r metal1_encl]}] \
+            [expr {[dict get $on cx2] + 0.10}] [expr {[dict get $op cy2] + [r metal1_encl]}]
+    }
+
+    # VDD and VSS pins on the rails of a cell of width w, VDD with index, VSS the next.
+    proc supply_pins {w index} {
+        set t ::kavel::tech::get
+        set rail_lo [expr {[$t rail_width] / 2.0}]
+        set rail_hi [expr {[$t site_height] - [$t rail_width] / 2.0}]
+        pin VDD $index inout power 0 $rail_hi $w [expr {$rail_hi + [$t rail_width]}]
+        pin VSS [expr {$index + 1}] inout ground 0 [expr {-$rail_lo}] $w $rail_lo
+    }
+
     # Outline and the LEF properties of a row cell of width w.
     proc finish {w} {
         box values 0um 0um [um $w]um [um [::kavel::tech::get site_height]]um
