@@ -25,10 +25,17 @@ cells: $(GDS) $(LEF) $(SPICE)
 kit:
 	@$(TCLSH) tools/kit.tcl
 
-$(BUILD)/gds/%.gds $(BUILD)/views/lef/%.lef: cells/%.tcl $(LIBSRC) tools/magic/draw_cell.tcl | kit
+$(BUILD)/gds/%.gds $(BUILD)/views/lef/%.lef $(BUILD)/mag/%.mag: cells/%.tcl $(LIBSRC) tools/magic/draw_cell.tcl | kit
 	@mkdir -p $(BUILD)
 	CELL=$* BUILD=$(BUILD) $(MAGIC) tools/magic/draw_cell.tcl > $(BUILD)/draw_$*.log 2>&1 || { tail -20 $(BUILD)/draw_$*.log; exit 1; }
 	@grep 'draw_cell.tcl:' $(BUILD)/draw_$*.log
+
+# The cells that the X lines of a cell's subcircuit name (a composite's), and of those the
+# library's own. A composite places its library cells, so they are drawn first.
+x_cells = $(if $(wildcard cells/$(1).tcl),$(shell sed -n '/^[[:space:]]*\.subckt/I,/^[[:space:]]*\.ends/I s/^[[:space:]]*[Xx][^[:space:]]*[[:space:]].*[[:space:]]\([A-Za-z_][A-Za-z0-9_]*\)[[:space:]]*$$/\1/p' cells/$(1).tcl))
+subcells = $(sort $(filter $(CELLS),$(call x_cells,$(1))))
+$(foreach cell,$(CELLS),$(eval $(BUILD)/gds/$(cell).gds $(BUILD)/views/lef/$(cell).lef $(BUILD)/mag/$(cell).mag: \
+	$(foreach sub,$(call subcells,$(cell)),$(BUILD)/gds/$(sub).gds $(BUILD)/views/lef/$(sub).lef $(BUILD)/mag/$(sub).mag)))
 
 $(BUILD)/spice/%.spice: cells/%.tcl $(LIBSRC) tools/emit_spice.tcl
 	$(TCLSH) tools/emit_spice.tcl $* $@
@@ -42,6 +49,25 @@ verilog: $(VERILOG_LIBERTY) $(VERILOG_CELLS:%=$(BUILD)/views/verilog/%.v)
 
 $(BUILD)/views/verilog/%.v: cells/%.tcl $(VERILOG_LIBERTY) $(wildcard lib/kavel/*.tcl) tools/verilog.tcl
 	$(TCLSH) tools/verilog.tcl $* $@
+
+# A composite's model also depends on the sources of its library cells.
+$(foreach cell,$(CELLS),$(eval $(BUILD)/views/verilog/$(cell).v: $(patsubst %,cells/%.tcl,$(call subcells,$(cell)))))
+
+# ICARUS PROOF
+# The divider's model with the models of the library cells it instantiates, and the kit's
+# Verilog when its X lines name a kit cell.
+DIV45_CELLS  := $(call x_cells,kv_div45_1)
+DIV45_MODELS := $(patsubst %,$(BUILD)/views/verilog/%.v,kv_div45_1 $(call subcells,kv_div45_1))
+KIT_VERILOG  := $(KIT)/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v \
+	$(KIT)/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
+DIV45_KIT    := $(if $(filter sg13g2_%,$(DIV45_CELLS)),$(KIT_VERILOG))
+.PHONY: sim-div45
+sim-div45: tb/div45_tb.v $(DIV45_MODELS) $(DIV45_KIT)
+	@mkdir -p $(BUILD)/sim
+	iverilog -g2012 -gspecify -o $(BUILD)/sim/div45_tb.vvp tb/div45_tb.v $(DIV45_MODELS) \
+		$(DIV45_KIT:%=-l %) > $(BUILD)/sim/div45_iverilog.log 2>&1 \
+		|| { cat $(BUILD)/sim/div45_iverilog.log; exit 1; }
+	vvp -n $(BUILD)/sim/div45_tb.vvp
 
 # EXTRACTION AND CHARACTERISATION
 # The netlists that signoff simulates, and the Liberty of both corners from them.

@@ -82,7 +82,7 @@ namespace eval ::kavel::test::char {
     }
     test char-roles-2 {a cell that is not a flip-flop is refused} -body {
         other_cell function {kind latch clocked_on CLK next_state D outputs {Q IQ}}
-    } -result {char: kv_tspc_dff_1 is not a flip-flop; only kind ff is characterised}
+    } -result {char: kv_tspc_dff_1 is not a flip-flop; only kinds ff and statetable are characterised}
     test char-roles-3 {an output with another state is refused} -body {
         other_cell function {kind ff clocked_on CLK next_state D outputs {Q IQ Q_N IQ_N}}
     } -result {char: output Q_N states 'IQ_N', not IQ or IQN}

@@ -134,6 +134,107 @@ namespace eval ::kavel::test::draw {
         draw {l 0.145} kv_tspc_dffand2_1
     } {draw_cell.tcl: kv_tspc_dffand2_1: l = 0.145 um makes the rows longer than 13 sites}
 
+    # THE DIVIDER ON ITS FLOPS
+    # The flops are drawn once; each case draws kv_div45_1 on copies of their views, where
+    # edits to a flop's LEF (cell {old new ...}) stand for a flop drawn otherwise.
+    variable flops [file join $tmp flops]
+    foreach flop {kv_tspc_dff_1 kv_tspc_dffand2_1} {
+        catch {exec env CELL=$flop BUILD=$flops magic -dnull -noconsole \
+                   -rcfile [::kavel::kit::magicrc] [file join $root tools magic draw_cell.tcl] 2>@1}
+    }
+    variable count 0
+
+    # Draw kv_div45_1 with the flops' views edited and with the views named in missing
+    # taken away; returns the line that draw_cell.tcl printed first.
+    proc divider {{edits {}} {missing {}}} {
+        variable root
+        variable tmp
+        variable flops
+        variable count
+        set build [file join $tmp divider[incr count]]
+        foreach dir {mag views/lef} {
+            set files [glob -directory [file join $flops $dir] *]
+            file mkdir [file join $build $dir]
+            file copy {*}$files [file join $build $dir]
+        }
+        foreach {flop map} $edits {
+            set file [file join $build views lef $flop.lef]
+            set f [open $file r]
+            set text [read $f]
+            close $f
+            set edited [string map $map $text]
+            if {$edited eq $text} {
+                error "divider: the edit does not change the LEF of $flop"
+            }
+            set f [open $file w]
+            puts -nonewline $f $edited
+            close $f
+        }
+        foreach view $missing {
+            file delete [file join $build $view]
+        }
+        catch {exec env CELL=kv_div45_1 BUILD=$build magic -dnull -noconsole \
+                   -rcfile [::kavel::kit::magicrc] [file join $root tools magic draw_cell.tcl] 2>@1} out
+        return [lindex [regexp -all -line -inline {^draw_cell\.tcl: .*$} $out] 0]
+    }
+
+    # The D2 pin of the merged-AND flop, the Metal1 that the wire of q3n and the MC pin land on
+    variable d2 {RECT 0.150 2.990 0.600 3.380 ;}
+
+    test draw-33 {the divider draws clean on its flops} {
+        divider
+    } {draw_cell.tcl: kv_div45_1 drawn; Magic's own rule check counts 0}
+    test draw-34 {a flop's saved .mag keeps its pSD mask hints, in Magic's internal units} -body {
+        set f [open [file join $flops mag kv_tspc_dff_1.mag] r]
+        set text [read $f]
+        close $f
+        regexp -line -inline {^string MASKHINTS_PSD.*$} $text
+    } -result {{string MASKHINTS_PSD -14 -36 1166 36 -14 352 1166 720}}
+    test draw-35 {a Via1 fits Metal1 of 0.29 by 0.21 um either way, and not 5 nm less (V1.c, V1.c1)} -body {
+        package require kavel::draw
+        lmap rect {{0 0 0.29 0.21} {0 0 0.21 0.29} {0 0 0.285 0.21} {0 0 0.29 0.205}
+                   {0 0 0.205 0.29} {0 0 0.21 0.285}} {
+            lmap spot [::kavel::draw::via_spots [list $rect]] {lindex $spot end}
+        }
+    } -result {x y {} {} {} {}}
+    test draw-36 {a D2 pin that holds no Via1 is refused} {
+        divider [list kv_tspc_dffand2_1 [list $d2 {RECT 0.150 2.990 0.435 3.200 ;}]]
+    } {draw_cell.tcl: kavel::draw: X2 D2 has no Metal1 shape that holds a Via1}
+    test draw-37 {a Q_N pin of X1 above the clock track leaves net Q no Metal2 track} {
+        divider {kv_tspc_dff_1 {{RECT 5.200 0.530 5.460 3.130 ;} {RECT 5.200 3.000 5.460 3.380 ;}}}
+    } {draw_cell.tcl: kavel::draw: no Metal2 track for net Q keeps M2.b from the wiring laid before it and from the next cell}
+    test draw-38 {a D pin at the cell's side leaves net q2 no Metal2 track inside half M2.b} {
+        divider {kv_tspc_dff_1 {{RECT 0.150 1.560 0.600 1.955 ;} {RECT 0.000 1.560 0.450 1.955 ;}}}
+    } {draw_cell.tcl: kavel::draw: no Metal2 track for net q2 keeps M2.b from the wiring laid before it and from the next cell}
+    test draw-39 {a flop that is not drawn yet is refused, its Magic view or its LEF} -body {
+        list [divider {} mag/kv_tspc_dffand2_1.mag] [divider {} views/lef/kv_tspc_dffand2_1.lef]
+    } -match glob -result {{draw_cell.tcl: kavel::draw: no Magic view */mag/kv_tspc_dffand2_1.mag} {draw_cell.tcl: kavel::draw: no LEF */views/lef/kv_tspc_dffand2_1.lef}}
+    test draw-40 {a garbled pin rectangle in a flop's LEF is refused} -body {
+        divider [list kv_tspc_dffand2_1 [list $d2 {RECT 0.150 2.990 0.600 ;}]]
+    } -match glob -result {draw_cell.tcl: kavel::draw: */views/lef/kv_tspc_dffand2_1.lef: pin D2 has a RECT that is not four numbers: RECT 0.150 2.990 0.600 ;}
+
+    # THE DIVIDER'S WIRING, WITHOUT MAGIC
+    test draw-41 {a pin's via sits on its spot nearest the track, in either order} -body {
+        package require kavel::draw
+        set near {1.0 1.0 2.0 2.5 y}
+        set far {1.0 1.0 0.5 0.8 x}
+        lmap spots [list [list $near $far] [list $far $near]] {
+            lrange [::kavel::draw::net_wiring [list $spots] 1.9] 1 1
+        }
+    } -result {{{{1.000 2.000 y}}} {{{1.000 2.000 y}}}}
+    test draw-42 {a net takes the lowest track with no jog, M2.b above a laid rectangle, or none} -body {
+        package require kavel::draw
+        set spots {{{1.0 1.0 0.5 1.5 x}} {{3.0 3.0 0.5 1.5 x}}}
+        list [lindex [::kavel::draw::track $spots {} {0.105 0.105 10 3.675}] 0] \
+            [lindex [::kavel::draw::track $spots {{0 0.3 5 0.6}} {0.105 0.105 10 3.675}] 0] \
+            [::kavel::draw::track $spots {} {0.105 0.105 10 0.3}]
+    } -result {0.500 0.910 {}}
+    test draw-43 {a port sits on its pin's largest rectangle, in either order} -body {
+        package require kavel::draw
+        list [::kavel::draw::largest {{0 0 1 1} {0 0 2 0.6}}] \
+            [::kavel::draw::largest {{0 0 2 0.6} {0 0 1 1}}] [::kavel::draw::largest {}]
+    } -result {{0 0 2 0.6} {0 0 2 0.6} {}}
+
     file delete -force $tmp
 }
 

@@ -1,8 +1,3 @@
-# tests/make.test -- `make cells` in a clean copy of the repo: it runs no simulation, writes
-# under build/ only and changes no committed file; only `make views` writes into lef/, and
-# the committed LEF is the one the build makes.
-# Run: tclsh tests/make.test   (or through tests/all.tcl)
-
 package require tcltest 2
 namespace import ::tcltest::*
 
@@ -21,10 +16,15 @@ namespace eval ::kavel::test::make {
     source [file join $root tests repo_copy.tcl]
     variable tracked [::kavel::test::copy_repo $root $copy]
 
+    # MAKE CELLS IN A COPY
     # Run make in the copy, free of any make that runs this test, with a time-out;
     # returns {exit-code stdout+stderr}. A make that cannot start gives code -1.
     proc make {args} {
         variable copy
+        make_in $copy {*}$args
+    }
+
+    proc make_in {copy args} {
         set rc 0
         set cmd [list timeout 600 env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS \
                      make -C $copy --no-print-directory {*}$args]
@@ -123,6 +123,79 @@ namespace eval ::kavel::test::make {
         lassign $got built committed
         expr {$built eq $committed ? "same" : "differs"}
     } -result same
+
+    # THE DIVIDER'S MODEL
+    # The working tree as git sees it (tracked files and the new ones it does not ignore),
+    # so without build/. The Verilog and the Icarus proof must never draw, extract,
+    # simulate in ngspice or characterise.
+    proc copy_tree {dest} {
+        variable root
+        set names [exec git -C $root ls-files -z --cached --others --exclude-standard]
+        foreach name [split [string trimright $names \0] \0] {
+            if {[file exists [file join $root $name]]} {
+                file mkdir [file dirname [file join $dest $name]]
+                file copy [file join $root $name] [file join $dest $name]
+            }
+        }
+        return $dest
+    }
+
+    proc forbidden {out} {
+        regexp -all -inline -line {^.*(?:magic|signoff extract|ngspice|tools/char\.tcl).*$} $out
+    }
+
+    # The cells whose models a dry run writes, and iverilog and vvp when it runs them.
+    proc rebuilt {out} {
+        set found [regexp -all -inline -line {tools/verilog\.tcl \S+} $out]
+        lappend found {*}[regexp -all -inline -line {^(?:iverilog|vvp) } $out]
+        lmap word $found {string trim $word}
+    }
+
+    # Every file of the tree dated in the past, the built ones after the sources, so that
+    # changes made by earlier tests are forgotten.
+    proc settle {} {
+        variable tree
+        set now [clock seconds]
+        foreach name [walk $tree] {
+            set at [expr {[string match build/* $name] ? $now - 1000 : $now - 2000}]
+            file mtime [file join $tree $name] $at
+        }
+    }
+
+    # The dry run of targets after a build of them and a change of source; returns
+    # {the cells whose models it writes, iverilog and vvp} and the forbidden commands.
+    proc after_change {source args} {
+        variable tree
+        settle
+        lassign [make_in $tree {*}$args] rc out
+        if {$rc != 0} {
+            return "make $args: exit $rc: $out"
+        }
+        settle
+        file mtime [file join $tree $source] [expr {[clock seconds] - 500}]
+        lassign [make_in $tree -n {*}$args] rc out
+        if {$rc != 0} {
+            return "make -n $args: exit $rc: $out"
+        }
+        list [lsort [rebuilt $out]] [forbidden $out]
+    }
+
+    variable tree [copy_tree [file join $tmp tree]]
+    test make-6 {without build/, make -n verilog sim-div45 makes the models and runs Icarus only} -body {
+        lassign [make_in $tree -n verilog sim-div45] rc out
+        if {$rc != 0} {return "exit $rc: $out"}
+        list [lsort [rebuilt $out]] [forbidden $out]
+    } -result {{iverilog {tools/verilog.tcl kv_div45_1} {tools/verilog.tcl kv_tspc_dff_1}\
+                    {tools/verilog.tcl kv_tspc_dffand2_1} {tools/verilog.tcl kv_tspc_div2_1} vvp} {}}
+    test make-7 {after the divider's source changes, only its model is made again} -body {
+        after_change cells/kv_div45_1.tcl verilog sim-div45
+    } -result {{iverilog {tools/verilog.tcl kv_div45_1} vvp} {}}
+    test make-8 {after a flop it instantiates changes, the divider's model is made again} -body {
+        after_change cells/kv_tspc_dffand2_1.tcl sim-div45
+    } -result {{iverilog {tools/verilog.tcl kv_div45_1} {tools/verilog.tcl kv_tspc_dffand2_1} vvp} {}}
+    test make-9 {after a cell it does not instantiate changes, the divider's model stays} -body {
+        after_change cells/kv_tspc_div2_1.tcl sim-div45
+    } -result {{iverilog vvp} {}}
 
     file delete -force $tmp
 }

@@ -25,18 +25,27 @@ namespace eval ::kavel::test::period {
                             [::kavel::cell::load [file join $root cells kv_tspc_dff_1.tcl]]]
     close $f
 
+    # the divider's schematic, flattened as its extracted netlist is
+    source [file join $root tests cases rate flat_netlist.tcl]
+    variable div45_netlist [file join $tmp div45.spice]
+    set f [open $div45_netlist w]
+    puts -nonewline $f [flat_netlist $root kv_div45_1]
+    close $f
+
     # Runs the bench (or another script) in the repository with signoff's environment, less
     # the variables named in unset; returns {exit-code stdout stderr}.
     variable run 0
-    proc bench {argv {unset {}} {script ""} {corner slow_1p08V_125C}} {
+    proc bench {argv {unset {}} {script ""} {corner slow_1p08V_125C} {netlist ""}} {
         variable root
         variable bench
         variable header
-        variable netlist
         variable tmp
         variable run
         if {$script eq ""} {
             set script $bench
+        }
+        if {$netlist eq ""} {
+            set netlist [set [namespace current]::netlist]
         }
         set dir [file join $tmp run_[incr run]]
         set environment {}
@@ -84,6 +93,20 @@ right_at_min_period = 1} {}}
         list $rc [lrange $lines 0 1] [string match "reason: load * F: *" [lindex $lines 2]] \
             [llength $lines] $err
     } -result {0 {{min_period_ns = 0.1} {right_at_min_period = 0}} 1 3 {}}
+
+    # THE DIVIDER'S SCHEMATIC IN NGSPICE
+    test period-10 {a min_period at which the divider counts right gives 1} -body {
+        bench [list kv_div45_1 [file join $cases div45_passes.lib]] {} "" slow_1p08V_125C \
+            $div45_netlist
+    } -result {0 {min_period_ns = 0.5
+right_at_min_period = 1} {}}
+    test period-11 {a min_period of 0.2 ns, above the divider's fmax, gives 0 and the reason} -body {
+        lassign [bench [list kv_div45_1 [file join $cases div45_fails.lib]] {} "" \
+                     slow_1p08V_125C $div45_netlist] rc out err
+        set lines [split $out \n]
+        list $rc [lrange $lines 0 1] [string match "reason: load * F: q *edge *" [lindex $lines 2]] \
+            [llength $lines] $err
+    } -result {0 {{min_period_ns = 0.2} {right_at_min_period = 0}} 1 3 {}}
 
     # NO FIGURE
     test period-3 {a pin without min_period prints why, no figure, and exits 1} -body {

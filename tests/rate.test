@@ -246,6 +246,267 @@ namespace eval ::kavel::test::rate {
             set ::kavel::rate::fmax_ends $saved_ends
         } -result {{fmax_ghz = 4.984}}
 
+    # FLOP DECKS
+    # flop_decks.txt holds the decks of the flop fixtures from before the decks took an
+    # edge count; they must not change.
+    test rate-deck-5 {the flop fixtures' decks are those of before the edge count} -body {
+        set out [file join $tmp flop_decks.txt]
+        exec [info nameofexecutable] [file join $cases write_flop_decks.tcl] $root $out
+        expr {[::kavel::rate::read_file $out] eq [::kavel::rate::read_file [file join $cases flop_decks.txt]]}
+    } -result 1
+
+    # THE DIVIDER'S PATTERN
+    variable div45_file [file join $root bench rate_kv_div45_1.tcl]
+    variable div45_text [::kavel::rate::read_file $div45_file]
+    variable trees 0
+
+    proc write {file text} {
+        set f [open $file w]
+        puts -nonewline $f $text
+        close $f
+    }
+
+    # A tree of its own, with the divider's cells (its source changed by cell_map) and a
+    # fixture file of the given text for cell; returns the fixture file.
+    proc tree {text {cell_map {}} {cell kv_div45_1}} {
+        variable root
+        variable tmp
+        variable trees
+        set dir [file join $tmp tree_[incr trees]]
+        file mkdir [file join $dir bench] [file join $dir cells]
+        foreach flop {kv_tspc_dff_1 kv_tspc_dffand2_1} {
+            file copy [file join $root cells $flop.tcl] [file join $dir cells]
+        }
+        set source [::kavel::rate::read_file [file join $root cells kv_div45_1.tcl]]
+        write [file join $dir cells kv_div45_1.tcl] [string map $cell_map $source]
+        set file [file join $dir bench rate_$cell.tcl]
+        write $file $text
+        return $file
+    }
+
+    # The divider's fixture with its edges line replaced by line.
+    proc edges_line {line} {
+        variable div45_text
+        if {![regsub -line {^\s*edges\s+22\s*$} $div45_text $line text]} {
+            error "the divider's fixture has no line 'edges 22'"
+        }
+        return [tree $text]
+    }
+
+    proc refused {file} {
+        if {![catch {::kavel::rate::load_fixture $file} message]} {
+            return "loaded"
+        }
+        return $message
+    }
+
+    # Q after edges 1 to 22 from the start state 000 with MC 0 until it changes before the
+    # first deciding edge (4): cycles of 5, 5, 4 and 4 between the deciding edges.
+    variable right {1 0 0 1 1 1 0 0 1 1 1 0 0 1 1 0 0 1 1 0 0 1}
+    variable right_states {010 110 100 001 000 010 110 101 001 000 010 110 101 000 010 110
+        100 000 010 110 100 001}
+
+    test rate-pattern-1 {the divider's expected Q after every edge and its deciding edges} -body {
+        set fixture [::kavel::rate::load_fixture $div45_file]
+        list [expr {[dict get $fixture expect] eq [list q $right]}] [dict get $fixture deciding]
+    } -result {1 {4 9 14 18 22}}
+    test rate-pattern-2 {the cycles between deciding edges run 5, 5, 4, 4} -body {
+        set deciding [dict get [::kavel::rate::load_fixture $div45_file] deciding]
+        set cycles {}
+        foreach a [lrange $deciding 0 end-1] b [lrange $deciding 1 end] {
+            lappend cycles [expr {$b - $a}]
+        }
+        set cycles
+    } -result {5 5 4 4}
+    test rate-pattern-3 {the run's states, MC's levels and every transition that MC decides} -body {
+        set cell [::kavel::cell::load [file join $root cells kv_div45_1.tcl]]
+        set machine [::kavel::compose::machine $cell]
+        set run [::kavel::rate::pattern_run $machine MC {1 1 0 0} {0 0 0} 22]
+        set states [lmap state [dict get $run states] {join $state ""}]
+        set seen {}
+        foreach a [concat 000 [lrange $states 0 end-1]] b $states {
+            if {[string index $a 0] eq "1"} {
+                lappend seen $a->$b
+            }
+        }
+        list [expr {$states eq [lrange $right_states 0 end]}] [join [dict get $run levels] ""] \
+            [lsort -unique $seen]
+    } -result {1 0001111111111000000001 {100->000 100->001 101->000 101->001 110->100 110->101}}
+    test rate-pattern-4 {the divider's decks hold MC's source and the .ic lines of its start state} -body {
+        set fixture [::kavel::rate::load_fixture $div45_file]
+        set source {VMC mc 0 PWL(0 0 {3*per} 0 {3*per+ramp} {vdd} {13*per} {vdd}}
+        append source { {13*per+ramp} 0 {21*per} 0 {21*per+ramp} {vdd})}
+        set found {}
+        foreach mode {fmax fmin} {
+            set lines [split [::kavel::rate::deck $fixture h.spice c.spice 1e-9 $mode] \n]
+            lappend found [llength [lsearch -all -exact $lines $source]] \
+                [lsearch -all -inline -glob $lines .ic*] \
+                [lsearch -all -inline -glob $lines XDUT*] \
+                [llength [lsearch -all -glob $lines "tran * 2.25333e-08 *"]]
+        }
+        set found
+    } -result [lrepeat 2 1 {{.ic v(xdut.x1_s)={vdd}} {.ic v(xdut.x2_s)={vdd}} {.ic v(xdut.x3_s)={vdd}}} {{XDUT clk mc q vdd 0 kv_div45_1}} 2]
+    test rate-pattern-5 {Q taken from flop 1's Q instead of its Q_N inverts every expected level} -body {
+        set map {{X1 CLK q2 q1 Q VDD} {X1 CLK q2 Q q1 VDD}
+            {X2 CLK Q q3n} {X2 CLK q1 q3n} {X3 CLK q1 MC} {X3 CLK Q MC}}
+        set fixture [::kavel::rate::load_fixture [tree $div45_text $map]]
+        set inverted [lmap level $right {expr {!$level}}]
+        expr {[dict get $fixture expect] eq [list q $inverted]}
+    } -result 1
+    test rate-pattern-6 {a pattern fixture that sets its own start is refused} -body {
+        refused [tree [string map {"edges   22" "edges 22 start {xdut.x1_s 0}"} $div45_text]]
+    } -match glob -result {rate: * sets 'start', which its pattern gives}
+    foreach {name pattern expect} {
+        7 {MC {1 2 0 0}} {*the pattern of MC holds '2', not 0 or 1}
+        8 {MD {1 1 0 0}} {*the pattern drives MD, which is no data input of kv_div45_1 (MC)}
+        9 {MC {}} {*the pattern of MC has no level}
+        10 {MC} {*the pattern 'MC' is not {input {levels}}}
+    } {
+        test rate-pattern-$name "a pattern '$pattern' is refused" -body {
+            refused [tree [string map [list "pattern {MC {1 1 0 0}}" "pattern {$pattern}"] $div45_text]]
+        } -match glob -result $expect
+    }
+    test rate-pattern-11 {MC tied to vdd leaves the pattern's source no net} -body {
+        refused [tree [string map {"MC mc" "MC vdd"} $div45_text]]
+    } -match glob -result {*MC must be on a net of its own for the pattern's source}
+
+    test rate-pattern-12 {start_nodes places the .ic lines on a hierarchical netlist's nodes} -body {
+        set text "$div45_text\ndict set fixture start_nodes {x1_s xdut.x1.s x2_s xdut.x2.s x3_s xdut.x3.s}\n"
+        dict get [::kavel::rate::load_fixture [tree $text]] start
+    } -result {xdut.x1.s {{vdd}} xdut.x2.s {{vdd}} xdut.x3.s {{vdd}}}
+    test rate-pattern-13 {start_nodes without a storage net is refused} -body {
+        refused [tree "$div45_text\ndict set fixture start_nodes {x1_s xdut.x1.s x2_s xdut.x2.s}\n"]
+    } -match glob -result {*start_nodes names no node for x3_s}
+
+    # EDGE COUNT
+    test rate-edges-1 {a pattern fixture without edges is refused} -body {
+        refused [edges_line ""]
+    } -match glob -result {rate: * sets no 'edges', which a pattern needs}
+    test rate-edges-2 {21 edges, one short of the whole pattern after the first deciding edge} -body {
+        refused [edges_line "    edges   21"]
+    } -match glob -result {*21 edges hold 4 deciding edges of MC, and one whole pattern after the first needs 5}
+    foreach {name value} {3 twenty 4 22.5 5 -22 6 0x16 7 2 8 {{}} 12 022} {
+        test rate-edges-$name "edges '$value' is refused" -body {
+            refused [edges_line "    edges   $value"]
+        } -match glob -result "*edges '[lindex $value 0]' is not a whole number above the 2 edges left unjudged"
+    }
+    test rate-edges-9 {3 edges, one above the unjudged two, pass the count's own check} -body {
+        refused [edges_line "    edges   3"]
+    } -match glob -result {*3 edges hold 0 deciding edges of MC*}
+    test rate-edges-10 {a flop fixture's edges key sets the simulated and judged edges} -body {
+        set text "[::kavel::rate::read_file $fixture_file]\ndict set fixture edges 12\n"
+        set fixture [::kavel::rate::load_fixture [tree $text {} kv_tspc_dff_1]]
+        regexp -line {^tran \S+ (\S+) } [::kavel::rate::deck $fixture h c 1e-9 fmax] -> stop
+        list $stop [::kavel::rate::edge_count $fixture] \
+            [::kavel::rate::edge_count [::kavel::rate::load_fixture $fixture_file]]
+    } -result {1.25333e-08 12 10}
+    test rate-edges-11 {a flop fixture with a garbled edges key is refused} -body {
+        set text "[::kavel::rate::read_file $fixture_file]\ndict set fixture edges ten\n"
+        refused [tree $text {} kv_tspc_dff_1]
+    } -match glob -result {*edges 'ten' is not a whole number above the 2 edges left unjudged}
+
+    # THE DIVIDER'S CHECK
+    # Q after the judged edges 3 to 22, right and of three wrong dividers: one that counts 4
+    # in its second cycle, one whose MC arrives an edge late, one that misses MC's change to
+    # 0 before edge 14.
+    proc sequence {levels} {
+        variable right
+        ::kavel::rate::fixture::sequence [list q $right] [list q $levels]
+    }
+    test rate-sequence-1 {the right levels pass} {
+        sequence [lrange $right 2 end]
+    } {}
+    test rate-sequence-2 {a divider that counts 4 where 5 is expected fails} {
+        sequence {0 1 1 1 0 0 1 1 0 0 1 1 1 0 0 1 1 0 0 1}
+    } {q is 0 after edge 11, not 1}
+    test rate-sequence-3 {a divider whose MC arrives an edge after its deciding edge fails} {
+        sequence {0 1 1 0 0 1 1 1 0 0 1 1 1 0 0 1 1 0 0 1}
+    } {q is 0 after edge 6, not 1}
+    test rate-sequence-4 {a divider that misses MC's change to 0 fails} {
+        sequence {0 1 1 1 0 0 1 1 1 0 0 1 1 1 0 0 1 1 0 0}
+    } {q is 1 after edge 16, not 0}
+    test rate-sequence-5 {a run that stopped early is judged on the edges it has} {
+        list [sequence {0 1 1 1 0}] [sequence {0 1 1 1 1}]
+    } {{} {q is 1 after edge 7, not 0}}
+    test rate-sequence-6 {of two wrong outputs the earlier edge is named, in either order} {
+        set expect {a {0 0 0 0 0 0} b {1 1 1 1 1 1}}
+        list [::kavel::rate::fixture::sequence $expect {a {0 0 1 1} b {1 0 1 0}}] \
+            [::kavel::rate::fixture::sequence $expect {b {1 0 1 0} a {0 0 1 1}}] \
+            [::kavel::rate::fixture::sequence $expect {a {0 1 1 1} b {1 1 0 0}}] \
+            [::kavel::rate::fixture::sequence $expect {b {1 1 0 0} a {0 1 1 1}}]
+    } {{b is 0 after edge 4, not 1} {b is 0 after edge 4, not 1} {a is 1 after edge 4, not 0} {a is 1 after edge 4, not 0}}
+    foreach {name levels expect} {
+        7 {q {0 1 x}} {rate: q has 'x' after edge 5, not 0 or 1}
+        8 {q {0 1 1 1 0 0 1 1 1 0 0 1 1 0 0 1 1 0 0 1 1}} {rate: q has a level after edge 23, beyond the 22 edges expected}
+        9 {} {rate: the levels hold no output q}
+        10 {q {0} qn {1}} {rate: no level is expected of output qn}
+    } {
+        test rate-sequence-$name "garbled levels '$levels' are an error" -body {
+            variable right
+            catch {::kavel::rate::fixture::sequence [list q $right] $levels} message
+            set message
+        } -result $expect
+    }
+
+    # A waveform of q with a period of 1 s: its levels after edges 1, 2 and so on (a
+    # number other than 0 or 1 is volts), each reached 0.1 s after its edge starts.
+    proc steps {levels} {
+        variable vdd
+        set rows [list [list 0 0 $vdd]]
+        set k 0
+        foreach level $levels {
+            incr k
+            set v [expr {$level in {0 1} ? $level * $vdd : $level}]
+            lappend rows [list [expr {$k - 0.4}] 0 $v] [list [expr {$k + 0.5}] 0 $v]
+        }
+        return [dict create names {time v(clk) v(q)} rows $rows]
+    }
+    test rate-judge-1 {a wrong level before an output out of its band names the earlier edge} -body {
+        set fixture [::kavel::rate::load_fixture $div45_file]
+        set wrong [lreplace $right 2 3 1 0.5]
+        lindex [::kavel::rate::judge [steps $wrong] $fixture 1.0 $vdd fmax] 1
+    } -result {q is 1 after edge 3, not 0}
+    test rate-judge-2 {an output out of its band before a wrong level names its own edge} -body {
+        set fixture [::kavel::rate::load_fixture $div45_file]
+        set wrong [lreplace $right 2 4 0.5 1 0]
+        lindex [::kavel::rate::judge [steps $wrong] $fixture 1.0 $vdd fmax] 1
+    } -result {q after edge 3: at 0.5 V at the strobe, between its bands}
+    test rate-judge-3 {the right levels pass} -body {
+        set fixture [::kavel::rate::load_fixture $div45_file]
+        ::kavel::rate::judge [steps [concat $right 1]] $fixture 1.0 $vdd fmax
+    } -result [list [list q [lrange $right 2 end]] {}]
+
+    # THE DIVIDER'S SCHEMATIC IN NGSPICE
+    # Flattened as the extracted netlist is, so the fixture's .ic lines find x1_s and so on.
+    source [file join $cases flat_netlist.tcl]
+    variable flat [file join $tmp div45_flat.spice]
+    write $flat [flat_netlist $root kv_div45_1]
+    variable hierarchical [file join $tmp div45_hierarchical.spice]
+    write $hierarchical [join [lmap name {kv_div45_1 kv_tspc_dff_1 kv_tspc_dffand2_1} {
+        ::kavel::cell::spice_view [::kavel::cell::load [file join $root cells $name.tcl]]
+    }] ""]
+
+    proc div45_context {name netlist} {
+        variable div45_file
+        variable header
+        variable tmp
+        return [::kavel::rate::context $div45_file $header $netlist [file join $tmp $name] \
+                    ::kavel::test::rate::collect]
+    }
+    test rate-div45-1 {the divider's schematic counts 5, 5, 4, 4 right at 1 GHz} -body {
+        set c [div45_context div45_1 $flat]
+        ::kavel::rate::step $c 1e-9 fmax [file join [dict get $c dir] s]
+    } -result {1 {}}
+    test rate-div45-2 {the divider's schematic fails at 5.5 GHz} -body {
+        set c [div45_context div45_2 $flat]
+        lindex [::kavel::rate::step $c [expr {1 / 5.5e9}] fmax [file join [dict get $c dir] s]] 0
+    } -result 0
+    test rate-div45-3 {a netlist without the fixture's storage nets is an error} -body {
+        set c [div45_context div45_3 $hierarchical]
+        catch {::kavel::rate::step $c 1e-9 fmax [file join [dict get $c dir] s]} message
+        set message
+    } -match glob -result {rate: ngspice failed in *: Warning : IC on non-existent node - xdut.x1_s, ignored}
+
     # THE FLOP'S SCHEMATIC IN NGSPICE
     test rate-flop-1 {the flop's schematic toggles right at 1 GHz} \
         -body {

@@ -61,6 +61,9 @@ namespace eval ::kavel::char::main {
     # but one delay and one input job.
     proc jobs {roles} {
         set data [dict get $roles data]
+        if {[dict exists $roles machine]} {
+            return [mode_jobs $roles]
+        }
         set jobs [list [job fmin] [job fmax]]
         if {$data eq ""} {
             lappend jobs [job delay delay {}]
@@ -88,6 +91,23 @@ namespace eval ::kavel::char::main {
         }
         foreach kind {high low} {
             lappend jobs [job width_$kind width [list $kind [lindex $data 0]] $first]
+        }
+        return $jobs
+    }
+
+    # A statetable cell: delay tables with the mode input tied at each level (the slower is
+    # stated), its input figures, setup and hold, the CLK widths and leakage from .ic states.
+    proc mode_jobs {roles} {
+        set pin [lindex [dict get $roles data] 0]
+        set jobs [list [job fmin] [job fmax] [job delay_${pin}0 delay 0] [job delay_${pin}1 delay 1] \
+                      [job slew_limit] [job inputs_$pin inputs $pin] [job leakage mode_leakage]]
+        foreach kind {setup hold} {
+            foreach edge {rise fall} {
+                lappend jobs [job ${kind}_${edge}_$pin mode_constraint [list $kind $edge $pin] delay_${pin}0]
+            }
+        }
+        foreach kind {high low} {
+            lappend jobs [job width_$kind mode_width $kind delay_${pin}0]
         }
         return $jobs
     }

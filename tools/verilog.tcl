@@ -383,6 +383,211 @@ namespace eval ::kavel::verilog {
         return "$name: $edge-edge $what with [join [dict get $flop outputs] { and }]; $reset."
     }
 
+    # COMPOSITE
+    # A cell of X lines only: one instance of each X line's cell, wired by its nets. The
+    # cells' own models carry the delays. The X lines are read as the loader gives them,
+    # never as a state machine, so an X line of a kit cell is modelled like any other.
+    variable kit_supplies {VDD power VSS ground}
+
+    proc is_composite {source} {
+        expr {[dict exists $source instances] && [llength [dict get $source instances]] > 0}
+    }
+
+    proc identifier {name what text} {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $text]} {
+            error "verilog: $name $what '$text' is not a Verilog name"
+        }
+    }
+
+    proc composite {source header} {
+        variable states
+        variable kit_supplies
+        set name [dict get $source name]
+        set function [dict get $source function]
+        if {![dict exists $function kind] || [dict get $function kind] ne "statetable"} {
+            error "verilog: $name holds X lines of cells but has no function of kind statetable"
+        }
+        set dir [file dirname [dict get $source file]]
+
+        # ports
+        set inputs {}
+        set outputs {}
+        set supplies {}
+        # SPICE names are case-blind: each net keeps the spelling it is first seen with
+        set spelling {}
+        foreach port [dict get $source ports] {
+            lassign $port pin direction use
+            identifier $name port $pin
+            dict set spelling [string tolower $pin] $pin
+            if {$use in {power ground}} {
+                dict set supplies $pin $use
+            } elseif {$direction eq "input"} {
+                lappend inputs $pin
+            } elseif {$direction eq "output"} {
+                lappend outputs $pin
+            } else {
+                error "verilog: $name port $pin is an inout signal, which the model cannot drive"
+            }
+        }
+
+        # instances
+        set names [lmap instance [dict get $source instances] {dict get $instance name}]
+        set wires {}
+        set used {}
+        set flops {}
+        set lines {}
+        foreach instance [dict get $source instances] {
+            set inst [dict get $instance name]
+            set sub [dict get $instance cell]
+            identifier $name "X line" $inst
+            set file [file join $dir $sub.tcl]
+            set uses {}
+            if {[file readable $file]} {
+                set subcell [::kavel::cell::load $file]
+                foreach port [dict get $subcell ports] {
+                    dict set uses [lindex $port 0] [lindex $port 2]
+                }
+                set subfunction [dict get $subcell function]
+                if {[dict exists $subfunction kind] && [dict get $subfunction kind] eq "ff"} {
+                    dict set flops $inst $sub
+                }
+            } else {
+                # a kit cell, the only other kind the loader takes
+                foreach pin [dict keys [dict get $instance pins]] {
+                    dict set uses $pin [expr {[dict exists $kit_supplies $pin] ?
+                                              [dict get $kit_supplies $pin] : "signal"}]
+                }
+            }
+            set connections {}
+            dict for {pin net} [dict get $instance pins] {
+                set key [string tolower $net]
+                if {![dict exists $spelling $key]} {
+                    identifier $name net $net
+                    if {$net in $names} {
+                        error "verilog: $name net $net has the name of an X line"
+                    }
+                    dict set spelling $key $net
+                    lappend wires $net
+                }
+                set net [dict get $spelling $key]
+                set use [dict get $uses $pin]
+                if {$use in {power ground}} {
+                    if {![dict exists $supplies $net] || [dict get $supplies $net] ne $use} {
+                        error "verilog: $name $inst has its $use pin $pin on $net, which is no\
+                               $use port of $name"
+                    }
+                    continue
+                }
+                if {[dict exists $supplies $net]} {
+                    set net [expr {[dict get $supplies $net] eq "power" ? "1'b1" : "1'b0"}]
+                } else {
+                    dict set used $net 1
+                }
+                lappend connections ".$pin\($net\)"
+            }
+            lappend lines "\t$sub $inst ([join $connections {, }]);"
+        }
+        foreach pin [concat $outputs $inputs] {
+            if {![dict exists $used $pin]} {
+                error "verilog: $name port $pin is on no X line"
+            }
+        }
+        set start [composite_start $name $function $flops]
+
+        set text {}
+        lappend text $header "`timescale 1ns/1ps"
+        lappend text "" "// [composite_description $name $source $start]" "`celldefine"
+        lappend text "module $name ([join [concat $outputs $inputs] {, }]);" ""
+        lappend text "\toutput [join $outputs {, }];" "\tinput [join $inputs {, }];"
+        if {[llength $wires] > 0} {
+            lappend text "\twire [join $wires {, }];"
+        }
+        lappend text "" "\t// Cells" {*}$lines
+        if {[llength $start] > 0} {
+            lappend text "" \
+                "\t// Power-up state 0. The #0 puts these after any initial value that a flop model" \
+                "\t// sets itself (the toggle's does)." \
+                "\tinitial begin" "\t\t#0;"
+            foreach {inst level} $start {
+                lappend text "\t\t$inst.[lindex $states 0] = 1'b$level;"
+            }
+            lappend text "\tend"
+        }
+        lappend text "" "endmodule" "`endcelldefine"
+        return [join $text \n]\n
+    }
+
+    # The function's start as pairs of an X line and the level of its flop's state, from
+    # nodes {state {X-line net level}} in the order of start; empty with no start.
+    proc composite_start {name function flops} {
+        if {![dict exists $function nodes]} {
+            error "verilog: the function of $name has no nodes"
+        }
+        set nodes [dict get $function nodes]
+        if {[catch {llength $nodes} count] || $count % 2 != 0} {
+            error "verilog: the function of $name has nodes '$nodes', not pairs of a state and\
+                   {X-line net level}"
+        }
+        set held {}
+        foreach {node entry} $nodes {
+            if {[catch {llength $entry} count] || $count != 3} {
+                error "verilog: the function of $name has node $node '$entry', not\
+                       {X-line net level}"
+            }
+            set inst [lindex $entry 0]
+            if {![dict exists $flops $inst]} {
+                error "verilog: the function of $name has node $node on $inst, which is no X\
+                       line of a flop of the library"
+            }
+            if {$inst in $held} {
+                error "verilog: the function of $name has two nodes on $inst"
+            }
+            lappend held $inst
+        }
+        if {![dict exists $function start]} {
+            return {}
+        }
+        set start [dict get $function start]
+        if {[catch {llength $start} count] || $count != [llength $held]} {
+            error "verilog: the function of $name has start '$start', not one level for each\
+                   of its [llength $held] nodes"
+        }
+        set pairs {}
+        foreach inst $held level $start {
+            if {$level ni {0 1}} {
+                error "verilog: the function of $name has start '$start', not levels 0 or 1"
+            }
+            lappend pairs $inst $level
+        }
+        return $pairs
+    }
+
+    proc series {words} {
+        if {[llength $words] < 2} {
+            return [join $words]
+        }
+        return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
+    }
+
+    proc composite_description {name source start} {
+        variable states
+        set instances {}
+        set cells {}
+        foreach instance [dict get $source instances] {
+            lappend instances [dict get $instance name]
+            if {[dict get $instance cell] ni $cells} {
+                lappend cells [dict get $instance cell]
+            }
+        }
+        set text "$name: [series $instances] of [series $cells], wired as in its cell\
+                  source; no reset"
+        if {[llength $start] == 0} {
+            return "$text, so the state starts unknown."
+        }
+        set levels [lmap {inst level} $start {string cat $inst . [lindex $states 0] " = " $level}]
+        return "$text; the model starts in state 0 ([join $levels {, }])."
+    }
+
     proc main {argv} {
         variable root
         variable liberty_files
@@ -398,7 +603,15 @@ namespace eval ::kavel::verilog {
             set header "// Generated by tclsh tools/verilog.tcl [join $argv { }]; do not edit."
         }
         set source [::kavel::cell::load [file join $root cells $name.tcl]]
-        set text [model $source $typ $slow $header]
+        if {[is_composite $source]} {
+            if {[llength $argv] == 2} {
+                set header "// Generated by `make verilog` (tclsh tools/verilog.tcl $name) from the\
+                            X lines of cells/$name.tcl; do not edit."
+            }
+            set text [composite $source $header]
+        } else {
+            set text [model $source $typ $slow $header]
+        }
         file mkdir [file dirname $out]
         set f [open $out w]
         puts -nonewline $f $text

@@ -47,8 +47,11 @@ namespace eval ::kavel::char {
     proc roles {cell} {
         set name [dict get $cell name]
         set function [dict get $cell function]
+        if {[dict get $function kind] eq "statetable"} {
+            return [statetable_roles $cell]
+        }
         if {[dict get $function kind] ne "ff"} {
-            error "char: $name is not a flip-flop; only kind ff is characterised"
+            error "char: $name is not a flip-flop; only kinds ff and statetable are characterised"
         }
         set clock [dict get $function clocked_on]
         set next [string trim [dict get $function next_state]]
@@ -149,8 +152,12 @@ namespace eval ::kavel::char {
     }
 
     # The bit each judged edge of the delay deck stores: edges 1 and 2 of three. The data
-    # decks store 0, 1, 0; a toggle from its power-up state 0 stores 1, 0, 1.
+    # decks store 0, 1, 0; a toggle from its power-up state 0 stores 1, 0, 1. A statetable
+    # cell's roles name their own edges.
     proc edge_bits {roles} {
+        if {[dict exists $roles edges]} {
+            return [dict get $roles edges]
+        }
         return [expr {[dict get $roles toggle] ? {1 0 2 1} : {1 1 2 0}}]
     }
 

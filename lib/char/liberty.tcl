@@ -143,7 +143,14 @@ namespace eval ::kavel::char {
         }
         set leakage [expr {$total / ([llength $states] / 2)}]
         lappend lines "    cell_leakage_power : [number leakage $leakage leakage];"
+        set by_table [dict exists $roles machine]
         foreach {state power} $states {
+            if {$by_table} {
+                set when [mode_when $roles $state]
+                lappend lines "    leakage_power () \{" "      when : \"$when\";" \
+                    "      value : [number leakage $power "leakage $when"];" "    \}"
+                continue
+            }
             set q [lindex $state end]
             set when {}
             foreach pin [list $clock {*}$data] level [lrange $state 0 end-1] {
@@ -156,8 +163,12 @@ namespace eval ::kavel::char {
                 "      value : [number leakage $power "leakage $when"];" "    \}"
         }
 
-        lappend lines "    ff (IQ, IQN) \{" "      clocked_on : \"$clock\";" \
-            "      next_state : \"[dict get $roles next]\";" "    \}"
+        if {$by_table} {
+            lappend lines {*}[statetable_lines $roles]
+        } else {
+            lappend lines "    ff (IQ, IQN) \{" "      clocked_on : \"$clock\";" \
+                "      next_state : \"[dict get $roles next]\";" "    \}"
+        }
 
         # clock pin
         lassign [input_pin $clock clock $inputs $leakage] head power
@@ -193,7 +204,9 @@ namespace eval ::kavel::char {
         # outputs
         set width [llength $loads]
         foreach {pin output} $outputs {
-            lappend lines "    pin ($pin) \{" "      direction : output;" "      function : \"$output\";" \
+            set function [expr {$by_table ? "state_function : \"[dict get $roles machine outputs $pin]\"" \
+                                    : "function : \"$output\""}]
+            lappend lines "    pin ($pin) \{" "      direction : output;" "      $function;" \
                 "      max_capacitance : [number capacitance [lindex $loads end] max_capacitance];" \
                 "      timing () \{" "        related_pin : \"$clock\";" \
                 "        timing_sense : non_unate;" "        timing_type : rising_edge;"

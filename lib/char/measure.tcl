@@ -74,7 +74,11 @@ namespace eval ::kavel::char {
         variable slews
         variable loads
         variable data_slew
-        set roles [moving [dict get $job roles] [dict get $job arc]]
+        if {[dict exists $job roles machine]} {
+            set roles [delay_roles [dict get $job roles] [dict get $job arc]]
+        } else {
+            set roles [moving [dict get $job roles] [dict get $job arc]]
+        }
         set vdd [dict get $job vdd]
         set stimulus [dict create \
             clk [pwl {0 0 0.5*P 0 0.5*P+rc vdd P vdd P+rc 0 1.5*P 0 1.5*P+rc vdd
@@ -413,10 +417,17 @@ namespace eval ::kavel::char {
         variable loads
         variable input_events
         variable toggle_events
+        variable mode_events
         set roles [moving [dict get $job roles] [dict get $job arc]]
         set vdd [dict get $job vdd]
         set toggle [dict get $roles toggle]
         set events [expr {$toggle ? $toggle_events : $input_events}]
+        if {[dict exists $roles machine]} {
+            set roles [tied $roles 0 [start_state [dict get $roles cell]]]
+            dict set roles nets [lindex [dict get $roles data] 0] d
+            set events $mode_events
+            set toggle 1
+        }
         set points [dict create clk {0 0} d {0 0}]
         set k 0
         foreach event $events {
@@ -451,7 +462,7 @@ namespace eval ::kavel::char {
                 set a [expr {($k + 0.5) * $period}]
                 set b [expr {$a + $period}]
                 incr k
-                if {$what eq "-" || ($toggle && $level)} {
+                if {$what eq "-" || ($toggle && $level && $pin eq "CLK")} {
                     if {$what ne "-"} {
                         set charge [expr {abs([integral $rows [column $wave i(vclk)] $a $b])}]
                         dict lappend sums $what [list none $charge]
@@ -648,9 +659,16 @@ namespace eval ::kavel::char {
         return $lines
     }
 
-    # A state as CLK=1 D=0 Q=1.
+    # A state as CLK=1 D=0 Q=1 (a statetable cell: CLK=1 MC=0 IQ1=1 IQ2=0 IQ3=0).
     proc state_text {roles state} {
         set words {}
+        if {[dict exists $roles machine]} {
+            foreach pin [list [dict get $roles clock] {*}[dict get $roles data] {*}[dict get $roles machine nodes]] \
+                    level $state {
+                lappend words $pin=$level
+            }
+            return [join $words]
+        }
         foreach pin [list [dict get $roles clock] {*}[dict get $roles data] [lindex [dict get $roles outputs] 0]] \
                 level $state {
             lappend words $pin=$level
@@ -692,8 +710,9 @@ namespace eval ::kavel::char {
         return node_[string map {. _} $probe]
     }
 
-    # Runs a deck text in folder; returns {output}. Errors as run does.
-    proc run_text {folder name text} {
+    # Runs a deck text in folder; returns {output}. Errors as run does; a line that matches
+    # one of passed is not taken as an error.
+    proc run_text {folder name text {passed {}}} {
         file mkdir $folder
         set f [open [file join $folder $name] w]
         puts -nonewline $f $text
@@ -703,7 +722,11 @@ namespace eval ::kavel::char {
             error "char: ngspice failed on $folder/$name: [lindex [split [string trim $output] \n] end]"
         }
         foreach line [split $output \n] {
-            if {[regexp -nocase {^\s*(error|fatal)\y|aborted|no such command|Unable to open|Timestep too small|failed} $line]} {
+            set known 0
+            foreach pattern $passed {
+                set known [expr {$known || [regexp $pattern $line]}]
+            }
+            if {!$known && [regexp -nocase {^\s*(error|fatal)\y|aborted|no such command|Unable to open|Timestep too small|failed} $line]} {
                 error "char: ngspice on $folder/$name: [string trim $line]"
             }
         }

@@ -37,9 +37,9 @@ namespace eval ::kavel::cell {
         check_sizes $file $name $sizes
         set portnames [check_ports $file $ports]
         set spice [substitute $file $sizes $template]
-        set devices [parse_subckt $file $name $portnames $spice]
+        lassign [parse_subckt $file $name $portnames $spice] devices instances
         return [dict create name $name file $file sizes $sizes ports $ports \
-                    function $function spice $spice devices $devices]
+                    function $function spice $spice devices $devices instances $instances]
     }
 
     # The cell with other sizes: keys it lacks are refused, the rest keep their values.
@@ -115,14 +115,16 @@ namespace eval ::kavel::cell {
         return $text
     }
 
-    # Parse the substituted subcircuit: its name and port line, and one X line per device on
-    # the kit's 1.2 V models with w and l in um.
+    # Parse the substituted subcircuit: its name and port line, and either one X line per
+    # device on the kit's 1.2 V models with w and l in um, or (a composite cell) only X lines
+    # of other cells, the library's or the kit's, with no parameter. Returns {devices instances}.
     proc parse_subckt {file name portnames spice} {
         variable models
         set lines [split $spice \n]
         set header {}
         set ends 0
         set devices {}
+        set instances {}
         foreach line $lines {
             set line [string trim $line]
             if {$line eq "" || [string index $line 0] eq "*"} {
@@ -145,9 +147,13 @@ namespace eval ::kavel::cell {
                 error "$file: line outside the subcircuit: $line"
             }
             if {[string index $first 0] ne "x"} {
-                error "$file: '$line' is not an X line of a kit device"
+                error "$file: '$line' is not an X line of a kit device or a cell"
             }
-            lappend devices [parse_device $file $name $words]
+            if {[string first = $line] < 0} {
+                lappend instances [parse_instance $file $name $words]
+            } else {
+                lappend devices [parse_device $file $name $words]
+            }
         }
         if {$header eq ""} {
             error "$file: no .subckt line"
@@ -161,10 +167,42 @@ namespace eval ::kavel::cell {
         if {[lrange $header 1 end] ne $portnames} {
             error "$file: .subckt ports '[lrange $header 1 end]' differ from ports '$portnames'"
         }
-        if {[llength $devices] == 0} {
+        if {[llength $devices] == 0 && [llength $instances] == 0} {
             error "$file: the subcircuit has no device"
         }
-        return $devices
+        if {[llength $devices] && [llength $instances]} {
+            error "$file: the subcircuit mixes devices and cells; a composite holds only X lines of cells"
+        }
+        set seen {}
+        foreach item [concat $devices $instances] {
+            set key [string tolower [dict get $item name]]
+            if {$key in $seen} {
+                error "$file: $name has two X lines named [dict get $item name]"
+            }
+            lappend seen $key
+        }
+        return [list $devices $instances]
+    }
+
+    # An X line of a cell: its nets in the subcell's port order and the subcell's name last.
+    proc parse_instance {file name words} {
+        set inst [lindex $words 0]
+        set sub [lindex $words end]
+        set nets [lrange $words 1 end-1]
+        if {$sub eq $name} {
+            error "$file: $name $inst places the cell inside itself"
+        }
+        if {[catch {::kavel::compose::subcell_ports [file dirname $file] $sub} ports]} {
+            error "$file: $name $inst: $ports"
+        }
+        if {[llength $nets] != [llength $ports]} {
+            error "$file: $name $inst gives [llength $nets] nets to $sub, which has [llength $ports] ports ($ports)"
+        }
+        set pins {}
+        foreach port $ports net $nets {
+            dict set pins $port $net
+        }
+        return [dict create name $inst cell $sub pins $pins]
     }
 
     proc parse_device {file name words} {

@@ -13,9 +13,17 @@ namespace eval ::kavel::draw {
         activ_space   0.21 \
         metal1_space  0.18 \
         poly_space    0.18 \
+        via1          0.19 \
+        via1_encl     0.01 \
+        via1_endcap   0.05 \
+        metal2_width  0.20 \
+        metal2_space  0.21 \
+        metal2_encl   0.005 \
+        metal2_area   0.144 \
     ]
     # Cnt.a, Cnt.b, Cnt.c, Cnt.f, Cnt.d, M1.c1 (one direction), Gat.c, Act.c, Act.b, M1.b,
     # Gat.b; node_pitch is a contacted source/drain between two gates: Cnt.f + Cnt.a + Cnt.f.
+    # V1.a, V1.c, V1.c1 (two opposite sides, also M2's), M2.a, M2.b, M2.c, M2.d.
 
     # Kit layer (with the row for Activ and Cont) -> the Magic type painted.
     variable types [dict create \
@@ -30,6 +38,8 @@ namespace eval ::kavel::draw {
         Cont.poly pc \
         GatPoly   poly \
         Metal1    m1 \
+        Via1      via1 \
+        Metal2    m2 \
         NWell     nwell \
     ]
 
@@ -90,7 +100,7 @@ namespace eval ::kavel::draw {
         rect Metal1 0 [expr {$h - $rw / 2.0}] $w [expr {$h + $rw / 2.0}]
         # The kit's pSD rectangles, full width, so that abutting cells share one pSD (pSD.b).
         set o [$t psd_overhang]
-        property MASKHINTS_PSD [join [list \
+        mask_hint PSD [join [list \
             [um [expr {-$o}]] [um [$t psd_tie_bottom]] [um [expr {$w + $o}]] [um [$t psd_tie_top]] \
             [um [expr {-$o}]] [um [$t psd_dev_bottom]] [um [expr {$w + $o}]] [um [$t psd_dev_top]]]]
     }
@@ -301,5 +311,372 @@ namespace eval ::kavel::draw {
         property LEFclass CORE
         property LEFsite CoreSite
         property LEFsymmetry "X Y"
+    }
+
+    # MASK HINTS
+    # Hints set on the cell being drawn, layer -> values in um. Magic 8.3 saves a MASKHINTS_
+    # property set from Tcl with no values, and a composite that reads the .mag back as a
+    # subcell would lose the cell's pSD; save_hints writes them into the saved file.
+    variable hints {}
+
+    proc mask_hint {layer values} {
+        variable hints
+        dict set hints $layer $values
+        property MASKHINTS_$layer $values
+    }
+
+    # The hints into the cell's saved .mag, in Magic's internal units, as Magic writes them.
+    proc save_hints {file} {
+        variable hints
+        if {![dict size $hints]} {
+            return
+        }
+        set per_um [expr {1.0 / [cif scale out]}]
+        set f [open $file r]
+        set lines [split [read $f] \n]
+        close $f
+        dict for {layer values} $hints {
+            set at [lsearch -regexp $lines "^string MASKHINTS_$layer\\M"]
+            if {$at < 0} {
+                error "kavel::draw: $file holds no MASKHINTS_$layer line"
+            }
+            lset lines $at "string MASKHINTS_$layer [lmap v $values {expr {round($v * $per_um)}}]"
+        }
+        set f [open $file w]
+        puts -nonewline $f [join $lines \n]
+        close $f
+    }
+
+    # COMPOSITE CELLS
+    # A composite places the library cells of its X lines as Magic subcells in one row and
+    # wires them on Metal2. draw_cell.tcl hands over the loaded cell and the build folder;
+    # the subcells' .mag come from Magic's search path and their pins from their LEF.
+    variable cell {}
+    variable build {}
+
+    proc setup {loaded folder} {
+        variable cell
+        variable build
+        variable hints
+        set cell $loaded
+        set build $folder
+        set hints {}
+    }
+
+    # A LEF macro: its width, its height and the Metal1 rectangles of each pin.
+    proc read_lef {file} {
+        if {![file readable $file]} {
+            error "kavel::draw: no LEF $file"
+        }
+        set f [open $file r]
+        set text [read $f]
+        close $f
+        set size {}
+        set pins {}
+        set pin ""
+        set layer ""
+        foreach line [split $text \n] {
+            set words [regexp -all -inline {[^\s;]+} $line]
+            switch -- [lindex $words 0] {
+                SIZE  { set size [list [lindex $words 1] [lindex $words 3]] }
+                PIN   { set pin [lindex $words 1]; dict set pins $pin {} }
+                OBS   { set pin "" }
+                LAYER { set layer [lindex $words 1] }
+                END   { if {[lindex $words 1] eq $pin} { set pin "" } }
+                RECT {
+                    if {$pin eq "" || $layer ne "Metal1"} {
+                        continue
+                    }
+                    set box [lrange $words 1 end]
+                    if {[llength $box] != 4 || [llength [lsearch -all -not -regexp $box {^-?[0-9.]+$}]]} {
+                        error "kavel::draw: $file: pin $pin has a RECT that is not four numbers: [string trim $line]"
+                    }
+                    dict lappend pins $pin $box
+                }
+            }
+        }
+        if {[llength $size] != 2} {
+            error "kavel::draw: $file gives no SIZE"
+        }
+        return [dict create width [lindex $size 0] height [lindex $size 1] pins $pins]
+    }
+
+    # The cells of the X lines side by side from x = 0, in their order, each instance named
+    # as its X line. Returns a dict: width, and instances, X line -> {cell x pins}, where pins
+    # gives each pin's net and its Metal1 rectangles in the composite's coordinates.
+    proc place_row {} {
+        variable cell
+        variable build
+        set dir [file dirname [dict get $cell file]]
+        set height [::kavel::tech::get site_height]
+        set x 0.0
+        set placed {}
+        foreach instance [dict get $cell instances] {
+            set inst [dict get $instance name]
+            set sub [dict get $instance cell]
+            if {![file exists [file join $dir $sub.tcl]]} {
+                error "kavel::draw: $inst is $sub, which is no cell of the library"
+            }
+            # Magic would place an empty cell for a .mag it cannot find
+            set mag [file join $build mag $sub.mag]
+            if {![file readable $mag]} {
+                error "kavel::draw: no Magic view $mag"
+            }
+            set lef [read_lef [file join $build views lef $sub.lef]]
+            if {abs([dict get $lef height] - $height) > 1e-6} {
+                error "kavel::draw: $sub is [dict get $lef height] um high, not one row"
+            }
+            getcell $sub child 0 0 parent [um $x]um 0
+            identify $inst
+            set pins {}
+            dict for {pin net} [dict get $instance pins] {
+                if {![dict exists $lef pins $pin]} {
+                    error "kavel::draw: the LEF of $sub has no pin $pin"
+                }
+                set rects {}
+                foreach rect [dict get $lef pins $pin] {
+                    lassign $rect x1 y1 x2 y2
+                    lappend rects [list [expr {$x1 + $x}] $y1 [expr {$x2 + $x}] $y2]
+                }
+                dict set pins $pin [dict create net $net rects $rects]
+            }
+            dict set placed $inst [dict create cell $sub x [um $x] pins $pins]
+            set x [expr {$x + [dict get $lef width]}]
+        }
+        return [dict create width [um $x] instances $placed]
+    }
+
+    # Where a Via1 can sit on a pin: for each Metal1 rectangle that holds one, the range of
+    # its centre with V1.c all round and V1.c1 on two opposite sides, as {x1 x2 y1 y2 dir},
+    # dir the direction of the longer enclosure.
+    proc via_spots {rects} {
+        set side [expr {[r via1] / 2.0 + [r via1_encl]}]
+        set end [expr {[r via1] / 2.0 + [r via1_endcap]}]
+        set spots {}
+        foreach rect $rects {
+            lassign $rect x1 y1 x2 y2
+            foreach {dir ex ey} [list x $end $side y $side $end] {
+                if {$x2 - $x1 >= 2 * $ex - 1e-9 && $y2 - $y1 >= 2 * $ey - 1e-9} {
+                    lappend spots [list [expr {$x1 + $ex}] [expr {$x2 - $ex}] \
+                                       [expr {$y1 + $ey}] [expr {$y2 - $ey}] $dir]
+                }
+            }
+        }
+        return $spots
+    }
+
+    # A net's wiring with its track at y, from the via spots of each of its pins: a Via1 on
+    # each pin as near the track as its spots allow, the Metal2 track from the first via to
+    # the last, and a Metal2 jog to each via off the track. Returns {jogs vias metal2}: the
+    # jogs' total length, the vias as {x y dir} and the Metal2 rectangles.
+    proc net_wiring {pins y} {
+        set half [expr {max([r metal2_width], [r via1] + 2 * [r metal2_encl]) / 2.0}]
+        set end [expr {[r via1] / 2.0 + [r via1_endcap]}]
+        set jogs 0.0
+        set vias {}
+        set metal2 {}
+        foreach spots $pins {
+            set best {}
+            foreach spot $spots {
+                lassign $spot x1 x2 y1 y2 dir
+                set vy [expr {min(max($y, $y1), $y2)}]
+                set jog [expr {abs($vy - $y)}]
+                if {![llength $best] || $jog < [lindex $best 0] - 1e-9} {
+                    set best [list $jog [um [expr {($x1 + $x2) / 2.0}]] [um $vy] $dir]
+                }
+            }
+            lassign $best jog vx vy dir
+            set jogs [expr {$jogs + $jog}]
+            lappend vias [list $vx $vy $dir]
+            if {$jog > 1e-9} {
+                lappend metal2 [list [expr {$vx - $half}] [expr {min($vy - $end, $y - $half)}] \
+                                    [expr {$vx + $half}] [expr {max($vy + $end, $y + $half)}]]
+            }
+        }
+        # the track, long enough for M2.d on its own
+        set xs [lmap via $vias {lindex $via 0}]
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - $end}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + $end}]
+        set grid [::kavel::tech::get grid]
+        set short [expr {[r metal2_area] / (2 * $half) - ($x2 - $x1)}]
+        if {$short > 1e-9} {
+            set step [expr {ceil($short / 2.0 / $grid - 1e-9) * $grid}]
+            set x1 [expr {$x1 - $step}]
+            set x2 [expr {$x2 + $step}]
+        }
+        lappend metal2 [list $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]]
+        return [list $jogs $vias $metal2]
+    }
+
+    # Two rectangles at least space apart in x or in y.
+    proc apart {a b space} {
+        lassign $a ax1 ay1 ax2 ay2
+        lassign $b bx1 by1 bx2 by2
+        return [expr {max($bx1 - $ax2, $ax1 - $bx2) >= $space - 1e-9
+                      || max($by1 - $ay2, $ay1 - $by2) >= $space - 1e-9}]
+    }
+
+    # Metal2 wiring of every net that joins the pins of two or more instances, supplies aside
+    # (the rails join those), and a Via1 with its Metal2 on the one pin of each port that has
+    # no wire, so that a router can reach that pin past the wires. Each net runs on one track
+    # along the row. Those ports come first, then the nets in the order of the lowest track
+    # that reaches all their pins with no jog. Each takes the track with the shortest jogs
+    # (the lowest of equals) that keeps M2.b from all laid before it and stays half M2.b
+    # inside the outline, for the cells beside and above. Returns the tracks, net -> y.
+    proc wire_nets {row} {
+        variable cell
+        set signals {}
+        set supplies {}
+        foreach port [dict get $cell ports] {
+            lassign $port name - use
+            if {$use in {power ground}} {
+                lappend supplies $name
+            } else {
+                lappend signals $name
+            }
+        }
+        set nets {}
+        dict for {inst placed} [dict get $row instances] {
+            dict for {pin info} [dict get $placed pins] {
+                set net [dict get $info net]
+                if {$net ni $supplies} {
+                    dict lappend nets $net [list $inst $pin [dict get $info rects]]
+                }
+            }
+        }
+        set pads {}
+        set order {}
+        dict for {net pins} $nets {
+            if {[llength $pins] < 2 && $net ni $signals} {
+                continue
+            }
+            set level 0.0
+            set spots {}
+            foreach item $pins {
+                lassign $item inst pin rects
+                set s [via_spots $rects]
+                if {![llength $s]} {
+                    error "kavel::draw: $inst $pin has no Metal1 shape that holds a Via1"
+                }
+                lappend spots $s
+                set level [expr {max($level, [tcl::mathfunc::min {*}[lmap spot $s {lindex $spot 2}]])}]
+            }
+            if {[llength $pins] < 2} {
+                lappend pads [list $net $level $spots]
+            } else {
+                lappend order [list $net $level $spots]
+            }
+        }
+        set margin [expr {[r metal2_space] / 2.0}]
+        set outline [list $margin $margin [expr {[dict get $row width] - $margin}] \
+                         [expr {[::kavel::tech::get site_height] - $margin}]]
+        set laid {}
+        set tracks {}
+        foreach item [concat $pads [lsort -real -index 1 $order]] {
+            lassign $item net - spots
+            set best [track $spots $laid $outline]
+            if {![llength $best]} {
+                error "kavel::draw: no Metal2 track for net $net keeps M2.b from the wiring laid before it and from the next cell"
+            }
+            lassign $best y wiring
+            lassign $wiring - vias metal2
+            dict set tracks $net $y
+            lappend laid {*}$metal2
+            paint_wiring $vias $metal2
+        }
+        return $tracks
+    }
+
+    # The track of a net on the grid inside the outline, with the shortest jogs (the lowest
+    # of equals) whose wiring is clear of the laid rectangles: {y wiring}, or {} for none.
+    proc track {spots laid outline} {
+        set grid [::kavel::tech::get grid]
+        set half [expr {[r metal2_width] / 2.0}]
+        set best {}
+        for {set k [expr {round(([lindex $outline 1] + $half) / $grid)}]} \
+            {$k * $grid <= [lindex $outline 3] - $half + 1e-9} {incr k} {
+            set y [um [expr {$k * $grid}]]
+            set wiring [net_wiring $spots $y]
+            if {[llength $best] && [lindex $wiring 0] >= [lindex $best 1 0] - 1e-9} {
+                continue
+            }
+            if {[clear [lindex $wiring 2] $laid $outline]} {
+                set best [list $y $wiring]
+            }
+        }
+        return $best
+    }
+
+    # Rectangles inside the outline and at least M2.b from each laid one.
+    proc clear {shapes laid outline} {
+        lassign $outline ox1 oy1 ox2 oy2
+        foreach shape $shapes {
+            lassign $shape x1 y1 x2 y2
+            if {$x1 < $ox1 - 1e-9 || $y1 < $oy1 - 1e-9 || $x2 > $ox2 + 1e-9 || $y2 > $oy2 + 1e-9} {
+                return 0
+            }
+            foreach other $laid {
+                if {![apart $shape $other [r metal2_space]]} {
+                    return 0
+                }
+            }
+        }
+        return 1
+    }
+
+    # Each via's Metal1 cover (inside the pin's own Metal1), the Metal2, then the vias.
+    proc paint_wiring {vias metal2} {
+        set side [expr {[r via1] / 2.0 + [r via1_encl]}]
+        set end [expr {[r via1] / 2.0 + [r via1_endcap]}]
+        set cut [expr {[r via1] / 2.0 + [r metal2_encl]}]
+        foreach via $vias {
+            lassign $via x y dir
+            if {$dir eq "x"} {
+                metal1 [expr {$x - $end}] [expr {$y - $side}] [expr {$x + $end}] [expr {$y + $side}]
+            } else {
+                metal1 [expr {$x - $side}] [expr {$y - $end}] [expr {$x + $side}] [expr {$y + $end}]
+            }
+        }
+        foreach m $metal2 {
+            rect Metal2 {*}$m
+        }
+        # Magic's Via1 holds the cut and M2.c around it
+        foreach via $vias {
+            lassign $via x y
+            rect Via1 [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+        }
+    }
+
+    # A port of the composite on a pin of its net, the first in the X lines' order: that
+    # pin's largest Metal1 rectangle, labelled as pin does.
+    proc port_on {row name index dir use} {
+        dict for {inst placed} [dict get $row instances] {
+            dict for {pin info} [dict get $placed pins] {
+                if {[dict get $info net] ne $name} {
+                    continue
+                }
+                set rect [largest [dict get $info rects]]
+                if {![llength $rect]} {
+                    error "kavel::draw: $inst $pin has no Metal1 shape for port $name"
+                }
+                pin $name $index $dir $use {*}$rect
+                return
+            }
+        }
+        error "kavel::draw: no pin of the X lines is on port $name"
+    }
+
+    # The rectangle of the greatest area, the first of equals; {} for none.
+    proc largest {rects} {
+        set best {}
+        set area 0.0
+        foreach rect $rects {
+            lassign $rect x1 y1 x2 y2
+            if {($x2 - $x1) * ($y2 - $y1) > $area + 1e-12} {
+                set area [expr {($x2 - $x1) * ($y2 - $y1)}]
+                set best $rect
+            }
+        }
+        return $best
     }
 }

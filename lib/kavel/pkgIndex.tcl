@@ -2,6 +2,7 @@ package ifneeded kavel 0.1 [list apply {{dir} {
     source [file join $dir .. .. tech kavel.tcl]
     source [file join $dir kit.tcl]
     source [file join $dir cell.tcl]
+    source [file join $dir compose.tcl]
     package provide kavel 0.1
 }} $dir]
 package ifneeded kavel::draw 0.1 [list apply {{dir} {

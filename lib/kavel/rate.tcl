@@ -1,7 +1,7 @@
 namespace eval ::kavel::rate {
     # CLOCK AND RUN
     variable ramp 33.3e-12      ;# 0-100% ramp of a 20 ps 20%-80% edge
-    variable cycles 10          ;# active CLK edges simulated in one step
+    variable cycles 10          ;# CLK edges of one step, unless the fixture sets edges
     variable settle 2           ;# first edges, not judged: the start state is free
     variable strobe_lead 1e-12  ;# strobe this long before the next edge starts
     variable band {0.2 0.8}     ;# an output level is right below 20% or above 80% of vdd
@@ -18,18 +18,30 @@ namespace eval ::kavel::rate {
     variable ngspice ngspice
 
     # fixture: cell, nets (port -> net), outputs (nets judged), loads (F on every output
-    # net), start (.ic nodes), check (a proc that judges the levels of the outputs), and
-    # for the fmin search optionally fmin_nets and fmin_sources (SPICE lines)
+    # net), start (.ic nodes), check (a proc that judges the levels of the outputs),
+    # optionally edges (active CLK edges simulated) and sources (SPICE lines of both
+    # searches), and for the fmin search optionally fmin_nets and fmin_sources (SPICE lines
+    # that replace sources). A composite's fixture gives a pattern instead of start, check
+    # and sources (see PATTERN below), its edges, and optionally start_nodes (storage net of
+    # the cell -> node of the deck, for a netlist that is not flat).
 
     proc edge_time {period k} {
         variable ramp
         return [expr {$period / 2.0 + ($k - 1) * $period}]
     }
 
-    proc stop_time {period} {
-        variable cycles
+    proc stop_time {period edges} {
         variable ramp
-        return [expr {[edge_time $period [expr {$cycles + 1}]] + $ramp}]
+        return [expr {[edge_time $period [expr {$edges + 1}]] + $ramp}]
+    }
+
+    # The active CLK edges a step of the fixture simulates.
+    proc edge_count {fixture} {
+        variable cycles
+        if {[dict exists $fixture edges]} {
+            return [dict get $fixture edges]
+        }
+        return $cycles
     }
 
     # DECK
@@ -41,6 +53,9 @@ namespace eval ::kavel::rate {
         set cell [dict get $fixture cell]
         set nets [dict get $fixture nets]
         set sources {}
+        if {[dict exists $fixture sources]} {
+            set sources [dict get $fixture sources]
+        }
         if {$mode eq "fmin" && [dict exists $fixture fmin_nets]} {
             set nets [dict get $fixture fmin_nets]
             set sources [dict get $fixture fmin_sources]
@@ -52,7 +67,7 @@ namespace eval ::kavel::rate {
             }
             lappend ports [dict get $nets $port]
         }
-        set tstop [stop_time $period]
+        set tstop [stop_time $period [edge_count $fixture]]
         variable points
         variable options
         variable step_cap
@@ -207,34 +222,45 @@ namespace eval ::kavel::rate {
 
     # Levels of every output after each judged edge; mode fmin adds the falling-edge strobe.
     # Only the edges whose strobe lies before tend are judged. Returns {levels ""} or
-    # {"" reason}.
+    # {"" reason}. An output that leaves its band names that edge, unless the check finds
+    # a wrong level at an earlier edge.
     proc judge {wave fixture period vdd mode {tend ""}} {
-        variable cycles
         variable settle
         variable strobe_lead
         variable ramp
         set rows [dict get $wave rows]
+        set columns {}
         set levels {}
         foreach net [dict get $fixture outputs] {
             set c [lsearch -exact [dict get $wave names] v($net)]
             if {$c < 0} {
                 error "rate: the waveform has no column v($net)"
             }
-            set list {}
-            for {set k [expr {$settle + 1}]} {$k <= $cycles} {incr k} {
-                set a [edge_time $period $k]
-                set b [expr {[edge_time $period [expr {$k + 1}]] - $strobe_lead}]
-                if {$tend ne "" && $b > $tend} {
-                    break
-                }
-                set f [expr {$mode eq "fmin" ? $a + $period / 2.0 + $ramp / 2.0 : ""}]
+            dict set columns $net $c
+            dict set levels $net {}
+        }
+        for {set k [expr {$settle + 1}]} {$k <= [edge_count $fixture]} {incr k} {
+            set a [edge_time $period $k]
+            set b [expr {[edge_time $period [expr {$k + 1}]] - $strobe_lead}]
+            if {$tend ne "" && $b > $tend} {
+                break
+            }
+            set f [expr {$mode eq "fmin" ? $a + $period / 2.0 + $ramp / 2.0 : ""}]
+            set judged {}
+            dict for {net c} $columns {
                 lassign [judge_window $rows $c $vdd $a $b $f] level why
                 if {$level eq ""} {
+                    set earlier [{*}[dict get $fixture check] $levels]
+                    if {$earlier ne ""} {
+                        return [list "" $earlier]
+                    }
                     return [list "" "$net after edge $k: $why"]
                 }
-                lappend list $level
+                dict set judged $net $level
             }
-            dict set levels $net $list
+            dict for {net level} $judged {
+                dict lappend levels $net $level
+            }
         }
         set why [{*}[dict get $fixture check] $levels]
         if {$why ne ""} {
@@ -256,8 +282,15 @@ namespace eval ::kavel::rate {
                                 $period $mode]
         close $f
         lassign [run_ngspice $folder rate.sp] status text
+        # an .ic on a node the netlist lacks is only a warning, and the run would start from
+        # a state nobody set
+        set wrong {^\s*(error|fatal)\y|aborted|no such command|Unable to open}
+        append wrong {|IC on non-existent node}
         if {$status} {
-            error "rate: ngspice failed in $folder: [lindex [split [string trim $text] \n] end]"
+            set lines [split [string trim $text] \n]
+            set first [lsearch -regexp -nocase -inline $lines $wrong]
+            set shown [expr {$first ne "" ? $first : [lindex $lines end]}]
+            error "rate: ngspice failed in $folder: [string trim $shown]"
         }
         set stopped 0
         foreach line [split $text \n] {
@@ -265,7 +298,7 @@ namespace eval ::kavel::rate {
                 set stopped 1
             } elseif {$stopped && [regexp {^\s*tran simulation\(s\) aborted\s*$} $line]} {
                 continue
-            } elseif {[regexp -nocase {^\s*(error|fatal)\y|aborted|no such command|Unable to open} $line]} {
+            } elseif {[regexp -nocase $wrong $line]} {
                 error "rate: ngspice in $folder: [string trim $line]"
             }
         }
@@ -277,7 +310,7 @@ namespace eval ::kavel::rate {
         foreach load [dict get $fixture loads] {
             set wave [read_wave [file join $folder wave_$i.txt] $names]
             set tend [lindex [dict get $wave rows] end 0]
-            set complete [expr {$tend >= [stop_time $period] * (1 - 1e-6)}]
+            set complete [expr {$tend >= [stop_time $period [edge_count $fixture]] * (1 - 1e-6)}]
             lassign [judge $wave $fixture $period [dict get $context vdd] $mode \
                          [expr {$complete ? "" : $tend}]] levels why
             if {$levels eq ""} {
@@ -489,26 +522,266 @@ namespace eval ::kavel::rate {
         return ""
     }
 
+    # Every output at the level the fixture expects after each judged edge: expect gives,
+    # for each output net, its levels after edges 1, 2 and so on. The first wrong edge over
+    # all outputs is named.
+    proc ::kavel::rate::fixture::sequence {expect levels} {
+        set first ""
+        foreach net [dict keys $expect] {
+            if {![dict exists $levels $net]} {
+                error "rate: the levels hold no output $net"
+            }
+        }
+        dict for {net list} $levels {
+            if {![dict exists $expect $net]} {
+                error "rate: no level is expected of output $net"
+            }
+            set want [dict get $expect $net]
+            set k $::kavel::rate::settle
+            foreach level $list {
+                incr k
+                if {$level ni {0 1}} {
+                    error "rate: $net has '$level' after edge $k, not 0 or 1"
+                }
+                if {$k > [llength $want]} {
+                    error "rate: $net has a level after edge $k, beyond the\
+                           [llength $want] edges expected"
+                }
+                set right [lindex $want [expr {$k - 1}]]
+                if {$level != $right} {
+                    if {$first eq "" || $k < [lindex $first 0]} {
+                        set first [list $k $net $level $right]
+                    }
+                    break
+                }
+            }
+        }
+        if {$first ne ""} {
+            lassign $first k net level right
+            return "$net is $level after edge $k, not $right"
+        }
+        return ""
+    }
+
+    # PATTERN
+    # A composite is clocked from its function's start state with one input driven by a
+    # pattern, {input {levels}}: before each deciding edge (an edge whose next state depends
+    # on the input and changes how many edges the machine takes back to its start state)
+    # the input takes the pattern's next level. It changes at the CLK falling edge half a
+    # period before, so the input's setup is half a period; before the first deciding edge
+    # it holds the pattern's last level, so the first deciding edge already sees a change
+    # when the pattern is periodic. The expected levels after every edge come from the
+    # cell's state machine.
+
+    # Edges from state to reference with the inputs held; "" when it is never reached.
+    proc distance {machine state inputs reference} {
+        set limit [expr {1 << [llength [dict get $machine nodes]]}]
+        for {set k 0} {$k <= $limit} {incr k} {
+            if {$state eq $reference} {
+                return $k
+            }
+            set state [::kavel::compose::step $machine $state $inputs]
+        }
+        return ""
+    }
+
+    # Whether the input's level at the edge from state decides the count back to reference,
+    # with the input held at either level afterwards.
+    proc deciding {machine state input reference} {
+        foreach held {0 1} {
+            set counts {}
+            foreach level {0 1} {
+                set after [::kavel::compose::step $machine $state [dict create $input $level]]
+                lappend counts [distance $machine $after [dict create $input $held] $reference]
+            }
+            if {[lindex $counts 0] ne [lindex $counts 1]} {
+                return 1
+            }
+        }
+        return 0
+    }
+
+    # The machine over edges 1 to edges from start with input driven by pattern. Returns a
+    # dict: deciding (the deciding edges), levels (the input's level at each edge) and
+    # states (the state after each edge).
+    proc pattern_run {machine input pattern start edges} {
+        set start [lmap level $start {expr {$level}}]
+        set level [lindex $pattern end]
+        set next 0
+        set state $start
+        set deciding {}
+        set levels {}
+        set states {}
+        for {set k 1} {$k <= $edges} {incr k} {
+            if {[deciding $machine $state $input $start]} {
+                lappend deciding $k
+                set level [lindex $pattern [expr {$next % [llength $pattern]}]]
+                incr next
+            }
+            lappend levels $level
+            set state [::kavel::compose::step $machine $state [dict create $input $level]]
+            lappend states $state
+        }
+        return [dict create deciding $deciding levels $levels states $states]
+    }
+
+    # The input's source: a PWL over the deck's per, ramp and vdd that changes where the
+    # run's levels change.
+    proc pattern_source {input net run pattern} {
+        set volts {0 0 1 {{vdd}}}
+        set previous [lindex $pattern end]
+        set points [list 0 [dict get $volts $previous]]
+        set k 0
+        foreach level [dict get $run levels] {
+            incr k
+            if {$level != $previous} {
+                set t [expr {$k - 1}]
+                lappend points "{$t*per}" [dict get $volts $previous] \
+                    "{$t*per+ramp}" [dict get $volts $level]
+                set previous $level
+            }
+        }
+        return "V$input $net 0 PWL([join $points])"
+    }
+
+    # A composite's fixture completed from its pattern: sources, start, check (sequence)
+    # with expect (output net -> levels after each edge) and deciding.
+    proc expand_pattern {file fixture cell} {
+        set name [dict get $cell name]
+        foreach key {start check sources fmin_nets fmin_sources} {
+            if {[dict exists $fixture $key]} {
+                error "rate: $file sets '$key', which its pattern gives"
+            }
+        }
+        if {![dict exists $fixture edges]} {
+            error "rate: $file sets no 'edges', which a pattern needs"
+        }
+        set edges [dict get $fixture edges]
+        set machine [::kavel::compose::machine $cell]
+        set pattern [dict get $fixture pattern]
+        if {[llength $pattern] != 2} {
+            error "rate: $file: the pattern '$pattern' is not {input {levels}}"
+        }
+        lassign $pattern input levels
+        if {$input ni [dict get $machine inputs]} {
+            error "rate: $file: the pattern drives $input, which is no data input of $name\
+                   ([dict get $machine inputs])"
+        }
+        foreach other [dict get $machine inputs] {
+            if {$other ne $input} {
+                error "rate: $file: the pattern drives $input only, and $name has input $other too"
+            }
+        }
+        if {![llength $levels]} {
+            error "rate: $file: the pattern of $input has no level"
+        }
+        foreach level $levels {
+            if {$level ni {0 1}} {
+                error "rate: $file: the pattern of $input holds '$level', not 0 or 1"
+            }
+        }
+        set nets [dict get $fixture nets]
+        if {![dict exists $nets $input] || [dict get $nets $input] in {vdd 0}} {
+            error "rate: $file: $input must be on a net of its own for the pattern's source"
+        }
+        set function [dict get $cell function]
+        if {![dict exists $function start]} {
+            error "rate: $name has no start state in its function"
+        }
+        set start [dict get $function start]
+        set run [pattern_run $machine $input $levels $start $edges]
+
+        # one whole pattern after the first deciding edge
+        set deciding [dict get $run deciding]
+        if {[llength $deciding] < [llength $levels] + 1} {
+            error "rate: $file: $edges edges hold [llength $deciding] deciding edges of $input,\
+                       and one whole pattern after the first needs [expr {[llength $levels] + 1}]"
+        }
+
+        dict set fixture sources [pattern_source $input [dict get $nets $input] $run $levels]
+
+        # .ic lines of the storage nets; the deck's instance is XDUT
+        set nodes {}
+        if {[dict exists $fixture start_nodes]} {
+            set nodes [dict get $fixture start_nodes]
+        }
+        set ic {}
+        dict for {net level} [::kavel::compose::start_nets $cell $start] {
+            set node xdut.$net
+            if {[dict size $nodes]} {
+                if {![dict exists $nodes $net]} {
+                    error "rate: $file: start_nodes names no node for $net"
+                }
+                set node [dict get $nodes $net]
+            }
+            lappend ic $node [expr {$level ? "{vdd}" : 0}]
+        }
+        dict set fixture start $ic
+
+        # expected levels of every judged output
+        set expect {}
+        foreach out [dict get $fixture outputs] {
+            set ports {}
+            dict for {port net} $nets {
+                if {$net eq $out && [dict exists $machine outputs $port]} {
+                    lappend ports $port
+                }
+            }
+            if {[llength $ports] != 1} {
+                error "rate: $file: output net $out is on [llength $ports] outputs of $name,\
+                       not one"
+            }
+            set list {}
+            foreach state [dict get $run states] {
+                lappend list [dict get [::kavel::compose::shown $machine $state] [lindex $ports 0]]
+            }
+            dict set expect $out $list
+        }
+        dict set fixture expect $expect
+        dict set fixture deciding $deciding
+        dict set fixture check [list ::kavel::rate::fixture::sequence $expect]
+        return $fixture
+    }
+
     # A fixture file sets fixture (a dict); its check key names toggle or a proc the file
-    # defines.
+    # defines, or its pattern gives the check.
     proc load_fixture {file} {
+        variable settle
+        # declared but unset, so that the file's set lands here and a file that sets
+        # nothing keeps no fixture of an earlier one
+        unset -nocomplain ::kavel::rate::fixture::fixture
+        namespace eval ::kavel::rate::fixture {variable fixture}
         namespace eval ::kavel::rate::fixture [list source $file]
         if {![info exists ::kavel::rate::fixture::fixture]} {
             error "rate: $file sets no fixture"
         }
         set fixture $::kavel::rate::fixture::fixture
-        foreach key {cell nets outputs loads start check} {
+        set keys {cell nets outputs loads}
+        if {![dict exists $fixture pattern]} {
+            lappend keys start check
+        }
+        foreach key $keys {
             if {![dict exists $fixture $key]} {
                 error "rate: $file sets no '$key'"
             }
         }
+        if {[dict exists $fixture edges]} {
+            set edges [dict get $fixture edges]
+            if {![regexp {^[1-9][0-9]*$} $edges] || $edges <= $settle} {
+                error "rate: $file: edges '$edges' is not a whole number above the $settle edges left unjudged"
+            }
+        }
         set cell [dict get $fixture cell]
         set source [file join [file dirname [file dirname [file normalize $file]]] cells $cell.tcl]
+        set celldict [::kavel::cell::load $source]
         set ports {}
-        foreach port [dict get [::kavel::cell::load $source] ports] {
+        foreach port [dict get $celldict ports] {
             lappend ports [lindex $port 0]
         }
         dict set fixture ports $ports
+        if {[dict exists $fixture pattern]} {
+            return [expand_pattern $file $fixture $celldict]
+        }
         set check ::kavel::rate::fixture::[dict get $fixture check]
         if {[info procs $check] eq ""} {
             error "rate: $file names the check '[dict get $fixture check]', which neither it nor the rate package defines"

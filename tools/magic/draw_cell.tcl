@@ -23,6 +23,9 @@ proc kavel_draw_main {} {
     drc off
     cellname rename (UNNAMED) $name
     load $name
+    # a composite's subcells, drawn before it
+    addpath [file join $build mag]
+    ::kavel::draw::setup $cell $build
     ::cell::${name}::draw [dict get $cell sizes]
     select top cell
     # GDS and LEF first: saving under a path renames the cell after that path.
@@ -38,6 +41,8 @@ proc kavel_draw_main {} {
     puts -nonewline $f $body
     close $f
     save [file join $build mag $name.mag]
+    # the mask hints that Magic's save leaves out
+    ::kavel::draw::save_hints [file join $build mag $name.mag]
     # Magic's own rules, as a first look while drawing; sign-off runs the kit's deck.
     drc on
     drc check
