@@ -105,8 +105,9 @@ signoff: cells
 	signoff run signoff/kavel.toml
 
 # Long; never part of CI. The merged-AND flop's study compares it with the extracted flop.
+# The 4/5's study draws its flops in its own folder and compares it with a 4/5 of kit cells.
 study-sizing: $(BUILD)/extracted/kv_tspc_dff_1.spice | kit
-	for cell in kv_tspc_dff_1 kv_tspc_dffand2_1 kv_tspc_div2_1; do \
+	for cell in kv_tspc_dff_1 kv_tspc_dffand2_1 kv_tspc_div2_1 kv_div45_1; do \
 		$(TCLSH) study/sizing/run.tcl $$cell || exit 1; \
 	done
 

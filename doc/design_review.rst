@@ -14,8 +14,8 @@ fix column are the plan's. "Not built yet" means the step that holds the fix has
 reached, and the checks it guards stand on ``signoff/pending``. Results named "step 2 run"
 come from ``signoff run signoff/kavel.toml`` on commit cfc645d, which ended SIGNOFF OPEN
 with every failure on the pending list. Results named "step 3 run" come from the signoff run
-inside run F of *kavel: CI budget*, and "step 4 run" from the one inside its run H; both
-ended SIGNOFF OPEN.
+inside run F of *kavel: CI budget*, "step 4 run" from the one inside its run H, and "step 5
+run" from the one inside its run M; all ended SIGNOFF OPEN.
 
 First review
 ============
@@ -70,8 +70,11 @@ First review
      - serious
      - MC is registered on the edge that leaves three input periods before the deciding
        edge. Searches sweep upward on a fixed grid, and the 4/5 bench toggles MC.
-     - The 4/5 rate bench with MC toggling (step 5) and a tcltest of MC's arrival phase for
-       all 16 P (step 6). Not built yet.
+     - ``rate_kv_div45_1`` toggles MC by the pattern 1, 1, 0, 0, half a clock period before
+       each deciding edge, and judges Q after every edge against the levels of the cell's
+       state machine (``tests/rate.test`` for the pattern and its check); fmax and fmin of
+       the step 5 run. The tcltest of MC's arrival phase for all 16 P (step 6) is not built
+       yet.
    * - DR5
      - Locked pending rows ``routed:uses/CELL`` never match the item signoff reports for an
        undrawn cell, so CI would end SIGNOFF FAIL from the first routed block.
@@ -87,15 +90,18 @@ First review
      - Flops offer Q and Q_N, the output pin is !Q1, and the enumeration test asserts run
        lengths on the output pin.
      - ``kv_tspc_dff_1`` has Q_N, its ports checked by the loader (``tests/loader.test``).
-       The enumeration test over all 8 start states (step 5) is not built yet.
+       ``tests/div45.test`` runs the machine of the 4/5's X lines from all 8 start states in
+       both modes: every state enters the 5-cycle 000, 010, 110, 101, 001 (MC=1) or the
+       4-cycle 000, 010, 110, 100 (MC=0), and Q is high 3 and low 2, or high 2 and low 2.
    * - DR7
      - Patching the SPICE of ``kv_div45_1`` leaves its Verilog, made from Liberty,
        unchanged, so Icarus prints the right ratio and the MC fault is not caught.
      - serious
      - The netlist of ``kv_div45_1`` holds only X lines, and its Verilog structure is
        generated from them. The patch moves flop 3's input from MC to its complement.
-     - Signoff ``faults`` item ``div45_mc_inverted`` caught (step 5). Not built yet, and on
-       ``signoff/pending``.
+     - ``tests/sim_div45.test`` applies the patch to a copy: ``make verilog`` then ``make
+       sim-div45`` prints "wrong ratio" (ratio 4 with MC=1, 5 with MC=0); signoff's
+       ``faults`` item ``div45_mc_inverted`` in the step 5 run.
    * - DR8
      - The block as a signoff ``[[cell]]`` has no views that signoff can find, and a
        hand-written netlist would miss the router's ties, buffers and fill.
@@ -239,9 +245,9 @@ Round 2
        the patched cell, which is a crash, not a catch.
      - serious
      - Verilog is made from the X lines and the committed Liberty only (section 6).
-     - A tcltest that ``make -n verilog sim-div45`` after touching the 4/5's source starts
-       no Magic, extraction or ngspice, and ``faults`` item ``div45_mc_inverted`` caught
-       (step 5). Not built yet.
+     - ``tests/make.test`` runs ``make -n verilog sim-div45`` after touching
+       ``cells/kv_div45_1.tcl`` and finds no Magic, ``signoff extract``, ngspice or
+       characteriser command; ``faults`` item ``div45_mc_inverted`` in the step 5 run.
    * - DR16
      - The plan's 90 s a cell and corner is not credible, because naive constraint
        bisections put the library near 45 core-minutes. A test checking ``make lib`` would
@@ -253,8 +259,10 @@ Round 2
      - Brackets of -1 to +2 times the delay table's CLK-to-Q, five steps, 3 x 3 grids.
        ``make lib`` took 153 s for ``kv_tspc_dff_1`` at both corners on two cores (run F)
        and 539 s for the three drawn cells (run I). Scaled to the library, that is about 34
-       minutes, over the 20-minute aim: see finding C3. ``tests/char.test`` characterises
-       only at single points.
+       minutes, over the 20-minute aim: see finding C3. The 4/5's decks start from ``.ic``
+       states on its flops' storage nets (*kavel: characterisation*); its 26 jobs take about
+       1450 job-seconds at both corners. ``tests/char.test`` characterises only at single
+       points.
    * - DR17
      - A ``[[rebuilt]]`` entry for Liberty before any Liberty is committed fails as "no
        file", and no pending row covers it.
@@ -449,3 +457,97 @@ characterised. They come from runs and from reading the code, not from a review.
      - Not mended: no flow here reads the models' timing with Yosys.
      - None.
 
+
+Step 5 findings
+===============
+
+Faults found while ``kv_div45_1`` was drawn, modelled and characterised. They come from
+runs and from reading the code, not from a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it (result so far)
+   * - M1
+     - The rate bench's clock was a PULSE, and at long time steps ngspice stepped over whole
+       clock ramps. The 4/5 failed the grid rate 1.7607 MHz at the slow corner (edge 19, found
+       in the sizing study's run of the 4/5) and passed at 1.76 MHz; the slew-limit job
+       stopped it at a 562 ps CLK slew at the typical corner, which a first fix took as real
+       and stated as a ``max_transition`` of 538 ps. With steps of 50, 20 and 5 ps the 4/5
+       works at a 1 ns slew; with 5 ps it fails at 1.6 ns.
+     - serious
+     - The clock is PWL with each ramp in four pieces, each corner a breakpoint, so every
+       edge has time points inside it. The slew-limit job caps the step at a twentieth of
+       the ramp. It also bisects downward when the tables' last slew fails, and CLK's
+       ``max_transition`` is then the highest slew that passed; no cell stops below 640 ps
+       now.
+     - ``tests/rate.test`` (rate-clock-1, the PWL against the PULSE by hand);
+       ``tests/char.test`` (char-slew-limit-1 to -4, char-liberty-clock-limit-1); the
+       step at 1.7607 MHz passes on the extracted 4/5; the header notes of both Liberty files.
+   * - M2
+     - The 4/5's energies came out negative (Q's rise plus fall -76.8 fJ at the typical
+       corner, 10 ps and 32 fF; MC's -30.7 fJ at the slow corner). The mean leakage taken
+       off over each edge's window was that of DC operating points that lose their state,
+       up to 89 uW with CLK held high.
+     - serious
+     - Energies are taken less the least state's leakage over their window. The flops'
+       energies moved by under 1%.
+     - ``tests/char.test`` (char-liberty-6, char-liberty-quiet-1 with the states in both
+       orders); ``arcs`` energy items of the step 5 run.
+   * - M3
+     - signoff's ``liberty`` check wants a ``specify`` path from CLK to Q in the 4/5's own
+       model: "(CLK => Q) has no delay in Verilog". The structural model had only the flop
+       models' delays.
+     - serious
+     - The model carries a ``specify`` block from its own Liberty group (the path and MC's
+       ``$setuphold``, at the same entries as the flops'), with a notifier that makes the
+       flop that reads MC unknown. Before the cell's first characterisation it has none.
+     - ``tests/verilog.test`` (verilog-make-4); ``liberty`` of the step 5 run.
+   * - M4
+     - MC's setup and hold were first measured at the edge out of 110, which sets only
+       IQ3 and leaves the count as it is, not at the edge out of 10x that decides a cycle
+       of 5 or 4 and also moves Q.
+     - minor
+     - The constraint decks start in the first state after which MC's level changes the
+       outputs of the edges that follow (110 for both of MC's edges).
+     - ``tests/char.test`` (char-mode-1).
+   * - M5
+     - signoff does not simulate MC's setup and hold ("not simulated, since no allowed input
+       sequence shows them": MC's effect is not on Q at the edge that takes it), nor CLK's
+       energy of the 4/5.
+     - serious
+     - The characteriser judges MC on flop 3's Q with the push-out rule. Each figure is
+       compared with a hand calculation from figures that signoff does simulate: MC's
+       setup and hold with the merged-AND flop's D2 at the same entry, CLK's fall energy
+       with the sum of its three flops'. The rate bench exercises MC's setup at half a
+       period.
+     - ``tests/char.test`` (char-sim-div45-1, -2).
+   * - M6
+     - Magic 8.3.629 saves the pSD mask hints of a cell to its ``.mag`` with no values, so
+       a flop placed as a subcell wrote a different pSD in the 4/5's GDS.
+     - serious
+     - The drawing helpers record the hints, and ``tools/magic/draw_cell.tcl`` writes them
+       into the saved ``.mag``. The flops' own GDS, LEF and extracted netlists are
+       unchanged.
+     - ``tests/draw.test`` (the saved ``.mag`` keeps its hints); ``drc`` of the 4/5 in the
+       step 5 run.
+   * - M7
+     - The DC operating point loses 22 of the 4/5's 24 leakage states; with CLK held low
+       they settle into the state 000, and with CLK held high into part-way levels that
+       draw 27 to 89 uW.
+     - minor
+     - None, as for the flops (C1): the Liberty states the operating point's figure and
+       lists the lost states in its header. A stopped clock is no operating condition of
+       the prescaler.
+     - ``arcs`` leakage items of the step 5 run (signoff skips lost states).
+   * - M8
+     - ``lib/kavel/compose.tcl`` took input and state levels other than 0 and 1 (MC=2
+       counted as 1, a start state ``0 5 1``), and ignored a level too many.
+     - minor
+     - Every level is checked, and a state must give one level a node.
+     - ``tests/div45.test`` (div45-refuse-13, -14, div45-start-1).

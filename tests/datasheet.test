@@ -275,9 +275,9 @@ namespace eval ::kavel::test::datasheet {
             -slow [variant kavel_slow.lib {{function : "IQN"} {function : "IQ"}}]
     } refused
 
-    # THE MERGED-AND FLOP AND THE TOGGLE
-    # A copy of the repository, with both cells' Liberty cases from the liberty folder of
-    # the cases.
+    # THE MERGED-AND FLOP, THE TOGGLE AND THE DIVIDER
+    # A copy of the repository, with the flops' Liberty cases from the liberty folder of the
+    # cases and the divider's from this folder, all in the copy's liberty folder.
     source [file join $root tests repo_copy.tcl]
     variable copy [file join $tmp repo]
     ::kavel::test::copy_repo $root $copy
@@ -288,9 +288,13 @@ namespace eval ::kavel::test::datasheet {
                 [file join $liberty_cases ${short}_$corner.lib]
         }
     }
+    foreach corner {typ slow} {
+        file copy -force [file join $cases div45_$corner.lib] [file join $liberty_cases div45_$corner.lib]
+    }
     variable new_cells {
         kv_tspc_dffand2_1 {short dffand2 width 6.240}
         kv_tspc_div2_1 {short div2 width 5.280}
+        kv_div45_1 {short div45 width 18.240}
     }
 
     # As generate, for one of the two cells in the copy.
@@ -524,6 +528,164 @@ namespace eval ::kavel::test::datasheet {
             -typ [liberty_variant div2_typ.lib {{pin (Q_N)} {pin (QB)}}]
     } refused
 
+    # THE DIVIDER
+    # kv_div45_1 from its own source and X lines. In the stand-in Liberty files Q's cell_rise
+    # at entry 2, 2 (20 ps, 4 fF) is 0.151 ns typical and 0.251 ns slow, and MC's setup
+    # rise_constraint at entry 1, 1 is 0.0571 and 0.0871 ns.
+    variable divider_page [generate_new kv_div45_1]
+    test datasheet-divider-1 {the divider's cases give a page that says what the cell is} -body {
+        lassign $divider_page code text
+        if {$code} {
+            return $text
+        }
+        lindex [split $text \n] 3
+    } -result {kv_div45_1 is a synchronous divide-by-4/5 of three TSPC flops of the library (one plain kv_tspc_dff_1 and two merged-AND kv_tspc_dffand2_1) with no reset. It is 38 sites wide (LEF SIZE 18.240 by 3.780 um) and its Liberty area is 68.9472 um2.}
+    test datasheet-divider-2 {its ports: MC sets the count, Q's runs in both modes} -body {
+        regexp -all -inline -line {^\| (?:CLK|MC|Q) \| .*$} [lindex $divider_page 1]
+    } -result {{| CLK | input | clock, each flop takes its next state at its rising edge |}\
+                   {| MC | input | mode, 1 divides by 5 and 0 by 4. It is taken at the rising CLK edge that ends Q's low run, with the setup and hold below. |}\
+                   {| Q | output | divided clock, high three CLK cycles and low two with MC=1, high two and low two with MC=0 |}}
+    test datasheet-divider-3 {both cycles from the power-up state 000} -body {
+        regexp -all -inline -line {^\| (?:edge, MC=.|power-up|[0-9]) \|.*$} [lindex $divider_page 1]
+    } -result {{| edge, MC=1 | IQ1 | IQ2 | IQ3 | Q |} {| power-up | 0 | 0 | 0 | 1 |}\
+                   {| 1 | 0 | 1 | 0 | 1 |} {| 2 | 1 | 1 | 0 | 0 |} {| 3 | 1 | 0 | 1 | 0 |}\
+                   {| 4 | 0 | 0 | 1 | 1 |} {| 5 | 0 | 0 | 0 | 1 |}\
+                   {| edge, MC=0 | IQ1 | IQ2 | IQ3 | Q |} {| power-up | 0 | 0 | 0 | 1 |}\
+                   {| 1 | 0 | 1 | 0 | 1 |} {| 2 | 1 | 1 | 0 | 0 |} {| 3 | 1 | 0 | 0 | 0 |}\
+                   {| 4 | 0 | 0 | 0 | 1 |}}
+    # With MC=1, 011 runs 100, 001 (two edges). With MC=0 every other state is one edge away.
+    test datasheet-divider-4 {the next states, the power-up nets and the edges to enter the cycle} -body {
+        set text [lindex $divider_page 1]
+        lmap sentence {
+            {Each rising edge of CLK moves the states IQ1, IQ2 and IQ3 of flops X1, X2 and X3 to `IQ2`, `!IQ1&!IQ3` and `IQ1&MC`, and Q is `!IQ1` (X1's Q_N).}
+            {Its source names 000 as its power-up state, in which nets x1_s, x2_s and x3_s of the extracted netlist are at VDD and Q is high.}
+            {From every other state the divider enters its cycle within two edges with MC=1 and within one edge with MC=0.}
+        } {expr {[string first $sentence $text] >= 0}}
+    } -result {1 1 1}
+    test datasheet-divider-5 {MC's setup, hold and capacitance, and no kit columns} -body {
+        set text [lindex $divider_page 1]
+        list {*}[regexp -all -inline -line {^\| (?:setup|hold|MC cap|figure \| typical).*$} $text] \
+            [string first "The kit has no divide-by-4/5 cell, so no kit columns stand beside it" $text]
+    } -match glob -result {{| figure | typical, `*div45_typ.lib` | slow, `*div45_slow.lib` |}\
+                   {| setup, MC rising (ps) | 57.1 | 87.1 |} {| setup, MC falling (ps) | 83.6 | 113.6 |}\
+                   {| hold, MC rising (ps) | 30.8 | 50.8 |} {| hold, MC falling (ps) | -48.4 | -58.4 |}\
+                   {| MC capacitance (fF) | 2.6 (rise 2.7, fall 2.5) | 2.6 (rise 2.7, fall 2.5) |} [0-9]*}
+    test datasheet-divider-6 {CLK to Q, and the delay entries of the stand-in's 3 by 3 tables} -body {
+        regexp -all -inline -line {^\| (?:CLK to Q rise|CLK slew and load).*$} [lindex $divider_page 1]
+    } -result {{| CLK to Q rise (ps) | 151 | 251 |} {| CLK slew and load, index_1 and index_2 entries (delays, slews, output energy) | 20 ps, 4 fF (entries 2, 2) | 20 ps, 4 fF (entries 2, 2) |}}
+    test datasheet-divider-7 {CLK's max_transition below the tables' last slew at the typical corner, at it at the slow one} -body {
+        set text [lindex $divider_page 1]
+        list {*}[regexp -all -inline -line {^\| max_transition.*$} $text] \
+            {*}[regexp -all -inline -line {^At the typical corner the max_transition.*$} $text]
+    } -result {{| max_transition of CLK (ps) | 538 | 640 |} {At the typical corner the max_transition of CLK is 538 ps, below the tables' last CLK slew of 640 ps, because the divider stops working with slower CLK edges (the Liberty's header gives the slew at which it stops). At the slow corner the max_transition of CLK is the tables' last CLK slew, 640 ps.}}
+    test datasheet-divider-8 {a max_transition just above the tables' last slew is called so} -body {
+        lassign [generate_new kv_div45_1 -slow [liberty_variant div45_slow.lib \
+                    {{max_transition : 0.64;} {max_transition : 0.6401;}}]] code text
+        if {$code} {
+            return $text
+        }
+        regexp -inline -line {At the slow corner.*$} $text
+    } -result {{At the slow corner the max_transition of CLK is 640.1 ps, above the tables' last CLK slew of 640 ps.}}
+    # typical: (0.004 + 0.006) / 2 + 0.002 pJ; slow: (0.005 + 0.007) / 2 + 0.003 pJ
+    test datasheet-divider-9 {energy of a cycle that moves Q, and CLK's zero rise_power said} -body {
+        set text [lindex $divider_page 1]
+        list [regexp -all -inline -line {^\| internal energy.*$} $text] \
+            [string first "The other rising edges of a cycle (three of five with MC=1 and two of four with MC=0) leave Q as it is. CLK's own rise_power entry, which would hold their energy, is zero in both Liberty files" $text]
+    } -match glob -result {{{| internal energy per clock cycle that moves Q (fJ) | 7 | 9 |}} [0-9]*}
+    test datasheet-divider-10 {a CLK rise_power that is not zero gets a row of its own} -body {
+        lassign [generate_new kv_div45_1 -typ [liberty_variant div45_typ.lib \
+                    {{values ("0, 0, 0");} {values ("0, 0.0007, 0");}}]] code text
+        if {$code} {
+            return $text
+        }
+        list {*}[regexp -all -inline -line {^\| internal energy.*$} $text] \
+            [string first "Their energy is CLK's own rise_power entry at the same CLK slew" $text]
+    } -match glob -result {{| internal energy per clock cycle that moves Q (fJ) | 7 | 9 |}\
+                   {| internal energy of a CLK rise that leaves Q as it is, CLK's rise_power (fJ) | 0.7 | 0 |} [0-9]*}
+    # The least leakage state is the third of four at the typical corner and the second at
+    # the slow one; the greatest the second and the first.
+    test datasheet-divider-11 {leakage over the divider's states} -body {
+        regexp -all -inline -line {^\| leakage over.*$} [lindex $divider_page 1]
+    } -result {{| leakage over the states (pW) | 1900.2 to 3300.3 over 4 states | 1300.3 to 2100.1 over 4 states |}}
+    test datasheet-divider-12 {its rate limits are signoff's rows of the divider} -body {
+        regexp -all -inline -line {^\| (?:fmax|fmin) \|.*$} [lindex $divider_page 1]
+    } -result {{| fmax | slow_1p08V_125C, extracted | 3.111 GHz | signoff run on commit 0000000 |} {| fmin | slow_1p08V_125C, extracted | 0.222 MHz | signoff run on commit 0000000 |}}
+
+    # what the divider's page refuses
+    foreach {name file map expect} {
+        1 div45_typ.lib {{R H : H L L : L L H} {R H : H L L : L L L}}
+            {the statetable of kv_div45_1 differs from the machine of its X lines: row 13 is 'R H : H L L : L L L', the machine gives 'R H : H L L : L L H'}
+        2 div45_slow.lib {{statetable ("CLK MC", "IQ1 IQ2 IQ3")} {statetable ("CLK MC", "IQ1 IQ3 IQ2")}}
+            {the statetable of kv_div45_1 is over (CLK MC) and (IQ1 IQ3 IQ2), the machine of its X lines over (CLK MC) and (IQ1 IQ2 IQ3)}
+        3 div45_typ.lib {"H L H,\\\n               ~R - : - - - : N N N\";" "H L H\";"}
+            {the statetable of kv_div45_1 has 16 rows, the machine of its X lines 17}
+        4 div45_slow.lib {{statetable ("CLK MC"} {statetable_old ("CLK MC"}}
+            {kv_div45_1 has 0 statetable groups, not one}
+        5 div45_typ.lib {{state_function : "!IQ1";} {state_function : "IQ1";}}
+            {Q has state_function 'IQ1', the machine of the X lines gives '!IQ1'}
+        6 div45_slow.lib {{timing_type : setup_rising;} {timing_type : setup_falling;}}
+            {has 0 timing groups related to CLK of timing_type setup_rising, not one}
+        7 div45_typ.lib {"timing_type : setup_rising;\n        rise_constraint (" "timing_type : setup_rising;\n        rise_constraint_old ("}
+            {has 0 rise_constraint tables, not one}
+        8 div45_typ.lib {{max_transition : 0.538;} {}}
+            {has no attribute max_transition}
+        9 div45_slow.lib {{max_transition : 0.64;} {max_transition : 0.6.4;}}
+            {max_transition is '0.6.4', not a number}
+    } {
+        test datasheet-divider-refused-$name "a divider Liberty $file refused: $expect" {
+            refused_new kv_div45_1 $expect \
+                -[string range $file 6 end-4] [liberty_variant $file $map]
+        } refused
+    }
+    # X1 on q2n: from 000 the states run 110, 001, 100, 101 and stay there.
+    test datasheet-divider-refused-10 {a source whose cycle never returns to the power-up state} {
+        with_source kv_div45_1 {{X1 CLK q2 q1 Q} {X1 CLK q2n q1 Q}} {
+            refused_new kv_div45_1 {the states run into a cycle through 101 that never returns to 000}
+        }
+    } refused
+    test datasheet-divider-refused-11 {a source whose X3 takes q1 in place of MC} {
+        with_source kv_div45_1 {{X3 CLK q1 MC q3} {X3 CLK q1 q1 q3}} {
+            refused_new kv_div45_1 {MC=1 and MC=0 both divide by 5}
+        }
+    } refused
+    test datasheet-divider-refused-12 {a divider without its fmax row} {
+        refused_new kv_div45_1 {has 0 rows kv_div45_1_fmax at slow_1p08V_125C} \
+            -values [variant values.csv {"kv_div45_1_fmax,slow_1p08V_125C,3.111,GHz,layout\n" ""}]
+    } refused
+
+    # THE DIVIDER'S MACHINE
+    # Machines of two nodes A and B with an input M that neither reads, each with 00 on its
+    # cycle; the edges from 01, 10 and 11 to 00 are given for each.
+    proc hand_machine {next} {
+        return [dict create clock CLK inputs {M} nodes {A B} next $next outputs {} instances {}]
+    }
+    foreach {name next expect edges} {
+        1 {A (B) B (!A)&(B)} 3 {3 1 2}
+        2 {A (A)&(B) B (A)&(!B)} 3 {1 2 3}
+        3 {A (A)&(!B) B (A)} 3 {1 3 2}
+    } {
+        test datasheet-entering-$name "the most edges to enter the cycle, with edges $edges" {
+            ::kavel::datasheet::entering [hand_machine $next] {{0 0}} {M 0} test
+        } $expect
+    }
+    test datasheet-entering-4 {a cycle through every state} {
+        ::kavel::datasheet::entering [hand_machine {A (B) B (!A)}] {{0 0} {0 1} {1 1} {1 0}} {M 0} test
+    } 0
+    test datasheet-entering-5 {a state that never enters the cycle} -body {
+        ::kavel::datasheet::entering [hand_machine {A (A) B (B)}] {{0 0}} {M 0} test
+    } -returnCodes error -result {datasheet: test: from 01 the divider never enters its cycle}
+    test datasheet-cycle-1 {a power-up state off the cycle} -body {
+        ::kavel::datasheet::cycle [hand_machine {A (A)|(!A) B (B)}] {0 0} {M 0} test
+    } -returnCodes error -result {datasheet: test: from 00 the states run into a cycle through 10 that never returns to 00}
+    variable div45_machine [::kavel::compose::machine [::kavel::cell::load [file join $root cells kv_div45_1.tcl]]]
+    test datasheet-deciding-1 {MC sets the count at the edge that ends Q's low run only, in both modes} {
+        list [::kavel::datasheet::deciding $div45_machine {{0 0 0} {0 1 0} {1 1 0} {1 0 1} {0 0 1}} MC 1 test] \
+            [::kavel::datasheet::deciding $div45_machine {{0 0 0} {0 1 0} {1 1 0} {1 0 0}} MC 0 test]
+    } {{{4 4}} {{4 5}}}
+    test datasheet-deciding-2 {an input that sets no count} {
+        ::kavel::datasheet::deciding [hand_machine {A (B) B (!A)}] {{0 0} {0 1} {1 1} {1 0}} M 1 test
+    } {}
+
     # THE PICTURE
     # The kit's own flop from the kit's GDS: the cell's own GDS is not built in a clean
     # checkout. Well under a second a run.
@@ -562,6 +724,52 @@ namespace eval ::kavel::test::datasheet {
         lassign [png_size $out] width height bytes
         list $width [expr {$height > 100 && $height < 800}] [expr {$bytes < 200000}]
     } -result {800 1 1}
+    # A cell with two instances of a subcell, as a composite's GDS holds its flops; the
+    # script writes it and prints what flattening leaves in the cell: subcells, labels,
+    # Metal1 shapes and boundary shapes.
+    variable pair_gds [file join $tmp pictures pair.gds]
+    variable pair_script [file join $tmp pair.py]
+    set f [open $pair_script w]
+    puts $f [join {
+        "import sys"
+        "sys.path.insert(0, sys.argv[1])"
+        "import klayout.db as db"
+        "import picture"
+        "layout = db.Layout()"
+        "layout.dbu = 0.001"
+        "flop = layout.create_cell('flop')"
+        "pair = layout.create_cell('pair')"
+        "metal1 = layout.layer(8, 0)"
+        "label = layout.layer(8, 25)"
+        "boundary = layout.layer(189, 4)"
+        "flop.shapes(metal1).insert(db.Box(100, 100, 2300, 300))"
+        "flop.shapes(label).insert(db.Text('D', db.Trans(1200, 200)))"
+        "flop.shapes(boundary).insert(db.Box(0, 0, 2400, 3780))"
+        "for x in (0, 2400):"
+        "    pair.insert(db.CellInstArray(flop.cell_index(), db.Trans(x, 0)))"
+        "pair.shapes(label).insert(db.Text('MC', db.Trans(3600, 200)))"
+        "pair.shapes(boundary).insert(db.Box(0, 0, 4800, 3780))"
+        "layout.write(sys.argv[2])"
+        "picture.flatten(layout, pair)"
+        "texts = [s.text_string for s in pair.shapes(label).each() if s.is_text()]"
+        "print(len(list(pair.each_child_cell())), ' '.join(texts), pair.shapes(metal1).size(),"
+        "      pair.shapes(boundary).size())"
+    } \n]
+    close $f
+    test datasheet-picture-4 {a cell with subcells is drawn flat with its own labels only} -body {
+        file mkdir [file dirname $pair_gds]
+        exec $python $pair_script [file dirname $picture] $pair_gds 2>@1
+    } -result {0 MC 2 3}
+    test datasheet-picture-5 {the picture of a cell with subcells} -body {
+        set out [file join $tmp pictures pair.png]
+        lassign [picture $pair_gds pair $out] code message
+        if {$code} {
+            return "exit $code: $message"
+        }
+        lassign [png_size $out] width height
+        list $width [expr {$height < 800}]
+    } -result {800 1}
+
     test datasheet-picture-2 {a missing GDS fails with a message} -body {
         picture [file join $tmp missing.gds] sg13g2_dfrbp_1 [file join $tmp pictures missing.png]
     } -match glob -result {1 {*missing.gds: no such file*}}

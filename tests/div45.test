@@ -166,6 +166,21 @@ namespace eval ::kavel::test::div45 {
         ::kavel::compose::value {IQ1+IQ2} {IQ1 1 IQ2 0}
     } -returnCodes error -result {compose: the expression 'IQ1+IQ2' has '+', which only ! & | and parentheses may join}
 
+    test div45-refuse-13 {an input at a level that is not 0 or 1} -body {
+        list [catch {::kavel::compose::step $machine {1 0 0} {MC 2}} a] $a \
+            [catch {::kavel::compose::step $machine {1 0 0} {MC x}} b] $b
+    } -result {1 {compose: MC is at '2', not 0 or 1} 1 {compose: MC is at 'x', not 0 or 1}}
+    test div45-refuse-14 {start nets of a state with a level 5, four levels or two} -body {
+        set cell [::kavel::cell::load [file join $root cells kv_div45_1.tcl]]
+        lmap state {{0 5 1} {0 1 0 1} {0 1}} {
+            catch {::kavel::compose::start_nets $cell $state} message
+            set message
+        }
+    } -result {{compose: state '0 5 1' or node IQ2's entry 'X2 x2_s 0' holds a level that is not 0 or 1} {compose: state '0 1 0 1' does not give one level for each of IQ1 IQ2 IQ3} {compose: state '0 1' does not give one level for each of IQ1 IQ2 IQ3}}
+    test div45-start-1 {the start nets of 011: each storage net holds the complement} -body {
+        ::kavel::compose::start_nets [::kavel::cell::load [file join $root cells kv_div45_1.tcl]] {0 1 1}
+    } -result {x1_s 1 x2_s 0 x3_s 0}
+
     cleanupTests
     file delete -force $tmp
 }

@@ -248,12 +248,38 @@ namespace eval ::kavel::test::rate {
 
     # FLOP DECKS
     # flop_decks.txt holds the decks of the flop fixtures from before the decks took an
-    # edge count; they must not change.
-    test rate-deck-5 {the flop fixtures' decks are those of before the edge count} -body {
+    # edge count; apart from the clock source, which is now PWL, they must not change.
+    proc without_clock {text} {
+        return [regsub -all -line {^VCK clk 0 .*$} $text "VCK"]
+    }
+    test rate-deck-5 {the flop fixtures' decks are those of before the edge count, but for the clock} -body {
         set out [file join $tmp flop_decks.txt]
         exec [info nameofexecutable] [file join $cases write_flop_decks.tcl] $root $out
-        expr {[::kavel::rate::read_file $out] eq [::kavel::rate::read_file [file join $cases flop_decks.txt]]}
+        set now [without_clock [::kavel::rate::read_file $out]]
+        set then [without_clock [::kavel::rate::read_file [file join $cases flop_decks.txt]]]
+        expr {[lrange [split $now \n] 1 end] eq [lrange [split $then \n] 1 end]}
     } -result 1
+
+    # The PWL clock against the PULSE it replaced, PULSE(0 vdd per/2 ramp ramp per/2-ramp per),
+    # by hand at points inside and between the ramps: per 1 ns, ramp 33.3 ps.
+    proc pwl_level {text t} {
+        regexp {PWL\((.*)\)} $text -> body
+        set points [regsub -all {\{([0-9.]+)\*vdd\}} $body {\1}]
+        set previous {0 0}
+        foreach {time level} $points {
+            if {$time >= $t} {
+                lassign $previous t0 v0
+                return [format %.3f [expr {$time == $t0 ? $level : $v0 + ($level - $v0) * ($t - $t0) / ($time - $t0)}]]
+            }
+            set previous [list $time $level]
+        }
+        return [format %.3f [lindex $previous 1]]
+    }
+    test rate-clock-1 {the PWL clock is the PULSE it replaced, with breakpoints inside each ramp} -body {
+        set text [::kavel::rate::clock_pwl 1e-9 3.6e-9]
+        list [lmap t {0.25e-9 0.5e-9 0.5166e-9 0.5333e-9 0.9e-9 1.0083e-9 1.2e-9 3.5166e-9} {pwl_level $text $t}] \
+            [regexp -all {\*vdd\}} $text]
+    } -result {{0.000 0.000 0.498 1.000 1.000 0.751 0.000 0.498} 35}
 
     # THE DIVIDER'S PATTERN
     variable div45_file [file join $root bench rate_kv_div45_1.tcl]

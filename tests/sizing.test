@@ -148,6 +148,61 @@ namespace eval ::kavel::test::sizing {
         list [dict get $study start wp_read] [dict get $study start wn_and] \
             [dict keys [dict get $study comparisons]]
     } -result {0.90 0.60 kv_tspc_dff_1_and2}
+    test sizing-load-6 {a study with no phase needs no column} -body {
+        set study [load_made_up "start {}\npoint {XDUT clk q made_up}\n"]
+        list [dict get $study phases] [dict get $study columns]
+    } -result {{} {}}
+    test sizing-load-7 {a study with a phase and no column fails} -body {
+        refusal {load_made_up "start {wn_clk 0.7}\nphase widths wn_clk c {0.5}\npoint {XDUT}\n"}
+    } -result "sizing: [file join $tmp made_up.tcl] sets no columns"
+    test sizing-load-8 {the 4/5 runs as drawn, with no sizes, beside its kit comparison} -body {
+        set study [::sizing::load_study kv_div45_1]
+        set parts [dict get $study comparisons kv_div45_1_kit parts]
+        list [dict get $study start] [dict get $study phases] \
+            [lmap {instance kind part map} $parts {string cat $kind:$part}]
+    } -result {{} {} {kit:sg13g2_dfrbp_1 kit:sg13g2_dfrbp_1 kit:sg13g2_dfrbp_1 kit:sg13g2_nand2_1 kit:sg13g2_nand2_1}}
+
+    # A STUDY WITH NO PHASE
+    variable asked {}
+    proc record {todo} {
+        variable asked
+        lappend asked $todo
+        set results {}
+        foreach {name sizes} $todo {
+            lappend results [result $name 2.1]
+        }
+        return $results
+    }
+    test sizing-drawn-1 {a study with no phase runs its start once, under the cell's name, and chooses nothing} -body {
+        set asked {}
+        set study [dict create cell made_up start {} phases {} columns {} point {}]
+        lassign [::sizing::study $study {fmax 2.5 fmin 10} [namespace code record]] phases chosen
+        list $asked [dict keys $phases] [dict get [lindex [dict get $phases made_up] 0] name] $chosen
+    } -result {{{made_up {}}} made_up made_up {}}
+    test sizing-drawn-2 {its row, below the rows, has no size column and no choice} -body {
+        set phases [list made_up [list [result made_up 2.1 area_um2 90.15 fmax_typ 3.2 fmin_fasthot 1 \
+                                             energy_per_cycle_typ 60e-15 clk_to_q_rise_typ 90e-12 \
+                                             clk_to_q_fall_typ 110e-12 clk_to_q_rise_slow 140e-12 \
+                                             clk_to_q_fall_slow 170e-12 gap_fasthot {}]]]
+        lindex [split [::sizing::table {} $phases "" {} "run"] \n] end
+    } -result {| made_up | 0 | 90.15 | 2.100 | 3.200 | 0.2 | 1 | 60.0 | 90/110 | 140/170 |}
+
+    # SUBCELLS
+    test sizing-subcells-1 {the 4/5 draws its two flops first, each once} -body {
+        ::sizing::subcells [::kavel::cell::load [file join $root cells kv_div45_1.tcl]]
+    } -result {kv_tspc_dff_1 kv_tspc_dffand2_1}
+    test sizing-subcells-2 {a cell of devices has no subcell} -body {
+        ::sizing::subcells [::kavel::cell::load [file join $root cells kv_tspc_dff_1.tcl]]
+    } -result {}
+    test sizing-subcells-3 {a composite whose subcell has no source beside it fails} -body {
+        refusal {::sizing::subcells [dict create name made_up file [file join $tmp made_up.tcl] \
+                                         instances {{name X1 cell kv_tspc_dff_1 pins {}}}]}
+    } -result "sizing: made_up X1 is kv_tspc_dff_1, which has no source [file join $tmp kv_tspc_dff_1.tcl] to draw"
+    test sizing-subcells-4 {a composite that places a kit cell fails, since the study draws only the library's} -body {
+        refusal {::sizing::subcells [dict create name made_up file [file join $root cells made_up.tcl] \
+                                         instances {{name X1 cell kv_tspc_dff_1 pins {}}
+                                                    {name X2 cell sg13g2_nand2_1 pins {}}}]}
+    } -result "sizing: made_up X2 is sg13g2_nand2_1, which has no source [file join $root cells sg13g2_nand2_1.tcl] to draw"
 
     # KIT NETLIST
     test sizing-kit-1 {the kit cell keeps its devices with pre_layout=0 and its nonzero capacitors} -body {
@@ -227,6 +282,96 @@ namespace eval ::kavel::test::sizing {
     test sizing-wrapper-5 {a part with no subcircuit in its netlist fails} -body {
         refusal {::sizing::wrapper pair {CLK} [list XFLOP cell flop {CLK CLK}] [list $gate]}
     } -result {sizing: no subcircuit flop in its netlist}
+
+    # START NODES
+    variable inner ".subckt flop CLK D Q Q_N VDD VSS\nX0 s CLK VDD VDD sg13_lv_pmos w=1u l=0.13u\nC0 s a_1_2# 1f\n.ends flop\n"
+    variable pair_parts [list XFLOP cell flop $flop_map XAND kit gate {A D1 B D2 X and_out VDD VDD VSS VSS}]
+    proc check_pair {start} {
+        variable inner
+        variable gate
+        variable pair_parts
+        set texts [list $inner $gate]
+        set top [::sizing::wrapper pair {CLK D1 D2 Q Q_N VDD VSS} $pair_parts $texts]
+        refusal {::sizing::check_start pair $start $pair_parts $texts $top}
+    }
+    test sizing-start-1 {nets inside a part and of the wrapper pass, in either case} -body {
+        check_pair {xdut.xflop.s 0 xdut.XFLOP.a_1_2# {{vdd}} xdut.xflop.Q_N 0 xdut.and_out 0}
+    } -result {no error: }
+    test sizing-start-2 {a net the part lacks fails} -body {
+        check_pair {xdut.xflop.s 0 xdut.xflop.t 0}
+    } -result {sizing: pair: start node xdut.xflop.t: flop has no net t}
+    test sizing-start-3 {an instance the wrapper lacks fails} -body {
+        check_pair {xdut.xand.x 0 xdut.xflip.s 0}
+    } -result {sizing: pair: start node xdut.xflip.s: the wrapper has no instance xflip}
+    test sizing-start-4 {a net the wrapper lacks fails} -body {
+        check_pair {xdut.or_out 0}
+    } -result {sizing: pair: start node xdut.or_out: the wrapper has no net or_out}
+    test sizing-start-5 {a node outside the wrapper, a deeper one, or a level missing fails} -body {
+        list [check_pair {s 0}] [check_pair {xdut.xflop.x0.s 0}] [check_pair {xdut.xflop.s}]
+    } -result [list {sizing: pair: start node s is neither xdut.NET nor xdut.INSTANCE.NET} \
+                   {sizing: pair: start node xdut.xflop.x0.s is neither xdut.NET nor xdut.INSTANCE.NET} \
+                   {sizing: pair: start 'xdut.xflop.s' is not a list of nodes and levels}]
+    test sizing-start-6 {the nets of a cell in Magic's netlist, not those of another cell} -body {
+        ::sizing::subckt_nets [read_case magic_netlist.spice] made_up
+    } -result {y vss vdd a a_1_2#}
+    test sizing-start-7 {the kit 4/5 starts on nets of the kit's cells as Magic extracts them} -body {
+        set spec [dict get [::sizing::load_study kv_div45_1] comparisons kv_div45_1_kit]
+        set texts {}
+        foreach {instance kind part map} [dict get $spec parts] {
+            set build [file join $tmp kit45]
+            if {![file exists [file join $build $part.spice]]} {
+                exec env CELL=$part BUILD=$build magic -dnull -noconsole \
+                    -rcfile [::kavel::kit::magicrc] [file join $root study sizing extract_kit_cell.tcl] 2>@1
+            }
+            lappend texts [::sizing::kit_netlist [::sizing::read_text [file join $build $part.spice]] $part]
+        }
+        set top [::sizing::wrapper kv_div45_1_kit {CLK MC Q VDD VSS} [dict get $spec parts] $texts]
+        list [::sizing::check_start kv_div45_1_kit [dict get $spec start] [dict get $spec parts] $texts $top] \
+            [refusal {::sizing::check_start kv_div45_1_kit {xdut.xf1.net5 0} [dict get $spec parts] $texts $top}]
+    } -result {{} {sizing: kv_div45_1_kit: start node xdut.xf1.net5: sg13g2_dfrbp_1 has no net net5}}
+
+    # ENERGY AND DELAY DECK
+    test sizing-point-1 {the deck's figures are read} -body {
+        ::sizing::point_figures [read_case ngspice_point.txt] run
+    } -result {clk_to_q_rise 8.076233e-11 clk_to_q_fall 1.096747e-10 energy_per_cycle 2.71101e-14}
+    test sizing-point-2 {a measurement that failed is marked so} -body {
+        dict get [::sizing::point_figures [read_case ngspice_point_no_fall.txt] run] clk_to_q_fall
+    } -result failed
+    test sizing-point-3 {a start on a node the netlist lacks fails} -body {
+        refusal {::sizing::point_figures [read_case ngspice_point_ic_missing.txt] run}
+    } -result {sizing: the deck in run: Warning : IC on non-existent node - xdut.xf1.a_1583_191x#, ignored}
+    test sizing-point-4 {the 4/5's edges in the deck are those of its state machine, in both rows} -body {
+        set study [::sizing::load_study kv_div45_1]
+        set cell [::kavel::cell::load [file join $root cells kv_div45_1.tcl]]
+        set machine [::kavel::compose::machine $cell]
+        set state [dict get $cell function start]
+        set q [dict get [::kavel::compose::shown $machine $state] Q]
+        set rises {}
+        set falls {}
+        set length ""
+        for {set k 1} {$k <= 10} {incr k} {
+            set state [::kavel::compose::step $machine $state {MC 1}]
+            set next [dict get [::kavel::compose::shown $machine $state] Q]
+            if {$next > $q} {
+                lappend rises $k
+            } elseif {$next < $q} {
+                lappend falls $k
+            }
+            set q $next
+            if {$length eq "" && $state eq [dict get $cell function start]} {
+                set length $k
+            }
+        }
+        set decks {}
+        foreach point [list [dict get $study point] [dict get $study comparisons kv_div45_1_kit point]] {
+            regexp -line {^\.param (.*)$} $point -> line
+            set params [string map {= " "} $line]
+            lappend decks [list [lindex $rises [expr {[dict get $params q_rise] - 1}]] [dict get $params clk_rise] \
+                               [lindex $falls [expr {[dict get $params q_fall] - 1}]] [dict get $params clk_fall] \
+                               [expr {[dict get $params cycles] % $length}]]
+        }
+        set decks
+    } -result {{9 9 7 7 0} {9 9 7 7 0}}
 
     # AREA
     test sizing-lef-1 {the area is that of the named macro, not the first one's} -body {

@@ -71,7 +71,7 @@ namespace eval ::kavel::test::views {
         fault $tmp kv_tspc_dff_1 no_period.lib [file join $tmp none.patch]
     } -result {1 {fault_min_period.tcl: kv_tspc_dff_1 in no_period.lib has no min_period}}
     test views-7 {a min_period that is not a number fails} -body {
-        set text [regsub -line {min_period : [0-9.]+;} [read_text $liberty] {min_period : 0.1.2;}]
+        set text [regsub -all -line {min_period : [0-9.]+;} [read_text $liberty] {min_period : 0.1.2;}]
         write_text [file join $tmp garbled.lib] $text
         fault $tmp kv_tspc_dff_1 garbled.lib [file join $tmp none.patch]
     } -result {1 {fault_min_period.tcl: min_period of kv_tspc_dff_1 is '0.1.2'}}

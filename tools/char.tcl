@@ -225,15 +225,28 @@ namespace eval ::kavel::char::main {
         set lost [dict get $own leakage lost]
         if {$lost ne ""} {
             set states [lmap state $lost {::kavel::char::state_text $roles $state}]
-            lappend lines "$name: the DC operating point loses the states [join $states {, }];" \
-                "  their leakage is that of the state the cell settles into with the same inputs."
+            set count [llength [dict get $own leakage states]]
+            lappend lines "$name: the DC operating point loses [llength $states] of its [expr {$count / 2}] states;\
+                their leakage is that" "  of the state the cell settles into with the same inputs. They are:"
+            # a few states a line
+            set line " "
+            foreach state $states {
+                if {[string length "$line $state,"] > 90} {
+                    lappend lines $line
+                    set line " "
+                }
+                append line " $state,"
+            }
+            lappend lines "[string trimright $line ,]."
         }
         set limit [dict get $own slew_limit]
         if {[dict get $limit fails] eq ""} {
             lappend lines "$name: still right at a CLK slew of [::kavel::char::number time [dict get $limit passes]] ns."
         } else {
             lappend lines "$name: stops at a CLK slew between [::kavel::char::number time [dict get $limit passes]]\
-                and [::kavel::char::number time [dict get $limit fails]] ns; max_transition is the tables' last slew."
+                and [::kavel::char::number time [dict get $limit fails]] ns;" \
+                "  the max_transition of CLK is the lower of the tables' last slew and\
+                [::kavel::char::number time [dict get $limit passes]] ns."
         }
         return $lines
     }

@@ -234,8 +234,9 @@ namespace eval ::kavel::datasheet {
     # READING ONE LIBERTY
     # The figures of cell in one Liberty; kit selects the figures the kit's cell is
     # compared on, and gate, for the kit, names an AND gate in front of it (gate_in_front).
-    # Returns a dict of figures (as shown) and entries (their index entries).
-    proc figures {file cell_name clock edge outputs inputs {kit 0} {gate ""}} {
+    # function is ff for a flop and statetable for a divider (stated_machine). Returns a dict
+    # of figures (as shown) and entries (their index entries).
+    proc figures {file cell_name clock edge outputs inputs {kit 0} {gate ""} {function ff}} {
         variable clock_slew
         variable data_slew
         variable load
@@ -276,6 +277,7 @@ namespace eval ::kavel::datasheet {
                    "$file $cell_name $q cell_rise index_2"]
         set slew [lindex [dict get $rise index_1] $i]
         set cap [lindex [dict get $rise index_2] $j]
+        set delay_slews [dict get $rise index_1]
         dict set f entries delay [list [show $slew time $factors "index"] \
                                       [show $cap capacitance $factors "index"] \
                                       [expr {$i + 1}] [expr {$j + 1}]]
@@ -421,6 +423,10 @@ namespace eval ::kavel::datasheet {
         }
         dict set f energy [computed [expr {$energy * [dict get $factors energy] \
                                                / [dict get $shown energy]}]]
+        if {$function eq "statetable"} {
+            return [stated_machine $file $cell $cell_name $clock_pin $clock $group $outputs \
+                        $slew $delay_slews $factors $f]
+        }
 
         # the flop as Liberty states it
         set ff [ask $file "ff group of $cell_name" ::kavel::liberty::groups $cell ff]
@@ -435,6 +441,55 @@ namespace eval ::kavel::datasheet {
         foreach output $outputs {
             set pin [ask $file "pin $output" ::kavel::liberty::pin $cell $output]
             lappend functions $output [attribute $file $pin function "$cell_name $output"]
+        }
+        dict set f functions $functions
+        return $f
+    }
+
+    # A divider's own figures: CLK's max_transition beside the delay tables' last slew, the
+    # energy of a CLK rise that moves no output, the statetable and the outputs' state
+    # functions. power is CLK's internal_power group, slew its entry.
+    proc stated_machine {file cell cell_name clock_pin clock power outputs slew delay_slews factors f} {
+        set limit [number [attribute $file $clock_pin max_transition "$cell_name $clock"] \
+                       "$file $cell_name $clock max_transition"]
+        set last [lindex [lsort -real $delay_slews] end]
+        if {abs($limit - $last) <= 1e-9 * $last} {
+            set relation at
+        } elseif {$limit < $last} {
+            set relation below
+        } else {
+            set relation above
+        }
+        dict set f max_transition [show $limit time $factors "$file $cell_name $clock max_transition"]
+        dict set f last_slew [show $last time $factors "index"]
+        dict set f max_relation $relation
+
+        set t [table $file $power rise_power "$cell_name $clock internal_power"]
+        set ti [position [dict get $t index_1] $slew "$file $cell_name $clock rise_power index_1"]
+        set value [number [entry $file $t $ti] "$file $cell_name $clock rise_power entry"]
+        dict set f clock_rise_zero [expr {$value == 0}]
+        dict set f clock_rise_energy [show $value energy $factors "$file $cell_name $clock rise_power"]
+
+        set tables [::kavel::liberty::groups $cell statetable]
+        if {[llength $tables] != 1} {
+            error "datasheet: $file: $cell_name has [llength $tables] statetable groups, not one"
+        }
+        set group [lindex $tables 0]
+        set names [split [dict get $group name] ,]
+        if {[llength $names] != 2} {
+            error "datasheet: $file: $cell_name statetable ([dict get $group name]) does not name\
+                   its inputs and its nodes"
+        }
+        set rows {}
+        foreach row [split [attribute $file $group table "$cell_name statetable"] ,] {
+            lappend rows [join [regexp -all -inline {\S+} $row] " "]
+        }
+        dict set f statetable [list [regexp -all -inline {\S+} [lindex $names 0]] \
+                                   [regexp -all -inline {\S+} [lindex $names 1]] $rows]
+        set functions {}
+        foreach output $outputs {
+            set pin [ask $file "pin $output" ::kavel::liberty::pin $cell $output]
+            lappend functions $output [attribute $file $pin state_function "$cell_name $output"]
         }
         dict set f functions $functions
         return $f
@@ -675,12 +730,16 @@ namespace eval ::kavel::datasheet {
 
     # The cell's description, its ports with their meaning, and its kind: a D flip-flop
     # (next_state one input), a flip-flop on the AND of two inputs, or a toggle (next_state
-    # IQN, no data input) with the power-up nodes that hold its state 0.
+    # IQN, no data input) with the power-up nodes that hold its state 0. A cell of kind
+    # statetable is a divider (divider_parts).
     proc cell_parts {cell_name} {
         variable root
         set source [file join $root cells $cell_name.tcl]
         set cell [::kavel::cell::load $source]
         set function [dict get $cell function]
+        if {[dict exists $function kind] && [dict get $function kind] eq "statetable"} {
+            return [divider_parts $cell_name $source $cell]
+        }
         foreach key {kind clocked_on next_state outputs} {
             if {![dict exists $function $key]} {
                 error "datasheet: $source: function has no $key"
@@ -804,6 +863,417 @@ namespace eval ::kavel::datasheet {
         }
     }
 
+    # DIVIDER
+    # A composite of the library's flops with one mode input, read from its X lines by
+    # ::kavel::compose: its cycle from the power-up state with the mode held at each level,
+    # the edges any other state takes to enter it, and the edge at which the mode sets the
+    # count.
+
+    proc spelled {n} {
+        set words {zero one two three four five six seven eight nine ten eleven twelve}
+        if {$n >= 0 && $n < [llength $words]} {
+            return [lindex $words $n]
+        }
+        return $n
+    }
+
+    # "a" or "an" before a name read letter by letter (a D, an MC).
+    proc article {name} {
+        return [expr {[string match {[AEFHILMNORSX]*} $name] ? "an" : "a"}]
+    }
+
+    proc listed {items} {
+        if {[llength $items] < 3} {
+            return [join $items " and "]
+        }
+        return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
+    }
+
+    # The states from start, one rising edge at a time with inputs held, until one repeats;
+    # it must be start, so that start lies on the cycle.
+    proc cycle {machine start inputs what} {
+        set states [list $start]
+        set state $start
+        while 1 {
+            set state [::kavel::compose::step $machine $state $inputs]
+            if {$state in $states} {
+                break
+            }
+            lappend states $state
+        }
+        if {$state ne $start} {
+            error "datasheet: $what: from [join $start {}] the states run into a cycle through\
+                   [join $state {}] that never returns to [join $start {}]"
+        }
+        return $states
+    }
+
+    # The most edges that a state off cycle takes to enter it with inputs held, 0 where every
+    # state lies on it. A state that never enters it is an error.
+    proc entering {machine cycle inputs what} {
+        set all [::kavel::compose::states $machine]
+        set items {}
+        foreach state $all {
+            set now $state
+            set edges 0
+            while {$now ni $cycle} {
+                if {$edges == [llength $all]} {
+                    error "datasheet: $what: from [join $state {}] the divider never enters its cycle"
+                }
+                set now [::kavel::compose::step $machine $now $inputs]
+                incr edges
+            }
+            if {$edges > 0} {
+                lappend items [list $edges [join $state {}]]
+            }
+        }
+        if {[llength $items] == 0} {
+            return 0
+        }
+        return [lindex [range $items "$what, edges to enter the cycle"] 2]
+    }
+
+    # The edges of cycle (counted from 1) at which the mode, at the other level for that edge
+    # alone, changes the number of edges back to the cycle's first state; a list of
+    # {edge count}.
+    proc deciding {machine cycle mode level what} {
+        set start [lindex $cycle 0]
+        set limit [expr {[llength [::kavel::compose::states $machine]] + [llength $cycle]}]
+        set found {}
+        for {set k 0} {$k < [llength $cycle]} {incr k} {
+            set now $start
+            set edges 0
+            while {$edges == 0 || $now ne $start} {
+                if {$edges == $limit} {
+                    error "datasheet: $what: with $mode at [expr {!$level}] for edge [expr {$k + 1}]\
+                           alone the divider never returns to [join $start {}]"
+                }
+                set at [expr {$edges == $k ? !$level : $level}]
+                set now [::kavel::compose::step $machine $now [dict create $mode $at]]
+                incr edges
+            }
+            if {$edges != [llength $cycle]} {
+                lappend found [list [expr {$k + 1}] $edges]
+            }
+        }
+        return $found
+    }
+
+    # The parts of a divider's page, as cell_parts gives a flop's, and what its function
+    # section shows: both cycles, the edges to enter them, the power-up nets and the
+    # statetable that Liberty must state.
+    proc divider_parts {cell_name source cell} {
+        set function [dict get $cell function]
+        foreach key {clocked_on start} {
+            if {![dict exists $function $key]} {
+                error "datasheet: $source: function has no $key"
+            }
+        }
+        if {[catch {::kavel::compose::machine $cell} machine]} {
+            error "datasheet: $source: $machine"
+        }
+        lassign [clock_edge [dict get $function clocked_on]] clock edge
+        set inputs [dict get $machine inputs]
+        set outputs [dict keys [dict get $machine outputs]]
+        if {[llength $inputs] != 1 || [llength $outputs] != 1} {
+            error "datasheet: $source: the inputs '$inputs' and outputs '$outputs' besides $clock\
+                   are not one mode input and one output"
+        }
+        set mode [lindex $inputs 0]
+        set q [lindex $outputs 0]
+        set start [dict get $function start]
+        if {[catch {::kavel::compose::shown $machine $start} message]} {
+            error "datasheet: $source: power-up state: $message"
+        }
+        set start [lmap level $start {set level}]
+
+        # both cycles
+        set modes {}
+        foreach level {1 0} {
+            set what "$source, $mode=$level"
+            set cycle [cycle $machine $start [dict create $mode $level] $what]
+            set n [llength $cycle]
+            set levels [lmap state $cycle {dict get [::kavel::compose::shown $machine $state] $q}]
+            set high [llength [lsearch -all -exact $levels 1]]
+            set changes 0
+            set rise ""
+            for {set k 0} {$k < $n} {incr k} {
+                set was [lindex $levels $k]
+                set is [lindex $levels [expr {($k + 1) % $n}]]
+                if {$was != $is} {
+                    incr changes
+                }
+                if {!$was && $is} {
+                    set rise [expr {$k + 1}]
+                }
+            }
+            if {$changes != 2} {
+                error "datasheet: $what: $q changes $changes times in a cycle of $n edges, not twice"
+            }
+            dict set modes $level [dict create cycle $cycle levels $levels high $high \
+                low [expr {$n - $high}] rise $rise \
+                entering [entering $machine $cycle [dict create $mode $level] $what] \
+                deciding [deciding $machine $cycle $mode $level $what]]
+        }
+        set long [llength [dict get $modes 1 cycle]]
+        set short [llength [dict get $modes 0 cycle]]
+        if {$long == $short} {
+            error "datasheet: $source: $mode=1 and $mode=0 both divide by $long"
+        }
+        # the page says that the mode sets the count at the edge that ends Q's low run only
+        foreach level {1 0} {
+            set rise [dict get $modes $level rise]
+            set other [llength [dict get $modes [expr {!$level}] cycle]]
+            set found [dict get $modes $level deciding]
+            if {$found ne [list [list $rise $other]]} {
+                set edges [lmap item $found {lindex $item 0}]
+                error "datasheet: $source, $mode=$level: the count changes with $mode at the other\
+                       level at edges {$edges} of the cycle, not at edge $rise alone (the one that\
+                       ends $q's low run, which then gives $other)"
+            }
+        }
+
+        # the flops
+        set held {}
+        set counts {}
+        set kinds {}
+        set mode_pins {}
+        set q_pins {}
+        dict for {inst entry} [dict get $machine instances] {
+            set sub [dict get $entry cell]
+            if {![dict exists $kinds $sub]} {
+                dict set kinds $sub [cell_parts $sub]
+            }
+            dict set held [dict get $entry node] $inst
+            dict incr counts $sub
+            dict for {pin net} [dict get $entry pins] {
+                if {$net eq $mode} {
+                    lappend mode_pins "$inst's $pin"
+                } elseif {$net eq $q && $pin in [dict get $kinds $sub outputs]} {
+                    lappend q_pins "$inst's $pin"
+                }
+            }
+        }
+        set flops {}
+        dict for {sub count} $counts {
+            set word [dict get {d plain and merged-AND toggle toggle} [dict get $kinds $sub kind]]
+            lappend flops "[spelled $count] $word $sub"
+        }
+        set ns ::cell::$cell_name
+        if {[info exists ${ns}::description]} {
+            set description [string trim [set ${ns}::description]]
+        } else {
+            set description "a synchronous divide-by-[expr {min($long, $short)}]/[expr {max($long, $short)}]\
+                of [spelled [dict size $held]] TSPC flops of the library ([listed $flops]) with\
+                no reset"
+        }
+
+        # ports
+        set rows {}
+        foreach port [dict get $cell ports] {
+            lassign $port name direction use
+            if {$name eq $clock} {
+                set meaning "clock, each flop takes its next state at its $edge edge"
+            } elseif {$name eq $mode} {
+                set meaning "mode, 1 divides by $long and 0 by $short. It is taken at the $edge\
+                             $clock edge that ends $q's low run, with the setup and hold below."
+            } elseif {$name eq $q} {
+                set meaning "divided clock, high [spelled [dict get $modes 1 high]] $clock cycles and low\
+                             [spelled [dict get $modes 1 low]] with $mode=1, high\
+                             [spelled [dict get $modes 0 high]] and low\
+                             [spelled [dict get $modes 0 low]] with $mode=0"
+            } elseif {$use eq "power"} {
+                set meaning "supply"
+            } elseif {$use eq "ground"} {
+                set meaning "ground"
+            } else {
+                error "datasheet: $source: port $name has no part in the function"
+            }
+            lappend rows [list $name $direction $meaning]
+        }
+
+        set next {}
+        dict for {node text} [dict get $machine next] {
+            regsub -all {\((!?[A-Za-z_][A-Za-z0-9_]*)\)} $text {\1} text
+            dict set next $node $text
+        }
+        return [dict create name $cell_name description $description ports $rows clock $clock \
+                    edge $edge kind divider data [list $mode] start $start q $q q_n "" \
+                    outputs [list $q] clocked_on [dict get $function clocked_on] \
+                    mode $mode machine $machine next $next held $held modes $modes \
+                    mode_pins $mode_pins q_pins $q_pins shown [dict get $machine outputs] \
+                    nets [::kavel::compose::start_nets $cell $start] \
+                    statetable [::kavel::compose::statetable $machine]]
+    }
+
+    # Liberty must state the machine of the X lines: the statetable of ::kavel::compose,
+    # row for row, and the output's state_function.
+    proc same_statetable {parts f} {
+        set file [dict get $f file]
+        set name [dict get $parts name]
+        set table [dict get $parts statetable]
+        lassign [dict get $f statetable] inputs nodes rows
+        if {$inputs ne [dict get $table inputs] || $nodes ne [dict get $table nodes]} {
+            error "datasheet: $file: the statetable of $name is over ($inputs) and ($nodes),\
+                   the machine of its X lines over ([dict get $table inputs]) and\
+                   ([dict get $table nodes])"
+        }
+        set expected [lmap row [dict get $table rows] {join $row " "}]
+        if {[llength $rows] != [llength $expected]} {
+            error "datasheet: $file: the statetable of $name has [llength $rows] rows, the\
+                   machine of its X lines [llength $expected]"
+        }
+        set n 0
+        foreach row $rows want $expected {
+            incr n
+            if {$row ne $want} {
+                error "datasheet: $file: the statetable of $name differs from the machine of its\
+                       X lines: row $n is '$row', the machine gives '$want'"
+            }
+        }
+        dict for {port text} [dict get $parts shown] {
+            set stated [string map {" " ""} [dict get [dict get $f functions] $port]]
+            if {$stated ne $text} {
+                error "datasheet: $file: $port has state_function '$stated', the machine of the X\
+                       lines gives '$text'"
+            }
+        }
+    }
+
+    # The divider's paragraphs on energy and on CLK's max_transition.
+    proc divider_energy {parts typ slow unstated} {
+        variable corners
+        variable names
+        set clock [dict get $parts clock]
+        set edge [dict get $parts edge]
+        set mode [dict get $parts mode]
+        set q [dict get $parts q]
+        set t [dict get $names time]
+        set quiet {}
+        foreach level {1 0} {
+            set n [llength [dict get $parts modes $level cycle]]
+            lappend quiet "[spelled [expr {$n - 2}]] of [spelled $n] with $mode=$level"
+        }
+        if {$unstated} {
+            set rest "$clock's own rise_power entry, which would hold their energy, is zero in both\
+                      Liberty files, so the energy of a whole cycle of $q is not stated."
+        } else {
+            set rest "Their energy is $clock's own rise_power entry at the same $clock slew, which\
+                      the table gives."
+        }
+        set lines [list "The internal energy per clock cycle that moves $q is the sum of half of\
+            $q's rise_power and fall_power entries, related to $clock at the delay entry, and of\
+            $clock's own fall_power entry at the same $clock slew. It is the mean internal energy\
+            of a cycle in which $q rises or falls. The other $edge edges of a cycle\
+            ([listed $quiet]) leave $q as it is. $rest The energy that charges the load\
+            is not part of it. Liberty states these energies in its capacitive_load_unit times\
+            voltage_unit squared. The rate is 1/min_period." ""]
+
+        set sentences {}
+        set reason 0
+        foreach corner {typ slow} column [list $typ $slow] {
+            set at "At the [dict get $corners $corner label] corner"
+            set limit "[dict get $column max_transition] $t"
+            set last "[dict get $column last_slew] $t"
+            switch -- [dict get $column max_relation] {
+                below {
+                    set sentence "$at the max_transition of $clock is $limit, below the tables'\
+                                  last $clock slew of $last"
+                    if {!$reason} {
+                        append sentence ", because the divider stops working with slower $clock\
+                                         edges (the Liberty's header gives the slew at which it\
+                                         stops)"
+                        set reason 1
+                    }
+                    lappend sentences $sentence.
+                }
+                at {
+                    lappend sentences "$at the max_transition of $clock is the tables' last $clock\
+                                       slew, $last."
+                }
+                above {
+                    lappend sentences "$at the max_transition of $clock is $limit, above the\
+                                       tables' last $clock slew of $last."
+                }
+            }
+        }
+        lappend lines [join $sentences " "]
+        return $lines
+    }
+
+    # The function section of a divider: the next states, both cycles from the power-up
+    # state as tables, and the edges any other state takes to enter them.
+    proc divider_function {parts} {
+        set clock [dict get $parts clock]
+        set edge [dict get $parts edge]
+        set mode [dict get $parts mode]
+        set q [dict get $parts q]
+        set start [dict get $parts start]
+        set nodes [dict get $parts machine nodes]
+        set modes [dict get $parts modes]
+        set flops [lmap node $nodes {dict get $parts held $node}]
+        set nexts [lmap node $nodes {format `%s` [dict get $parts next $node]}]
+        set lines [list "Each $edge edge of $clock moves the states [listed $nodes] of flops\
+            [listed $flops] to [listed $nexts], and $q is `[dict get $parts shown $q]`\
+            ([listed [dict get $parts q_pins]]). With $mode=1 the states run through a cycle of\
+            [spelled [llength [dict get $modes 1 cycle]]] states and with $mode=0 through one of\
+            [spelled [llength [dict get $modes 0 cycle]]]. The\
+            tables give the state after each $edge edge from the power-up state [join $start {}],\
+            with $mode held at 1 and at 0."]
+        foreach level {1 0} {
+            set cycle [dict get $modes $level cycle]
+            set levels [dict get $modes $level levels]
+            lappend lines "" [row [list "edge, $mode=$level" {*}$nodes $q]] \
+                [rule [expr {[llength $nodes] + 2}]]
+            for {set e 0} {$e <= [llength $cycle]} {incr e} {
+                set k [expr {$e % [llength $cycle]}]
+                set label [expr {$e == 0 ? "power-up" : $e}]
+                lappend lines [row [list $label {*}[lindex $cycle $k] [lindex $levels $k]]]
+            }
+        }
+
+        set nets {}
+        set rails {}
+        dict for {net level} [dict get $parts nets] {
+            lappend nets $net
+            lappend rails [expr {$level ? "VDD" : "VSS"}]
+        }
+        set rails [lsort -unique $rails]
+        if {[llength $rails] == 1} {
+            set held "nets [listed $nets] of the extracted netlist are at $rails"
+        } else {
+            set held [listed [lmap {net level} [dict get $parts nets] {
+                format "%s at %s" $net [expr {$level ? "VDD" : "VSS"}]
+            }]]
+        }
+        set start_q [dict get [::kavel::compose::shown [dict get $parts machine] $start] $q]
+        set entering {}
+        foreach level {1 0} {
+            lappend entering [dict get $modes $level entering]
+        }
+        set edges [lmap n $entering {
+            format "%s %s" [spelled $n] [expr {$n == 1 ? "edge" : "edges"}]
+        }]
+        if {[lindex $entering 0] > 0 && [lindex $entering 1] > 0} {
+            set enter "From every other state the divider enters its cycle within [lindex $edges 0]\
+                       with $mode=1 and within [lindex $edges 1] with $mode=0."
+        } else {
+            set enter {}
+            foreach level {1 0} n $entering text $edges {
+                if {$n > 0} {
+                    lappend enter "With $mode=$level every other state enters the cycle within $text."
+                } else {
+                    lappend enter "With $mode=$level every state lies on the cycle."
+                }
+            }
+            set enter [join $enter " "]
+        }
+        lappend lines "" "Its source names [join $start {}] as its power-up state, in which $held and $q is [expr {$start_q ? "high" : "low"}]. $enter Both Liberty\
+            files state the same machine, row for row, in their statetable and use the same state\
+            names in their leakage states."
+        return $lines
+    }
+
     # PAGE
     proc row {cells} {
         return "| [join $cells { | }] |"
@@ -883,13 +1353,23 @@ namespace eval ::kavel::datasheet {
                      state 0 ($q low), with [expr {[llength $nodes] > 1 ? "nodes" : "node"}]\
                      [join $nodes { and }] at power-up."
             }
+            divider {
+                lappend lines {*}[divider_function $parts]
+            }
         }
 
         # layout
-        lappend lines "" "## Layout" "" "!\[Layout of $cell_name\]($picture)" "" \
-            "The picture is drawn from the cell's GDS with the kit's layer colours. It shows Activ,\
-             GatPoly, Cont, Metal1, NWell, pSD and nSD where drawn, the pin labels and the cell\
-             boundary."
+        lappend lines "" "## Layout" "" "!\[Layout of $cell_name\]($picture)" ""
+        if {$kind eq "divider"} {
+            lappend lines "The picture is drawn from the cell's GDS, with its flops flattened into\
+                it, in the kit's layer colours. It shows Activ, GatPoly, Cont, Metal1, Via1, Metal2,\
+                NWell, pSD and nSD where drawn, the cell's own pin labels and the boundaries of the\
+                cell and of its flops."
+        } else {
+            lappend lines "The picture is drawn from the cell's GDS with the kit's layer colours. It\
+                shows Activ, GatPoly, Cont, Metal1, NWell, pSD and nSD where drawn, the pin labels\
+                and the cell boundary."
+        }
 
         # characterised figures
         if {$kind eq "and"} {
@@ -902,14 +1382,19 @@ namespace eval ::kavel::datasheet {
         foreach corner {typ slow} {
             lappend header "[dict get $corners $corner label], `[dict get [dict get $figures $corner] file]`"
         }
-        foreach corner {typ slow} {
-            lappend header "kit's $kit_name, [dict get $corners $corner label],\
-                            `[file tail [dict get [dict get $kit $corner] file]]`"
+        set columns [list $typ $slow]
+        if {$kind ne "divider"} {
+            foreach corner {typ slow} {
+                lappend header "kit's $kit_name, [dict get $corners $corner label],\
+                                `[file tail [dict get [dict get $kit $corner] file]]`"
+            }
+            lappend columns [dict get $kit typ] [dict get $kit slow]
         }
-        set columns [list $typ $slow [dict get $kit typ] [dict get $kit slow]]
         set stated "a $clock slew of [computed [expr {$clock_slew / 1e-12}]] ps"
         if {[llength $data] > 0} {
-            append stated ", a [join $data { and }] slew of [computed [expr {$data_slew / 1e-12}]] ps"
+            set names_of_data [join $data { and }]
+            append stated ", [article $names_of_data] $names_of_data slew of\
+                           [computed [expr {$data_slew / 1e-12}]] ps"
         }
         append stated " and a load of [computed [expr {$load / 1e-15}]] fF on each output"
         switch -- $kind {
@@ -940,6 +1425,17 @@ namespace eval ::kavel::datasheet {
                               that divides by 2 with $kit_data taken from its Q_N, stands beside the\
                               cell where its Liberty has the same kind of figure."
             }
+            divider {
+                set modes [dict get $parts modes]
+                set counts [lsort -integer [list [llength [dict get $modes 1 cycle]] \
+                                                [llength [dict get $modes 0 cycle]]]]
+                set kit_text "The kit has no divide-by-[join $counts /] cell, so no kit columns stand\
+                    beside it, and a comparison with a divider of the kit's flops and gates is a\
+                    separate study that has not been measured yet. The setup and hold of\
+                    [dict get $parts mode] are those of [listed [dict get $parts mode_pins]].\
+                    [dict get $parts mode] does not show on $q at the edge that takes it, so the\
+                    characterisation judges them on the state of that flop."
+            }
         }
         # the kit's columns of the AND flop hold sums
         set every [expr {$kind eq "and" ? "Every figure of the cell" : "Every figure"}]
@@ -966,15 +1462,28 @@ namespace eval ::kavel::datasheet {
             width_high "minimum pulse width, $clock high ($t)" \
             width_low "minimum pulse width, $clock low ($t)" \
             min_period "min_period of $clock ($t)" \
-            rate "rate 1/min_period (GHz)" \
-            capacitance_$clock "$clock capacitance ($c)"
+            rate "rate 1/min_period (GHz)"
+        if {$kind eq "divider"} {
+            lappend figure_rows max_transition "max_transition of $clock ($t)"
+        }
+        lappend figure_rows capacitance_$clock "$clock capacitance ($c)"
         foreach d $data {
             lappend figure_rows capacitance_$d "$d capacitance ($c)"
         }
         lappend figure_rows \
             leakage "leakage, cell_leakage_power ([dict get $names leakage])" \
-            leakage_range "leakage over the states ([dict get $names leakage])" \
-            energy "internal energy per clock cycle ([dict get $names energy])"
+            leakage_range "leakage over the states ([dict get $names leakage])"
+        if {$kind ne "divider"} {
+            lappend figure_rows energy "internal energy per clock cycle ([dict get $names energy])"
+        } else {
+            lappend figure_rows energy \
+                "internal energy per clock cycle that moves $q ([dict get $names energy])"
+            set unstated [expr {[dict get $typ clock_rise_zero] && [dict get $slow clock_rise_zero]}]
+            if {!$unstated} {
+                lappend figure_rows clock_rise_energy "internal energy of a $clock rise that\
+                    leaves $q as it is, $clock's rise_power ([dict get $names energy])"
+            }
+        }
         foreach {key label} $figure_rows {
             set cells [list $label]
             foreach column $columns {
@@ -1019,6 +1528,7 @@ namespace eval ::kavel::datasheet {
             }
             lappend lines [row $cells]
         }
+        set held_by [expr {$kind eq "divider" ? "the flops" : "outputs"}]
         set highest {}
         foreach corner {typ slow} column [list $typ $slow] {
             lappend highest "[dict get $column leakage_high] [dict get $names leakage] in\
@@ -1034,15 +1544,20 @@ namespace eval ::kavel::datasheet {
                        $clock's own rise_power belongs to an edge that changes nothing."
         }
         lappend lines "" \
-            "Leakage is the supply's standing power in each state of the inputs and outputs\
+            "Leakage is the supply's standing power in each state of the inputs and $held_by\
              (for a state that does not last, the Liberty's header says how it was taken). The\
              highest is [join $highest { and }]." \
-            "" \
-            "The internal energy per clock cycle is the sum of half of $q's rise_power and\
-             fall_power entries and half of $q_n's, all related to $clock at the delay entry, and\
-             of $clock's own fall_power entry at the same $clock slew. $cycle The energy that\
-             charges the load is not part of it. Liberty states these energies in its\
-             capacitive_load_unit times voltage_unit squared. The rate is 1/min_period."
+            ""
+        if {$kind ne "divider"} {
+            lappend lines \
+                "The internal energy per clock cycle is the sum of half of $q's rise_power and\
+                 fall_power entries and half of $q_n's, all related to $clock at the delay entry,\
+                 and of $clock's own fall_power entry at the same $clock slew. $cycle The energy\
+                 that charges the load is not part of it. Liberty states these energies in its\
+                 capacitive_load_unit times voltage_unit squared. The rate is 1/min_period."
+        } else {
+            lappend lines {*}[divider_energy $parts $typ $slow $unstated]
+        }
 
         # clock-rate limits
         lassign [dict get $fast fmax] fmax fmax_unit
@@ -1119,20 +1634,29 @@ namespace eval ::kavel::datasheet {
             error "datasheet: $picture is no PNG"
         }
 
-        # The kit's flop stands beside every cell; an AND flop has the kit's AND gate in front
-        # of it, and a toggle no data input.
+        # The kit's flop stands beside every flop; an AND flop has the kit's AND gate in front
+        # of it, and a toggle no data input. The kit has no divider to stand beside one.
         set args [list [dict get $parts clock] [dict get $parts edge] [dict get $parts outputs]]
         set data [dict get $parts data]
         set kit_inputs [expr {[llength $data] > 0 ? [list $kit_data] : {}}]
         set gate [expr {[dict get $parts kind] eq "and" ? [list $kit_and $data] : ""}]
+        set divider [expr {[dict get $parts kind] eq "divider"}]
         set figures {}
         set kit {}
         foreach corner {typ slow} {
             set file [dict get $options -$corner]
-            set f [figures $file $cell_name {*}$args $data]
-            same_function $parts $f
+            if {$divider} {
+                set f [figures $file $cell_name {*}$args $data 0 "" statetable]
+                same_statetable $parts $f
+            } else {
+                set f [figures $file $cell_name {*}$args $data]
+                same_function $parts $f
+            }
             dict set f file [relative $file]
             dict set figures $corner $f
+            if {$divider} {
+                continue
+            }
             set file [dict get $options -kit-$corner]
             set f [figures $file $kit_cell {*}$args $kit_inputs 1 $gate]
             dict set kit $corner $f

@@ -399,7 +399,7 @@ namespace eval ::kavel::verilog {
         }
     }
 
-    proc composite {source header} {
+    proc composite {source header {typ_file ""}} {
         variable states
         variable kit_supplies
         set name [dict get $source name]
@@ -493,6 +493,20 @@ namespace eval ::kavel::verilog {
             }
         }
         set start [composite_start $name $function $flops]
+        set timing [composite_timing $name $function $outputs $inputs $typ_file]
+        # the flops with a pin on an input other than the clock
+        set checked {}
+        if {[llength $timing] > 0} {
+            foreach instance [dict get $source instances] {
+                set inst [dict get $instance name]
+                dict for {pin net} [dict get $instance pins] {
+                    if {[dict exists $flops $inst] && $net in $inputs
+                        && $net ne [dict get $function clocked_on] && $inst ni $checked} {
+                        lappend checked $inst
+                    }
+                }
+            }
+        }
 
         set text {}
         lappend text $header "`timescale 1ns/1ps"
@@ -502,7 +516,18 @@ namespace eval ::kavel::verilog {
         if {[llength $wires] > 0} {
             lappend text "\twire [join $wires {, }];"
         }
+        if {[llength $timing] > 0} {
+            lappend text "\treg notifier;"
+        }
         lappend text "" "\t// Cells" {*}$lines
+        if {[llength $checked] > 0} {
+            lappend text "" "\t// A setup or hold violation of an input makes the flops that read it unknown."
+            lappend text "\talways @(notifier) begin"
+            foreach inst $checked {
+                lappend text "\t\t$inst.[lindex $states 0] <= 1'bx;"
+            }
+            lappend text "\tend"
+        }
         if {[llength $start] > 0} {
             lappend text "" \
                 "\t// Power-up state 0. The #0 puts these after any initial value that a flop model" \
@@ -513,8 +538,70 @@ namespace eval ::kavel::verilog {
             }
             lappend text "\tend"
         }
+        if {[llength $timing] > 0} {
+            lappend text "" "\t// Timing" "\tspecify" {*}$timing "\tendspecify"
+        }
         lappend text "" "endmodule" "`endcelldefine"
         return [join $text \n]\n
+    }
+
+    # The composite's own specify lines from its group in the typical Liberty, at the same
+    # entries as the flops': a path from the clock to each output and the setup and hold of
+    # each other input. No lines where the Liberty has no group of the cell yet, which is so
+    # until its first characterisation.
+    proc composite_timing {name function outputs inputs typ_file} {
+        variable entry
+        if {$typ_file eq ""} {
+            return {}
+        }
+        set lib [::kavel::liberty::read $typ_file]
+        if {[catch {::kavel::liberty::cell $lib $name} cell]} {
+            return {}
+        }
+        set clock [dict get $function clocked_on]
+        set time [::kavel::liberty::unit $lib time]
+        set load [::kavel::liberty::unit $lib capacitance]
+        set at {}
+        set paths {}
+        foreach pin $outputs {
+            set timing [::kavel::liberty::timing [::kavel::liberty::pin $cell $pin] $clock rising_edge]
+            set rise [entry_of at $lib $timing cell_rise delay $pin]
+            set fall [entry_of at $lib $timing cell_fall delay $pin]
+            lappend paths "\t\t($clock => $pin) = ($rise, $fall);"
+        }
+        set checks {}
+        foreach pin $inputs {
+            if {$pin eq $clock} {
+                continue
+            }
+            set timings {}
+            foreach check {setup hold} {
+                set timing [::kavel::liberty::timing [::kavel::liberty::pin $cell $pin] $clock ${check}_rising]
+                dict set timings $check [list [entry_of at $lib $timing rise_constraint constraint $pin] \
+                                             [entry_of at $lib $timing fall_constraint constraint $pin]]
+            }
+            foreach data_edge {posedge negedge} k {0 1} {
+                lappend checks [format "\t\t\$setuphold (posedge %s, %s %s, %s, %s, notifier);" \
+                                    $clock $data_edge $pin [lindex [dict get $timings setup] $k] \
+                                    [lindex [dict get $timings hold] $k]]
+            }
+        }
+        lassign [dict get $entry delay] i j
+        lassign [dict get $at delay] slew cap
+        set lines [list [format "\t\t// typical Liberty, cell_rise and cell_fall at %s transition %s ns\
+                                 (index_1 %d) and load %s fF (index_2 %d)" \
+                              $clock [format %.4g [expr {$slew * $time / 1e-9}]] $i \
+                              [format %.4g [expr {$cap * $load / 1e-15}]] $j] {*}$paths]
+        if {[llength $checks] > 0} {
+            lassign [dict get $entry constraint] i j
+            lassign [dict get $at constraint] data_slew clock_slew
+            lappend lines [format "\t\t// typical Liberty, setup_rising and hold_rising rise_constraint\
+                                   (posedge) and fall_constraint (negedge) at data transition %s ns\
+                                   (index_1 %d) and %s transition %s ns (index_2 %d)" \
+                               [format %.4g [expr {$data_slew * $time / 1e-9}]] $i $clock \
+                               [format %.4g [expr {$clock_slew * $time / 1e-9}]] $j] {*}$checks
+        }
+        return $lines
     }
 
     # The function's start as pairs of an X line and the level of its flop's state, from
@@ -608,7 +695,7 @@ namespace eval ::kavel::verilog {
                 set header "// Generated by `make verilog` (tclsh tools/verilog.tcl $name) from the\
                             X lines of cells/$name.tcl; do not edit."
             }
-            set text [composite $source $header]
+            set text [composite $source $header $typ]
         } else {
             set text [model $source $typ $slow $header]
         }

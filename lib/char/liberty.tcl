@@ -143,6 +143,9 @@ namespace eval ::kavel::char {
         }
         set leakage [expr {$total / ([llength $states] / 2)}]
         lappend lines "    cell_leakage_power : [number leakage $leakage leakage];"
+        # Energies are taken less the least state's leakage over their window: the states
+        # that an operating point loses draw far more in DC than over a nanosecond.
+        set quiet [tcl::mathfunc::min {*}[lmap {state power} $states {set power}]]
         set by_table [dict exists $roles machine]
         foreach {state power} $states {
             if {$by_table} {
@@ -171,10 +174,12 @@ namespace eval ::kavel::char {
         }
 
         # clock pin
-        lassign [input_pin $clock clock $inputs $leakage] head power
+        lassign [input_pin $clock clock $inputs $quiet] head power
         set period [expr {ceil(1e4 / [dict get $results fmax fmax_ghz] - 1e-9) / 1e4}]
         set last [lindex $slews end]
-        lappend lines {*}$head "      max_transition : [number time $last max_transition];" \
+        # a cell that stops below the tables' last slew states where it still worked
+        set clock_limit [expr {min($last, [dict get $results slew_limit passes])}]
+        lappend lines {*}$head "      max_transition : [number time $clock_limit max_transition];" \
             "      min_period : [format %.4f $period];" \
             "      timing () \{" "        related_pin : \"$clock\";" "        timing_type : min_pulse_width;"
         foreach {kind job} {rise_constraint width_high fall_constraint width_low} {
@@ -185,7 +190,7 @@ namespace eval ::kavel::char {
 
         # data pins
         foreach pin $data {
-            lassign [input_pin $pin data [dict get $results inputs_$pin] $leakage] head power
+            lassign [input_pin $pin data [dict get $results inputs_$pin] $quiet] head power
             lappend lines {*}$head "      max_transition : [number time $last max_transition];"
             foreach kind {setup hold} {
                 lappend lines "      timing () \{" "        related_pin : \"$clock\";" \
@@ -224,7 +229,7 @@ namespace eval ::kavel::char {
                     foreach load $loads {
                         set energy [lindex [dict get $delay energy/$bit] $k]
                         set window [lindex [dict get $delay window/$bit] $k]
-                        lappend values [expr {($energy - $leakage * $window \
+                        lappend values [expr {($energy - $quiet * $window \
                                                    - $n * $load * $vdd * $vdd / 2.0) / $n}]
                         incr k
                     }

@@ -787,7 +787,10 @@ namespace eval ::kavel::char {
     }
 
     # The CLK slew at which the cell, run as the rate bench runs it at fmax, stops working:
-    # bisected on a log scale from the table's last slew, which must pass, up to 16 times it.
+    # bisected on a log scale from the table's last slew up to 16 times it, or, where the
+    # last slew fails, down to the one before it, which must pass. The time step is at most
+    # a twentieth of the clock ramp: with the bench's own step (a fiftieth of the period)
+    # the 4/5 failed at a 1 ns slew where 50, 20 and 5 ps steps all had it working.
     variable slew_limit_steps 4
     proc job_slew_limit {job} {
         variable slews
@@ -798,14 +801,18 @@ namespace eval ::kavel::char {
         set n 0
         set pass [list apply {{context slew n} {
             set ::kavel::rate::ramp [::kavel::char::ramp $slew]
+            set ::kavel::rate::step_cap [expr {$::kavel::rate::ramp / 20.0}]
             set period [expr {2e-9 + 4 * $::kavel::rate::ramp}]
             set folder [file join [dict get $context dir] slew_$n]
             lindex [::kavel::rate::step $context $period fmax $folder] 0
         }}]
         if {![{*}$pass $context $low [incr n]]} {
-            error "char: the cell fails at the table's last CLK slew, [fmt $low] s"
-        }
-        if {[{*}$pass $context $high [incr n]]} {
+            set high $low
+            set low [lindex $slews end-1]
+            if {![{*}$pass $context $low [incr n]]} {
+                error "char: the cell fails at the table's last two CLK slews, [fmt $low] s and [fmt $high] s"
+            }
+        } elseif {[{*}$pass $context $high [incr n]]} {
             return [dict create passes $high fails ""]
         }
         for {set k 0} {$k < $slew_limit_steps} {incr k} {

@@ -142,19 +142,42 @@ namespace eval ::kavel::char {
     # SETUP AND HOLD OF THE MODE INPUT
     # The mode input stands at the other level through edge 0, so the state after edge 0 is
     # fixed; at edge 1 it stores bit. The state is the first reachable one after which the
-    # mode input decides a node at edge 1 and that node moves; it is watched on its flop's Q.
+    # mode input decides a node at edge 1, that node moves, and the outputs of the edges
+    # that follow differ (the edge that sets the count of a divider); failing that, the first
+    # where only the node differs. The node is watched on its flop's Q.
     proc deciding {roles bit} {
+        set found ""
         foreach state [dict get $roles reachable] {
             set before [after_edge $roles $state [expr {!$bit}]]
             set stored [after_edge $roles $before $bit]
             set lost [after_edge $roles $before [expr {!$bit}]]
             foreach node [dict get $roles machine nodes] was $before a $stored b $lost {
-                if {$a != $b && $a != $was} {
-                    return [dict create state $state after $stored node $node level $a]
+                if {$a == $b || $a == $was} {
+                    continue
+                }
+                set case [dict create state $state after $stored node $node level $a]
+                if {[shown_run $roles $stored $bit] ne [shown_run $roles $lost $bit]} {
+                    return $case
+                }
+                if {$found eq ""} {
+                    set found $case
                 }
             }
         }
+        if {$found ne ""} {
+            return $found
+        }
         error "char: [lindex [dict get $roles data] 0] decides no node of [dict get $roles name] at any reachable state"
+    }
+
+    # The outputs over as many edges as the machine has states, the mode input held at level.
+    proc shown_run {roles state level} {
+        set run {}
+        foreach _ [dict get $roles reachable] {
+            set state [after_edge $roles $state $level]
+            lappend run [::kavel::compose::shown [dict get $roles machine] $state]
+        }
+        return $run
     }
 
     # Nets and levels that the end state shows: the outputs and every flop's Q.

@@ -1,6 +1,7 @@
 namespace eval ::kavel::rate {
     # CLOCK AND RUN
     variable ramp 33.3e-12      ;# 0-100% ramp of a 20 ps 20%-80% edge
+    variable ramp_pieces 4      ;# straight pieces of each clock ramp, each a breakpoint
     variable cycles 10          ;# CLK edges of one step, unless the fixture sets edges
     variable settle 2           ;# first edges, not judged: the start state is free
     variable strobe_lead 1e-12  ;# strobe this long before the next edge starts
@@ -44,6 +45,34 @@ namespace eval ::kavel::rate {
         return $cycles
     }
 
+    # The clock as PWL points: high from per/2, a period apart, each ramp in ramp_pieces
+    # pieces up to tstop. Each corner is a breakpoint, so ngspice takes time points inside
+    # every edge; with a PULSE it stepped over a whole ramp at slow rates (a 10 ns step) and
+    # a dynamic node of the 4/5 came out wrong in one run of two 0.04% apart.
+    proc clock_pwl {period tstop} {
+        variable ramp
+        variable ramp_pieces
+        set points [list 0 0]
+        for {set k 1} {1} {incr k} {
+            set rise [edge_time $period $k]
+            if {$rise >= $tstop} {
+                break
+            }
+            foreach {start from to} [list $rise 0 1 [expr {$rise + $period / 2.0}] 1 0] {
+                if {$start >= $tstop} {
+                    break
+                }
+                for {set i 0} {$i <= $ramp_pieces} {incr i} {
+                    set share [expr {double($i) / $ramp_pieces}]
+                    set level [expr {$from + ($to - $from) * $share}]
+                    lappend points [format %.10g [expr {$start + $share * $ramp}]] \
+                        "{[format %.4g $level]*vdd}"
+                }
+            }
+        }
+        return "PWL([join $points])"
+    }
+
     # DECK
     proc deck {fixture header netlist period {mode fmax}} {
         variable ramp
@@ -77,7 +106,7 @@ namespace eval ::kavel::rate {
                        ".param per=$period cl=0 ramp=$ramp" "" \
                        "* SUPPLIES AND CLOCK" \
                        "VDD vdd 0 {vdd}" \
-                       "VCK clk 0 PULSE(0 {vdd} {per/2} {ramp} {ramp} {per/2-ramp} {per})" \
+                       "VCK clk 0 [clock_pwl $period $tstop]" \
                        {*}[split [string trim $sources] \n] "" \
                        "* CELL AND LOADS" \
                        "XDUT [join $ports] $cell"]

@@ -27,6 +27,8 @@ package require kavel::rate
 #   column HEADER KEY ...                      a table column, keys joined by /
 #   point TEXT                                 the cell's lines in the energy and delay deck
 #   comparison NAME {label parts start point}  a row that is not an alternative
+# A study with no phase has one row, the cell at the start's sizes. A composite (a cell of
+# X lines) has no sizes of its own, so its study is of that kind.
 namespace eval ::sizing::definition {
     variable study {}
     proc start {sizes} {
@@ -90,10 +92,20 @@ proc ::sizing::load_study {cell} {
         error "sizing: $file: $msg"
     }
     set study $::sizing::definition::study
-    foreach key {start phases columns point} {
+    foreach key {start point} {
         if {![dict exists $study $key]} {
             error "sizing: $file sets no $key"
         }
+    }
+    # A study with no phase runs the cell as drawn, and without sizes to vary it needs no
+    # column.
+    if {![dict exists $study phases]} {
+        dict set study phases {}
+        if {![dict exists $study columns]} {
+            dict set study columns {}
+        }
+    } elseif {![dict exists $study columns]} {
+        error "sizing: $file sets no columns"
     }
     if {[dict get $study start] eq "source"} {
         set source [::kavel::cell::load [file join $root cells $cell.tcl]]
@@ -156,24 +168,40 @@ proc ::sizing::run_one {study name sizes folder} {
     set log [file join $folder steps.log]
     set result [dict create name $name sizes $sizes]
     set magicrc [::kavel::kit::magicrc]
+    set build [file join $folder build]
+    set subcells [subcells [::kavel::cell::load [file join $root cells $cell.tcl]]]
 
-    # draw and extract
+    # draw and extract, a composite's subcells first with their source's sizes
     if {[catch {
-        exec env CELL=$cell BUILD=[file join $folder build] SIZES=$sizes \
+        foreach sub $subcells {
+            exec env CELL=$sub BUILD=$build \
+                magic -dnull -noconsole -rcfile $magicrc [file join $root tools magic draw_cell.tcl] \
+                >> $log 2>@1
+            exec tclsh [file join $root tools emit_spice.tcl] $sub \
+                [file join $build spice $sub.spice] >> $log 2>@1
+        }
+        exec env CELL=$cell BUILD=$build SIZES=$sizes \
             magic -dnull -noconsole -rcfile $magicrc [file join $root tools magic draw_cell.tcl] \
             >> $log 2>@1
         exec tclsh [file join $root tools emit_spice.tcl] $cell \
-            [file join $folder build spice $cell.spice] $sizes >> $log 2>@1
+            [file join $build spice $cell.spice] $sizes >> $log 2>@1
     } msg]} {
-        set why [lindex [regexp -all -line -inline {^(draw_cell|emit_spice)\.tcl: .*$} [read_text $log]] 0]
+        set why [lindex [lsearch -all -inline -not -regexp \
+                             [regexp -all -line -inline {^(draw_cell|emit_spice)\.tcl: .*$} [read_text $log]] \
+                             {^draw_cell\.tcl: \S+ drawn; }] 0]
         return [dict set result failed "not drawn: [string map {| /} $why]"]
     }
-    regexp {rule check counts (\d+)} [read_text $log] -> count
+    if {![regexp "draw_cell\\.tcl: $cell drawn; Magic's own rule check counts (\\d+)" [read_text $log] -> count]} {
+        error "sizing: $log gives no rule check count of $cell"
+    }
     dict set result magic_drc $count
-    dict set result area_um2 [format %.2f [lef_area [file join $folder build views lef $cell.lef] $cell]]
+    dict set result area_um2 [format %.2f [lef_area [file join $build views lef $cell.lef] $cell]]
+
+    # signoff reads a composite's subcircuits from the schematics of the cells listed
     file mkdir [file join $folder signoff]
+    set listed [join [lmap one [concat $subcells $cell] {format {"%s"} $one}] {, }]
     set f [open [file join $folder signoff study.toml] w]
-    puts $f "kind = \"cells\"\nkit = \"ihp-sg13g2\"\n\[library\]\ncells = \[\"$cell\"\]"
+    puts $f "kind = \"cells\"\nkit = \"ihp-sg13g2\"\n\[library\]\ncells = \[$listed\]"
     puts $f "layout = \"build/gds/{cell}.gds\"\nschematic = \"build/spice/{cell}.spice\""
     close $f
     if {[catch {
@@ -230,21 +258,58 @@ proc ::sizing::measure {result folder netlist fixture changes point} {
         file copy -force [file join $root study sizing point.sp] $run
         write_text [file join $run dut.spice] $point\n
         lassign [::kavel::rate::run_ngspice $run point.sp] - text
-        foreach measure {clk_to_q_rise clk_to_q_fall energy_per_cycle} {
-            if {[regexp -line "^$measure\\s+=\\s+(\\S+)" $text -> value] && [string is double -strict $value]} {
-                dict set result ${measure}_$corner $value
-            } else {
-                dict set result ${measure}_$corner "failed"
-            }
+        dict for {measure value} [point_figures $text $run] {
+            dict set result ${measure}_$corner $value
         }
     }
     return $result
+}
+
+# The figures that the energy and delay deck printed, "failed" for one it did not. A start
+# on a node the netlist lacks is an error: ngspice only warns and starts from another state.
+proc ::sizing::point_figures {text run} {
+    set wrong [lsearch -inline -regexp [split $text \n] {IC on non-existent node}]
+    if {$wrong ne ""} {
+        error "sizing: the deck in $run: [string trim $wrong]"
+    }
+    set figures {}
+    foreach measure {clk_to_q_rise clk_to_q_fall energy_per_cycle} {
+        if {[regexp -line "^$measure\\s+=\\s+(\\S+)" $text -> value] && [string is double -strict $value]} {
+            dict set figures $measure $value
+        } else {
+            dict set figures $measure failed
+        }
+    }
+    return $figures
 }
 
 proc ::sizing::context {fixture changes header netlist dir report} {
     set context [::kavel::rate::context $fixture $header $netlist $dir $report]
     dict set context fixture [dict merge [dict get $context fixture] $changes]
     return $context
+}
+
+# The library cells that a composite's X lines place, each once, a subcell's own subcells
+# before it. The study draws them into the alternative's build folder, where the
+# composite's drawing reads their .mag and LEF. A cell that is no composite has none.
+proc ::sizing::subcells {cell} {
+    set dir [file dirname [dict get $cell file]]
+    set name [dict get $cell name]
+    set found {}
+    foreach instance [dict get $cell instances] {
+        set sub [dict get $instance cell]
+        set source [file join $dir $sub.tcl]
+        if {![file readable $source]} {
+            error "sizing: $name [dict get $instance name] is $sub, which has no source $source\
+                   to draw"
+        }
+        foreach inner [concat [subcells [::kavel::cell::load $source]] $sub] {
+            if {$inner ni $found} {
+                lappend found $inner
+            }
+        }
+    }
+    return $found
 }
 
 # COMPARISONS
@@ -259,6 +324,7 @@ proc ::sizing::run_comparison {study name folder} {
     set log [file join $folder steps.log]
     set result [dict create name $name label [dict get $spec label] sizes {}]
     set texts {}
+    set defined {}
     set origins {}
     set area 0.0
     foreach {instance kind part ports} [dict get $spec parts] {
@@ -271,36 +337,41 @@ proc ::sizing::run_comparison {study name folder} {
                     error "sizing: $name needs $path (make extract)"
                 }
             }
-            set loaded [::kavel::cell::load $source]
-            lappend texts [read_text $netlist]
-            same_devices [lindex $texts end] $loaded $netlist
-            if {![llength [dict get $result sizes]]} {
-                dict set result sizes [dict create {*}[dict get $loaded sizes]]
+            if {![dict exists $defined $part]} {
+                set loaded [::kavel::cell::load $source]
+                dict set defined $part [read_text $netlist]
+                same_devices [dict get $defined $part] $loaded $netlist
+                if {![llength [dict get $result sizes]]} {
+                    dict set result sizes [dict create {*}[dict get $loaded sizes]]
+                }
+                lappend origins "$part from [file join build extracted $part.spice]"
             }
-            lappend origins "$part from [file join build extracted $part.spice]"
-            set area [expr {$area + [lef_area $lef $part]}]
         } else {
-            set kit [file join $folder kit]
-            if {[catch {
-                exec env CELL=$part BUILD=$kit magic -dnull -noconsole \
-                    -rcfile [::kavel::kit::magicrc] [file join $root study sizing extract_kit_cell.tcl] \
-                    >> $log 2>@1
-            }]} {
-                error "sizing: $name: Magic did not extract $part (see $log)"
-            }
-            lappend texts [kit_netlist [read_text [file join $kit $part.spice]] $part]
-            lappend origins "$part extracted by Magic from the kit's GDS"
             set lef [file join [::kavel::kit::dir] libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
-            set area [expr {$area + [lef_area $lef $part]}]
+            if {![dict exists $defined $part]} {
+                set kit [file join $folder kit]
+                if {[catch {
+                    exec env CELL=$part BUILD=$kit magic -dnull -noconsole \
+                        -rcfile [::kavel::kit::magicrc] [file join $root study sizing extract_kit_cell.tcl] \
+                        >> $log 2>@1
+                }]} {
+                    error "sizing: $name: Magic did not extract $part (see $log)"
+                }
+                dict set defined $part [kit_netlist [read_text [file join $kit $part.spice]] $part]
+                lappend origins "$part extracted by Magic from the kit's GDS"
+            }
         }
+        lappend texts [dict get $defined $part]
+        set area [expr {$area + [lef_area $lef $part]}]
     }
     dict set result area_um2 [format %.2f $area]
     set source [::kavel::cell::load [file join $root cells $cell.tcl]]
     set ports [lmap port [dict get $source ports] {lindex $port 0}]
-    lappend texts [wrapper $name $ports [dict get $spec parts] $texts]
+    set top [wrapper $name $ports [dict get $spec parts] $texts]
+    check_start $name [dict get $spec start] [dict get $spec parts] $texts $top
     set netlist [file join $folder build extracted $name.spice]
     file mkdir [file dirname $netlist]
-    write_text $netlist "* $name: written by study/sizing/run.tcl $cell, [join $origins {, }]\n[join $texts \n]"
+    write_text $netlist "* $name: written by study/sizing/run.tcl $cell, [join $origins {, }]\n[join [concat [dict values $defined] [list $top]] \n]"
 
     return [measure $result $folder $netlist [file join $root bench rate_$cell.tcl] \
                 [dict create cell $name start [dict get $spec start]] [dict get $spec point]]
@@ -372,6 +443,79 @@ proc ::sizing::kit_netlist {text cell} {
         error "sizing: Magic's netlist holds no subcircuit $cell"
     }
     return [join $lines \n]\n
+}
+
+# Every start node of a comparison is a net of the wrapper (xdut.NET) or a net inside one of
+# its parts (xdut.INSTANCE.NET). ngspice only warns about an .ic on a node it lacks, and the
+# run would start from a state nobody set.
+proc ::sizing::check_start {name start parts texts top} {
+    if {[llength $start] % 2} {
+        error "sizing: $name: start '$start' is not a list of nodes and levels"
+    }
+    set inner {}
+    foreach {instance kind part map} $parts text $texts {
+        dict set inner [string tolower $instance] [list $part [subckt_nets $text $part]]
+    }
+    foreach {node level} $start {
+        set path [split [string tolower $node] .]
+        if {[lindex $path 0] ne "xdut" || [llength $path] ni {2 3}} {
+            error "sizing: $name: start node $node is neither xdut.NET nor xdut.INSTANCE.NET"
+        }
+        if {[llength $path] == 2} {
+            if {[lindex $path 1] ni [subckt_nets $top $name]} {
+                error "sizing: $name: start node $node: the wrapper has no net [lindex $path 1]"
+            }
+            continue
+        }
+        lassign $path - instance net
+        if {![dict exists $inner $instance]} {
+            error "sizing: $name: start node $node: the wrapper has no instance $instance"
+        }
+        lassign [dict get $inner $instance] part nets
+        if {$net ni $nets} {
+            error "sizing: $name: start node $node: $part has no net $net"
+        }
+    }
+}
+
+# The nets of cell in a netlist text, in lower case as ngspice names them: its ports and the
+# nodes of its X, C and R lines. An X line's nodes come before its model or subcircuit, which
+# is the last word before the first parameter.
+proc ::sizing::subckt_nets {text cell} {
+    set nets [lmap port [subckt_ports $text $cell] {string tolower $port}]
+    set inside 0
+    foreach line [split [string map {"\n+" " "} $text] \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        set first [lindex $words 0]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq [string tolower $cell]}]
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {$first eq ".ends"} {
+            break
+        }
+        switch -glob -- $first {
+            x* {
+                set parameter [lsearch -glob $words *=*]
+                set nodes [lrange $words 1 [expr {($parameter < 0 ? [llength $words] : $parameter) - 2}]]
+            }
+            c* - r* {
+                set nodes [lrange $words 1 2]
+            }
+            default {
+                set nodes {}
+            }
+        }
+        foreach node $nodes {
+            if {$node ni $nets} {
+                lappend nets $node
+            }
+        }
+    }
+    return $nets
 }
 
 # The .subckt ports of cell in a netlist text.
@@ -566,8 +710,13 @@ proc ::sizing::batch {todo} {
 }
 
 # The phases in order, each from the best of all results before it. runner takes the
-# alternatives (name sizes ...) and returns their results. Returns {phases chosen}.
+# alternatives (name sizes ...) and returns their results. Returns {phases chosen}. A study
+# with no phase runs the start alone, under the cell's name, and chooses nothing.
 proc ::sizing::study {study rows runner} {
+    if {![llength [dict get $study phases]]} {
+        set cell [dict get $study cell]
+        return [list [list $cell [{*}$runner [list $cell [dict get $study start]]]] ""]
+    }
     set phases {}
     set all {}
     set base ""
@@ -649,7 +798,7 @@ proc ::sizing::table {columns phases chosen comparisons run} {
     foreach {phase results} $phases {
         foreach result $results {
             set name [dict get $result name]
-            if {$name eq [dict get $chosen name]} {
+            if {$chosen ne "" && $name eq [dict get $chosen name]} {
                 set name "**$name** (chosen)"
             }
             lappend lines [row $columns $result $name]
@@ -743,17 +892,24 @@ proc ::sizing::main {argv} {
 
     set commit [exec git -C $root rev-parse --short HEAD]
     set dirty [expr {[exec git -C $root status --porcelain] ne ""}]
-    set run "`tclsh study/sizing/run.tcl $cell` on commit $commit with $count alternatives,\
+    set alternatives [expr {$chosen eq "" ? "the cell as drawn" : "$count alternatives"}]
+    set run "`tclsh study/sizing/run.tcl $cell` on commit $commit with $alternatives,\
              [clock format [clock seconds] -format %Y-%m-%d -gmt 1]"
     if {$dirty} {
         append run ". The tree held uncommitted changes"
     }
-    set source [dict get [::kavel::cell::load [file join $root cells $cell.tcl]] sizes]
-    set same [source_alternative $phases $source]
-    append run [expr {$same eq "" ? ". No alternative has the source's sizes"
-                      : ". The source's sizes are those of $same"}]
+    if {$chosen ne ""} {
+        set source [dict get [::kavel::cell::load [file join $root cells $cell.tcl]] sizes]
+        set same [source_alternative $phases $source]
+        append run [expr {$same eq "" ? ". No alternative has the source's sizes"
+                          : ". The source's sizes are those of $same"}]
+    }
     write_doc $cell [table [dict get $study columns] $phases $chosen [dict get $pool compared] $run]
-    puts "sizing: $cell: chosen [dict get $chosen name]: [dict get $chosen sizes]"
+    if {$chosen eq ""} {
+        puts "sizing: $cell: run as drawn"
+    } else {
+        puts "sizing: $cell: chosen [dict get $chosen name]: [dict get $chosen sizes]"
+    }
 }
 
 if {[file normalize $::argv0] eq $::sizing::script} {

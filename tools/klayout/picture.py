@@ -16,6 +16,8 @@ LAYERS = {
     (8, 0): "Metal1",
     (8, 2): "Metal1.pin",
     (8, 25): "Metal1.text",
+    (19, 0): "Via1",
+    (10, 0): "Metal2",
     (14, 0): "pSD",
     (31, 0): "NWell",
     (189, 0): "prBoundary",
@@ -42,6 +44,18 @@ def layer_props():
     return path
 
 
+def flatten(layout, target):
+    """Flatten target, keeping its own labels only. A subcell's pin labels would sit on and
+    beside the cell's own, which name its ports."""
+    for index in target.called_cells():
+        child = layout.cell(index)
+        for layer in layout.layer_indexes():
+            shapes = child.shapes(layer)
+            for text in list(shapes.each(db.Shapes.STexts)):
+                shapes.erase(text)
+    target.flatten(-1, True)
+
+
 def render(gds, png, cell):
     if not os.path.isfile(gds):
         raise PictureError(f"{gds}: no such file")
@@ -63,9 +77,11 @@ def render(gds, png, cell):
     if boundary is None or target.bbox_per_layer(boundary).empty():
         raise PictureError(f"{gds}: cell {cell} has no prBoundary.boundary shape")
 
+    flatten(layout, target)
+
     # view
     view = lay.LayoutView()
-    index = view.load_layout(gds, True)
+    index = view.show_layout(layout, True)
     view.cellview(index).set_cell_name(cell)
     view.load_layer_props(lyp)
     it = view.begin_layers()

@@ -7,7 +7,10 @@ to `sg13g2_stdcell` and runs as fast as the kit's 1.2 V devices (`sg13_lv_nmos`,
 `sg13_lv_pmos`) allow.
 
 Each cell comes from one Tcl source, `cells/<cell>.tcl`: its transistor sizes, its
-hand-written SPICE subcircuit and the Magic procedure that draws it. Cells are 3.78 um high
+hand-written SPICE subcircuit and the Magic procedure that draws it. The 4/5 is a composite:
+its subcircuit holds only X lines of three flops, which its drawing places as Magic subcells
+and wires on Metal2, and from which its state machine, Liberty statetable and Verilog model
+are read (`lib/kavel/compose.tcl`). Cells are 3.78 um high
 on the kit's 0.48 um `CoreSite`, keep rails and pins on Metal1 and carry their own well and
 substrate ties under the rails, as the kit's cells do; the row figures are fixed in
 `tech/kavel.tcl` and read from the kit's own cells by `tech/kit_figures.py`.
@@ -32,7 +35,7 @@ each of their checks stands on `signoff/pending` with its reason.
 - ngspice 45 with the kit's PSP models (benches and characterisation)
 - KLayout's Python module, through `$PYTHON_EXE` (reading the kit's cells)
 - OpenROAD and OpenSTA (the routed block and its timing, later steps)
-- Icarus Verilog (the Verilog models' tests; the divider's proof, later steps)
+- Icarus Verilog (the Verilog models' tests and the 4/5's proof, `make sim-div45`)
 - `tclsh` 8.6 with tcltest and tcllib
 - `signoff`, the project's sign-off command (`signoff help`). Its last line is the verdict:
   only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is on
@@ -51,7 +54,10 @@ and further:
 
     make extract       signoff extract of every drawn cell (build/extracted/)
     make lib           characterises the extracted cells at both corners (build/views/liberty/)
-    make verilog       Verilog models from the committed Liberty (build/views/verilog/)
+    make verilog       Verilog models from the committed Liberty, and the 4/5's from its X
+                       lines (build/views/verilog/)
+    make sim-div45     Icarus runs the 4/5's model: MC=1 must divide by 5 (Q high three CLK
+                       cycles, low two) and MC=0 by 4; any other run prints "wrong ratio"
     make datasheets SIGNOFF_RUN="signoff run on commit ..."
                        one page a cell with its layout picture (build/views/doc/)
     make views         copies LEF, Liberty, Verilog and datasheets into the committed folders
@@ -67,8 +73,9 @@ and further:
 Each clocked cell has a rate bench, `rate_CELL`, that signoff runs on the extracted netlist
 at the slow corner, hot (`bench/rate.tcl` with the cell's fixture `bench/rate_CELL.tcl`, on
 the procedures of `lib/kavel/rate.tcl`). It clocks the cell with 20 ps edges for ten
-cycles and judges the last eight, with no load and with the datasheet load of 5 fF on each
-output. A step passes when every output, from its first instant inside its 20%/80% band
+cycles (a fixture may set another count) and judges all but the first two, with no load and
+with the datasheet load of 5 fF on each output. The clock is a PWL source with each ramp in
+four straight pieces, so that ngspice takes time points inside every edge at any rate. A step passes when every output, from its first instant inside its 20%/80% band
 after an active edge, stays inside that band until it is strobed 1 ps before the next edge,
 and the levels are the ones the cell must give. The fmin search also requires each output
 to be in its band at the falling CLK edge. fmax is bisected from 1 to 10 GHz in eight steps
@@ -79,6 +86,13 @@ log grid) that fails.
 The flop is run as a divide-by-2 (D from Q_N) for fmax. For fmin its D comes from a source
 that changes 100 ps after each edge, because the divide-by-2 loop made ngspice stop with
 "timestep too small" once a leaking node flipped the flop.
+
+The 4/5 (`bench/rate_kv_div45_1.tcl`) starts in its power-up state 000, set by `.ic` lines on
+its flops' storage nodes, and runs 22 edges. MC changes half a clock period before each
+deciding edge (the edge at which MC's level sets a cycle of 5 or 4), by the pattern 1, 1, 0,
+0, so the cycles run 5, 5, 4, 4 and every transition of the cycle occurs, and MC's setup is
+exercised at the rate under test. The level Q must show after each edge is computed from
+the cell's state machine, read from its X lines; edges 3 to 22 are judged.
 
 A second bench, `period_CELL` (`bench/period.tcl`), reads the cell's `min_period` from the
 committed Liberty of the corner it runs at and clocks the cell at exactly that period with

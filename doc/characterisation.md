@@ -33,7 +33,7 @@ first, and a job that needs a delay job's tables waits for it.
 | `inputs_PIN` (a toggle: `inputs`) | 7 slews, thirteen input events each (a toggle: eight CLK edges) | pin capacitance of CLK and the data input, energy of input edges that move no output |
 | `leakage` | one instance for each state of CLK, the data inputs and Q | leakage of each state |
 | `fmax`, `fmin` | the rate bench's searches at this corner | `min_period`, and the lowest rate for the header |
-| `slew_limit` | the rate bench's fixture with slow CLK edges | the CLK slew at which the cell stops working |
+| `slew_limit` | the rate bench's fixture with slow CLK edges, the step at most a twentieth of the ramp | the CLK slew at which the cell stops working |
 
 Where a flop has more than one data input, its delay and slew tables are the slowest of
 its delay jobs at each entry, because signoff wants the slowest side state, and its energy
@@ -60,13 +60,44 @@ rail at the end of every trial; otherwise the job fails.
 | leakage | A transient sets each state, and the DC operating point from its last node voltages gives the supply's power. A floating dynamic node settles there where its leakage balances. Where the operating point loses an output level, the figure is the power of the state the cell settles into with the same inputs, and the header names those states. `cell_leakage_power` is the mean over the states. |
 | internal energy | Energy from VDD over the edge's spacing, less leakage over that time, less half of CV2 for each switching output's load. An edge that moves both outputs has its energy split in half between Q's and Q_N's tables. Input pins carry the energy of edges that move no output. A toggle's rising CLK edge always moves the outputs, so CLK's rise_power there is a table of zeros. |
 | `min_period` | 1/fmax of the rate bench's fmax search at this corner, on the extracted netlist, rounded up at the printed precision (0.1 ps). The bench `period_CELL` clocks the cell at exactly this period at both corners. |
-| `max_transition` | The tables' last slew, 640 ps, on CLK and D. The header gives the CLK slew at which the divide-by-2 stops working (bisected on a log scale up to 16 times the last slew), so that the stated limit can be compared with it. |
+| `max_transition` | On CLK, the tables' last slew, 640 ps, or where the cell already stops below it, the highest CLK slew at which the rate bench's fixture still worked (bisected on a log scale down to 320 ps, which must pass). On the data inputs, the tables' last slew. The header gives the CLK slew at which each cell stops working (bisected up to 16 times the last slew, or down as above), so that the stated limit can be compared with it. |
 | fmin | The rate bench's fmin search at this corner. Liberty has no attribute for it, so it is written in the header's comment. |
 
 The largest time step follows the output's own edge, a fifth of about 25 ps plus 3 ps a fF
 of load, within 1 and 10 ps. With it tied to the input slew, as first planned, the light-load
 slews came out 7% to 9% long against a 1 ps run. Bisection trials compare a delay with a
 reference run at the same step, so they take 10 ps and a shorter spacing.
+
+## The 4/5 and other composite cells
+
+`kv_div45_1` holds only X lines of flops. `lib/kavel/compose.tcl` reads its state machine
+from those lines and the flops' own functions: one state node a flop, the next state of
+each node over MC and the nodes, and the output as one node or its complement (Q is !IQ1).
+Liberty states it as a `statetable` with a row for each level of MC and each of the eight
+states at a rising CLK, generated from the same machine. Every deck starts from a state
+set by `.ic` lines on the flops' storage nets (`x1_s`, `x2_s`, `x3_s` of the extracted
+netlist; each holds the complement of its flop's state), so no deck walks the divider
+there through clock cycles. The states used are the first, in the order reached from the
+power-up state 000, that show what each job needs.
+
+| job | start state and stimulus | gives |
+|---|---|---|
+| `delay_MC0`, `delay_MC1` | 010, MC tied low or high, three CLK edges; the first stores IQ1 = 1 (Q falls), the third IQ1 = 0 (Q rises) | the delay and slew tables of Q, the slower of the two jobs at each entry |
+| `setup_rise_MC` and the other three | 010 for MC rising, 110 for MC falling: MC stands at the other level through the first edge, and at the second it decides IQ3 | setup and hold of MC, judged on flop 3's Q (`q3`) with the push-out rule, and every flop's Q at its level at the end |
+| `width_high`, `width_low` | 000 (Q falls at the judged edge) and 110 (Q rises), MC tied low, one deck with the `.ic` levels as parameters | `min_pulse_width` of CLK; a trial passes only when all three flops end in the right state |
+| `inputs_MC` | 000; MC moves only while CLK is low | capacitance of CLK and MC, energy of MC's edges and of CLK's fall |
+| `leakage` | each of the six states reachable from 000, with CLK low (set by `.ic`) and CLK high (stored by an edge), and MC at both levels: 24 states, each with its own operating point | `leakage_power` with `when` over CLK, MC and IQ1 to IQ3 |
+
+MC's effect does not show on Q at the edge that takes it, so its setup and hold are judged
+on the internal node it decides. signoff cannot judge them on Q either, and says so in its
+`arcs` notes. The rate bench exercises MC's setup at half a clock period in its fixed
+pattern (section on the rate bench in the README).
+
+Its slew limit needed a finer step than the rate bench's own. With a step of a fiftieth of
+the period the 4/5 failed at a 1 ns CLK slew at the typical corner, and with 50, 20 and
+5 ps steps it worked there; the slew-limit job therefore caps the step at a twentieth of
+the ramp. Where a cell stops below the tables' last slew, the job bisects downward to the
+slew before it, and CLK's `max_transition` is the highest slew that passed.
 
 ## What signoff found
 

@@ -7,5 +7,6 @@ kv_tspc_dff_1_extracted.spice is the flop's netlist as `signoff extract signoff/
 kv_tspc_dff_1` wrote it into build/extracted.
 
 The other files are made up for tests/sizing.test and stand for no cell: a netlist in the
-form Magic's ext2spice writes, a LEF with two macros, and limits files with a row missing or
-garbled.
+form Magic's ext2spice writes, a LEF with two macros, limits files with a row missing or
+garbled, and ngspice's output of the energy and delay deck (ngspice_point*.txt) with every
+figure, with one measurement failed, and with a start on a node the netlist lacks.
