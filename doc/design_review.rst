@@ -485,7 +485,8 @@ runs and from reading the code, not from a review.
        edge has time points inside it. The slew-limit job caps the step at a twentieth of
        the ramp. It also bisects downward when the tables' last slew fails, and CLK's
        ``max_transition`` is then the highest slew that passed; no cell stops below 640 ps
-       now.
+       now. With the PWL clock the flops' fmax at the slow corner moved by about 1% (3.355
+       to 3.320 GHz for ``kv_tspc_dff_1``, 3.179 to 3.144 GHz for ``kv_tspc_dffand2_1``).
      - ``tests/rate.test`` (rate-clock-1, the PWL against the PULSE by hand);
        ``tests/char.test`` (char-slew-limit-1 to -4, char-liberty-clock-limit-1); the
        step at 1.7607 MHz passes on the extracted 4/5; the header notes of both Liberty files.

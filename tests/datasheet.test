@@ -777,6 +777,27 @@ namespace eval ::kavel::test::datasheet {
         picture $kit_gds kv_no_such_cell [file join $tmp pictures nocell.png]
     } -match glob -result {1 {*no cell kv_no_such_cell*}}
 
+    # A fast-hot fmin search that ngspice stopped is stated as not found; anything else fails.
+    proc stopped_case {name text} {
+        variable tmp
+        set out [file join $tmp $name.txt]
+        set f [open $out w]
+        puts -nonewline $f $text
+        close $f
+        catch {::kavel::datasheet::stopped_fmin "datasheet: the rate bench failed at the fast corner: child process exited abnormally (output in $out)"} result
+        return $result
+    }
+    test datasheet-stopped-1 {a search step that ngspice stopped before any level is stated as not found} -body {
+        stopped_case stopped "rate: ngspice stopped at 1.676e-05 s in /x/fast_hot/rate/fmin_01, before any level was wrong\n"
+    } -result {not found: ngspice stopped with "timestep too small" at 16.8 us in the search's step fmin_01, before any level was judged}
+    test datasheet-stopped-2 {any other failure of the bench stays an error} -body {
+        stopped_case other "rate: ngspice failed in /x: Error on line 8\n"
+    } -match glob -result {datasheet: the rate bench failed at the fast corner*}
+    test datasheet-stopped-3 {a message that names no output file stays an error} -body {
+        catch {::kavel::datasheet::stopped_fmin "datasheet: no extracted netlist x.spice"} result
+        set result
+    } -result {datasheet: no extracted netlist x.spice}
+
     cleanupTests
     file delete -force $tmp
 }

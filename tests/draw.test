@@ -202,10 +202,10 @@ namespace eval ::kavel::test::draw {
     } {draw_cell.tcl: kavel::draw: X2 D2 has no Metal1 shape that holds a Via1}
     test draw-37 {a Q_N pin of X1 above the clock track leaves net Q no Metal2 track} {
         divider {kv_tspc_dff_1 {{RECT 5.200 0.530 5.460 3.130 ;} {RECT 5.200 3.000 5.460 3.380 ;}}}
-    } {draw_cell.tcl: kavel::draw: no Metal2 track for net Q keeps M2.b from the wiring laid before it and from the next cell}
+    } {draw_cell.tcl: kavel::draw: no Metal2 track for net Q keeps M2.b from the wiring laid before it and from the next cell, in any order of the nets}
     test draw-38 {a D pin at the cell's side leaves net q2 no Metal2 track inside half M2.b} {
         divider {kv_tspc_dff_1 {{RECT 0.150 1.560 0.600 1.955 ;} {RECT 0.000 1.560 0.450 1.955 ;}}}
-    } {draw_cell.tcl: kavel::draw: no Metal2 track for net q2 keeps M2.b from the wiring laid before it and from the next cell}
+    } {draw_cell.tcl: kavel::draw: no Metal2 track for net q2 keeps M2.b from the wiring laid before it and from the next cell, in any order of the nets}
     test draw-39 {a flop that is not drawn yet is refused, its Magic view or its LEF} -body {
         list [divider {} mag/kv_tspc_dffand2_1.mag] [divider {} views/lef/kv_tspc_dffand2_1.lef]
     } -match glob -result {{draw_cell.tcl: kavel::draw: no Magic view */mag/kv_tspc_dffand2_1.mag} {draw_cell.tcl: kavel::draw: no LEF */views/lef/kv_tspc_dffand2_1.lef}}
@@ -234,6 +234,25 @@ namespace eval ::kavel::test::draw {
         list [::kavel::draw::largest {{0 0 1 1} {0 0 2 0.6}}] \
             [::kavel::draw::largest {{0 0 2 0.6} {0 0 1 1}}] [::kavel::draw::largest {}]
     } -result {{0 0 2 0.6} {0 0 2 0.6} {}}
+    # Net a reaches every track with no jog and takes the lowest, where net b's pins can
+    # only be reached; in the other order both are wired.
+    test draw-44 {nets that one order cannot wire are wired in another} -body {
+        package require kavel::draw
+        set a [list a 0 {{{1.0 1.0 0.5 3.0 x}} {{5.0 5.0 0.5 3.0 x}}}]
+        set b [list b 0 {{{2.0 2.0 0.5 0.6 x}} {{4.0 4.0 0.5 0.6 x}}}]
+        set outline {0.105 0.105 10 3.675}
+        list [lindex [::kavel::draw::lay_tracks [list $a $b] $outline] 2] \
+            [lindex [::kavel::draw::lay_tracks [list $b $a] $outline] 0]
+    } -result {b {b 0.500 a 0.910}}
+    test draw-45 {the orders keep the pads in front and start with the given order} -body {
+        package require kavel::draw
+        set all [::kavel::draw::orders {p x y z} 1]
+        list [llength $all] [lindex $all 0] [lsort -unique [lmap order $all {lindex $order 0}]]
+    } -result {6 {p x y z} p}
+    test draw-46 {more than seven nets to order is refused} -body {
+        package require kavel::draw
+        ::kavel::draw::orders {a b c d e f g h} 0
+    } -returnCodes error -result {kavel::draw: 8 nets to order; at most 7 are tried in every order}
 
     file delete -force $tmp
 }

@@ -410,6 +410,14 @@ namespace eval ::kavel::test::sizing {
         }
     } -result "<!-- begin table a -->\nold a\n<!-- end table a -->\n<!-- begin table b -->\nnew b\n<!-- end table b -->\n"
 
+    # TABLE CELLS
+    test sizing-cell-1 {a failed run names its step, not its folder} -body {
+        ::sizing::cell_text {fmin_fasthot {run failed: rate: ngspice stopped at 1.676e-05 s in /w/build/study/x/rate_fasthot/fmin_01, before any level was wrong}} fmin_fasthot
+    } -result {run failed: rate: ngspice stopped at 1.676e-05 s in step fmin_01, before any level was wrong}
+    test sizing-cell-2 {a figure is formatted, a failed alternative is a dash} -body {
+        list [::sizing::cell_text {fmax_slow 3.2142} fmax_slow] [::sizing::cell_text {failed x fmax_slow 3.2} fmax_slow]
+    } -result {3.21 -}
+
     file delete -force $tmp
     cleanupTests
 }

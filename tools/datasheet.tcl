@@ -636,6 +636,23 @@ namespace eval ::kavel::datasheet {
         return [number [lindex $found 0] "$file fmin_mhz"]
     }
 
+    # The text of a fast-hot fmin search that ngspice stopped: only a search step that
+    # stopped before any level was judged is stated so ("not found"); any other failure of
+    # the bench is an error.
+    proc stopped_fmin {message} {
+        if {![regexp {\(output in (\S+)\)$} $message -> out] || ![file readable $out]} {
+            error $message
+        }
+        set f [open $out r]
+        set text [read $f]
+        close $f
+        if {![regexp {rate: ngspice stopped at (\S+) s in \S+/(fmin_\d+), before any level was wrong} $text -> at step]} {
+            error $message
+        }
+        return "not found: ngspice stopped with \"timestep too small\" at [format %.3g [expr {$at * 1e6}]] us\
+                in the search's step $step, before any level was judged"
+    }
+
     # Runs the rate bench's fmin search at the fast corner, hot, on the extracted netlist;
     # returns the file that holds its output.
     proc measure_fmin {cell netlist dir} {
@@ -1430,8 +1447,8 @@ namespace eval ::kavel::datasheet {
                 set counts [lsort -integer [list [llength [dict get $modes 1 cycle]] \
                                                 [llength [dict get $modes 0 cycle]]]]
                 set kit_text "The kit has no divide-by-[join $counts /] cell, so no kit columns stand\
-                    beside it, and a comparison with a divider of the kit's flops and gates is a\
-                    separate study that has not been measured yet. The setup and hold of\
+                    beside it. The same divider of the kit's flops and gates is compared with it\
+                    in the sizing study (*kavel: sizing*). The setup and hold of\
                     [dict get $parts mode] are those of [listed [dict get $parts mode_pins]].\
                     [dict get $parts mode] does not show on $q at the edge that takes it, so the\
                     characterisation judges them on the state of that flop."
@@ -1579,7 +1596,7 @@ namespace eval ::kavel::datasheet {
             [row [list fmin "$signoff_corner, extracted" $fmin_text $run]] \
             [row [list "fmin, beyond the specification" \
                       "process $process, $vdd V, $temp C, extracted" \
-                      "[dict get $fast fast] MHz" $fast_run]]
+                      [dict get $fast fast] $fast_run]]
         return [join $lines \n]\n
     }
 
@@ -1673,12 +1690,15 @@ namespace eval ::kavel::datasheet {
             fmin [signoff_value $values ${cell_name}_fmin $signoff_corner]]
         if {[dict get $options -fast-fmin] ne ""} {
             set file [dict get $options -fast-fmin]
-            dict set fast fast [read_fmin $file]
+            dict set fast fast "[read_fmin $file] MHz"
             set fast_run "rate bench output in [relative $file]"
         } else {
-            set file [measure_fmin $cell_name [dict get $options -netlist] [dict get $options -dir]]
-            dict set fast fast [read_fmin $file]
             set fast_run [commit_text]
+            if {[catch {measure_fmin $cell_name [dict get $options -netlist] [dict get $options -dir]} file]} {
+                dict set fast fast [stopped_fmin $file]
+            } else {
+                dict set fast fast "[read_fmin $file] MHz"
+            }
         }
 
         set text [page $cell_name $parts $lef $figures $kit $run $fast $fast_run $cell_name.png]

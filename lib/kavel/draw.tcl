@@ -520,7 +520,7 @@ namespace eval ::kavel::draw {
     # (the rails join those), and a Via1 with its Metal2 on the one pin of each port that has
     # no wire, so that a router can reach that pin past the wires. Each net runs on one track
     # along the row. Those ports come first, then the nets in the order of the lowest track
-    # that reaches all their pins with no jog. Each takes the track with the shortest jogs
+    # that reaches all their pins with no jog, or in the first other order that wires them all. Each takes the track with the shortest jogs
     # (the lowest of equals) that keeps M2.b from all laid before it and stays half M2.b
     # inside the outline, for the cells beside and above. Returns the tracks, net -> y.
     proc wire_nets {row} {
@@ -570,21 +570,69 @@ namespace eval ::kavel::draw {
         set margin [expr {[r metal2_space] / 2.0}]
         set outline [list $margin $margin [expr {[dict get $row width] - $margin}] \
                          [expr {[::kavel::tech::get site_height] - $margin}]]
+        # Where that order leaves a net with no track, the other orders are tried in turn,
+        # the pads first in each; the first that wires every net is drawn.
+        set first [concat $pads [lsort -real -index 1 $order]]
+        set missed ""
+        foreach items [orders $first [llength $pads]] {
+            lassign [lay_tracks $items $outline] tracks wirings net
+            if {$net eq ""} {
+                foreach wiring $wirings {
+                    paint_wiring {*}$wiring
+                }
+                return $tracks
+            }
+            if {$missed eq ""} {
+                set missed $net
+            }
+        }
+        error "kavel::draw: no Metal2 track for net $missed keeps M2.b from the wiring laid before it and from the next cell, in any order of the nets"
+    }
+
+    # Tracks for items in their order: {tracks wirings ""}, or {{} {} net} for the first net
+    # left with no track. wirings are {vias metal2} of each net, to paint.
+    proc lay_tracks {items outline} {
         set laid {}
         set tracks {}
-        foreach item [concat $pads [lsort -real -index 1 $order]] {
+        set wirings {}
+        foreach item $items {
             lassign $item net - spots
             set best [track $spots $laid $outline]
             if {![llength $best]} {
-                error "kavel::draw: no Metal2 track for net $net keeps M2.b from the wiring laid before it and from the next cell"
+                return [list {} {} $net]
             }
             lassign $best y wiring
             lassign $wiring - vias metal2
             dict set tracks $net $y
             lappend laid {*}$metal2
-            paint_wiring $vias $metal2
+            lappend wirings [list $vias $metal2]
         }
-        return $tracks
+        return [list $tracks $wirings ""]
+    }
+
+    # Every order of items that keeps the first count of them (the pads) in front, the given
+    # order first; at most 5040 orders of the rest.
+    proc orders {items count} {
+        set head [lrange $items 0 [expr {$count - 1}]]
+        set rest [lrange $items $count end]
+        if {[llength $rest] > 7} {
+            error "kavel::draw: [llength $rest] nets to order; at most 7 are tried in every order"
+        }
+        return [lmap tail [permutations $rest] {concat $head $tail}]
+    }
+
+    proc permutations {items} {
+        if {[llength $items] <= 1} {
+            return [list $items]
+        }
+        set all {}
+        for {set i 0} {$i < [llength $items]} {incr i} {
+            set rest [lreplace $items $i $i]
+            foreach tail [permutations $rest] {
+                lappend all [concat [list [lindex $items $i]] $tail]
+            }
+        }
+        return $all
     }
 
     # The track of a net on the grid inside the outline, with the shortest jogs (the lowest

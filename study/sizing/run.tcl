@@ -738,7 +738,8 @@ proc ::sizing::cell_text {result key {scale 1} {format %.3g}} {
     if {[string is double -strict $value]} {
         return [format $format [expr {$value * $scale}]]
     }
-    return $value
+    # a run folder is named by its step alone
+    return [regsub -all { in /\S*/([^/\s,]+)} $value { in step \1}]
 }
 
 proc ::sizing::gap_text {result corner} {

@@ -19,14 +19,15 @@ substrate ties under the rails, as the kit's cells do; the row figures are fixed
 
 | cell | what it is | state |
 |---|---|---|
-| `kv_tspc_dff_1` | TSPC D flip-flop, positive edge, Q and Q_N, 12 sites, sized as *kavel: sizing* states | through every check of its own: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and its spec rows (fmax 3.355 GHz and fmin 0.221 MHz at the slow corner, hot, extracted; right at its `min_period` at both corners) |
-| `kv_tspc_dffand2_1` | TSPC flop whose first stage takes D1 AND D2 (the 4/5 paper's merged-AND flip-flop), Q and Q_N, 13 sites | through every check of its own (fmax 3.179 GHz, fmin 0.192 MHz; right at its `min_period`); the planted D1/CLK swap is caught by `logic` |
+| `kv_tspc_dff_1` | TSPC D flip-flop, positive edge, Q and Q_N, 12 sites, sized as *kavel: sizing* states | through every check of its own: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and its spec rows (fmax 3.320 GHz and fmin 0.221 MHz at the slow corner, hot, extracted; right at its `min_period` at both corners) |
+| `kv_tspc_dffand2_1` | TSPC flop whose first stage takes D1 AND D2 (the 4/5 paper's merged-AND flip-flop), Q and Q_N, 13 sites | through every check of its own (fmax 3.144 GHz, fmin 0.192 MHz; right at its `min_period`); the planted D1/CLK swap is caught by `logic` |
 | `kv_tspc_div2_1` | TSPC toggle cell (divide-by-2) with Q and Q_N, no reset (its storage node starts high), 11 sites | through every check of its own (fmax 3.636 GHz, under the 5 GHz stretch aim; fmin at the search's floor, 0.1 MHz; right at its `min_period`) |
+| `kv_div45_1` | synchronous divide-by-4/5: one `kv_tspc_dff_1` and two `kv_tspc_dffand2_1` placed as subcells and wired on Metal2, MC=1 divides by 5, no reset (it enters its cycle from any state), 38 sites | through every check of its own (fmax 3.214 GHz with MC toggling, over the 2 GHz row and under the 4 GHz stretch aim; 5.042 GHz at the typical corner, under the 6 GHz stretch aim; fmin 0.206 MHz; right at its `min_period`); `make sim-div45` divides by 5 and 4 in Icarus, and the planted MC inversion prints "wrong ratio" |
 
 Each cell has a one-page datasheet in `doc/datasheets/`.
 
-These results come from the signoff run inside run I of *kavel: CI budget* (commit 7530112),
-which ended SIGNOFF OPEN. Every other cell of the library and the block are not built yet;
+These results come from the signoff run inside run M of *kavel: CI budget*, which ended
+SIGNOFF OPEN. Every other cell of the library and the block are not built yet;
 each of their checks stands on `signoff/pending` with its reason.
 
 ## Tools
@@ -112,13 +113,14 @@ Nothing but `make views` writes into a committed folder; everything else writes 
 ## Layout of the repository
 
     cells/        one Tcl source a cell
-    lib/kavel/    Tcl package kavel: kit lookup, cell loader, Magic drawing helpers, rate
-                  bench procedures, Liberty reader
+    lib/kavel/    Tcl package kavel: kit lookup, cell loader, the composite's state machine,
+                  Magic drawing helpers, rate bench procedures, Liberty reader
     lib/char/     Tcl package kavel::char: the characteriser
     tech/         row figures (kavel.tcl) and the script that reads them from the kit
     tools/        Magic entry script, SPICE writer, kit check, characteriser driver, Verilog
                   and datasheet writers, KLayout picture script, fault patch writer
     bench/        rate and period benches: the commands and one fixture a cell
+    tb/           the Icarus bench of the 4/5's model (`make sim-div45`)
     lef/ liberty/ verilog/
                   committed views, written through `make views`
     signoff/      kavel.toml, the locked kavel.limits.toml, and pending

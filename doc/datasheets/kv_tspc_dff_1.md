@@ -47,13 +47,13 @@ Every figure is one entry of a Liberty table, read without interpolation. Each L
 | hold, D falling (ps) | -34.774 | -53.128 | -31.7875 | -46.4586 |
 | minimum pulse width, CLK high (ps) | 60.517 | 103.84 |  |  |
 | minimum pulse width, CLK low (ps) | 60.517 | 89.742 |  |  |
-| min_period of CLK (ps) | 191.7 | 298.1 |  |  |
-| rate 1/min_period (GHz) | 5.216 | 3.355 |  |  |
+| min_period of CLK (ps) | 191.7 | 301.3 |  |  |
+| rate 1/min_period (GHz) | 5.216 | 3.319 |  |  |
 | CLK capacitance (fF) | 5.0465 (rise 4.9545, fall 5.1385) | 4.8362 (rise 4.7483, fall 4.9241) | 2.79631 | 2.6139 |
 | D capacitance (fF) | 1.9301 (rise 2.0197, fall 1.8406) | 1.8484 (rise 1.9419, fall 1.755) | 1.54954 | 1.46328 |
 | leakage, cell_leakage_power (pW) | 104340 | 2159.1 |  |  |
 | leakage over the states (pW) | 220.33 to 207790 over 8 states | 1217.3 to 3155.3 over 8 states |  |  |
-| internal energy per clock cycle (fJ) | 13.47 | 11.12 |  |  |
+| internal energy per clock cycle (fJ) | 13.65 | 11.12 |  |  |
 
 | entry | typical, `liberty/kavel_typ_1p20V_25C.lib` | slow, `liberty/kavel_slow_1p08V_125C.lib` | kit's sg13g2_dfrbp_1, typical, `sg13g2_stdcell_typ_1p20V_25C.lib` | kit's sg13g2_dfrbp_1, slow, `sg13g2_stdcell_slow_1p08V_125C.lib` |
 |---|---|---|---|---|
@@ -71,6 +71,6 @@ fmax and fmin are the rate bench's limits on the extracted netlist at the slow c
 
 | figure | corner | value | run |
 |---|---|---|---|
-| fmax | slow_1p08V_125C, extracted | 3.355 GHz | signoff run inside CI run H on commit 9eba065 |
-| fmin | slow_1p08V_125C, extracted | 0.221 MHz | signoff run inside CI run H on commit 9eba065 |
-| fmin, beyond the specification | process ff, 1.32 V, 125 C, extracted | 8.06 MHz | make datasheets on commit 3f942a4 with uncommitted changes |
+| fmax | slow_1p08V_125C, extracted | 3.32 GHz | signoff run signoff/kavel.toml on commit 53f4631 |
+| fmin | slow_1p08V_125C, extracted | 0.221 MHz | signoff run signoff/kavel.toml on commit 53f4631 |
+| fmin, beyond the specification | process ff, 1.32 V, 125 C, extracted | 8.06 MHz | make datasheets on commit 53f4631 with uncommitted changes |

@@ -54,14 +54,14 @@ Every figure of the cell is one entry of a Liberty table, read without interpola
 | hold, D2 falling (ps) | -47.013 | -71.872 |  |  |
 | minimum pulse width, CLK high (ps) | 70.052 | 104.97 |  |  |
 | minimum pulse width, CLK low (ps) | 60.872 | 90.644 |  |  |
-| min_period of CLK (ps) | 201.2 | 314.6 |  |  |
-| rate 1/min_period (GHz) | 4.97 | 3.179 |  |  |
+| min_period of CLK (ps) | 202.6 | 318.1 |  |  |
+| rate 1/min_period (GHz) | 4.936 | 3.144 |  |  |
 | CLK capacitance (fF) | 5.0874 (rise 4.9964, fall 5.1785) | 4.8797 (rise 4.7827, fall 4.9768) | 2.79631 | 2.6139 |
 | D1 capacitance (fF) | 2.7204 (rise 2.8501, fall 2.5908) | 2.6319 (rise 2.7666, fall 2.4972) | 2.54256 | 2.38471 |
 | D2 capacitance (fF) | 2.3495 (rise 2.4322, fall 2.2668) | 2.2558 (rise 2.3352, fall 2.1764) | 2.53612 | 2.3652 |
 | leakage, cell_leakage_power (pW) | 104180 | 2143.8 |  |  |
 | leakage over the states (pW) | 223.62 to 207810 over 16 states | 1169 to 3518.4 over 16 states |  |  |
-| internal energy per clock cycle (fJ) | 13.56 | 11.2 |  |  |
+| internal energy per clock cycle (fJ) | 13.74 | 11.21 |  |  |
 
 | entry | typical, `liberty/kavel_typ_1p20V_25C.lib` | slow, `liberty/kavel_slow_1p08V_125C.lib` | kit's sg13g2_and2_1 and sg13g2_dfrbp_1, typical, `sg13g2_stdcell_typ_1p20V_25C.lib` | kit's sg13g2_and2_1 and sg13g2_dfrbp_1, slow, `sg13g2_stdcell_slow_1p08V_125C.lib` |
 |---|---|---|---|---|
@@ -81,6 +81,6 @@ fmax and fmin are the rate bench's limits on the extracted netlist at the slow c
 
 | figure | corner | value | run |
 |---|---|---|---|
-| fmax | slow_1p08V_125C, extracted | 3.179 GHz | signoff run inside CI run H on commit 9eba065 |
-| fmin | slow_1p08V_125C, extracted | 0.192 MHz | signoff run inside CI run H on commit 9eba065 |
-| fmin, beyond the specification | process ff, 1.32 V, 125 C, extracted | 7.5 MHz | make datasheets on commit 3f942a4 with uncommitted changes |
+| fmax | slow_1p08V_125C, extracted | 3.144 GHz | signoff run signoff/kavel.toml on commit 53f4631 |
+| fmin | slow_1p08V_125C, extracted | 0.192 MHz | signoff run signoff/kavel.toml on commit 53f4631 |
+| fmin, beyond the specification | process ff, 1.32 V, 125 C, extracted | 7.5 MHz | make datasheets on commit 53f4631 with uncommitted changes |

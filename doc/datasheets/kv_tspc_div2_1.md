@@ -48,7 +48,7 @@ Every figure is one entry of a Liberty table, read without interpolation. Each L
 | CLK capacitance (fF) | 5.3845 (rise 5.4994, fall 5.2697) | 5.1825 (rise 5.28, fall 5.085) | 2.79631 | 2.6139 |
 | leakage, cell_leakage_power (pW) | 4044800 | 1642300 |  |  |
 | leakage over the states (pW) | 138890 to 7950800 over 4 states | 2171.7 to 3282500 over 4 states |  |  |
-| internal energy per clock cycle (fJ) | 9.971 | 11.03 |  |  |
+| internal energy per clock cycle (fJ) | 16.81 | 13.9 |  |  |
 
 | entry | typical, `liberty/kavel_typ_1p20V_25C.lib` | slow, `liberty/kavel_slow_1p08V_125C.lib` | kit's sg13g2_dfrbp_1, typical, `sg13g2_stdcell_typ_1p20V_25C.lib` | kit's sg13g2_dfrbp_1, slow, `sg13g2_stdcell_slow_1p08V_125C.lib` |
 |---|---|---|---|---|
@@ -65,6 +65,6 @@ fmax and fmin are the rate bench's limits on the extracted netlist at the slow c
 
 | figure | corner | value | run |
 |---|---|---|---|
-| fmax | slow_1p08V_125C, extracted | 3.636 GHz | signoff run inside CI run H on commit 9eba065 |
-| fmin | slow_1p08V_125C, extracted | 0.1 MHz (the search's floor: right there) | signoff run inside CI run H on commit 9eba065 |
-| fmin, beyond the specification | process ff, 1.32 V, 125 C, extracted | 1.78 MHz | make datasheets on commit 3f942a4 with uncommitted changes |
+| fmax | slow_1p08V_125C, extracted | 3.636 GHz | signoff run signoff/kavel.toml on commit 53f4631 |
+| fmin | slow_1p08V_125C, extracted | 0.1 MHz (the search's floor: right there) | signoff run signoff/kavel.toml on commit 53f4631 |
+| fmin, beyond the specification | process ff, 1.32 V, 125 C, extracted | 1.78 MHz | make datasheets on commit 53f4631 with uncommitted changes |
