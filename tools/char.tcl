@@ -103,7 +103,7 @@ namespace eval ::kavel::char::main {
                       [job slew_limit] [job inputs_$pin inputs $pin] [job leakage mode_leakage]]
         foreach kind {setup hold} {
             foreach edge {rise fall} {
-                lappend jobs [job ${kind}_${edge}_$pin mode_constraint [list $kind $edge $pin] delay_${pin}0]
+                lappend jobs [job ${kind}_${edge}_$pin constraint [list $kind $edge $pin] delay_${pin}0]
             }
         }
         foreach kind {high low} {

@@ -55,28 +55,8 @@ namespace eval ::kavel::char {
         }
         set clock [dict get $function clocked_on]
         set next [string trim [dict get $function next_state]]
-        set data {}
         set outputs {}
-        set nets {}
-        set ports {}
-        foreach port [dict get $cell ports] {
-            lassign $port pin direction use
-            lappend ports $pin
-            switch -- $use {
-                power  { dict set nets $pin vdd }
-                ground { dict set nets $pin 0 }
-                default {
-                    if {$pin eq $clock} {
-                        dict set nets $pin clk
-                    } elseif {$direction eq "input"} {
-                        lappend data $pin
-                        dict set nets $pin d
-                    } else {
-                        dict set nets $pin [string tolower $pin]
-                    }
-                }
-            }
-        }
+        lassign [port_nets $cell $clock] ports nets data
         dict for {pin state} [dict get $function outputs] {
             if {$state ni {IQ IQN}} {
                 error "char: output $pin states '$state', not IQ or IQN"
@@ -100,6 +80,33 @@ namespace eval ::kavel::char {
             dict set roles sides $pin [sides $roles $pin]
         }
         return $roles
+    }
+
+    # The ports in order, the net the decks give each (supplies vdd and 0, the clock clk,
+    # data inputs d, outputs their own names in lower case) and the data inputs.
+    proc port_nets {cell clock} {
+        set ports {}
+        set nets {}
+        set data {}
+        foreach port [dict get $cell ports] {
+            lassign $port pin direction use
+            lappend ports $pin
+            switch -- $use {
+                power  { dict set nets $pin vdd }
+                ground { dict set nets $pin 0 }
+                default {
+                    if {$pin eq $clock} {
+                        dict set nets $pin clk
+                    } elseif {$direction eq "input"} {
+                        lappend data $pin
+                        dict set nets $pin d
+                    } else {
+                        dict set nets $pin [string tolower $pin]
+                    }
+                }
+            }
+        }
+        return [list $ports $nets $data]
     }
 
     # The next state for levels of the data inputs (a dict pin -> 0 or 1).

@@ -289,19 +289,27 @@ namespace eval ::kavel::char {
     }
 
     # Setup (D moves tau before CLK) and hold (D moves tau after CLK) of one D edge, on
-    # the grid of D slew (rows) by CLK slew (columns).
+    # the grid of D slew (rows) by CLK slew (columns). A flop's watched output is its own; a
+    # statetable cell's setting is its constraint_case.
     proc job_constraint {job} {
         variable constraint_slews
         variable loads
         variable bisection_base
         variable bisection_step
         lassign [dict get $job arc] kind edge moved
-        set roles [moving [dict get $job roles] $moved]
-        set vdd [dict get $job vdd]
         # the bit that CLK stores at the judged edge
         set bit [expr {$kind eq "setup" ? $edge eq "rise" : $edge eq "fall"}]
-        lassign [dict get $roles outputs] pin state
-        set level [shows $state $bit]
+        if {[dict exists $job roles machine]} {
+            set case [constraint_case [dict get $job roles] $bit]
+            set roles [dict get $case roles]
+        } else {
+            set roles [moving [dict get $job roles] $moved]
+            lassign [dict get $roles outputs] pin state
+            set level [shows $state $bit]
+            set case [dict create watch [list $pin $level] bracket [list $pin $level] \
+                          judge ::kavel::char::judge_trial saved [saved $roles] extra [dict create bit $bit] \
+                          result {}]
+        }
         set stored [expr {$bit ? "vdd" : "0"}]
         set other [expr {$bit ? "0" : "vdd"}]
         if {$kind eq "setup"} {
@@ -312,20 +320,19 @@ namespace eval ::kavel::char {
         }
         set stimulus [dict create clk [pwl {0 0 0.5*P 0 0.5*P+rc vdd P vdd P+rc 0 1.5*P 0 1.5*P+rc vdd}] d $d]
         set circuit [circuit $roles $stimulus]
-        set saved [saved $roles]
         set points {}
         foreach data_slew $constraint_slews {
             foreach clock_slew $constraint_slews {
                 set rc [ramp $clock_slew]
                 set rd [ramp $data_slew]
                 set period [spacing [expr {max($rc, $rd)}] 0 $bisection_base]
-                set delay [table_delay $job $pin $level $clock_slew]
-                lappend points [dict create rc $rc rd $rd P $period \
+                set delay [table_delay $job {*}[dict get $case bracket] $clock_slew]
+                lappend points [dict merge [dict create rc $rc rd $rd P $period \
                     tmax $bisection_step \
                     reference [expr {$period / 4.0}] low [expr {-$delay}] high [expr {2 * $delay}] \
                     widen [expr {2 * $delay}] floor "" at [expr {1.5 * $period}] \
-                    watch [list $pin $level] bit $bit \
-                    where "D slew [fmt $data_slew] s, CLK slew [fmt $clock_slew] s"]
+                    watch [dict get $case watch] \
+                    where "$moved slew [fmt $data_slew] s, CLK slew [fmt $clock_slew] s"] [dict get $case extra]]
             }
         }
         set make [list apply {{circuit saved load point tau} {
@@ -333,10 +340,10 @@ namespace eval ::kavel::char {
                 params [dict create rc [dict get $point rc] rd [dict get $point rd] \
                             P [dict get $point P] tau $tau cl $load] \
                 tstop [expr {2 * [dict get $point P]}] tmax [dict get $point tmax]
-        }} $circuit $saved [lindex $loads 0]]
+        }} $circuit [dict get $case saved] [lindex $loads 0]]
         set values [bisect $job "${kind}_${edge}_$moved" $points $make \
-                        [list ::kavel::char::judge_trial $job]]
-        return [dict create values $values]
+                        [list [dict get $case judge] $job]]
+        return [dict merge [dict create values $values] [dict get $case result]]
     }
 
     # Narrowest CLK pulse, high or low, ending or starting an active edge that stores

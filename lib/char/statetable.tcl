@@ -25,25 +25,7 @@ namespace eval ::kavel::char {
             set bit_node $node
             lappend outputs $pin [expr {$bar eq "" ? "IQ" : "IQN"}]
         }
-        set nets {}
-        set ports {}
-        foreach port [dict get $cell ports] {
-            lassign $port pin direction use
-            lappend ports $pin
-            switch -- $use {
-                power  { dict set nets $pin vdd }
-                ground { dict set nets $pin 0 }
-                default {
-                    if {$pin eq $clock} {
-                        dict set nets $pin clk
-                    } elseif {$direction eq "input"} {
-                        dict set nets $pin d
-                    } else {
-                        dict set nets $pin [string tolower $pin]
-                    }
-                }
-            }
-        }
+        lassign [port_nets $cell $clock] ports nets
         # the net of each flop's Q, where a state node is watched
         set watched {}
         dict for {inst entry} [dict get $machine instances] {
@@ -227,55 +209,18 @@ namespace eval ::kavel::char {
         return [dict create pass $pass delay $delay]
     }
 
-    proc job_mode_constraint {job} {
-        variable constraint_slews
-        variable loads
-        variable bisection_base
-        variable bisection_step
-        lassign [dict get $job arc] kind edge moved
-        set roles [dict get $job roles]
-        set bit [expr {$kind eq "setup" ? $edge eq "rise" : $edge eq "fall"}]
+    # The setting of job_constraint for the mode input storing bit: the start state, the
+    # watched flop's Q, the nets that must end at their levels, and the bracket from Q's
+    # rising delay.
+    proc constraint_case {roles bit} {
         set case [deciding $roles $bit]
         dict set roles start [held $roles [dict get $case state]]
-        set watch [list xdut.[dict get $roles watched [dict get $case node]] [dict get $case level]]
-        set stored [expr {$bit ? "vdd" : "0"}]
-        set other [expr {$bit ? "0" : "vdd"}]
-        if {$kind eq "setup"} {
-            set d [pwl [list 0 $other 1.5*P+rc/2-tau-rd/2 $other 1.5*P+rc/2-tau+rd/2 $stored]]
-        } else {
-            set d [pwl [list 0 $other P+rc $other P+rc+rd $stored \
-                            1.5*P+rc/2+tau-rd/2 $stored 1.5*P+rc/2+tau+rd/2 $other]]
-        }
-        set stimulus [dict create clk [pwl {0 0 0.5*P 0 0.5*P+rc vdd P vdd P+rc 0 1.5*P 0 1.5*P+rc vdd}] d $d]
-        set circuit [circuit $roles $stimulus]
-        set saved [saved_nets $roles]
-        set expect [expected $roles [dict get $case after]]
         lassign [dict get $roles outputs] pin state
-        set points {}
-        foreach data_slew $constraint_slews {
-            foreach clock_slew $constraint_slews {
-                set rc [ramp $clock_slew]
-                set rd [ramp $data_slew]
-                set period [spacing [expr {max($rc, $rd)}] 0 $bisection_base]
-                # the bracket from the shown output's delay at this CLK slew, rising
-                set delay [table_delay $job $pin 1 $clock_slew]
-                lappend points [dict create rc $rc rd $rd P $period \
-                    tmax $bisection_step \
-                    reference [expr {$period / 4.0}] low [expr {-$delay}] high [expr {2 * $delay}] \
-                    widen [expr {2 * $delay}] floor "" at [expr {1.5 * $period}] \
-                    watch $watch expect $expect \
-                    where "$moved slew [fmt $data_slew] s, CLK slew [fmt $clock_slew] s"]
-            }
-        }
-        set make [list apply {{circuit saved load point tau} {
-            dict create circuit $circuit saved $saved \
-                params [dict create rc [dict get $point rc] rd [dict get $point rd] \
-                            P [dict get $point P] tau $tau cl $load] \
-                tstop [expr {2 * [dict get $point P]}] tmax [dict get $point tmax]
-        }} $circuit $saved [lindex $loads 0]]
-        set values [bisect $job "${kind}_${edge}_$moved" $points $make \
-                        [list ::kavel::char::judge_state $job]]
-        return [dict create values $values state [dict get $case state] node [dict get $case node]]
+        return [dict create roles $roles \
+                    watch [list xdut.[dict get $roles watched [dict get $case node]] [dict get $case level]] \
+                    bracket [list $pin 1] judge ::kavel::char::judge_state saved [saved_nets $roles] \
+                    extra [dict create expect [expected $roles [dict get $case after]]] \
+                    result [dict create state [dict get $case state] node [dict get $case node]]]
     }
 
     # PULSE WIDTHS
