@@ -376,12 +376,14 @@ from runs and from reading the code, not from a review.
      - ``make lib`` takes 153 s for one flop at both corners on two cores (304 job-seconds,
        run F), and 539 s for the three drawn cells (1078 job-seconds, run I). Scaled to the
        library, that is about 34 minutes, over the 20-minute aim. The constraint jobs take
-       468 of the 1078 job-seconds, at about 0.15 s a trial.
+       468 of the 1078 job-seconds, at about 0.15 s a trial. With the 4/5 (1529 of 2660
+       job-seconds, run M) the estimate is 40 minutes, and run M as a whole took 41 minutes
+       on two cores, so the library would pass the 60-minute CI budget.
      - serious
      - None yet. The ways to meet it are fewer trials a bisection (trying only the upper
        end before bisecting), a 3 x 2 grid, and setup and hold of one D edge in one run.
        Each must keep the ``arcs`` items passing, and is not tried here.
-     - The seconds of each job in *kavel: CI budget*, runs F and I.
+     - The seconds of each job in *kavel: CI budget*, runs F, I and M.
    * - C4
      - The datasheet's energy per clock cycle added CLK's rise_power to the outputs'
        entries, which already hold the rising edge that changes the state.

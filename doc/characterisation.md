@@ -83,7 +83,7 @@ power-up state 000, that show what each job needs.
 | job | start state and stimulus | gives |
 |---|---|---|
 | `delay_MC0`, `delay_MC1` | 010, MC tied low or high, three CLK edges; the first stores IQ1 = 1 (Q falls), the third IQ1 = 0 (Q rises) | the delay and slew tables of Q, the slower of the two jobs at each entry |
-| `setup_rise_MC` and the other three | 010 for MC rising, 110 for MC falling: MC stands at the other level through the first edge, and at the second it decides IQ3 | setup and hold of MC, judged on flop 3's Q (`q3`) with the push-out rule, and every flop's Q at its level at the end |
+| `setup_rise_MC` and the other three | 110: MC stands at the other level through the first edge (to 100 or 101), and the second is the edge that sets the count, where MC decides IQ3 and Q rises | setup and hold of MC, judged on flop 3's Q (`q3`) with the push-out rule, and every flop's Q at its level at the end |
 | `width_high`, `width_low` | 000 (Q falls at the judged edge) and 110 (Q rises), MC tied low, one deck with the `.ic` levels as parameters | `min_pulse_width` of CLK; a trial passes only when all three flops end in the right state |
 | `inputs_MC` | 000; MC moves only while CLK is low | capacitance of CLK and MC, energy of MC's edges and of CLK's fall |
 | `leakage` | each of the six states reachable from 000, with CLK low (set by `.ic`) and CLK high (stored by an edge), and MC at both levels: 24 states, each with its own operating point | `leakage_power` with `when` over CLK, MC and IQ1 to IQ3 |
@@ -118,6 +118,14 @@ operating point loses kept their transient figures at first, and one came out at
 the typical corner, a mean of capacitive currents rather than leakage; they now take the DC
 figure of the state they settle into. The datasheets show the resulting spread over the
 states at each corner.
+
+In the signoff run inside run M of *kavel: CI budget* (commit 8d1d23b) every `arcs`,
+`liberty` and `logic` item of `kv_div45_1` passed at both corners, and so did those of the
+three flops. signoff notes that it did not simulate the 4/5's setup and hold of MC, nor
+CLK's energy, since no input sequence shows them on Q. Those figures are compared in
+`tests/char.test` (char-sim-div45-1, -2) with the merged-AND flop's D2 setup and hold and
+with the sum of the three flops' CLK fall energies, within 0.75 to 1.35; the first
+characterisation gave ratios of 0.94 to 1.21.
 
 ## Cost
 

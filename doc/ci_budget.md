@@ -36,20 +36,24 @@ in `report.json` (checks run in parallel, so they overlap).
   It ended SIGNOFF OPEN with every failure on the pending list, exited 0, and `lock`
   passed.
 
+- Run M: as run F, on commit 8d1d23b, the first with `kv_div45_1`, 2026-12-20. Another
+  `make lib` ran on the other six cores during part of it. It ended SIGNOFF OPEN with every
+  failure on the pending list and no pending row unused, exited 0, and `lock` passed.
+
 In runs A and B the folder of locked files did not lie beside the clone, so signoff's `lock`
 check printed "not applicable".
 
 ## Parts
 
-| part | run A, 8 cores (s) | run B, 2 cores (s) | run C, 8 cores (s) | run E, 2 cores (s) | run F, 2 cores (s) | run H, 2 cores (s) | run I, 2 cores (s) |
-|---|---|---|---|---|---|---|---|
-| `make test` | 6 (37 tests) | 6 (37 tests) | 5 (37 tests) | 61 (92 tests) | 109 (342 tests) | 141 (427 tests) | 153 (465 tests) |
-| `make cells` | 1 (one cell) | 1 | 2 | 1 | 1 | 3 (three cells) | 3 |
-| `make extract` | | | | | 2 | 6 | 6 |
-| `make lib` (both corners) | | | | | 153 (one cell) | 471 (three cells) | 539 (three cells) |
-| `make verilog` and `git diff` | | | | | 0 | 1 | 1 |
-| `signoff run signoff/kavel.toml` | 23 | 43 | 19 | 65 | 77 | 154 | 156 |
-| whole of `.ci/run` | 30 | 51 | 26 | 128 | 342 | 776 | 858 |
+| part | run A, 8 cores (s) | run B, 2 cores (s) | run C, 8 cores (s) | run E, 2 cores (s) | run F, 2 cores (s) | run H, 2 cores (s) | run I, 2 cores (s) | run M, 2 cores (s) |
+|---|---|---|---|---|---|---|---|---|
+| `make test` | 6 (37 tests) | 6 (37 tests) | 5 (37 tests) | 61 (92 tests) | 109 (342 tests) | 141 (427 tests) | 153 (465 tests) | 264 (663 tests) |
+| `make cells` | 1 (one cell) | 1 | 2 | 1 | 1 | 3 (three cells) | 3 | 4 (four cells) |
+| `make extract` | | | | | 2 | 6 | 6 | 8 |
+| `make lib` (both corners) | | | | | 153 (one cell) | 471 (three cells) | 539 (three cells) | 1332 (four cells) |
+| `make verilog` and `git diff` | | | | | 0 | 1 | 1 | 1 |
+| `signoff run signoff/kavel.toml` | 23 | 43 | 19 | 65 | 77 | 154 | 156 | 832 |
+| whole of `.ci/run` | 30 | 51 | 26 | 128 | 342 | 776 | 858 | 2441 |
 
 Most of run E's test time is `tests/rate.test`, which runs ngspice on the flop's schematic
 (two full searches and a few single steps). In run F `tests/char.test` adds about 35 s of
@@ -80,20 +84,28 @@ the 4/5 at three times the flop), the library comes to about 4000 job-seconds, o
 on two cores. The plan's aim of about 20 minutes is not met as built (*kavel: review table*,
 finding C3), and with tests and signoff growing too, the 60-minute CI budget would be close.
 
+In run M the four cells took 2660 job-seconds in 1331 s: `kv_tspc_dff_1` 369,
+`kv_tspc_dffand2_1` 631, `kv_tspc_div2_1` 130 and `kv_div45_1` 1529, of which its four
+constraint jobs took 484 and its two fmin searches 252. The 4/5 costs about four times the
+flop, not the three assumed above. With the five cells still to come taken as before, the
+library comes to about 4800 job-seconds, or 40 minutes on two cores. Run M as a whole took
+41 minutes; with the library and the signoff checks of five more cells, CI would pass the
+60-minute budget. No remedy was tried in this step.
+
 ## signoff checks on two cores
 
-| check | run B (s) | run E (s) | run F (s) | run I (s) |
-|---|---|---|---|---|
-| spec (run E: the rate bench `rate_kv_tspc_dff_1` at the slow corner, both searches and the grid between them; from run F also the period benches at both corners; run I: three cells) | 0 | 60 | 62 | 123 |
-| arcs (run F: `kv_tspc_dff_1` at both corners; run I: three cells) | 0 | 0 to 1 | 68 | 139 |
-| logic (from run F) | 0 to 1 | 0 to 1 | 22 | 102 |
-| drc | 27 | 32 | 65 | 98 |
-| abutment | 38 | 43 | 54 | 44 |
-| faults (run F: two planted faults built and judged; run I: three) | 4 | 3 | 7 | 16 |
-| lvs | 2 | 1 | 1 | 3 |
-| pex | 2 | 1 | 1 | 3 |
-| lef, original, rebuilt, lock, liberty, routed | 0 to 1 each | 0 to 1 each | 0 to 1 each | 0 to 1 each |
+| check | run B (s) | run E (s) | run F (s) | run I (s) | run M (s) |
+|---|---|---|---|---|---|
+| spec (run E: the rate bench `rate_kv_tspc_dff_1` at the slow corner, both searches and the grid between them; from run F also the period benches at both corners; run I: three cells; run M: four) | 0 | 60 | 62 | 123 | 648 |
+| arcs (run F: `kv_tspc_dff_1` at both corners; run I: three cells; run M: four) | 0 | 0 to 1 | 68 | 139 | 580 |
+| logic (from run F) | 0 to 1 | 0 to 1 | 22 | 102 | 384 |
+| drc | 27 | 32 | 65 | 98 | 90 |
+| abutment | 38 | 43 | 54 | 44 | 184 |
+| faults (run F: two planted faults built and judged; run I: three; run M: four) | 4 | 3 | 7 | 16 | 181 |
+| lvs | 2 | 1 | 1 | 3 | 4 |
+| pex | 2 | 1 | 1 | 3 | 4 |
+| lef, original, rebuilt, lock, liberty, routed | 0 to 1 each | 0 to 1 each | 0 to 1 each | 0 to 1 each | 0 to 2 each |
 
 Checks run in parallel, so these seconds overlap, and their sum is more than the whole
-signoff run (77 s in run F, 156 s in run I). The block does not run in CI yet; its seconds come with the
+signoff run (77 s in run F, 156 s in run I, 832 s in run M). The block does not run in CI yet; its seconds come with the
 step that builds it.
