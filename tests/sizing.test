@@ -243,15 +243,32 @@ namespace eval ::kavel::test::sizing {
         [::kavel::cell::load [file join $root cells kv_tspc_dff_1.tcl]] \
         {wn_clk 0.70 wp_clk 1.00 wn_read 0.525 wp_read 0.75 wn_hold 0.525 wp_hold 0.75
          wn_out 0.70 wp_out 1.20 l 0.13}]
+    # The flop's devices in the form Magic's ext2spice writes (in the other order, numbered
+    # from X0, with area and perimeter parameters and coupling capacitors), made here from
+    # its source rather than stored.
+    proc magic_form {cell} {
+        set lines [list "* [dict get $cell name] in the form ext2spice writes" \
+                       ".subckt [dict get $cell name] CLK D Q Q_N VDD VSS"]
+        set k 0
+        foreach device [lreverse [dict get $cell devices]] {
+            lappend lines [format "X%d %s %s %s %s %s ad=0.1p pd=1.08u as=0.1p ps=1.08u w=%gu l=%gu pre_layout=0" \
+                               $k [dict get $device d] [dict get $device g] [dict get $device s] \
+                               [dict get $device b] [dict get $device model] [dict get $device w] \
+                               [dict get $device l]]
+            incr k
+        }
+        lappend lines "Cw0 CLK D 6.15e-18" "Cw1 CLK VDD 5.0765e-16" ".ends"
+        return [join $lines \n]\n
+    }
     test sizing-devices-1 {the flop's extracted netlist holds its source's devices} -body {
-        ::sizing::same_devices [read_case kv_tspc_dff_1_extracted.spice] $extracted_flop extracted
+        ::sizing::same_devices [magic_form $extracted_flop] $extracted_flop extracted
     } -result {}
     test sizing-devices-2 {a device of another width fails} -body {
-        set text [string map {"w=1.2u" "w=1.1u"} [read_case kv_tspc_dff_1_extracted.spice]]
+        set text [string map {"w=1.2u" "w=1.1u"} [magic_form $extracted_flop]]
         refusal {::sizing::same_devices $text $extracted_flop extracted}
     } -result "sizing: extracted does not hold the devices of [file join $root cells kv_tspc_dff_1.tcl] (make extract)"
     test sizing-devices-3 {a missing device fails} -body {
-        set text [regsub -line {^X12 .*$} [read_case kv_tspc_dff_1_extracted.spice] ""]
+        set text [regsub -line {^X12 .*$} [magic_form $extracted_flop] ""]
         refusal {::sizing::same_devices $text $extracted_flop extracted}
     } -result "sizing: extracted does not hold the devices of [file join $root cells kv_tspc_dff_1.tcl] (make extract)"
 
