@@ -107,7 +107,7 @@ namespace eval ::kavel::char::main {
             }
         }
         foreach kind {high low} {
-            lappend jobs [job width_$kind mode_width $kind delay_${pin}0]
+            lappend jobs [job width_$kind width [list $kind $pin] delay_${pin}0]
         }
         return $jobs
     }

@@ -353,14 +353,7 @@ namespace eval ::kavel::char {
         variable loads
         variable bisection_base
         variable bisection_step
-        variable data_slew
         lassign [dict get $job arc] kind moved
-        set roles [moving [dict get $job roles] $moved]
-        # a toggle's judged edge stores what edge 1 of edge_bits stores; a flop, either bit
-        set bits {1 0}
-        if {[dict get $roles toggle]} {
-            set bits [list [dict get [edge_bits $roles] 1]]
-        }
         if {$kind eq "high"} {
             set clk [pwl {0 0 0.5*P 0 0.5*P+rc vdd P vdd P+rc 0 1.5*P 0 1.5*P+rc vdd
                           1.5*P+w vdd 1.5*P+w+rc 0}]
@@ -369,36 +362,62 @@ namespace eval ::kavel::char {
             set clk [pwl {0 0 0.5*P 0 0.5*P+rc vdd 1.5*P-w vdd 1.5*P-w+rc 0 1.5*P 0 1.5*P+rc vdd}]
             set move 0.75*P
         }
+        if {[dict exists $job roles machine]} {
+            set case [width_case [dict get $job roles] $clk]
+        } else {
+            set case [flop_width_case [moving [dict get $job roles] $moved] $clk $move]
+        }
+        set roles [dict get $case roles]
+        set entries [dict get $case entries]
         lassign [dict get $roles outputs] pin state
         set points {}
         foreach clock_slew $constraint_slews {
-            foreach bit $bits {
-                set level [shows $state $bit]
+            foreach entry $entries {
+                lassign $entry bit watch extra params
                 set rc [ramp $clock_slew]
                 set period [spacing $rc 0 $bisection_base]
-                set delay [table_delay $job $pin $level $clock_slew]
-                lappend points [dict create rc $rc P $period tmax $bisection_step \
+                set delay [table_delay $job $pin [lindex $watch 1] $clock_slew]
+                lappend points [dict merge [dict create rc $rc P $period tmax $bisection_step \
                     reference [expr {$period / 2.0}] low $rc high [expr {$rc + 3 * $delay}] \
                     widen [expr {3 * $delay}] floor $rc at [expr {1.5 * $period}] \
-                    watch [list $pin $level] bit $bit \
-                    where "CLK slew [fmt $clock_slew] s, storing $bit"]
+                    watch $watch where "CLK slew [fmt $clock_slew] s, storing $bit"] \
+                    $extra [dict create params $params]]
             }
         }
-        # Both bits share one deck, so the stored bit is a parameter of the data source.
-        set circuit [circuit $roles [dict create clk $clk \
-            d [pwl [list 0 vdd*(1-bit) $move vdd*(1-bit) $move+rd vdd*bit]]]]
-        set make [list apply {{circuit saved load ramp point w} {
+        set make [list apply {{circuit saved load point w} {
             dict create circuit $circuit saved $saved \
-                params [dict create rc [dict get $point rc] rd $ramp P [dict get $point P] \
-                            w $w bit [dict get $point bit] cl $load] \
+                params [dict merge [dict create rc [dict get $point rc] P [dict get $point P] \
+                                        w $w cl $load] [dict get $point params]] \
                 tstop [expr {2.5 * [dict get $point P]}] tmax [dict get $point tmax]
-        }} $circuit [saved $roles] [lindex $loads 0] [ramp $data_slew]]
-        set widths [bisect $job width_$kind $points $make [list ::kavel::char::judge_trial $job]]
+        }} [dict get $case circuit] [dict get $case saved] [lindex $loads 0]]
+        set widths [bisect $job width_$kind $points $make [list [dict get $case judge] $job]]
+        set count [llength $entries]
         set values {}
-        for {set i 0} {$i < [llength $widths]} {incr i [llength $bits]} {
-            lappend values [tcl::mathfunc::max {*}[lrange $widths $i [expr {$i + [llength $bits] - 1}]]]
+        for {set i 0} {$i < [llength $widths]} {incr i $count} {
+            lappend values [tcl::mathfunc::max {*}[lrange $widths $i [expr {$i + $count - 1}]]]
         }
         return [dict create values $values]
+    }
+
+    # A flop's width deck: D, the moving input's net, moves to bit at move, before the
+    # judged edge and clear of the pulse; both bits share one deck, so the bit is a
+    # parameter of the data source. A toggle's judged edge stores what edge 1 of edge_bits stores, a flop either
+    # bit. Entries are {bit watch point-keys deck-params}.
+    proc flop_width_case {roles clk move} {
+        variable data_slew
+        set bits {1 0}
+        if {[dict get $roles toggle]} {
+            set bits [list [dict get [edge_bits $roles] 1]]
+        }
+        lassign [dict get $roles outputs] pin state
+        set entries [lmap bit $bits {
+            list $bit [list $pin [shows $state $bit]] [dict create bit $bit] \
+                [dict create rd [ramp $data_slew] bit $bit]
+        }]
+        set circuit [circuit $roles [dict create clk $clk \
+            d [pwl [list 0 vdd*(1-bit) $move vdd*(1-bit) $move+rd vdd*bit]]]]
+        return [dict create roles $roles circuit $circuit saved [saved $roles] \
+                    judge ::kavel::char::judge_trial entries $entries]
     }
 }
 

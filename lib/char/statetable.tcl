@@ -225,8 +225,7 @@ namespace eval ::kavel::char {
 
     # PULSE WIDTHS
     # Edge 1 moves the shown node to bit with the mode input tied low; the state before edge
-    # 0 is the first reachable one that does so, set by .ic levels that are parameters, so
-    # that both bits share one deck.
+    # 0 is the first reachable one that does so.
     proc width_start {roles bit} {
         foreach state [dict get $roles reachable] {
             set before [after_edge $roles $state 0]
@@ -238,63 +237,34 @@ namespace eval ::kavel::char {
         error "char: no reachable state of [dict get $roles name] moves [dict get $roles bit_node] to $bit at its second edge"
     }
 
-    proc job_mode_width {job} {
-        variable constraint_slews
-        variable loads
-        variable bisection_base
-        variable bisection_step
-        set kind [dict get $job arc]
-        set roles [tied [dict get $job roles] 0 [start_state [dict get $job roles cell]]]
-        if {$kind eq "high"} {
-            set clk [pwl {0 0 0.5*P 0 0.5*P+rc vdd P vdd P+rc 0 1.5*P 0 1.5*P+rc vdd
-                          1.5*P+w vdd 1.5*P+w+rc 0}]
-        } else {
-            set clk [pwl {0 0 0.5*P 0 0.5*P+rc vdd 1.5*P-w vdd 1.5*P-w+rc 0 1.5*P 0 1.5*P+rc vdd}]
-        }
+    # The statetable cell's width deck for job_width: the mode input tied low, the start
+    # state of each bit set by .ic levels that are parameters (ic_NET is 1 where the net is
+    # high), so that both bits share one deck; every flop's Q must end at its level.
+    proc width_case {roles clk} {
+        set roles [tied $roles 0 [start_state [dict get $roles cell]]]
         set cases [dict create 1 [width_start $roles 1] 0 [width_start $roles 0]]
-        # .ic levels as parameters: ic_NET is 1 where the net is high
         set circuit {}
         foreach line [circuit $roles [dict create clk $clk]] {
             if {![string match .ic* $line]} {
                 lappend circuit $line
             }
         }
-        set nets [dict keys [held $roles [dict get $cases 1 state]]]
-        foreach net $nets {
+        foreach net [dict keys [held $roles [dict get $cases 1 state]]] {
             lappend circuit ".ic v(xdut.$net)={vdd*ic_$net}"
         }
         lassign [dict get $roles outputs] pin state
-        set points {}
-        foreach clock_slew $constraint_slews {
-            foreach bit {1 0} {
-                set case [dict get $cases $bit]
-                set level [shows $state $bit]
-                set rc [ramp $clock_slew]
-                set period [spacing $rc 0 $bisection_base]
-                set delay [table_delay $job $pin $level $clock_slew]
-                lappend points [dict create rc $rc P $period tmax $bisection_step \
-                    reference [expr {$period / 2.0}] low $rc high [expr {$rc + 3 * $delay}] \
-                    widen [expr {3 * $delay}] floor $rc at [expr {1.5 * $period}] \
-                    watch [list [dict get $roles nets $pin] $level] \
-                    expect [expected $roles [dict get $case after]] \
-                    ic [held $roles [dict get $case state]] \
-                    where "CLK slew [fmt $clock_slew] s, storing $bit"]
-            }
-        }
-        set make [list apply {{circuit saved load point w} {
-            set params [dict create rc [dict get $point rc] P [dict get $point P] w $w cl $load]
-            dict for {net level} [dict get $point ic] {
+        set entries {}
+        foreach bit {1 0} {
+            set case [dict get $cases $bit]
+            set params {}
+            dict for {net level} [held $roles [dict get $case state]] {
                 dict set params ic_$net $level
             }
-            dict create circuit $circuit saved $saved params $params \
-                tstop [expr {2.5 * [dict get $point P]}] tmax [dict get $point tmax]
-        }} $circuit [saved_nets $roles] [lindex $loads 0]]
-        set widths [bisect $job width_$kind $points $make [list ::kavel::char::judge_state $job]]
-        set values {}
-        for {set i 0} {$i < [llength $widths]} {incr i 2} {
-            lappend values [tcl::mathfunc::max {*}[lrange $widths $i [expr {$i + 1}]]]
+            lappend entries [list $bit [list [dict get $roles nets $pin] [shows $state $bit]] \
+                                 [dict create expect [expected $roles [dict get $case after]]] $params]
         }
-        return [dict create values $values]
+        return [dict create roles $roles circuit $circuit saved [saved_nets $roles] \
+                    judge ::kavel::char::judge_state entries $entries]
     }
 
     # LEAKAGE
