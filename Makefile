@@ -6,15 +6,19 @@ MAGICRC  := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 BUILD    := build
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH    := tclsh
+PYTHON   := $(or $(PYTHON_EXE),python3)
 
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.tcl))))
+# parts: small cells that only a composite places, with no Liberty or sign-off entry
+PARTS := $(sort $(basename $(notdir $(wildcard cells/parts/*.tcl))))
+source_of = $(if $(filter $(1),$(PARTS)),cells/parts/$(1).tcl,cells/$(1).tcl)
 LIBSRC := $(wildcard lib/kavel/*.tcl) tech/kavel.tcl
 
 GDS   := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF   := $(CELLS:%=$(BUILD)/views/lef/%.lef)
 SPICE := $(CELLS:%=$(BUILD)/spice/%.spice)
 
-.PHONY: all cells extract lib views test signoff kit clean study-sizing datasheets
+.PHONY: all cells route-cells extract lib views test signoff kit clean study-sizing datasheets
 .DELETE_ON_ERROR:
 
 all: cells
@@ -30,15 +34,25 @@ $(BUILD)/gds/%.gds $(BUILD)/views/lef/%.lef $(BUILD)/mag/%.mag: cells/%.tcl $(LI
 	CELL=$* BUILD=$(BUILD) $(MAGIC) tools/magic/draw_cell.tcl > $(BUILD)/draw_$*.log 2>&1 || { tail -20 $(BUILD)/draw_$*.log; exit 1; }
 	@grep 'draw_cell.tcl:' $(BUILD)/draw_$*.log
 
+$(BUILD)/gds/%.gds $(BUILD)/parts/lef/%.lef $(BUILD)/mag/%.mag: cells/parts/%.tcl $(LIBSRC) tools/magic/draw_cell.tcl | kit
+	@mkdir -p $(BUILD)
+	CELL=$* BUILD=$(BUILD) $(MAGIC) tools/magic/draw_cell.tcl > $(BUILD)/draw_$*.log 2>&1 || { tail -20 $(BUILD)/draw_$*.log; exit 1; }
+	@grep 'draw_cell.tcl:' $(BUILD)/draw_$*.log
+
 # The cells that the X lines of a cell's subcircuit name (a composite's), and of those the
-# library's own. A composite places its library cells, so they are drawn first.
+# library's own and its parts. A composite places them, so they are drawn first.
 x_cells = $(if $(wildcard cells/$(1).tcl),$(shell sed -n '/^[[:space:]]*\.subckt/I,/^[[:space:]]*\.ends/I s/^[[:space:]]*[Xx][^[:space:]]*[[:space:]].*[[:space:]]\([A-Za-z_][A-Za-z0-9_]*\)[[:space:]]*$$/\1/p' cells/$(1).tcl))
-subcells = $(sort $(filter $(CELLS),$(call x_cells,$(1))))
+subcells = $(sort $(filter $(CELLS) $(PARTS),$(call x_cells,$(1))))
+lef_of = $(if $(filter $(1),$(PARTS)),$(BUILD)/parts/lef/$(1).lef,$(BUILD)/views/lef/$(1).lef)
 $(foreach cell,$(CELLS),$(eval $(BUILD)/gds/$(cell).gds $(BUILD)/views/lef/$(cell).lef $(BUILD)/mag/$(cell).mag: \
-	$(foreach sub,$(call subcells,$(cell)),$(BUILD)/gds/$(sub).gds $(BUILD)/views/lef/$(sub).lef $(BUILD)/mag/$(sub).mag)))
+	$(foreach sub,$(call subcells,$(cell)),$(BUILD)/gds/$(sub).gds $(call lef_of,$(sub)) $(BUILD)/mag/$(sub).mag)))
 
 $(BUILD)/spice/%.spice: cells/%.tcl $(LIBSRC) tools/emit_spice.tcl
 	$(TCLSH) tools/emit_spice.tcl $* $@
+
+# A composite's view holds the subcircuits of its parts.
+$(foreach cell,$(CELLS),$(eval $(BUILD)/spice/$(cell).spice: \
+	$(foreach part,$(filter $(PARTS),$(call x_cells,$(cell))),cells/parts/$(part).tcl)))
 
 # Verilog models of the cells in the committed typical Liberty. The committed Liberty is a
 # source here: no rule may make it, so that verilog never draws, extracts or characterises.
@@ -51,13 +65,13 @@ $(BUILD)/views/verilog/%.v: cells/%.tcl $(VERILOG_LIBERTY) $(wildcard lib/kavel/
 	$(TCLSH) tools/verilog.tcl $* $@
 
 # A composite's model also depends on the sources of its library cells.
-$(foreach cell,$(CELLS),$(eval $(BUILD)/views/verilog/$(cell).v: $(patsubst %,cells/%.tcl,$(call subcells,$(cell)))))
+$(foreach cell,$(CELLS),$(eval $(BUILD)/views/verilog/$(cell).v: $(foreach sub,$(call subcells,$(cell)),$(call source_of,$(sub)))))
 
 # ICARUS PROOF
 # The divider's model with the models of the library cells it instantiates, and the kit's
 # Verilog when its X lines name a kit cell.
 DIV45_CELLS  := $(call x_cells,kv_div45_1)
-DIV45_MODELS := $(patsubst %,$(BUILD)/views/verilog/%.v,kv_div45_1 $(call subcells,kv_div45_1))
+DIV45_MODELS := $(patsubst %,$(BUILD)/views/verilog/%.v,kv_div45_1 $(filter $(CELLS),$(call subcells,kv_div45_1)))
 KIT_VERILOG  := $(KIT)/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v \
 	$(KIT)/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
 DIV45_KIT    := $(if $(filter sg13g2_%,$(DIV45_CELLS)),$(KIT_VERILOG))
@@ -68,6 +82,14 @@ sim-div45: tb/div45_tb.v $(DIV45_MODELS) $(DIV45_KIT)
 		$(DIV45_KIT:%=-l %) > $(BUILD)/sim/div45_iverilog.log 2>&1 \
 		|| { cat $(BUILD)/sim/div45_iverilog.log; exit 1; }
 	vvp -n $(BUILD)/sim/div45_tb.vvp
+
+# ROUTING CHECK
+# Each row cell between kit cells in a small OpenROAD design, every signal pin routed from
+# both sides with the platform's router settings, and every Via1 cut of its GDS under its
+# LEF's Metal1 and Metal2.
+route-cells: $(CELLS:%=$(BUILD)/gds/%.gds) $(LEF)
+	PYTHON_EXE=$(PYTHON) $(TCLSH) tools/route_cells.tcl -lef $(BUILD)/views/lef -gds $(BUILD)/gds \
+		-out $(BUILD)/route_cells $(CELLS)
 
 # EXTRACTION AND CHARACTERISATION
 # The netlists that signoff simulates, and the Liberty of both corners from them.
@@ -117,7 +139,6 @@ study-sizing: $(BUILD)/extracted/kv_tspc_dff_1.spice | kit
 TYP_LIB     := liberty/kavel_typ_1p20V_25C.lib
 SLOW_LIB    := liberty/kavel_slow_1p08V_125C.lib
 VALUES      := $(BUILD)/signoff/kavel/spec/values.csv
-PYTHON      := $(or $(PYTHON_EXE),python3)
 SHEET_CELLS := $(shell sed -n 's/^[[:space:]]*cell[[:space:]]*([[:space:]]*"*\([A-Za-z0-9_]*\)"*[[:space:]]*)[[:space:]]*{.*/\1/p' $(TYP_LIB) 2>/dev/null)
 export SIGNOFF_RUN
 

@@ -28,21 +28,24 @@ namespace eval ::cell::kv_div45_1 {
 
     # The structure, as the 4/5 paper's synchronous divider with its AND gates merged into
     # the flops: D1 = Q2, D2 = !Q1 & !Q3, D3 = Q1 & MC. The complements come from the flops'
-    # Q_N, so no inverter sits in the loop. The output is !Q1, flop 1's Q_N: high three input
-    # cycles and low two with MC = 1, high two and low two with MC = 0.
+    # Q_N, so no inverter sits in the loop. The output is !Q1: high three input cycles and
+    # low two with MC = 1, high two and low two with MC = 0. It comes from a stage of its
+    # own on flop 1's Q, so that the block's clock pins load that stage and not the loop.
     variable spice {
 .subckt kv_div45_1 CLK MC Q VDD VSS
-X1 CLK q2 q1 Q VDD VSS kv_tspc_dff_1
-X2 CLK Q q3n q2 q2n VDD VSS kv_tspc_dffand2_1
+X1 CLK q2 q1 q1n VDD VSS kv_tspc_dff_1
+X4 q1 Q VDD VSS kv_div45_1_output
 X3 CLK q1 MC q3 q3n VDD VSS kv_tspc_dffand2_1
+X2 CLK q1n q3n q2 q2n VDD VSS kv_tspc_dffand2_1
 .ends
 }
 }
 
-# The layout: the flops of the X lines side by side in their order (12 + 13 + 13 sites),
+# The layout: the cells of the X lines side by side in their order (12 + 5 + 13 + 13 sites),
 # wired on Metal2 over them, one track a net, with a Via1 onto each pin. The ports sit on the
-# flops' own pins: CLK on X1's, MC on X3's D2 and Q on X1's Q_N. MC has no wire, so its pin
-# gets a Via1 and Metal2 of its own, which the wire of q3n passes above.
+# subcells' own pins: CLK on X1's, MC on X3's D2 and Q on X4's Y, each with a landing for a
+# router's Via1 that the wiring keeps clear. X4 sits beside X1, so that q1 stays short, and
+# X2 after X3, so that q3n joins neighbours and passes no port.
 proc ::cell::kv_div45_1::draw {sizes} {
     namespace path ::kavel::draw
     set row [place_row]

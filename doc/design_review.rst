@@ -295,6 +295,76 @@ Round 2
        such band beside the block's rates (section 11).
      - That timing note (step 6) and the block's ratio rows (step 8). Not built yet.
 
+Round 3
+=======
+
+The plan changed after four landings to build the first routed block with its gate-level
+proof, to draw every row cell for the router, to hold CI to a two-core budget and to
+compare kit cells like with like on the datasheets (*kavel: design review of the plan*,
+round 3). Results named "step 6 run" come from the signoff run on the tree committed as
+STEP6_COMMIT, which ended SIGNOFF OPEN with every failure on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it (result so far)
+   * - DR21
+     - The gate-level proof goes to X for good: the flop models start unknown, and an X
+       that the MC register captures before its D settles spreads to every later cycle.
+     - serious
+     - Every reset-less instance gets a start state, the testbench runs from a fixed set
+       of them and fails on any X on OUT after one settling period (section 11).
+     - ``make sim-block`` from each start state (step 6, the routed block). Not built yet.
+   * - DR22
+     - The 4/5's output was X1's ``Q_N``, inside its own loop, and the block hangs 15 to
+       33 fF of clock pins on it. The rate bench on the extracted cell at the slow corner
+       passed 3.2 GHz with 5 fF and failed 2.5 GHz with 20 fF.
+     - serious
+     - ``kv_div45_1`` takes Q from a stage of its own, the part ``kv_div45_1_output``
+       (an inverter of three fingers, 3 x 0.70 um nmos and 3 x 1.20 um pmos) on X1's
+       ``Q``, placed beside X1 so that the loop carries one gate and a short wire. Its rate
+       and period benches load Q with 32 fF, the tables' last load, which the block's
+       routed load must not exceed. One finger less (two) gave 2.55 GHz at 32 fF on the
+       same bench. The loop alone now stops between 2.83 and 2.97 GHz at the slow corner
+       (3.25 GHz failed before too), because X1's ``Q`` drives the stage's gate.
+     - ``rate_kv_div45_1`` at 32 fF in the step 6 run: fmax 2.687 GHz and fmin
+       0.206 MHz at the slow corner; ``period_kv_div45_1`` right at its
+       ``min_period`` at both corners (0.3722 ns slow, 0.2423 ns typical). The block's
+       check of its routed load against 32 fF comes with the block (step 6). Not built yet.
+   * - DR23
+     - fmin in the Liberty header cannot take signoff's values, and a changed header fmin
+       passes ``rebuilt``.
+     - serious
+     - fmin stands in neither the Liberty nor its header, and ``make lib`` runs no fmin
+       search (section 7).
+     - The budget repair. Not built yet.
+   * - DR24
+     - The CI budget lines cannot be met as cut: four cells are about 2300 job-seconds
+       without any fmin search, and signoff's ``spec`` took 648 s in run M.
+     - minor
+     - The budget table is re-cut from a clean pinned run, and benches confirm a committed
+       figure in two runs before they search (section 14).
+     - A pinned ``.ci/run`` in *kavel: CI budget* (the budget repair). Not built yet.
+   * - DR25
+     - "MC settles three input periods before the deciding edge" named no edge; on the
+       wrong output edge the window is one period.
+     - minor
+     - The MC register takes the rising output edge, and the window is written as a sum
+       of delays at the routed loads, at most 3 T (section 11).
+     - The MC arrival test for all 16 P (step 6, the routed block). Not built yet.
+   * - DR26
+     - The datasheet set the kit's own setup, hold and capacitance beside ours, measured by
+       another method and at other loads.
+     - minor
+     - Kit columns come from the kit cell's extracted netlist through the same
+       characteriser or bench, or are left out (section 7).
+     - The datasheet repair. Not built yet.
+
 Step 2 findings
 ===============
 
@@ -554,3 +624,73 @@ runs and from reading the code, not from a review.
      - minor
      - Every level is checked, and a state must give one level a node.
      - ``tests/div45.test`` (div45-refuse-13, -14, div45-start-1).
+
+Step 6 findings
+===============
+
+Faults found while the cells were drawn for the router. The first four come from the
+routing probe of the third review, the others from ``make route-cells`` and the runs of
+this step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it (result so far)
+   * - R1
+     - The committed ``kv_div45_1`` LEF failed OpenROAD's pin access on CLK (DRT-0085, no
+       valid access pattern): its PIN listed GatPoly and Metal2 stubs, because Magic's
+       ``lef write`` puts all of a pin's net into its PIN.
+     - serious
+     - Magic writes the LEF with ``-pinonly``, so PIN is the labelled Metal1 alone and
+       the rest of the net is OBS.
+     - ``tests/route_cells.test`` (the LEF as committed at ffed219, kept in
+       ``tests/cases/route_cells``, fails pin access on CLK); ``make route-cells`` passes all
+       four cells.
+   * - R2
+     - MC was boxed in by the 4/5's own Metal2, and its Via1 cuts and Metal2 came 0.175 um
+       from the top edge, where a power grid's Metal2 over the rail comes within M2.b.
+     - serious
+     - Every signal port keeps a landing for a router's Via1: a square of the via's Metal2
+       pad that the wiring keeps M2.b from. Internal Metal2 stays 0.43 um inside the top
+       and bottom edges (half the rail and M2.b).
+     - ``tests/route_cells.test`` (the ffed219 LEF fails routing on MC with Metal2 shorts
+       and spacing to CLK's bar; landing 0.205 um fails and 0.21 um passes; Metal2 at
+       0.425 um from an edge fails and 0.43 um passes); ``tests/draw.test`` (the drawn
+       4/5's landings and edges).
+   * - R3
+     - The 4/5's Via1 cuts were in no LEF shape, so the router placed a Via1 over one.
+     - serious
+     - With ``-pinonly`` every internal Metal2 shape, and so every Via1 under it, is OBS.
+       ``make route-cells`` checks that every Via1 cut of the GDS lies under the LEF's
+       Metal1 and Metal2.
+     - ``tests/route_cells.test`` (a cut whose Metal1 cover is left out of OBS fails);
+       ``make route-cells`` in CI.
+   * - R4
+     - With the X lines in the order X1, X2, X3 the 4/5 had no wiring: q3n's track must
+       reach X2's D2 at the top of its pin and then passes over X3's D2, where MC's
+       landing must stay free.
+     - serious
+     - The X lines place X1, the output stage X4, X3 and X2 in that order, so q3n joins
+       neighbours and q1 stays short. The wiring tries every order of the nets for each
+       choice of landings.
+     - ``make cells`` draws the 4/5 with Magic's rule count 0; ``drc`` and ``lvs`` of the
+       4/5 in the step 6 run.
+   * - R5
+     - OpenROAD's pin access took 101 s on the 4/5 in the 14-row design, most of it on
+       the GatPoly shapes that Magic writes into OBS.
+     - minor
+     - The LEF leaves GatPoly out of OBS, as the kit's cells do; no router uses that layer.
+     - ``make route-cells`` on the four cells took 46 s on eight cores beside other jobs
+       (this step's run), the 4/5 109 s alone before the change.
+   * - R6
+     - ``make route-cells`` stops the detailed router after six iterations, where ORFS's
+       default is 64, to keep a cell that does not route to minutes.
+     - minor
+     - None: a cell clean within six iterations is clean at 64, so the check can only be
+       stricter than the flow. A cell that needs more iterations fails and is redrawn.
+     - ``make route-cells``: the four cells are clean by the third iteration.

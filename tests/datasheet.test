@@ -557,7 +557,7 @@ namespace eval ::kavel::test::datasheet {
     test datasheet-divider-4 {the next states, the power-up nets and the edges to enter the cycle} -body {
         set text [lindex $divider_page 1]
         lmap sentence {
-            {Each rising edge of CLK moves the states IQ1, IQ2 and IQ3 of flops X1, X2 and X3 to `IQ2`, `!IQ1&!IQ3` and `IQ1&MC`, and Q is `!IQ1` (X1's Q_N).}
+            {Each rising edge of CLK moves the states IQ1, IQ2 and IQ3 of flops X1, X2 and X3 to `IQ2`, `!IQ1&!IQ3` and `IQ1&MC`, and Q is `!IQ1` (X4's Y, an output stage).}
             {Its source names 000 as its power-up state, in which nets x1_s, x2_s and x3_s of the extracted netlist are at VDD and Q is high.}
             {From every other state the divider enters its cycle within two edges with MC=1 and within one edge with MC=0.}
         } {expr {[string first $sentence $text] >= 0}}
@@ -639,7 +639,7 @@ namespace eval ::kavel::test::datasheet {
     }
     # X1 on q2n: from 000 the states run 110, 001, 100, 101 and stay there.
     test datasheet-divider-refused-10 {a source whose cycle never returns to the power-up state} {
-        with_source kv_div45_1 {{X1 CLK q2 q1 Q} {X1 CLK q2n q1 Q}} {
+        with_source kv_div45_1 {{X1 CLK q2 q1 q1n} {X1 CLK q2n q1 q1n}} {
             refused_new kv_div45_1 {the states run into a cycle through 101 that never returns to 000}
         }
     } refused

@@ -100,9 +100,9 @@ namespace eval ::kavel::test::div45 {
     } -result {0 0}
 
     # REFUSALS
-    # A copy of the divider and of its flops in a folder of its own, with text replaced in
-    # the divider (changes) and in the merged-AND flop (flop_changes); returns the machine or
-    # the error. Text to replace that is not found is an error of the test.
+    # A copy of the divider, of its flops and of its parts in a folder of its own, with text
+    # replaced in the divider (changes) and in the merged-AND flop (flop_changes); returns the
+    # machine or the error. Text to replace that is not found is an error of the test.
     variable count 0
     proc variant {changes {flop_changes {}}} {
         variable root
@@ -125,15 +125,17 @@ namespace eval ::kavel::test::div45 {
             puts -nonewline $f $text
             close $f
         }
+        file copy [file join $root cells parts] $dir
         ::kavel::compose::machine [::kavel::cell::load [file join $dir kv_div45_1.tcl]]
     }
 
+    # X3 is the first X line of the merged-AND flop, so the error names it.
     test div45-refuse-1 {a flop whose next state names a pin it lacks} -body {
         variant {} {{next_state  "D1&D2"} {next_state  "D1&EN"}}
-    } -returnCodes error -result {compose: kv_div45_1 X2 next state names EN, which is neither an input nor a state}
+    } -returnCodes error -result {compose: kv_div45_1 X3 next state names EN, which is neither an input nor a state}
     test div45-refuse-2 {a next state with an operator that compose does not read} -body {
         variant {} {{next_state  "D1&D2"} {next_state  "D1^D2"}}
-    } -returnCodes error -result {compose: kv_div45_1 X2 next state has '^', which only ! & | and parentheses may join}
+    } -returnCodes error -result {compose: kv_div45_1 X3 next state has '^', which only ! & | and parentheses may join}
     test div45-refuse-3 {a state with a level 2} -body {
         ::kavel::compose::step $machine {0 2 0} {MC 1}
     } -returnCodes error -result {compose: state '0 2 0' holds '2', not 0 or 1}
@@ -147,18 +149,21 @@ namespace eval ::kavel::test::div45 {
         variant {{X3 CLK q1 MC } {X3 MC q1 CLK }}
     } -returnCodes error -result {compose: kv_div45_1 X3 is clocked by MC, not CLK}
     test div45-refuse-7 {a net that two flops drive} -body {
-        variant {{X2 CLK Q q3n q2 q2n} {X2 CLK Q q3n q1 q2n}}
+        variant {{X2 CLK q1n q3n q2 q2n} {X2 CLK q1n q3n q1 q2n}}
     } -returnCodes error -result {compose: kv_div45_1 net q1 is driven twice}
-    test div45-refuse-8 {an output that no flop drives} -body {
-        variant {{X1 CLK q2 q1 Q } {X1 CLK q2 q1 q1n } {X2 CLK Q } {X2 CLK q1n }}
-    } -returnCodes error -result {compose: kv_div45_1 output Q is driven by no flop output}
+    test div45-refuse-8 {an output that nothing drives} -body {
+        variant {{X4 q1 Q } {X4 q1 q4 }}
+    } -returnCodes error -result {compose: kv_div45_1 output Q is driven by no flop output or gate}
     test div45-refuse-9 {a kit inverter in the X lines} -body {
         variant {{X3 CLK q1 MC q3 q3n VDD VSS kv_tspc_dffand2_1}
-                 "X3 CLK q1 mc_n q3 q3n VDD VSS kv_tspc_dffand2_1\nX4 mc_n MC VDD VSS sg13g2_inv_1"}
-    } -returnCodes error -result {compose: kv_div45_1 X4 is the kit's sg13g2_inv_1, not a flop of the library, so its machine cannot be read}
+                 "X3 CLK q1 mc_n q3 q3n VDD VSS kv_tspc_dffand2_1\nX5 mc_n MC VDD VSS sg13g2_inv_1"}
+    } -returnCodes error -result {compose: kv_div45_1 X5 is the kit's sg13g2_inv_1, not a flop of the library, so its machine cannot be read}
     test div45-refuse-10 {an input of a flop on a net that nothing drives} -body {
         variant {{X3 CLK q1 MC } {X3 CLK q1 mc_n }}
-    } -returnCodes error -result {compose: kv_div45_1 X3 D2 is on net mc_n, which no flop output or input drives}
+    } -returnCodes error -result {compose: kv_div45_1 X3 D2 is on net mc_n, which no flop output, gate or input drives}
+    test div45-refuse-10b {an input of a gate on a net that nothing drives} -body {
+        variant {{X4 q1 Q } {X4 q4 Q }}
+    } -returnCodes error -result {compose: kv_div45_1 X4 A is on net q4, which no flop output, input or earlier gate drives}
     test div45-refuse-11 {an expression with a name that is neither input nor state} -body {
         ::kavel::compose::value {IQ1&EN} {IQ1 1}
     } -returnCodes error -result {compose: the expression 'IQ1&EN' names EN, which is neither an input nor a state}
@@ -177,9 +182,21 @@ namespace eval ::kavel::test::div45 {
             set message
         }
     } -result {{compose: state '0 5 1' or node IQ2's entry 'X2 x2_s 0' holds a level that is not 0 or 1} {compose: state '0 1 0 1' does not give one level for each of IQ1 IQ2 IQ3} {compose: state '0 1' does not give one level for each of IQ1 IQ2 IQ3}}
+
     test div45-start-1 {the start nets of 011: each storage net holds the complement} -body {
         ::kavel::compose::start_nets [::kavel::cell::load [file join $root cells kv_div45_1.tcl]] {0 1 1}
     } -result {x1_s 1 x2_s 0 x3_s 0}
+
+    # GATES
+    test div45-gate-1 {Q is !IQ1 through the output stage X4, which holds no state} -body {
+        list [dict get $machine outputs] [dict keys [dict get $machine instances]]
+    } -result {{Q !IQ1} {X1 X3 X2}}
+    test div45-gate-2 {an output stage on flop 1's Q_N gives Q = IQ1} -body {
+        dict get [variant {{X4 q1 Q } {X4 q1n Q }}] outputs
+    } -result {Q IQ1}
+    test div45-gate-3 {simplify drops parentheses around one name and double negation} -body {
+        lmap text {!(IQ1) !(!IQ1) (IQ1)&(MC)} {::kavel::compose::simplify $text}
+    } -result {!IQ1 IQ1 IQ1&MC}
 
     cleanupTests
     file delete -force $tmp

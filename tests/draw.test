@@ -12,6 +12,65 @@ namespace eval ::kavel::test::draw {
     file delete $tmp
     file mkdir $tmp
 
+    # VIEWS OF THE DIVIDER'S CELLS
+    # The flops and the output stage are drawn once; each case draws kv_div45_1 on copies of
+    # their views, where edits to a LEF (cell {old new ...}) stand for a cell drawn otherwise.
+    variable flops [file join $tmp flops]
+    foreach flop {kv_tspc_dff_1 kv_tspc_dffand2_1 kv_div45_1_output} {
+        catch {exec env CELL=$flop BUILD=$flops magic -dnull -noconsole \
+                   -rcfile [::kavel::kit::magicrc] [file join $root tools magic draw_cell.tcl] 2>@1}
+    }
+    variable count 0
+
+    # Start drawing kv_div45_1 in build with the views edited and with the views named in
+    # missing taken away; returns the channel of Magic's output.
+    proc start_divider {build {edits {}} {missing {}}} {
+        variable root
+        variable flops
+        foreach dir {mag views/lef parts/lef} {
+            set files [glob -directory [file join $flops $dir] *]
+            file mkdir [file join $build $dir]
+            file copy {*}$files [file join $build $dir]
+        }
+        foreach {cell map} $edits {
+            set file [file join $build views lef $cell.lef]
+            if {![file exists $file]} {
+                set file [file join $build parts lef $cell.lef]
+            }
+            set f [open $file r]
+            set text [read $f]
+            close $f
+            set edited [string map $map $text]
+            if {$edited eq $text} {
+                error "divider: the edit does not change the LEF of $cell"
+            }
+            set f [open $file w]
+            puts -nonewline $f $edited
+            close $f
+        }
+        foreach view $missing {
+            file delete [file join $build $view]
+        }
+        return [open |[list env CELL=kv_div45_1 BUILD=$build magic -dnull -noconsole \
+                           -rcfile [::kavel::kit::magicrc] \
+                           [file join $root tools magic draw_cell.tcl] 2>@1] r]
+    }
+
+    # The line that draw_cell.tcl printed first, once Magic has ended.
+    proc drawn {channel} {
+        set out [read $channel]
+        catch {close $channel}
+        return [lindex [regexp -all -line -inline {^draw_cell\.tcl: .*$} $out] 0]
+    }
+
+    # start_divider in a folder of its own, waiting for Magic
+    proc divider {{edits {}} {missing {}}} {
+        variable tmp
+        variable count
+        drawn [start_divider [file join $tmp divider[incr count]] $edits $missing]
+    }
+
+
     # Draw a cell (kv_tspc_dff_1 unless named) with other sizes in Magic; returns the line
     # that draw_cell.tcl printed last about the cell.
     proc draw {sizes {cell kv_tspc_dff_1}} {
@@ -135,55 +194,86 @@ namespace eval ::kavel::test::draw {
     } {draw_cell.tcl: kv_tspc_dffand2_1: l = 0.145 um makes the rows longer than 13 sites}
 
     # THE DIVIDER ON ITS FLOPS
-    # The flops are drawn once; each case draws kv_div45_1 on copies of their views, where
-    # edits to a flop's LEF (cell {old new ...}) stand for a flop drawn otherwise.
-    variable flops [file join $tmp flops]
-    foreach flop {kv_tspc_dff_1 kv_tspc_dffand2_1} {
-        catch {exec env CELL=$flop BUILD=$flops magic -dnull -noconsole \
-                   -rcfile [::kavel::kit::magicrc] [file join $root tools magic draw_cell.tcl] 2>@1}
-    }
-    variable count 0
-
-    # Draw kv_div45_1 with the flops' views edited and with the views named in missing
-    # taken away; returns the line that draw_cell.tcl printed first.
-    proc divider {{edits {}} {missing {}}} {
-        variable root
-        variable tmp
-        variable flops
-        variable count
-        set build [file join $tmp divider[incr count]]
-        foreach dir {mag views/lef} {
-            set files [glob -directory [file join $flops $dir] *]
-            file mkdir [file join $build $dir]
-            file copy {*}$files [file join $build $dir]
-        }
-        foreach {flop map} $edits {
-            set file [file join $build views lef $flop.lef]
-            set f [open $file r]
-            set text [read $f]
-            close $f
-            set edited [string map $map $text]
-            if {$edited eq $text} {
-                error "divider: the edit does not change the LEF of $flop"
+    # The rectangles of a LEF macro: {PIN name layer} or {OBS layer} -> {x1 y1 x2 y2} list.
+    proc lef_shapes {file} {
+        set f [open $file r]
+        set text [read $f]
+        close $f
+        set shapes {}
+        set where {}
+        set layer ""
+        foreach line [split $text \n] {
+            set words [regexp -all -inline {[^\s;]+} $line]
+            switch -- [lindex $words 0] {
+                PIN   { set where [list PIN [lindex $words 1]] }
+                OBS   { set where OBS }
+                LAYER { set layer [lindex $words 1] }
+                RECT {
+                    set box [lrange $words 1 end]
+                    if {[llength $box] != 4 || [llength [lsearch -all -not -regexp $box {^-?[0-9.]+$}]]} {
+                        error "$file: a RECT that is not four numbers: [string trim $line]"
+                    }
+                    dict lappend shapes [concat $where $layer] $box
+                }
             }
-            set f [open $file w]
-            puts -nonewline $f $edited
-            close $f
         }
-        foreach view $missing {
-            file delete [file join $build $view]
+        return $shapes
+    }
+
+    # Whether a router's Via1 can land on the pin: a centre that the pin's Metal1 encloses
+    # (via_spots), on the 5 nm grid, whose 0.29 um square of Metal2 keeps 0.21 um from every
+    # rectangle of metal2.
+    proc has_landing {pin metal2} {
+        foreach spot [::kavel::draw::via_spots $pin] {
+            lassign $spot x1 x2 y1 y2
+            for {set i 0} {$i <= round(($x2 - $x1) / 0.005)} {incr i} {
+                for {set j 0} {$j <= round(($y2 - $y1) / 0.005)} {incr j} {
+                    set x [expr {$x1 + $i * 0.005}]
+                    set y [expr {$y1 + $j * 0.005}]
+                    set clear 1
+                    foreach rect $metal2 {
+                        lassign $rect ax1 ay1 ax2 ay2
+                        if {max($ax1 - $x - 0.145, $x - 0.145 - $ax2) < 0.21 - 1e-9
+                            && max($ay1 - $y - 0.145, $y - 0.145 - $ay2) < 0.21 - 1e-9} {
+                            set clear 0
+                            break
+                        }
+                    }
+                    if {$clear} {
+                        return 1
+                    }
+                }
+            }
         }
-        catch {exec env CELL=kv_div45_1 BUILD=$build magic -dnull -noconsole \
-                   -rcfile [::kavel::kit::magicrc] [file join $root tools magic draw_cell.tcl] 2>@1} out
-        return [lindex [regexp -all -line -inline {^draw_cell\.tcl: .*$} $out] 0]
+        return 0
     }
 
     # The D2 pin of the merged-AND flop, the Metal1 that the wire of q3n and the MC pin land on
     variable d2 {RECT 0.150 2.990 0.600 3.380 ;}
 
-    test draw-33 {the divider draws clean on its flops} {
-        divider
+    variable drawn_divider [file join $tmp divider]
+    test draw-33 {the divider draws clean on its flops and its output stage} {
+        drawn [start_divider $drawn_divider]
     } {draw_cell.tcl: kv_div45_1 drawn; Magic's own rule check counts 0}
+    # Half the rail (0.22 um) and M2.b keep the cell's Metal2 off a power grid's Metal2.
+    test draw-33b {the divider's Metal2 stays 0.43 um inside its bottom and top} -body {
+        set metal2 [dict get [lef_shapes [file join $drawn_divider views lef kv_div45_1.lef]] {OBS Metal2}]
+        set near {}
+        foreach rect $metal2 {
+            lassign $rect x1 y1 x2 y2
+            if {$y1 < 0.43 - 1e-9 || $y2 > 3.78 - 0.43 + 1e-9} {
+                lappend near $rect
+            }
+        }
+        list [llength $metal2] $near
+    } -match glob -result {[1-9]* {}}
+    test draw-33c {a router's Via1 can land on the divider's CLK, MC and Q pins clear of its Metal2} -body {
+        package require kavel::draw
+        set shapes [lef_shapes [file join $drawn_divider views lef kv_div45_1.lef]]
+        lmap port {CLK MC Q} {
+            list $port [has_landing [dict get $shapes [list PIN $port Metal1]] [dict get $shapes {OBS Metal2}]]
+        }
+    } -result {{CLK 1} {MC 1} {Q 1}}
     test draw-34 {a flop's saved .mag keeps its pSD mask hints, in Magic's internal units} -body {
         set f [open [file join $flops mag kv_tspc_dff_1.mag] r]
         set text [read $f]
@@ -197,18 +287,24 @@ namespace eval ::kavel::test::draw {
             lmap spot [::kavel::draw::via_spots [list $rect]] {lindex $spot end}
         }
     } -result {x y {} {} {} {}}
-    test draw-36 {a D2 pin that holds no Via1 is refused} {
+    test draw-36 {a D2 pin that holds no Via1 is refused, first as X3's pin of port MC} {
         divider [list kv_tspc_dffand2_1 [list $d2 {RECT 0.150 2.990 0.435 3.200 ;}]]
-    } {draw_cell.tcl: kavel::draw: X2 D2 has no Metal1 shape that holds a Via1}
-    test draw-37 {a Q_N pin of X1 above the clock track leaves net Q no Metal2 track} {
-        divider {kv_tspc_dff_1 {{RECT 5.200 0.530 5.460 3.130 ;} {RECT 5.200 3.000 5.460 3.380 ;}}}
-    } {draw_cell.tcl: kavel::draw: no Metal2 track for net Q keeps M2.b from the wiring laid before it and from the next cell, in any order of the nets}
+    } {draw_cell.tcl: kavel::draw: X3 D2 has no Metal1 shape that holds a Via1 for port MC}
+    test draw-36b {a D pin of X1 that holds no Via1 is refused} {
+        divider {kv_tspc_dff_1 {{RECT 0.150 1.560 0.600 1.955 ;} {RECT 0.150 1.560 0.435 1.770 ;}}}
+    } {draw_cell.tcl: kavel::draw: X1 D has no Metal1 shape that holds a Via1}
+    test draw-37 {an A pin of X4 within 0.43 um of the top leaves net q1 no Metal2 track} {
+        divider {kv_div45_1_output {{RECT 0.150 1.310 0.600 2.010 ;} {RECT 0.150 3.170 0.600 3.380 ;}}}
+    } {draw_cell.tcl: kavel::draw: no Metal2 track for net q1 stays inside the cell's Metal2 outline}
     test draw-38 {a D pin at the cell's side leaves net q2 no Metal2 track inside half M2.b} {
         divider {kv_tspc_dff_1 {{RECT 0.150 1.560 0.600 1.955 ;} {RECT 0.000 1.560 0.450 1.955 ;}}}
-    } {draw_cell.tcl: kavel::draw: no Metal2 track for net q2 keeps M2.b from the wiring laid before it and from the next cell, in any order of the nets}
+    } {draw_cell.tcl: kavel::draw: no Metal2 track for net q2 stays inside the cell's Metal2 outline}
     test draw-39 {a flop that is not drawn yet is refused, its Magic view or its LEF} -body {
         list [divider {} mag/kv_tspc_dffand2_1.mag] [divider {} views/lef/kv_tspc_dffand2_1.lef]
     } -match glob -result {{draw_cell.tcl: kavel::draw: no Magic view */mag/kv_tspc_dffand2_1.mag} {draw_cell.tcl: kavel::draw: no LEF */views/lef/kv_tspc_dffand2_1.lef}}
+    test draw-39b {an output stage that is not drawn yet is refused, its Magic view or its LEF} -body {
+        list [divider {} mag/kv_div45_1_output.mag] [divider {} parts/lef/kv_div45_1_output.lef]
+    } -match glob -result {{draw_cell.tcl: kavel::draw: no Magic view */mag/kv_div45_1_output.mag} {draw_cell.tcl: kavel::draw: no LEF */parts/lef/kv_div45_1_output.lef}}
     test draw-40 {a garbled pin rectangle in a flop's LEF is refused} -body {
         divider [list kv_tspc_dffand2_1 [list $d2 {RECT 0.150 2.990 0.600 ;}]]
     } -match glob -result {draw_cell.tcl: kavel::draw: */views/lef/kv_tspc_dffand2_1.lef: pin D2 has a RECT that is not four numbers: RECT 0.150 2.990 0.600 ;}
@@ -244,15 +340,51 @@ namespace eval ::kavel::test::draw {
         list [lindex [::kavel::draw::lay_tracks [list $a $b] $outline] 2] \
             [lindex [::kavel::draw::lay_tracks [list $b $a] $outline] 0]
     } -result {b {b 0.500 a 0.910}}
-    test draw-45 {the orders keep the pads in front and start with the given order} -body {
+    test draw-45 {the orders hold every order of the nets once, the given order first} -body {
         package require kavel::draw
-        set all [::kavel::draw::orders {p x y z} 1]
-        list [llength $all] [lindex $all 0] [lsort -unique [lmap order $all {lindex $order 0}]]
-    } -result {6 {p x y z} p}
+        set all [::kavel::draw::orders {p x y z}]
+        list [llength $all] [lindex $all 0] [llength [lsort -unique $all]]
+    } -result {24 {p x y z} 24}
     test draw-46 {more than seven nets to order is refused} -body {
         package require kavel::draw
-        ::kavel::draw::orders {a b c d e f g h} 0
+        ::kavel::draw::orders {a b c d e f g h}
     } -returnCodes error -result {kavel::draw: 8 nets to order; at most 7 are tried in every order}
+
+    # LANDINGS OF THE PORTS
+    test draw-47 {landings on a pin, the highest first; one on 0.29 by 0.21 um, none on 5 nm less} -body {
+        package require kavel::draw
+        lmap rect {{6.54 0.53 6.80 3.13} {0 0 0.29 0.21} {0 0 0.285 0.21}} {
+            ::kavel::draw::landings $rect
+        }
+    } -result {{{6.670 2.985} {6.645 1.830} {6.695 1.830} {6.670 1.830} {6.670 0.675}} {{0.145 0.105}} {}}
+    test draw-48 {every choice of one landing a port, the first first, at most five of each} -body {
+        package require kavel::draw
+        list [::kavel::draw::choices {{a1 a2} {b1 b2 b3}}] [::kavel::draw::choices {{1 2 3 4 5 6 7} {x}}]
+    } -result {{{a1 b1} {a1 b2} {a1 b3} {a2 b1} {a2 b2} {a2 b3}} {{1 x} {2 x} {3 x} {4 x} {5 x}}}
+    # Net a can only take the track at 0.53 um, whose Metal2 ends at 0.63 um. The pad of a
+    # landing at 0.98 um begins 0.205 um above that.
+    test draw-49 {a track 0.205 um under a landing's pad is refused, 0.21 um under it taken} -body {
+        package require kavel::draw
+        set a [list a 0 {{{1.0 1.0 0.53 0.53 x}} {{5.0 5.0 0.53 0.53 x}}}]
+        set pad [::kavel::draw::landing_pad {3.0 0.98}]
+        lassign $pad x1 y1 x2 y2
+        list [format "%.3f %.3f" [expr {$x2 - $x1}] [expr {$y2 - $y1}]] [lmap y {0.98 0.985} {
+            set laid [::kavel::draw::lay_tracks [list $a] {0.105 0.43 10 3.35} \
+                          [list [::kavel::draw::landing_pad [list 3.0 $y]]]]
+            list [lindex $laid 0] [lindex $laid 2]
+        }]
+    } -result {{0.290 0.290} {{{} a} {{a 0.530} {}}}}
+    # The outline as wire_nets sets it: half M2.b inside the sides, metal2_edge inside the
+    # bottom and top. A net whose pins hold a Via1 at y only has the track at y.
+    test draw-50 {a track whose Metal2 comes 0.425 um from the bottom or top is no candidate, 0.43 um is} -body {
+        package require kavel::draw
+        set edge [::kavel::draw::r metal2_edge]
+        set outline [list 0.105 $edge 10 [expr {[::kavel::tech::get site_height] - $edge}]]
+        lmap y {0.525 0.53 3.25 3.255} {
+            set spots [list [list [list 1.0 1.0 $y $y x]] [list [list 5.0 5.0 $y $y x]]]
+            lmap candidate [::kavel::draw::candidates $spots $outline] {lindex $candidate 1}
+        }
+    } -result {{} 0.530 3.250 {}}
 
     file delete -force $tmp
 }

@@ -145,6 +145,32 @@ namespace eval ::kavel::test::loader {
         string match "*device XMN1: w=0.145 um is below the kit's minimum 0.15 um" $msg
     } -result 1
 
+    # SOURCES OF CELLS AND PARTS
+    test loader-17 {a library cell's source comes before a part of the same name, a part before none} -setup {
+        set sources [file join $tmp sources]
+        file mkdir [file join $sources parts]
+        foreach name {kv_both_1.tcl parts/kv_both_1.tcl parts/kv_part_1.tcl} {
+            close [open [file join $sources $name] w]
+        }
+    } -body {
+        lmap name {kv_both_1 kv_part_1 kv_neither_1} {
+            string range [::kavel::cell::source_file $sources $name] [string length $sources] end
+        }
+    } -result {/kv_both_1.tcl /parts/kv_part_1.tcl /kv_neither_1.tcl}
+    test loader-18 {the library path given for neither is refused by load} -body {
+        set neither [::kavel::cell::source_file [file join $root cells] kv_neither_1]
+        list [catch {::kavel::cell::load $neither} msg] $msg
+    } -result [list 1 "[file join $root cells kv_neither_1.tcl]: no such cell source"]
+
+    # SUBCIRCUITS OF A VIEW
+    test loader-19 {the divider's view holds its output stage's subcircuit before its own} -body {
+        set cell [::kavel::cell::load [file join $root cells kv_div45_1.tcl]]
+        regexp -all -inline -line {^\.subckt \S+} [::kavel::cell::spice_view $cell]
+    } -result {{.subckt kv_div45_1_output} {.subckt kv_div45_1}}
+    test loader-20 {a flop's view holds its own subcircuit only} -body {
+        regexp -all -inline -line {^\.subckt \S+} [::kavel::cell::spice_view [::kavel::cell::load $file]]
+    } -result {{.subckt kv_tspc_dff_1}}
+
     file delete -force $tmp
 }
 

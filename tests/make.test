@@ -196,6 +196,9 @@ namespace eval ::kavel::test::make {
     test make-9 {after a cell it does not instantiate changes, the divider's model stays} -body {
         after_change cells/kv_tspc_div2_1.tcl sim-div45
     } -result {{iverilog vvp} {}}
+    test make-10 {after its output stage changes, the divider's model is made again} -body {
+        after_change cells/parts/kv_div45_1_output.tcl sim-div45
+    } -result {{iverilog {tools/verilog.tcl kv_div45_1} vvp} {}}
 
     file delete -force $tmp
 }

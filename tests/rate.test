@@ -303,6 +303,7 @@ namespace eval ::kavel::test::rate {
         foreach flop {kv_tspc_dff_1 kv_tspc_dffand2_1} {
             file copy [file join $root cells $flop.tcl] [file join $dir cells]
         }
+        file copy [file join $root cells parts] [file join $dir cells]
         set source [::kavel::rate::read_file [file join $root cells kv_div45_1.tcl]]
         write [file join $dir cells kv_div45_1.tcl] [string map $cell_map $source]
         set file [file join $dir bench rate_$cell.tcl]
@@ -372,9 +373,8 @@ namespace eval ::kavel::test::rate {
         }
         set found
     } -result [lrepeat 2 1 {{.ic v(xdut.x1_s)={vdd}} {.ic v(xdut.x2_s)={vdd}} {.ic v(xdut.x3_s)={vdd}}} {{XDUT clk mc q vdd 0 kv_div45_1}} 2]
-    test rate-pattern-5 {Q taken from flop 1's Q instead of its Q_N inverts every expected level} -body {
-        set map {{X1 CLK q2 q1 Q VDD} {X1 CLK q2 Q q1 VDD}
-            {X2 CLK Q q3n} {X2 CLK q1 q3n} {X3 CLK q1 MC} {X3 CLK Q MC}}
+    test rate-pattern-5 {an output stage on flop 1's Q_N instead of its Q inverts every expected level} -body {
+        set map {{X4 q1 Q VDD} {X4 q1n Q VDD}}
         set fixture [::kavel::rate::load_fixture [tree $div45_text $map]]
         set inverted [lmap level $right {expr {!$level}}]
         expr {[dict get $fixture expect] eq [list q $inverted]}

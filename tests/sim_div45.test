@@ -117,7 +117,7 @@ namespace eval ::kavel::test::sim_div45 {
         set text [read $f]
         close $f
         regexp -all -inline -line {^\t(?:sg13g2_inv_1|kv_tspc_dffand2_1 X3) .*$} $text
-    } -result {{	kv_tspc_dffand2_1 X3 (.CLK(CLK), .D1(q1), .D2(mc_n), .Q(q3), .Q_N(q3n));} {	sg13g2_inv_1 X4 (.Y(mc_n), .A(MC));}}
+    } -result {{	kv_tspc_dffand2_1 X3 (.CLK(CLK), .D1(q1), .D2(mc_n), .Q(q3), .Q_N(q3n));} {	sg13g2_inv_1 X5 (.Y(mc_n), .A(MC));}}
 
     cleanupTests
     file delete -force $tmp

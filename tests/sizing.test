@@ -188,9 +188,9 @@ namespace eval ::kavel::test::sizing {
     } -result {| made_up | 0 | 90.15 | 2.100 | 3.200 | 0.2 | 1 | 60.0 | 90/110 | 140/170 |}
 
     # SUBCELLS
-    test sizing-subcells-1 {the 4/5 draws its two flops first, each once} -body {
+    test sizing-subcells-1 {the 4/5 draws its two flops and its output stage first, each once} -body {
         ::sizing::subcells [::kavel::cell::load [file join $root cells kv_div45_1.tcl]]
-    } -result {kv_tspc_dff_1 kv_tspc_dffand2_1}
+    } -result {kv_tspc_dff_1 kv_div45_1_output kv_tspc_dffand2_1}
     test sizing-subcells-2 {a cell of devices has no subcell} -body {
         ::sizing::subcells [::kavel::cell::load [file join $root cells kv_tspc_dff_1.tcl]]
     } -result {}

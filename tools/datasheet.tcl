@@ -1071,6 +1071,20 @@ namespace eval ::kavel::datasheet {
                 }
             }
         }
+        # an output stage: a gate of the X lines that drives the output
+        set dir [file dirname [dict get $cell file]]
+        foreach instance [dict get $cell instances] {
+            set inst [dict get $instance name]
+            if {[dict exists $machine instances $inst]} {
+                continue
+            }
+            set subcell [::kavel::cell::load [::kavel::cell::source_file $dir [dict get $instance cell]]]
+            foreach {pin text} [dict get $subcell function outputs] {
+                if {[dict get $instance pins $pin] eq $q} {
+                    lappend q_pins "$inst's $pin, an output stage"
+                }
+            }
+        }
         set flops {}
         dict for {sub count} $counts {
             set word [dict get {d plain and merged-AND toggle toggle} [dict get $kinds $sub kind]]

@@ -7,7 +7,7 @@ if {[llength $argv] < 2 || [llength $argv] > 3} {
 }
 lassign $argv name out sizes
 if {[catch {
-    set cell [::kavel::cell::load [file join $root cells $name.tcl]]
+    set cell [::kavel::cell::load [::kavel::cell::source_file [file join $root cells] $name]]
     if {$sizes ne ""} {
         set cell [::kavel::cell::with_sizes $cell $sizes]
     }

@@ -29,7 +29,7 @@ namespace eval ::kavel::char {
         # the net of each flop's Q, where a state node is watched
         set watched {}
         dict for {inst entry} [dict get $machine instances] {
-            set sub [::kavel::cell::load [file join [file dirname [dict get $cell file]] [dict get $entry cell].tcl]]
+            set sub [::kavel::cell::load [::kavel::cell::source_file [file dirname [dict get $cell file]] [dict get $entry cell]]]
             dict for {pin state} [dict get $sub function outputs] {
                 if {$state eq "IQ"} {
                     dict set watched [dict get $entry node] [dict get $entry pins $pin]

@@ -1,8 +1,9 @@
 namespace eval ::kavel::compose {
     # A composite cell holds only X lines of other cells: the library's own flops (cells/*.tcl
-    # beside it) and the kit's standard cells. Its state machine is read from those lines and
-    # the flops' functions, so that Liberty, the Verilog model, the characteriser and the
-    # enumeration test all follow the one text of its X lines.
+    # beside it), its parts (cells/parts/*.tcl) and the kit's standard cells. Its state
+    # machine is read from those lines and the flops' and gates' functions, so that Liberty,
+    # the Verilog model, the characteriser and the enumeration test all follow the one text
+    # of its X lines.
 
     variable kit_prefix sg13g2_
 
@@ -31,10 +32,11 @@ namespace eval ::kavel::compose {
         return [dict get $kit_cells $cell]
     }
 
-    # The port names of a subcell: a library cell from its source, a kit cell from the kit.
+    # The port names of a subcell: a library cell or part from its source, a kit cell from
+    # the kit.
     proc subcell_ports {dir cell} {
         variable kit_prefix
-        set file [file join $dir $cell.tcl]
+        set file [::kavel::cell::source_file $dir $cell]
         if {[file readable $file]} {
             set names {}
             foreach port [dict get [::kavel::cell::load $file] ports] {
@@ -67,6 +69,17 @@ namespace eval ::kavel::compose {
         return $out
     }
 
+    # An expression without parentheses around a single name and without double negation.
+    proc simplify {text} {
+        set before ""
+        while {$before ne $text} {
+            set before $text
+            regsub -all {\((!?[A-Za-z_][A-Za-z0-9_]*)\)} $text {\1} text
+            regsub -all {!!} $text {} text
+        }
+        return $text
+    }
+
     # The level (0 or 1) of an expression for levels, a dict name -> 0 or 1.
     proc value {text levels} {
         set map {}
@@ -86,10 +99,11 @@ namespace eval ::kavel::compose {
     #   nodes     state names, in the order of the function's nodes
     #   next      node -> next state over inputs and nodes
     #   outputs   output port -> expression over nodes
-    #   instances instance -> {cell pins node} (node "" for a cell that is no flop)
+    #   instances instance -> {cell pins node}, the flops alone
     # Flops are the library's cells of kind ff; the function's nodes name, for each state,
-    # the X line that holds it. Any other subcell, or a net that no flop or input drives,
-    # is an error: the machine holds flops joined by wires only.
+    # the X line that holds it. Gates are cells or parts of kind gate, whose outputs are
+    # expressions of their inputs. Any other subcell, or a net that nothing drives, is an
+    # error.
     proc machine {cell} {
         set name [dict get $cell name]
         set function [dict get $cell function]
@@ -125,17 +139,22 @@ namespace eval ::kavel::compose {
             dict set nets $pin $pin
         }
         set flops {}
+        set gates {}
         foreach instance [dict get $cell instances] {
             set inst [dict get $instance name]
             set sub [dict get $instance cell]
-            set file [file join $dir $sub.tcl]
+            set file [::kavel::cell::source_file $dir $sub]
             if {![file readable $file]} {
                 error "compose: $name $inst is the kit's $sub, not a flop of the library, so its machine cannot be read"
             }
             set subcell [::kavel::cell::load $file]
             set subfunction [dict get $subcell function]
+            if {[dict get $subfunction kind] eq "gate"} {
+                lappend gates $inst $subcell [dict get $instance pins]
+                continue
+            }
             if {[dict get $subfunction kind] ne "ff"} {
-                error "compose: $name $inst is $sub, of kind [dict get $subfunction kind], not a flop"
+                error "compose: $name $inst is $sub, of kind [dict get $subfunction kind], not a flop or a gate"
             }
             if {![dict exists $holds $inst]} {
                 error "compose: $name $inst is a flop that no node of the function names"
@@ -154,6 +173,28 @@ namespace eval ::kavel::compose {
             }
             lappend flops $inst $node $subcell $pins
         }
+        # gates in the order of the X lines, each from nets already driven
+        foreach {inst subcell pins} $gates {
+            set map {}
+            foreach port [dict get $subcell ports] {
+                lassign $port pin direction use
+                if {$direction ne "input"} {
+                    continue
+                }
+                set net [dict get $pins $pin]
+                if {![dict exists $nets $net]} {
+                    error "compose: $name $inst $pin is on net $net, which no flop output, input or earlier gate drives"
+                }
+                dict set map $pin [dict get $nets $net]
+            }
+            foreach {pin text} [dict get $subcell function outputs] {
+                set net [dict get $pins $pin]
+                if {[dict exists $nets $net]} {
+                    error "compose: $name net $net is driven twice"
+                }
+                dict set nets $net [simplify [rename $text $map "$name $inst $pin"]]
+            }
+        }
         dict for {node inst} [dict get $function nodes] {
             if {[lsearch -exact $flops $node] < 0} {
                 error "compose: $name node $node names [lindex $inst 0], which is no flop of its X lines"
@@ -170,7 +211,7 @@ namespace eval ::kavel::compose {
                 }
                 set net [dict get $pins $pin]
                 if {![dict exists $nets $net]} {
-                    error "compose: $name $inst $pin is on net $net, which no flop output or input drives"
+                    error "compose: $name $inst $pin is on net $net, which no flop output, gate or input drives"
                 }
                 dict set map $pin [dict get $nets $net]
             }
@@ -179,7 +220,7 @@ namespace eval ::kavel::compose {
         set outputs {}
         foreach pin $outs {
             if {![dict exists $nets $pin]} {
-                error "compose: $name output $pin is driven by no flop output"
+                error "compose: $name output $pin is driven by no flop output or gate"
             }
             dict set outputs $pin [dict get $nets $pin]
         }
@@ -187,6 +228,8 @@ namespace eval ::kavel::compose {
         foreach {node entry} [dict get $function nodes] {
             lappend ordered $node
         }
+        # next in the order of the function's nodes, whatever the order of the X lines
+        set next [dict create {*}[concat {*}[lmap node $ordered {list $node [dict get $next $node]}]]]
         set instances {}
         foreach {inst node subcell pins} $flops {
             dict set instances $inst [dict create cell [dict get $subcell name] pins $pins node $node]

@@ -20,10 +20,13 @@ namespace eval ::kavel::draw {
         metal2_space  0.21 \
         metal2_encl   0.005 \
         metal2_area   0.144 \
+        metal2_edge   0.43 \
     ]
     # Cnt.a, Cnt.b, Cnt.c, Cnt.f, Cnt.d, M1.c1 (one direction), Gat.c, Act.c, Act.b, M1.b,
     # Gat.b; node_pitch is a contacted source/drain between two gates: Cnt.f + Cnt.a + Cnt.f.
     # V1.a, V1.c, V1.c1 (two opposite sides, also M2's), M2.a, M2.b, M2.c, M2.d.
+    # metal2_edge keeps a cell's own Metal2 off a power grid's Metal2 over the rails: half
+    # the rail (0.22) and M2.b.
 
     # Kit layer (with the row for Activ and Cont) -> the Magic type painted.
     variable types [dict create \
@@ -313,6 +316,25 @@ namespace eval ::kavel::draw {
         property LEFsymmetry "X Y"
     }
 
+    # A LEF text without its OBS shapes on GatPoly.
+    proc routing_obstructions {text} {
+        set out {}
+        set in_obs 0
+        set skip 0
+        foreach line [split $text \n] {
+            set words [regexp -all -inline {[^\s;]+} $line]
+            switch -- [lindex $words 0] {
+                OBS   { set in_obs 1 }
+                END   { set in_obs 0; set skip 0 }
+                LAYER { set skip [expr {$in_obs && [lindex $words 1] eq "GatPoly"}] }
+            }
+            if {!$skip} {
+                lappend out $line
+            }
+        }
+        return [join $out \n]
+    }
+
     # MASK HINTS
     # Hints set on the cell being drawn, layer -> values in um. Magic 8.3 saves a MASKHINTS_
     # property set from Tcl with no values, and a composite that reads the .mag back as a
@@ -414,15 +436,16 @@ namespace eval ::kavel::draw {
         foreach instance [dict get $cell instances] {
             set inst [dict get $instance name]
             set sub [dict get $instance cell]
-            if {![file exists [file join $dir $sub.tcl]]} {
-                error "kavel::draw: $inst is $sub, which is no cell of the library"
+            if {![file readable [::kavel::cell::source_file $dir $sub]]} {
+                error "kavel::draw: $inst is $sub, which is no cell or part of the library"
             }
             # Magic would place an empty cell for a .mag it cannot find
             set mag [file join $build mag $sub.mag]
             if {![file readable $mag]} {
                 error "kavel::draw: no Magic view $mag"
             }
-            set lef [read_lef [file join $build views lef $sub.lef]]
+            set views [expr {[file tail [file dirname [::kavel::cell::source_file $dir $sub]]] eq "parts" ? "parts" : "views"}]
+            set lef [read_lef [file join $build $views lef $sub.lef]]
             if {abs([dict get $lef height] - $height) > 1e-6} {
                 error "kavel::draw: $sub is [dict get $lef height] um high, not one row"
             }
@@ -517,12 +540,14 @@ namespace eval ::kavel::draw {
     }
 
     # Metal2 wiring of every net that joins the pins of two or more instances, supplies aside
-    # (the rails join those), and a Via1 with its Metal2 on the one pin of each port that has
-    # no wire, so that a router can reach that pin past the wires. Each net runs on one track
-    # along the row. Those ports come first, then the nets in the order of the lowest track
-    # that reaches all their pins with no jog, or in the first other order that wires them all. Each takes the track with the shortest jogs
-    # (the lowest of equals) that keeps M2.b from all laid before it and stays half M2.b
-    # inside the outline, for the cells beside and above. Returns the tracks, net -> y.
+    # (the rails join those). Each net runs on one track along the row. Every signal port
+    # keeps a landing for a router's Via1 on the pin it sits on (port_on): a square of the
+    # via's Metal2 pad that the wiring keeps M2.b from. The nets come in the order of the
+    # lowest track that reaches all their pins with no jog, or in the first other order
+    # that wires them all; each takes the track with the shortest jogs (the lowest of
+    # equals) that keeps M2.b from all laid before it, stays half M2.b inside the sides
+    # for the cells beside and metal2_edge inside the top and bottom. Returns the tracks,
+    # net -> y, and the landings, port -> {x1 y1 x2 y2}.
     proc wire_nets {row} {
         variable cell
         set signals {}
@@ -544,10 +569,18 @@ namespace eval ::kavel::draw {
                 }
             }
         }
-        set pads {}
         set order {}
+        set landings {}
         dict for {net pins} $nets {
-            if {[llength $pins] < 2 && $net ni $signals} {
+            if {$net in $signals} {
+                lassign [lindex $pins 0] inst pin rects
+                set spots [landings [largest $rects]]
+                if {![llength $spots]} {
+                    error "kavel::draw: $inst $pin has no Metal1 shape that holds a Via1 for port $net"
+                }
+                dict set landings $net $spots
+            }
+            if {[llength $pins] < 2} {
                 continue
             }
             set level 0.0
@@ -561,38 +594,90 @@ namespace eval ::kavel::draw {
                 lappend spots $s
                 set level [expr {max($level, [tcl::mathfunc::min {*}[lmap spot $s {lindex $spot 2}]])}]
             }
-            if {[llength $pins] < 2} {
-                lappend pads [list $net $level $spots]
-            } else {
-                lappend order [list $net $level $spots]
+            lappend order [list $net $level $spots]
+        }
+        set side [expr {[r metal2_space] / 2.0}]
+        set edge [r metal2_edge]
+        set outline [list $side $edge [expr {[dict get $row width] - $side}] \
+                         [expr {[::kavel::tech::get site_height] - $edge}]]
+        # A net with no track inside the outline has none in any order.
+        foreach item $order {
+            lassign $item net - spots
+            if {![llength [candidates $spots $outline]]} {
+                error "kavel::draw: no Metal2 track for net $net stays inside the cell's Metal2 outline"
             }
         }
-        set margin [expr {[r metal2_space] / 2.0}]
-        set outline [list $margin $margin [expr {[dict get $row width] - $margin}] \
-                         [expr {[::kavel::tech::get site_height] - $margin}]]
-        # Where that order leaves a net with no track, the other orders are tried in turn,
-        # the pads first in each; the first that wires every net is drawn.
-        set first [concat $pads [lsort -real -index 1 $order]]
+        # Each choice of landings, the first of each port's first, is tried with every order
+        # of the nets; the first pair that wires every net is drawn.
+        set first [lsort -real -index 1 $order]
         set missed ""
-        foreach items [orders $first [llength $pads]] {
-            lassign [lay_tracks $items $outline] tracks wirings net
-            if {$net eq ""} {
-                foreach wiring $wirings {
-                    paint_wiring {*}$wiring
+        foreach choice [choices [dict values $landings]] {
+            set reserved [lmap spot $choice {landing_pad $spot}]
+            foreach items [orders $first] {
+                lassign [lay_tracks $items $outline $reserved] tracks wirings net
+                if {$net eq ""} {
+                    foreach wiring $wirings {
+                        paint_wiring {*}$wiring
+                    }
+                    set chosen {}
+                    foreach port [dict keys $landings] spot $choice {
+                        dict set chosen $port [landing_pad $spot]
+                    }
+                    return [list $tracks $chosen]
                 }
-                return $tracks
-            }
-            if {$missed eq ""} {
-                set missed $net
+                if {$missed eq ""} {
+                    set missed $net
+                }
             }
         }
-        error "kavel::draw: no Metal2 track for net $missed keeps M2.b from the wiring laid before it and from the next cell, in any order of the nets"
+        error "kavel::draw: no Metal2 track for net $missed keeps M2.b from the wiring laid before it, from the ports' landings and from the cells around, in any order of the nets"
     }
 
-    # Tracks for items in their order: {tracks wirings ""}, or {{} {} net} for the first net
-    # left with no track. wirings are {vias metal2} of each net, to paint.
-    proc lay_tracks {items outline} {
-        set laid {}
+    # Landing centres for a router's Via1 on a pin rectangle: the ends and the middle of
+    # each range that via_spots gives, the highest first, as {x y}.
+    proc landings {rect} {
+        set points {}
+        foreach spot [via_spots [list $rect]] {
+            lassign $spot x1 x2 y1 y2
+            set xm [um [expr {($x1 + $x2) / 2.0}]]
+            set ym [um [expr {($y1 + $y2) / 2.0}]]
+            foreach point [list [list $xm [um $y2]] [list $xm [um $y1]] [list [um $x1] $ym] \
+                               [list [um $x2] $ym] [list $xm $ym]] {
+                if {$point ni $points} {
+                    lappend points $point
+                }
+            }
+        }
+        return [lsort -real -decreasing -index 1 $points]
+    }
+
+    # The square of a Via1's Metal2 pad at a landing, its longer side all round.
+    proc landing_pad {point} {
+        lassign $point x y
+        set half [expr {[r via1] / 2.0 + [r via1_endcap]}]
+        return [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+    }
+
+    # One landing of each port for every choice, in the order of the lists; at most 5 of
+    # each port are tried.
+    proc choices {lists} {
+        if {![llength $lists]} {
+            return [list {}]
+        }
+        set all {}
+        foreach head [lrange [lindex $lists 0] 0 4] {
+            foreach tail [choices [lrange $lists 1 end]] {
+                lappend all [concat [list $head] $tail]
+            }
+        }
+        return $all
+    }
+
+    # Tracks for items in their order, clear of the reserved rectangles: {tracks wirings ""},
+    # or {{} {} net} for the first net left with no track. wirings are {vias metal2} of each
+    # net, to paint.
+    proc lay_tracks {items outline {reserved {}}} {
+        set laid $reserved
         set tracks {}
         set wirings {}
         foreach item $items {
@@ -610,15 +695,12 @@ namespace eval ::kavel::draw {
         return [list $tracks $wirings ""]
     }
 
-    # Every order of items that keeps the first count of them (the pads) in front, the given
-    # order first; at most 5040 orders of the rest.
-    proc orders {items count} {
-        set head [lrange $items 0 [expr {$count - 1}]]
-        set rest [lrange $items $count end]
-        if {[llength $rest] > 7} {
-            error "kavel::draw: [llength $rest] nets to order; at most 7 are tried in every order"
+    # Every order of items, the given order first; at most 5040 orders.
+    proc orders {items} {
+        if {[llength $items] > 7} {
+            error "kavel::draw: [llength $items] nets to order; at most 7 are tried in every order"
         }
-        return [lmap tail [permutations $rest] {concat $head $tail}]
+        return [permutations $items]
     }
 
     proc permutations {items} {
@@ -638,21 +720,39 @@ namespace eval ::kavel::draw {
     # The track of a net on the grid inside the outline, with the shortest jogs (the lowest
     # of equals) whose wiring is clear of the laid rectangles: {y wiring}, or {} for none.
     proc track {spots laid outline} {
+        foreach candidate [candidates $spots $outline] {
+            lassign $candidate - y wiring
+            if {[clear [lindex $wiring 2] $laid $outline]} {
+                return [list $y $wiring]
+            }
+        }
+        return {}
+    }
+
+    # Every track of a net on the grid whose wiring stays inside the outline, as
+    # {jogs y wiring}, the shortest jogs first and the lowest of equals. Kept for the next
+    # order of the nets, which asks again.
+    variable candidate_cache {}
+    proc candidates {spots outline} {
+        variable candidate_cache
+        set key [list $spots $outline]
+        if {[dict exists $candidate_cache $key]} {
+            return [dict get $candidate_cache $key]
+        }
         set grid [::kavel::tech::get grid]
         set half [expr {[r metal2_width] / 2.0}]
-        set best {}
+        set found {}
         for {set k [expr {round(([lindex $outline 1] + $half) / $grid)}]} \
             {$k * $grid <= [lindex $outline 3] - $half + 1e-9} {incr k} {
             set y [um [expr {$k * $grid}]]
             set wiring [net_wiring $spots $y]
-            if {[llength $best] && [lindex $wiring 0] >= [lindex $best 1 0] - 1e-9} {
-                continue
-            }
-            if {[clear [lindex $wiring 2] $laid $outline]} {
-                set best [list $y $wiring]
+            if {[clear [lindex $wiring 2] {} $outline]} {
+                lappend found [list [format %.6f [lindex $wiring 0]] $y $wiring]
             }
         }
-        return $best
+        set found [lsort -real -index 0 $found]
+        dict set candidate_cache $key $found
+        return $found
     }
 
     # Rectangles inside the outline and at least M2.b from each laid one.

@@ -289,8 +289,8 @@ proc ::sizing::context {fixture changes header netlist dir report} {
     return $context
 }
 
-# The library cells that a composite's X lines place, each once, a subcell's own subcells
-# before it. The study draws them into the alternative's build folder, where the
+# The library cells and parts that a composite's X lines place, each once, a subcell's own
+# subcells before it. The study draws them into the alternative's build folder, where the
 # composite's drawing reads their .mag and LEF. A cell that is no composite has none.
 proc ::sizing::subcells {cell} {
     set dir [file dirname [dict get $cell file]]
@@ -298,7 +298,7 @@ proc ::sizing::subcells {cell} {
     set found {}
     foreach instance [dict get $cell instances] {
         set sub [dict get $instance cell]
-        set source [file join $dir $sub.tcl]
+        set source [::kavel::cell::source_file $dir $sub]
         if {![file readable $source]} {
             error "sizing: $name [dict get $instance name] is $sub, which has no source $source\
                    to draw"

@@ -7,6 +7,8 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
+from gds_cell import read_cell
+
 # LAYERS SHOWN
 LAYERS = {
     (1, 0): "Activ",
@@ -62,14 +64,7 @@ def render(gds, png, cell):
     lyp = layer_props()
 
     # layout and cell
-    layout = db.Layout()
-    try:
-        layout.read(gds)
-    except Exception as e:  # klayout raises RuntimeError on junk streams
-        raise PictureError(f"{gds}: unreadable GDS ({str(e).splitlines()[0]})")
-    target = layout.cell(cell)
-    if target is None:
-        raise PictureError(f"{gds}: no cell {cell}")
+    layout, target = read_cell(gds, cell, PictureError)
     box = target.dbbox()
     if box.empty():
         raise PictureError(f"{gds}: cell {cell} is empty")

@@ -10,12 +10,15 @@ proc kavel_draw_main {} {
     set build $env(BUILD)
     lappend ::auto_path [file join $root lib]
     package require kavel::draw
-    set cell [::kavel::cell::load [file join $root cells $name.tcl]]
+    set source [::kavel::cell::source_file [file join $root cells] $name]
+    set cell [::kavel::cell::load $source]
+    # a part's LEF stays out of the views, since no block places a part
+    set lef_dir [expr {[file tail [file dirname $source]] eq "parts" ? "parts/lef" : "views/lef"}]
     # other sizes, from the sizing study
     if {[info exists env(SIZES)] && $env(SIZES) ne ""} {
         set cell [::kavel::cell::with_sizes $cell $env(SIZES)]
     }
-    foreach dir {mag gds views/lef} {
+    foreach dir [list mag gds $lef_dir] {
         file mkdir [file join $build $dir]
     }
     # Repeatable GDS: the kit's magicrc seeds Magic's random numbers from the clock.
@@ -30,14 +33,18 @@ proc kavel_draw_main {} {
     select top cell
     # GDS and LEF first: saving under a path renames the cell after that path.
     gds write [file join $build gds $name.gds]
-    set lef [file join $build views lef $name.lef]
-    lef write $lef
-    # The view says what made it; `make views` copies it unchanged into lef/.
+    set lef [file join $build $lef_dir $name.lef]
+    # Only the labelled Metal1 of a pin is PIN; the rest of its net, with every Metal2 wire
+    # and the Via1 under it, is OBS, so that a router lands only where it can.
+    lef write $lef -pinonly
+    # The view says what made it; `make views` copies it into lef/. GatPoly leaves the
+    # OBS, as in the kit's cells: no router uses it, and its shapes tripled the time of
+    # OpenROAD's pin access on the 4/5.
     set f [open $lef r]
-    set body [read $f]
+    set body [::kavel::draw::routing_obstructions [read $f]]
     close $f
     set f [open $lef w]
-    puts $f "# $name: written by Magic's lef write (tools/magic/draw_cell.tcl from cells/$name.tcl); committed by 'make views'; do not edit"
+    puts $f "# $name: written by Magic's lef write (tools/magic/draw_cell.tcl from cells/$name.tcl, GatPoly left out of OBS); committed by 'make views'; do not edit"
     puts -nonewline $f $body
     close $f
     save [file join $build mag $name.mag]

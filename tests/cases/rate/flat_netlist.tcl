@@ -1,4 +1,4 @@
-# The schematic of a composite cell with its flops' devices placed in it directly, as the
+# The schematic of a composite cell with its subcells' devices placed in it directly, as the
 # extracted netlist has them: a net NET of instance X1 becomes x1_NET (x1_s), so that the
 # rate fixture's .ic lines find the storage nets under the names extraction gives them.
 proc flat_netlist {root name} {
@@ -9,7 +9,8 @@ proc flat_netlist {root name} {
     foreach instance [dict get $cell instances] {
         set prefix [string tolower [dict get $instance name]]
         set pins [dict get $instance pins]
-        set sub [::kavel::cell::load [file join $root cells [dict get $instance cell].tcl]]
+        set sub [::kavel::cell::load [::kavel::cell::source_file [file join $root cells] \
+                                          [dict get $instance cell]]]
         foreach device [dict get $sub devices] {
             set nets {}
             foreach key {d g s b} {

@@ -8,9 +8,11 @@ to `sg13g2_stdcell` and runs as fast as the kit's 1.2 V devices (`sg13_lv_nmos`,
 
 Each cell comes from one Tcl source, `cells/<cell>.tcl`: its transistor sizes, its
 hand-written SPICE subcircuit and the Magic procedure that draws it. The 4/5 is a composite:
-its subcircuit holds only X lines of three flops, which its drawing places as Magic subcells
-and wires on Metal2, and from which its state machine, Liberty statetable and Verilog model
-are read (`lib/kavel/compose.tcl`). Cells are 3.78 um high
+its subcircuit holds only X lines of three flops and of its output stage, which its drawing
+places as Magic subcells and wires on Metal2, and from which its state machine, Liberty
+statetable and Verilog model are read (`lib/kavel/compose.tcl`). The output stage is a
+part, `cells/parts/kv_div45_1_output.tcl`: a small cell that only a composite places, with
+no Liberty, LEF view or sign-off entry of its own. Cells are 3.78 um high
 on the kit's 0.48 um `CoreSite`, keep rails and pins on Metal1 and carry their own well and
 substrate ties under the rails, as the kit's cells do; the row figures are fixed in
 `tech/kavel.tcl` and read from the kit's own cells by `tech/kit_figures.py`.
@@ -22,20 +24,23 @@ substrate ties under the rails, as the kit's cells do; the row figures are fixed
 | `kv_tspc_dff_1` | TSPC D flip-flop, positive edge, Q and Q_N, 12 sites, sized as *kavel: sizing* states | through every check of its own: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and its spec rows (fmax 3.320 GHz and fmin 0.221 MHz at the slow corner, hot, extracted; right at its `min_period` at both corners) |
 | `kv_tspc_dffand2_1` | TSPC flop whose first stage takes D1 AND D2 (the 4/5 paper's merged-AND flip-flop), Q and Q_N, 13 sites | through every check of its own (fmax 3.144 GHz, fmin 0.192 MHz; right at its `min_period`); the planted D1/CLK swap is caught by `logic` |
 | `kv_tspc_div2_1` | TSPC toggle cell (divide-by-2) with Q and Q_N, no reset (its storage node starts high), 11 sites | through every check of its own (fmax 3.636 GHz, under the 5 GHz stretch aim; fmin at the search's floor, 0.1 MHz; right at its `min_period`) |
-| `kv_div45_1` | synchronous divide-by-4/5: one `kv_tspc_dff_1` and two `kv_tspc_dffand2_1` placed as subcells and wired on Metal2, MC=1 divides by 5, no reset (it enters its cycle from any state), 38 sites | through every check of its own (fmax 3.214 GHz with MC toggling, over the 2 GHz row and under the 4 GHz stretch aim; 5.042 GHz at the typical corner, under the 6 GHz stretch aim; fmin 0.206 MHz; right at its `min_period`); `make sim-div45` divides by 5 and 4 in Icarus, and the planted MC inversion prints "wrong ratio" |
+| `kv_div45_1` | synchronous divide-by-4/5: one `kv_tspc_dff_1` and two `kv_tspc_dffand2_1` placed as subcells with an output stage of its own on flop 1's Q (the part `kv_div45_1_output`, a three-finger inverter for the block's clock pins), wired on Metal2, MC=1 divides by 5, no reset (it enters its cycle from any state), 43 sites | through every check of its own (fmax 2.687 GHz with MC toggling and 32 fF on Q, over the 2 GHz row and under the 4 GHz stretch aim; 4.128 GHz at the typical corner, under the 6 GHz stretch aim; fmin 0.206 MHz; right at its `min_period`); `make sim-div45` divides by 5 and 4 in Icarus, and the planted MC inversion prints "wrong ratio" |
+
+All four pass `make route-cells`: OpenROAD routes every signal pin from both sides in 14
+rows with the platform's router settings and the kit's vias, with no violation.
 
 Each cell has a one-page datasheet in `doc/datasheets/`.
 
-These results come from the signoff run inside run M of *kavel: CI budget*, which ended
-SIGNOFF OPEN. Every other cell of the library and the block are not built yet;
-each of their checks stands on `signoff/pending` with its reason.
+These results come from the signoff run on commit STEP6_COMMIT, which ended SIGNOFF OPEN.
+Every other cell of the library and the block are not built yet; each of their checks
+stands on `signoff/pending` with its reason.
 
 ## Tools
 
 - Magic 8.3 with the kit's `ihp-sg13g2.magicrc` (drawing, GDS, LEF)
 - ngspice 45 with the kit's PSP models (benches and characterisation)
 - KLayout's Python module, through `$PYTHON_EXE` (reading the kit's cells)
-- OpenROAD and OpenSTA (the routed block and its timing, later steps)
+- OpenROAD (`make route-cells`, and the routed block of a later step) and OpenSTA
 - Icarus Verilog (the Verilog models' tests and the 4/5's proof, `make sim-div45`)
 - `tclsh` 8.6 with tcltest and tcllib
 - `signoff`, the project's sign-off command (`signoff help`). Its last line is the verdict:
@@ -53,6 +58,10 @@ path it looked at; no other kit is ever used in its place.
 
 and further:
 
+    make route-cells   each row cell between kit cells in a small OpenROAD design: every
+                       signal pin routed from both sides with the platform's router settings
+                       and the kit's vias, the LEF's pin and Metal2 rules, and every Via1 cut
+                       of the GDS under the LEF's Metal1 and Metal2 (build/route_cells/)
     make extract       signoff extract of every drawn cell (build/extracted/)
     make lib           characterises the extracted cells at both corners (build/views/liberty/)
     make verilog       Verilog models from the committed Liberty, and the 4/5's from its X
@@ -66,8 +75,8 @@ and further:
     make signoff       signoff run signoff/kavel.toml
     make study-sizing  the sizing studies of the drawn cells (long; rewrites their tables in
                        doc/sizing.md)
-    bash .ci/run       what CI runs: tools, make test, make cells extract lib verilog, a check
-                       that no tracked file changed, signoff, the pending list
+    bash .ci/run       what CI runs: tools, make test, make cells route-cells extract lib
+                       verilog, a check that no tracked file changed, signoff, the pending list
 
 ## Rate benches
 
@@ -75,8 +84,10 @@ Each clocked cell has a rate bench, `rate_CELL`, that signoff runs on the extrac
 at the slow corner, hot (`bench/rate.tcl` with the cell's fixture `bench/rate_CELL.tcl`, on
 the procedures of `lib/kavel/rate.tcl`). It clocks the cell with 20 ps edges for ten
 cycles (a fixture may set another count) and judges all but the first two, with no load and
-with the datasheet load of 5 fF on each output. The clock is a PWL source with each ramp in
-four straight pieces, so that ngspice takes time points inside every edge at any rate. A step passes when every output, from its first instant inside its 20%/80% band
+with the datasheet load of 5 fF on each output (the 4/5: 32 fF, below). The clock is a PWL
+source with each ramp in four straight pieces, so that ngspice takes time points inside
+every edge at any rate. A step passes when every output, from its first instant inside its
+20%/80% band
 after an active edge, stays inside that band until it is strobed 1 ps before the next edge,
 and the levels are the ones the cell must give. The fmin search also requires each output
 to be in its band at the falling CLK edge. fmax is bisected from 1 to 10 GHz in eight steps
@@ -93,7 +104,9 @@ its flops' storage nodes, and runs 22 edges. MC changes half a clock period befo
 deciding edge (the edge at which MC's level sets a cycle of 5 or 4), by the pattern 1, 1, 0,
 0, so the cycles run 5, 5, 4, 4 and every transition of the cycle occurs, and MC's setup is
 exercised at the rate under test. The level Q must show after each edge is computed from
-the cell's state machine, read from its X lines; edges 3 to 22 are judged.
+the cell's state machine, read from its X lines; edges 3 to 22 are judged. Q is loaded with
+no load and with 32 fF, the tables' last load, which stands for the clock pins and wire of
+the prescaler block; the block's routed load on Q must not exceed it.
 
 A second bench, `period_CELL` (`bench/period.tcl`), reads the cell's `min_period` from the
 committed Liberty of the corner it runs at and clocks the cell at exactly that period with
@@ -112,7 +125,7 @@ Nothing but `make views` writes into a committed folder; everything else writes 
 
 ## Layout of the repository
 
-    cells/        one Tcl source a cell
+    cells/        one Tcl source a cell; cells/parts/ the parts that composites place
     lib/kavel/    Tcl package kavel: kit lookup, cell loader, the composite's state machine,
                   Magic drawing helpers, rate bench procedures, Liberty reader
     lib/char/     Tcl package kavel::char: the characteriser

@@ -62,7 +62,7 @@ The 4/5's table ends with the 4/5 paper's conventional form of the divider, thre
 two separate NAND gates, built from the kit's cells: three `sg13g2_dfrbp_1` with RESET_B tied
 high and two `sg13g2_nand2_1`. A NAND gives the complement of its flop's literal, so flops 2
 and 3 store !Q2 and !Q3, and their Q_N give Q2 and Q3. The output is flop 1's Q_N, as in
-`kv_div45_1`. The five cells are extracted by Magic from the kit's GDS as above and joined in
+`kv_div45_1` before it had an output stage. The five cells are extracted by Magic from the kit's GDS as above and joined in
 a wrapper `kv_div45_1_kit` with the 4/5's ports, which runs through the 4/5's rate bench
 (the same MC pattern, expected levels and judged output) at the same corners. The state 000
 is set by `.ic` on each flop's slave latch, the nets that the kit's netlist calls net5 (which
@@ -226,6 +226,10 @@ brought Q2 to 50% 220 ps after edge 3, 88 ps before edge 4 (its CLK-to-Q fall in
 divide-by-2 is 175 ps at the slow corner). The limit is the two-cycle loop from flop 1's
 loaded Q_N through flop 2's merged AND back to flop 1's D.
 
+The table and the paragraph above describe the 4/5 before it had an output stage, with Q
+taken from flop 1's Q_N and 5 fF on Q, and the study has not been run again since. Its
+output stage follows below.
+
 Its fmin at the slow corner, hot, is 0.206 MHz. At the fast corner, hot, the search found no
 figure: its first step, at the 0.1 MHz floor, stopped in ngspice with "timestep too small"
 on flop 3's Q_N before any level was judged, and neither a larger gmin, a shunt resistance,
@@ -244,3 +248,30 @@ against 156/128 ps typical, 246/243 against 246/201 ps slow), so most of its los
 what CLK-to-Q does not show, the NAND gates between the flops and the static flop's setup
 time. Its static flops hold their state down to the fmin search's 0.1 MHz floor at both hot
 corners.
+
+### The 4/5's output stage
+
+The block hangs its clock pins on the 4/5's output, so `kv_div45_1` takes Q from a stage of
+its own, the part `kv_div45_1_output`, an inverter on flop 1's Q (*kavel: review table*,
+DR22). The rate bench now loads Q with 32 fF. We sized the stage by its fmax at the slow
+corner, hot, on the extracted 4/5. Rows marked "scaled" are the two-finger extraction with
+the stage's widths, drain and source areas multiplied, so that their wiring is that of the
+two-finger layout. The runs are `tclsh bench/rate.tcl kv_div45_1 fmax` on the working tree
+of this step, 2026-12-20.
+
+| stage, place of X4 | nmos/pmos (um) | netlist | fmax slow at 32 fF (GHz) |
+|---|---|---|---|
+| two fingers at 0.7 of their width, after X2 | 0.98/1.68 | scaled | 2.160 |
+| two fingers, after X2 | 1.40/2.40 | extracted | 2.406 |
+| two fingers at 1.5 times their width, after X2 | 2.10/3.60 | scaled | 2.582 |
+| two fingers at twice their width, after X2 | 2.80/4.80 | scaled | 2.617 |
+| two fingers, beside X1 | 1.40/2.40 | extracted | 2.546 |
+| two fingers at 1.5 times their width, beside X1 | 2.10/3.60 | scaled | 2.722 |
+| three fingers, beside X1 (the cell) | 2.10/3.60 | extracted | 2.687 |
+
+With the stage beside X1, q1's Metal2 track is 5.0 um long instead of 14.6 um, and its
+coupling to q2 in the extracted netlist falls from 3.0 to 1.2 fF. A wider
+stage's gate slows the loop itself: at twice the two fingers' width the 4/5 failed 2.69 GHz
+with no load on Q. The cell takes three fingers, in five sites. Its loop alone passes
+2.83 GHz and fails 2.97 GHz now, where it passed 3.214 GHz with 5 fF on the old Q.
+
