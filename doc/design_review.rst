@@ -302,7 +302,7 @@ The plan changed after four landings to build the first routed block with its ga
 proof, to draw every row cell for the router, to hold CI to a two-core budget and to
 compare kit cells like with like on the datasheets (*kavel: design review of the plan*,
 round 3). Results named "step 6 run" come from the signoff run on the tree committed as
-STEP6_COMMIT, which ended SIGNOFF OPEN with every failure on the pending list.
+9ed5d9b, which ended SIGNOFF OPEN with every failure on the pending list.
 
 .. list-table::
    :header-rows: 1

@@ -31,7 +31,7 @@ rows with the platform's router settings and the kit's vias, with no violation.
 
 Each cell has a one-page datasheet in `doc/datasheets/`.
 
-These results come from the signoff run on commit STEP6_COMMIT, which ended SIGNOFF OPEN.
+These results come from the signoff run on commit 9ed5d9b, which ended SIGNOFF OPEN.
 Every other cell of the library and the block are not built yet; each of their checks
 stands on `signoff/pending` with its reason.
 
