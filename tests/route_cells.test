@@ -163,7 +163,7 @@ layout.write(gds)
 
     # ROUTER OUTPUT
     test route_cells-15 {pin access messages are named by pin, and one naming no pin is marked} -body {
-        message_failures "x: route: " [read_text [file join $cases openroad_pin_access.log]]
+        message_failures "x: route: " [read_text [file join $cases openroad_pin_access.txt]]
     } -result {{{x: route: pin MC: pin access, ERROR DRT-0073 No access point for r*_cell/MC (kv_div45_1). (rows 0, 1)} {x: route: pin access, WARNING DRT-0087 No valid pattern for unique instance r*_cell, master is kv_div45_1. (row 2)} {x: route: pin access, ERROR DRT-0085 Valid access pattern combination not found for r*_left_CLK r*_cell r*_right_CLK (row 2)}} 1}
     test route_cells-16 {DRC violations are named by pin and placed in the cell's coordinates} -body {
         drc_failures "x: route: " [file join $cases drc_two.rpt] 2 {0 {3360 3780 R0} 1 {3360 7560 MX}} 3780

@@ -1392,10 +1392,10 @@ namespace eval ::kavel::datasheet {
         # layout
         lappend lines "" "## Layout" "" "!\[Layout of $cell_name\]($picture)" ""
         if {$kind eq "divider"} {
-            lappend lines "The picture is drawn from the cell's GDS, with its flops flattened into\
-                it, in the kit's layer colours. It shows Activ, GatPoly, Cont, Metal1, Via1, Metal2,\
-                NWell, pSD and nSD where drawn, the cell's own pin labels and the boundaries of the\
-                cell and of its flops."
+            lappend lines "The picture is drawn from the cell's GDS, with its subcells flattened\
+                into it, in the kit's layer colours. It shows Activ, GatPoly, Cont, Metal1, Via1,\
+                Metal2, NWell, pSD and nSD where drawn, the cell's own pin labels and the\
+                boundaries of the cell and of its subcells."
         } else {
             lappend lines "The picture is drawn from the cell's GDS with the kit's layer colours. It\
                 shows Activ, GatPoly, Cont, Metal1, NWell, pSD and nSD where drawn, the pin labels\

@@ -444,7 +444,7 @@ namespace eval ::kavel::draw {
             if {![file readable $mag]} {
                 error "kavel::draw: no Magic view $mag"
             }
-            set views [expr {[file tail [file dirname [::kavel::cell::source_file $dir $sub]]] eq "parts" ? "parts" : "views"}]
+            set views [expr {[::kavel::cell::is_part [::kavel::cell::source_file $dir $sub]] ? "parts" : "views"}]
             set lef [read_lef [file join $build $views lef $sub.lef]]
             if {abs([dict get $lef height] - $height) > 1e-6} {
                 error "kavel::draw: $sub is [dict get $lef height] um high, not one row"

@@ -13,7 +13,7 @@ proc kavel_draw_main {} {
     set source [::kavel::cell::source_file [file join $root cells] $name]
     set cell [::kavel::cell::load $source]
     # a part's LEF stays out of the views, since no block places a part
-    set lef_dir [expr {[file tail [file dirname $source]] eq "parts" ? "parts/lef" : "views/lef"}]
+    set lef_dir [expr {[::kavel::cell::is_part $source] ? "parts/lef" : "views/lef"}]
     # other sizes, from the sizing study
     if {[info exists env(SIZES)] && $env(SIZES) ne ""} {
         set cell [::kavel::cell::with_sizes $cell $env(SIZES)]

@@ -14,5 +14,5 @@ second in a subcell). The other LEFs are kv_probe_1 with one change each:
 | pin_metal2.lef, pin_gatpoly.lef | pin A lists a Metal2 or a GatPoly shape |
 | garbled.lef | a RECT of pin A has three numbers |
 
-openroad_pin_access.log, drc_two.rpt and the result_*.txt files are written in the form of
+openroad_pin_access.txt, drc_two.rpt and the result_*.txt files are written in the form of
 the OpenROAD log, the detailed router's DRC report and route_cell.tcl's result file.
