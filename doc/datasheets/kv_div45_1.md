@@ -40,7 +40,7 @@ Its source names 000 as its power-up state, in which nets x1_s, x2_s and x3_s of
 
 ![Layout of kv_div45_1](kv_div45_1.png)
 
-The picture is drawn from the cell's GDS, with its flops flattened into it, in the kit's layer colours. It shows Activ, GatPoly, Cont, Metal1, Via1, Metal2, NWell, pSD and nSD where drawn, the cell's own pin labels and the boundaries of the cell and of its flops.
+The picture is drawn from the cell's GDS, with its subcells flattened into it, in the kit's layer colours. It shows Activ, GatPoly, Cont, Metal1, Via1, Metal2, NWell, pSD and nSD where drawn, the cell's own pin labels and the boundaries of the cell and of its subcells.
 
 ## Timing, capacitance and power
 
@@ -88,4 +88,4 @@ fmax and fmin are the rate bench's limits on the extracted netlist at the slow c
 |---|---|---|---|
 | fmax | slow_1p08V_125C, extracted | 2.687 GHz | signoff run on commit 9ed5d9b |
 | fmin | slow_1p08V_125C, extracted | 0.206 MHz | signoff run on commit 9ed5d9b |
-| fmin, beyond the specification | process ff, 1.32 V, 125 C, extracted | not found: ngspice stopped with "timestep too small" at 15.4 us in the search's step fmin_01, before any level was judged | make datasheets on commit 9ed5d9b |
+| fmin, beyond the specification | process ff, 1.32 V, 125 C, extracted | not found: ngspice stopped with "timestep too small" at 15.4 us in the search's step fmin_01, before any level was judged | make datasheets on commit 5c4d02f |
