@@ -29,15 +29,17 @@ cells: $(GDS) $(LEF) $(SPICE)
 kit:
 	@$(TCLSH) tools/kit.tcl
 
-$(BUILD)/gds/%.gds $(BUILD)/views/lef/%.lef $(BUILD)/mag/%.mag: cells/%.tcl $(LIBSRC) tools/magic/draw_cell.tcl | kit
+define draw
 	@mkdir -p $(BUILD)
 	CELL=$* BUILD=$(BUILD) $(MAGIC) tools/magic/draw_cell.tcl > $(BUILD)/draw_$*.log 2>&1 || { tail -20 $(BUILD)/draw_$*.log; exit 1; }
 	@grep 'draw_cell.tcl:' $(BUILD)/draw_$*.log
+endef
+
+$(BUILD)/gds/%.gds $(BUILD)/views/lef/%.lef $(BUILD)/mag/%.mag: cells/%.tcl $(LIBSRC) tools/magic/draw_cell.tcl | kit
+	$(draw)
 
 $(BUILD)/gds/%.gds $(BUILD)/parts/lef/%.lef $(BUILD)/mag/%.mag: cells/parts/%.tcl $(LIBSRC) tools/magic/draw_cell.tcl | kit
-	@mkdir -p $(BUILD)
-	CELL=$* BUILD=$(BUILD) $(MAGIC) tools/magic/draw_cell.tcl > $(BUILD)/draw_$*.log 2>&1 || { tail -20 $(BUILD)/draw_$*.log; exit 1; }
-	@grep 'draw_cell.tcl:' $(BUILD)/draw_$*.log
+	$(draw)
 
 # The cells that the X lines of a cell's subcircuit name (a composite's), and of those the
 # library's own and its parts. A composite places them, so they are drawn first.
@@ -87,7 +89,7 @@ sim-div45: tb/div45_tb.v $(DIV45_MODELS) $(DIV45_KIT)
 # Each row cell between kit cells in a small OpenROAD design, every signal pin routed from
 # both sides with the platform's router settings, and every Via1 cut of its GDS under its
 # LEF's Metal1 and Metal2.
-route-cells: $(CELLS:%=$(BUILD)/gds/%.gds) $(LEF)
+route-cells: $(GDS) $(LEF)
 	PYTHON_EXE=$(PYTHON) $(TCLSH) tools/route_cells.tcl -lef $(BUILD)/views/lef -gds $(BUILD)/gds \
 		-out $(BUILD)/route_cells $(CELLS)
 

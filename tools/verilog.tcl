@@ -402,22 +402,8 @@ namespace eval ::kavel::verilog {
 
     # A gate's Liberty expression (! & | and parentheses) over its pins, in Verilog over nets.
     proc gate_expression {name inst text nets} {
-        set out ""
-        foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|\S} $text] {
-            if {[regexp {^[A-Za-z_]} $token]} {
-                if {![dict exists $nets $token]} {
-                    error "verilog: $name $inst has the function '$text', whose $token is no pin on a net"
-                }
-                append out [dict get $nets $token]
-            } elseif {$token eq "!"} {
-                append out "~"
-            } elseif {$token in {& | ( )}} {
-                append out " $token "
-            } else {
-                error "verilog: $name $inst has the function '$text', with '$token' in it"
-            }
-        }
-        return [string trim [regsub -all { +} $out " "]]
+        set expression [::kavel::compose::simplify [::kavel::compose::rename $text $nets "$name $inst"]]
+        return [string map {! ~ & " & " | " | "} $expression]
     }
 
     proc composite {source header {typ_file ""}} {

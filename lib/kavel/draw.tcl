@@ -436,7 +436,8 @@ namespace eval ::kavel::draw {
         foreach instance [dict get $cell instances] {
             set inst [dict get $instance name]
             set sub [dict get $instance cell]
-            if {![file readable [::kavel::cell::source_file $dir $sub]]} {
+            set source [::kavel::cell::source_file $dir $sub]
+            if {![file readable $source]} {
                 error "kavel::draw: $inst is $sub, which is no cell or part of the library"
             }
             # Magic would place an empty cell for a .mag it cannot find
@@ -444,7 +445,7 @@ namespace eval ::kavel::draw {
             if {![file readable $mag]} {
                 error "kavel::draw: no Magic view $mag"
             }
-            set views [expr {[::kavel::cell::is_part [::kavel::cell::source_file $dir $sub]] ? "parts" : "views"}]
+            set views [expr {[::kavel::cell::is_part $source] ? "parts" : "views"}]
             set lef [read_lef [file join $build $views lef $sub.lef]]
             if {abs([dict get $lef height] - $height) > 1e-6} {
                 error "kavel::draw: $sub is [dict get $lef height] um high, not one row"

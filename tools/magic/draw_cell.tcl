@@ -38,13 +38,17 @@ proc kavel_draw_main {} {
     # and the Via1 under it, is OBS, so that a router lands only where it can.
     lef write $lef -pinonly
     # The view says what made it; `make views` copies it into lef/. GatPoly leaves the
-    # OBS, as in the kit's cells: no router uses it, and its shapes tripled the time of
-    # OpenROAD's pin access on the 4/5.
+    # OBS, as in the kit's cells: no router uses it, and its shapes more than doubled the
+    # time of OpenROAD's pin access on the 4/5.
     set f [open $lef r]
     set body [::kavel::draw::routing_obstructions [read $f]]
     close $f
     set f [open $lef w]
-    puts $f "# $name: written by Magic's lef write (tools/magic/draw_cell.tcl from cells/$name.tcl, GatPoly left out of OBS); committed by 'make views'; do not edit"
+    if {[::kavel::cell::is_part $source]} {
+        puts $f "# $name: written by Magic's lef write (tools/magic/draw_cell.tcl from cells/parts/$name.tcl, GatPoly left out of OBS); read by the composites that place it; do not edit"
+    } else {
+        puts $f "# $name: written by Magic's lef write (tools/magic/draw_cell.tcl from cells/$name.tcl, GatPoly left out of OBS); committed by 'make views'; do not edit"
+    }
     puts -nonewline $f $body
     close $f
     save [file join $build mag $name.mag]
