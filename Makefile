@@ -93,6 +93,59 @@ route-cells: $(GDS) $(LEF)
 	PYTHON_EXE=$(PYTHON) $(TCLSH) tools/route_cells.tcl -lef $(BUILD)/views/lef -gds $(BUILD)/gds \
 		-out $(BUILD)/route_cells $(CELLS)
 
+# BLOCK
+# The prescaler placed and routed by OpenROAD from its hand-written netlist, with the
+# platform's tech LEF, cell LEF and layer map; then its GDS merged from the cells' own.
+FLOW         := $(or $(FLOW_HOME),/opt/orfs/flow)
+PLATFORM     := $(FLOW)/platforms/ihp-sg13g2
+BLOCK_LEF    := $(sort $(wildcard lef/*.lef))
+BLOCK_ROUTED := $(addprefix $(BUILD)/block/,final.odb final.def final.v final.spef \
+	kv_presc64_79.v kv_presc64_79.lef)
+BLOCK_GDS    := $(BUILD)/block/final.gds $(BUILD)/block/kv_presc64_79.gds
+BLOCK_SPICE  := $(BUILD)/block/kv_presc64_79.spice
+BLOCK_STA    := $(BUILD)/block/sta/typ_1p20V_25C.txt $(BUILD)/block/sta/slow_1p08V_125C.txt
+.PHONY: block
+block: $(BLOCK_ROUTED) $(BLOCK_GDS) $(BLOCK_SPICE) $(BLOCK_STA)
+
+$(BLOCK_ROUTED) &: $(wildcard block/*.v) block/pnr.tcl block/pdn.tcl $(BLOCK_LEF) $(VERILOG_LIBERTY)
+	@mkdir -p $(BUILD)/block
+	BLOCK_DIR=$(BUILD)/block FLOW_HOME=$(FLOW) openroad -exit -no_init block/pnr.tcl \
+		> $(BUILD)/block/pnr.log 2>&1 || { grep -E '^pnr:|ERROR|^Error' $(BUILD)/block/pnr.log | tail -20; exit 1; }
+	@grep '^pnr:' $(BUILD)/block/pnr.log
+
+$(BLOCK_GDS) &: $(BUILD)/block/final.def $(GDS) $(BLOCK_LEF) tools/klayout/merge_block.py
+	$(PYTHON) tools/klayout/merge_block.py --def $(BUILD)/block/final.def \
+		--lef $(PLATFORM)/lef/sg13g2_tech.lef --lef $(PLATFORM)/lef/sg13g2_stdcell.lef \
+		$(BLOCK_LEF:%=--lef %) --map $(PLATFORM)/sg13g2.map \
+		--gds $(PLATFORM)/gds/sg13g2_stdcell.gds $(GDS:%=--gds %) $(BLOCK_GDS:%=--out %)
+
+# The block's schematic: one X line for each instance with devices, checked against the
+# DEF's components.
+$(BLOCK_SPICE): $(BUILD)/block/final.v $(BUILD)/block/final.def $(BUILD)/block/kv_presc64_79.lef \
+		$(SPICE) tools/block_spice.tcl
+	$(TCLSH) tools/block_spice.tcl -lef $(BUILD)/block/kv_presc64_79.lef $(BUILD)/block/final.v $@
+	$(TCLSH) tools/block_spice.tcl -compare $(BUILD)/block/final.def $@
+
+# Path-by-path timing at each corner on the routed parasitics, and each kavel output's
+# routed load against the load its rate bench covers.
+$(BUILD)/block/sta/%.txt: $(BUILD)/block/kv_presc64_79.v $(BUILD)/block/final.spef $(VERILOG_LIBERTY) \
+		$(wildcard bench/rate_*.tcl) tools/sta/block.tcl tools/sta/budget.tcl
+	BLOCK_CORNER=$* BLOCK_REPORT=$@ sta -no_init -no_splash -exit tools/sta/block.tcl
+
+# GATE-LEVEL PROOF OF THE BLOCK
+# The routed netlist with the kit's cell models and the models of the cells in the committed
+# typical Liberty, all read as libraries. BLOCK_NETLIST may name another netlist of the
+# block, e.g. the hand-written block/kv_presc64_79.v.
+BLOCK_NETLIST ?= $(BUILD)/block/kv_presc64_79.v
+BLOCK_MODELS  := $(VERILOG_CELLS:%=$(BUILD)/views/verilog/%.v)
+.PHONY: sim-block
+sim-block: tb/presc_tb.v tb/presc_start.vh $(BLOCK_NETLIST) $(BLOCK_MODELS) $(KIT_VERILOG)
+	@mkdir -p $(BUILD)/sim
+	iverilog -g2012 -gspecify -I tb -s presc_tb -o $(BUILD)/sim/presc_tb.vvp tb/presc_tb.v \
+		$(BLOCK_NETLIST) $(BLOCK_MODELS:%=-l %) $(KIT_VERILOG:%=-l %) \
+		> $(BUILD)/sim/presc_iverilog.log 2>&1 || { cat $(BUILD)/sim/presc_iverilog.log; exit 1; }
+	vvp -n $(BUILD)/sim/presc_tb.vvp
+
 # EXTRACTION AND CHARACTERISATION
 # The netlists that signoff simulates, and the Liberty of both corners from them.
 EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)

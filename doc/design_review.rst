@@ -73,8 +73,11 @@ First review
      - ``rate_kv_div45_1`` toggles MC by the pattern 1, 1, 0, 0, half a clock period before
        each deciding edge, and judges Q after every edge against the levels of the cell's
        state machine (``tests/rate.test`` for the pattern and its check); fmax and fmin of
-       the step 5 run. The tcltest of MC's arrival phase for all 16 P (step 6) is not built
-       yet.
+       the step 5 run. ``tests/mc_arrival.test`` runs the block's netlist for all 16 P and
+       checks every MC change against the window and the budget line of
+       ``block/README.md``; the netlist with the MC register on the falling output edge
+       (``tests/cases/block/mcreg_falling.patch``) fails it, while ``make sim-block``
+       still counts right ratios on that copy (setup slack 0.018 ns).
    * - DR5
      - Locked pending rows ``routed:uses/CELL`` never match the item signoff reports for an
        undrawn cell, so CI would end SIGNOFF FAIL from the first routed block.
@@ -82,7 +85,9 @@ First review
      - Lock rows are ``kavel:routed:*CELL*``, with their spacing fixed and parsed before
        commit. Every row cell has a stated top-level role.
      - ``signoff run signoff/kavel.toml`` ends SIGNOFF OPEN with no unlisted failure in
-       step 1's CI run. The routed checks are judged for real only from step 6.
+       step 1's CI run. From step 6 the block is routed: signoff names the item of an
+       undrawn cell by the cell alone (``kv_tspc_dff_2``, no layout), not ``uses/CELL``,
+       and the pending list narrows each locked row to that item.
    * - DR6
      - The 4/5 needs complements (!Q1, !Q3) that Q-only flops lack, and a bench checking
        "high three, low two" on Q1 fails a right divider.
@@ -319,7 +324,11 @@ round 3). Results named "step 6 run" come from the signoff run on the tree commi
      - serious
      - Every reset-less instance gets a start state, the testbench runs from a fixed set
        of them and fails on any X on OUT after one settling period (section 11).
-     - ``make sim-block`` from each start state (step 6, the routed block). Not built yet.
+     - ``make sim-block`` in CI on the routed netlist: 17 start states (all 0, all 1, the
+       eight states of the 4/5, each other flop alone at 1), all 16 P each, at a 0.4 ns
+       input period; every ratio right. ``tests/sim_block.test``: P[2] tied prints
+       "wrong ratio", OUT stuck, x or z fails, a missing netlist fails. The block's
+       ``[[cell]]`` starts ``logic`` from the all-0 state.
    * - DR22
      - The 4/5's output was X1's ``Q_N``, inside its own loop, and the block hangs 15 to
        33 fF of clock pins on it. The rate bench on the extracted cell at the slow corner
@@ -334,8 +343,10 @@ round 3). Results named "step 6 run" come from the signoff run on the tree commi
        (3.25 GHz failed before too), because X1's ``Q`` drives the stage's gate.
      - ``rate_kv_div45_1`` at 32 fF in the step 6 run: fmax 2.687 GHz and fmin
        0.206 MHz at the slow corner; ``period_kv_div45_1`` right at its
-       ``min_period`` at both corners (0.3722 ns slow, 0.2423 ns typical). The block's
-       check of its routed load against 32 fF comes with the block (step 6). Not built yet.
+       ``min_period`` at both corners (0.3722 ns slow, 0.2423 ns typical). ``make block``
+       checks every kavel output's routed load against its rate bench (``tools/sta``,
+       ``tests/block_sta.test`` with a case just past the limit): the 4/5's Q carries
+       17.8 fF typical against 32 fF.
    * - DR23
      - fmin in the Liberty header cannot take signoff's values, and a changed header fmin
        passes ``rebuilt``.
@@ -356,7 +367,11 @@ round 3). Results named "step 6 run" come from the signoff run on the tree commi
      - minor
      - The MC register takes the rising output edge, and the window is written as a sum
        of delays at the routed loads, at most 3 T (section 11).
-     - The MC arrival test for all 16 P (step 6, the routed block). Not built yet.
+     - ``tests/mc_arrival.test`` (see DR4): the budget line of ``block/README.md``,
+       0.293 ns, is the typical 4/5 CLK-to-Q plus register CLK-to-Q at the routed loads;
+       the window's sum with the MC setup is 0.376 ns typical (0.94 T at 2.5 GHz) and
+       0.600 ns slow (0.90 T at 1.5 GHz), from ``make block``'s OpenSTA run. The hand
+       netlist's Icarus run gives MC at most 0.285 ns after the capture edge.
    * - DR26
      - The datasheet set the kit's own setup, hold and capacitance beside ours, measured by
        another method and at other loads.
@@ -694,3 +709,82 @@ this step.
      - None: a cell clean within six iterations is clean at 64, so the check can only be
        stricter than the flow. A cell that needs more iterations fails and is redrawn.
      - ``make route-cells``: the four cells are clean by the third iteration.
+
+Step 6 block findings
+=====================
+
+Faults found while the first block was placed, routed, timed and simulated. They come from
+``make block`` and ``make sim-block`` on this step's tree and from runs of the rate bench
+on the extracted toggle of the step 6 run; none is a finding of a review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it (result so far)
+   * - B1
+     - A counter stage's ``Q_N`` drives the next stage's CLK, 5.38 fF of pin alone, over
+       the 5 fF that the toggle's rate bench covered; with the MC term from NAND gates,
+       Q1 drove two more gate inputs. With 12 fF on each output the toggle's bench gave
+       2.617 GHz at the slow corner, under the 3.0 GHz row.
+     - serious
+     - The toggle's rate bench loads each output with 8 fF (3.109 GHz in a run of that
+       bench alone, 3.285 GHz at 7 fF). The MC term is a chain of three ``sg13g2_mux2_1``
+       and one ``sg13g2_and2_1``, so each counter output drives one pin: Q a select
+       (5.05 fF), Q_N the next CLK. The toggle's ``min_period`` follows from the new
+       fmax (0.3217 ns slow, 0.2101 ns typical).
+     - ``make block``'s routed-load check: worst cnt2/Q, 7.07 fF typical against 8 fF;
+       against the 5 fF bench six counter pins fail. ``rate_kv_tspc_div2_1`` in the
+       signoff run of CI.
+   * - B2
+     - The longest counter path to the MC register, through all four stages and the mux
+       chain, takes 4.74 T at the 4/5's typical fmax and 4.97 T at its slow fmax, over the
+       whole 4/5 cycle of 4 T.
+     - minor
+     - None yet: the path is not sensitised (cnt4 toggles only as Q1 to Q3 fall, and Q1
+       low selects P3 at the last multiplexer). At the binding rates the same sum is
+       2.87 T typical and 2.78 T slow. The block's highest rate is for the ratio bench.
+     - ``make block``'s OpenSTA report (``block/README.md``, counter ripple);
+       ``proof:block_rate`` stays pending.
+   * - B3
+     - The second retimer stage sees its D change inside its setup-hold window for input
+       rates of 2.819 to 3.025 and 3.320 to 4.127 GHz typical, 1.762 to 1.896 and 2.073 to
+       2.656 GHz slow; an OUT edge can then move by one input period.
+     - minor
+     - None: both binding rates lie below the first band, and ``block/README.md`` states
+       the bands beside the block's rates, as the plan asks.
+     - ``make block``'s OpenSTA report.
+   * - B4
+     - OpenROAD's ``extract_parasitics`` reorders the routed wires and drops the router's
+       minimum-area patches; a layout written after it had 13 M2.d and M3.d violations.
+     - serious
+     - ``block/pnr.tcl`` writes every layout file before it extracts. The SPEF lacks the
+       patches, so its wire capacitance is a little low.
+     - signoff's ``routed`` (``drc/KLayout``) and the block's ``drc`` pass.
+   * - B5
+     - Global placement with the default 2 x 2 bins stopped at iteration 0 with every cell
+       in the middle of the core; 8 x 8 bins with an overflow target of 0.1 diverged
+       (GPL-0305).
+     - minor
+     - ``block/pnr.tcl`` uses 8 x 8 bins and stops at an overflow of 0.2. A netlist that
+       diverges fails ``make block``.
+     - ``make block`` in CI; two runs in a row gave the same DEF and SPEF.
+   * - B6
+     - The block's OUT is ret2's Q, whose bench covers 5 fF; the wire to the pin takes
+       2.68 fF, so a user's load outside the block must stay under about 2.3 fF.
+     - minor
+     - None in this block: ``block/README.md`` states it. The full block drives OUT from
+       ``kv_tspc_dff_2``.
+     - ``make block``'s routed-load check (ret2/Q).
+   * - B7
+     - signoff's ``logic`` of the block passes with its own sampled vectors (225 steps,
+       under two output periods at P = 0), so the locked rows of the block's ``logic``
+       leave the pending list before the plan's vectors exist.
+     - minor
+     - None here: the vectors of a full output period at P = 0 and P = 15 come with the
+       full block.
+     - signoff's ``logic`` on ``kv_presc64_79`` at both corners in CI.

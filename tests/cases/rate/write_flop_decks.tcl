@@ -14,6 +14,7 @@ foreach cell {kv_tspc_dff_1 kv_tspc_dffand2_1 kv_tspc_div2_1} {
 }
 set f [open $out w]
 puts $f "# made by: tclsh tests/cases/rate/write_flop_decks.tcl ROOT tests/cases/rate/flop_decks.txt"
-puts $f "# with ROOT a checkout of commit daabfa5, whose decks have no edge count"
+puts $f "# with ROOT a checkout of commit daabfa5, whose decks have no edge count; the toggle's"
+puts $f "# second load, alterparam cl, raised by hand from 5e-15 to 8e-15 as its fixture was"
 puts -nonewline $f $decks
 close $f

@@ -23,25 +23,34 @@ substrate ties under the rails, as the kit's cells do; the row figures are fixed
 |---|---|---|
 | `kv_tspc_dff_1` | TSPC D flip-flop, positive edge, Q and Q_N, 12 sites, sized as *kavel: sizing* states | through every check of its own: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and its spec rows (fmax 3.320 GHz and fmin 0.221 MHz at the slow corner, hot, extracted; right at its `min_period` at both corners) |
 | `kv_tspc_dffand2_1` | TSPC flop whose first stage takes D1 AND D2 (the 4/5 paper's merged-AND flip-flop), Q and Q_N, 13 sites | through every check of its own (fmax 3.144 GHz, fmin 0.192 MHz; right at its `min_period`); the planted D1/CLK swap is caught by `logic` |
-| `kv_tspc_div2_1` | TSPC toggle cell (divide-by-2) with Q and Q_N, no reset (its storage node starts high), 11 sites | through every check of its own (fmax 3.636 GHz, under the 5 GHz stretch aim; fmin at the search's floor, 0.1 MHz; right at its `min_period`) |
+| `kv_tspc_div2_1` | TSPC toggle cell (divide-by-2) with Q and Q_N, no reset (its storage node starts high), 11 sites | through every check of its own (fmax 3.636 GHz with 5 fF on each output, under the 5 GHz stretch aim; fmin at the search's floor, 0.1 MHz; right at its `min_period`). Its rate bench now loads each output with 8 fF, the load of the block's ripple chain, where a run of that bench alone gave 3.109 GHz |
 | `kv_div45_1` | synchronous divide-by-4/5: one `kv_tspc_dff_1` and two `kv_tspc_dffand2_1` placed as subcells with an output stage of its own on flop 1's Q (the part `kv_div45_1_output`, a three-finger inverter for the block's clock pins), wired on Metal2, MC=1 divides by 5, no reset (it enters its cycle from any state), 43 sites | through every check of its own (fmax 2.687 GHz with MC toggling and 32 fF on Q, over the 2 GHz row and under the 4 GHz stretch aim; 4.128 GHz at the typical corner, under the 6 GHz stretch aim; fmin 0.206 MHz; right at its `min_period`); `make sim-div45` divides by 5 and 4 in Icarus, and the planted MC inversion prints "wrong ratio" |
 
 All four pass `make route-cells`: OpenROAD routes every signal pin from both sides in 14
 rows with the platform's router settings and the kit's vias, with no violation.
 
+The first block, `kv_presc64_79` (divide by 64 + P, `block/`), is built from these four and
+kit gates. OpenROAD places and routes it on every CI run (`make block`), and its routed
+netlist divides by every ratio from 64 to 79 in Icarus from each of 17 start states
+(`make sim-block`). Its ports, roles, timing budget and routed loads are in
+`block/README.md`. Signoff's `routed` check passes for the four drawn cells, and the block
+passes drc, lvs, pex, lef, original and logic as a cell of its own.
+
 Each cell has a one-page datasheet in `doc/datasheets/`.
 
-These results come from the signoff run on commit 9ed5d9b, which ended SIGNOFF OPEN.
-Every other cell of the library and the block are not built yet; each of their checks
-stands on `signoff/pending` with its reason.
+The cell results come from the signoff run on commit 9ed5d9b, which ended SIGNOFF OPEN.
+The block's come from the signoff run of this commit's CI. Every other cell of the library
+and the block's ratio bench are not built yet; each of their checks stands on
+`signoff/pending` with its reason.
 
 ## Tools
 
 - Magic 8.3 with the kit's `ihp-sg13g2.magicrc` (drawing, GDS, LEF)
 - ngspice 45 with the kit's PSP models (benches and characterisation)
 - KLayout's Python module, through `$PYTHON_EXE` (reading the kit's cells)
-- OpenROAD (`make route-cells`, and the routed block of a later step) and OpenSTA
-- Icarus Verilog (the Verilog models' tests and the 4/5's proof, `make sim-div45`)
+- OpenROAD (`make route-cells`, `make block`) and OpenSTA (the block's timing)
+- Icarus Verilog (the Verilog models' tests, the 4/5's proof `make sim-div45`, the block's
+  `make sim-block`)
 - `tclsh` 8.6 with tcltest and tcllib
 - `signoff`, the project's sign-off command (`signoff help`). Its last line is the verdict:
   only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is on
@@ -62,6 +71,12 @@ and further:
                        signal pin routed from both sides with the platform's router settings
                        and the kit's vias, the LEF's pin and Metal2 rules, and every Via1 cut
                        of the GDS under the LEF's Metal1 and Metal2 (build/route_cells/)
+    make block         the 64..79 prescaler placed and routed by OpenROAD (block/pnr.tcl),
+                       its GDS merged by KLayout, its SPICE netlist from final.v checked
+                       against the DEF, OpenSTA at both corners with the routed-load check
+                       (build/block/)
+    make sim-block     Icarus runs the routed netlist from every start state through all 16
+                       P; any miss prints "wrong ratio"
     make extract       signoff extract of every drawn cell (build/extracted/)
     make lib           characterises the extracted cells at both corners (build/views/liberty/)
     make verilog       Verilog models from the committed Liberty, and the 4/5's from its X
@@ -75,8 +90,9 @@ and further:
     make signoff       signoff run signoff/kavel.toml
     make study-sizing  the sizing studies of the drawn cells (long; rewrites their tables in
                        doc/sizing.md)
-    bash .ci/run       what CI runs: tools, make test, make cells route-cells extract lib
-                       verilog, a check that no tracked file changed, signoff, the pending list
+    bash .ci/run       what CI runs: tools, make test, make cells route-cells block sim-block
+                       extract lib verilog, a check that no tracked file changed, signoff,
+                       the pending list
 
 ## Rate benches
 
@@ -84,7 +100,7 @@ Each clocked cell has a rate bench, `rate_CELL`, that signoff runs on the extrac
 at the slow corner, hot (`bench/rate.tcl` with the cell's fixture `bench/rate_CELL.tcl`, on
 the procedures of `lib/kavel/rate.tcl`). It clocks the cell with 20 ps edges for ten
 cycles (a fixture may set another count) and judges all but the first two, with no load and
-with the datasheet load of 5 fF on each output (the 4/5: 32 fF, below). The clock is a PWL
+with the datasheet load of 5 fF on each output (the toggle: 8 fF, the 4/5: 32 fF, below). The clock is a PWL
 source with each ramp in four straight pieces, so that ngspice takes time points inside
 every edge at any rate. A step passes when every output, from its first instant inside its
 20%/80% band
@@ -131,13 +147,17 @@ Nothing but `make views` writes into a committed folder; everything else writes 
     lib/char/     Tcl package kavel::char: the characteriser
     tech/         row figures (kavel.tcl) and the script that reads them from the kit
     tools/        Magic entry script, SPICE writer, kit check, characteriser driver, Verilog
-                  and datasheet writers, KLayout picture script, fault patch writer
+                  and datasheet writers, KLayout picture and merge scripts, fault patch
+                  writer, the block's SPICE writer and MC arrival check, tools/sta/ (the
+                  block's OpenSTA script)
     bench/        rate and period benches: the commands and one fixture a cell
-    tb/           the Icarus bench of the 4/5's model (`make sim-div45`)
+    block/        the 64..79 prescaler: hand-written netlist, OpenROAD script, power grid
+    tb/           the Icarus benches of the 4/5's model and of the block
     lef/ liberty/ verilog/
                   committed views, written through `make views`
     signoff/      kavel.toml, the locked kavel.limits.toml, and pending
     tests/        tcltest suites, tests/faults/*.patch (planted faults, deliberate test bugs),
                   tests/cases/ (inputs the tests use)
     doc/          the review table, CI budget, sizing study, characterisation, datasheets
-    study/        simulation studies with their decks (review cases, sizing)
+    study/        simulation studies with their decks (review cases, sizing, the extracted
+                  block's ratio run)

@@ -1,0 +1,3 @@
+# kv_presc64_79
+
+MC arrival budget: 0.35ns
