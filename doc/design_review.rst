@@ -328,7 +328,8 @@ round 3). Results named "step 6 run" come from the signoff run on the tree commi
        eight states of the 4/5, each other flop alone at 1), all 16 P each, at a 0.4 ns
        input period; every ratio right. ``tests/sim_block.test``: P[2] tied prints
        "wrong ratio", OUT stuck, x or z fails, a missing netlist fails. The block's
-       ``[[cell]]`` starts ``logic`` from the all-0 state.
+       ``[[cell]]`` names the all-0 state for SPICE; its ``logic`` stays pending, because
+       the block's Verilog cannot start the flops that have no power-up state (B7).
    * - DR22
      - The 4/5's output was X1's ``Q_N``, inside its own loop, and the block hangs 15 to
        33 fF of clock pins on it. The rate bench on the extracted cell at the slow corner
@@ -781,10 +782,26 @@ on the extracted toggle of the step 6 run; none is a finding of a review of the 
        ``kv_tspc_dff_2``.
      - ``make block``'s routed-load check (ret2/Q).
    * - B7
-     - signoff's ``logic`` of the block passes with its own sampled vectors (225 steps,
-       under two output periods at P = 0), so the locked rows of the block's ``logic``
-       leave the pending list before the plan's vectors exist.
+     - The flop models took a clock's first known level for an edge. In the block the
+       4/5's Q and each Q_N start high, so at power-up the models' counter toggled to 1111
+       where the stated start is 0000. signoff's ``logic`` of the block agreed only
+       because the extracted block started from s alone also lands at 1111 (B8).
+     - serious
+     - The models (``tools/verilog.tcl``) ignore the clock's first known level. The block's
+       ``logic`` then never sees OUT at two known levels, since the models of
+       ``kv_tspc_dff_1`` and ``kv_tspc_dffand2_1`` start unknown and the MC register's
+       unknown state reaches the 4/5 (DR21); it stays on the pending list until the full
+       block brings its own vectors and start.
+     - ``tests/verilog.test`` (verilog-toggle-18: two toggles whose clocks start high keep
+       state 0 until CLK rises); ``make sim-block`` and ``tests/mc_arrival.test`` on the
+       new models.
+   * - B8
+     - The extracted block started from its storage nodes s alone does not start in state
+       0: in the six stages whose clock starts high, s is driven from y, which the
+       operating point leaves high, so the counter starts at 1111 and the first output
+       period of a run at P = 5 is 38 input periods at both corners.
      - minor
-     - None here: the vectors of a full output period at P = 0 and P = 15 come with the
-       full block.
-     - signoff's ``logic`` on ``kv_presc64_79`` at both corners in CI.
+     - The block's start (``[[cell]]`` in ``signoff/kavel.toml`` and the study's deck)
+       also sets y low in those six stages (cnt1 to cnt4, mcreg, ret1).
+     - ``study/block_ratio/run.tcl`` at both corners: 69, 69 with y set, 38, 69, 69 with s
+       alone (*kavel: CI budget*, the extracted block).

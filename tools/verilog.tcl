@@ -326,13 +326,25 @@ namespace eval ::kavel::verilog {
                 "\tinitial [lindex $states 0] = 1'b0;"
         }
         lappend text "\tassign next_state = [dict get $flop next];"
+        lappend text "\t// The clock's first known level comes with power-up and is no edge, so a" \
+            "\t// clock that starts high leaves the power-up state alone. A clock given its" \
+            "\t// level by a declaration makes no event, so it is read once at time 0." \
+            "\treg clock_known = 1'b0;" \
+            "\tinitial #0" \
+            "\t\tif ($clock === 1'b0 || $clock === 1'b1)" \
+            "\t\t\tclock_known = 1'b1;" \
+            "\talways @($clock)" \
+            "\t\tif ($clock === 1'b0 || $clock === 1'b1)" \
+            "\t\t\tclock_known <= 1'b1;"
         lappend text "\t// A clock edge that ends in x keeps the state where next_state equals it,\
                       else makes it x."
         lappend text "\talways @($edge $clock)" \
-            "\t\tif ($clock === 1'b[expr {$edge eq "posedge" ? 1 : 0}])" \
-            "\t\t\t[lindex $states 0] <= next_state;" \
-            "\t\telse if ([lindex $states 0] !== next_state)" \
-            "\t\t\t[lindex $states 0] <= 1'bx;"
+            "\t\tif (clock_known) begin" \
+            "\t\t\tif ($clock === 1'b[expr {$edge eq "posedge" ? 1 : 0}])" \
+            "\t\t\t\t[lindex $states 0] <= next_state;" \
+            "\t\t\telse if ([lindex $states 0] !== next_state)" \
+            "\t\t\t\t[lindex $states 0] <= 1'bx;" \
+            "\t\tend"
         if {[llength $checks] > 0} {
             lappend text "\talways @(notifier)" "\t\t[lindex $states 0] <= 1'bx;"
         }

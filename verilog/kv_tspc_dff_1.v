@@ -15,12 +15,24 @@ module kv_tspc_dff_1 (Q, Q_N, CLK, D);
 	wire next_state;
 
 	assign next_state = D;
+	// The clock's first known level comes with power-up and is no edge, so a
+	// clock that starts high leaves the power-up state alone. A clock given its
+	// level by a declaration makes no event, so it is read once at time 0.
+	reg clock_known = 1'b0;
+	initial #0
+		if (CLK === 1'b0 || CLK === 1'b1)
+			clock_known = 1'b1;
+	always @(CLK)
+		if (CLK === 1'b0 || CLK === 1'b1)
+			clock_known <= 1'b1;
 	// A clock edge that ends in x keeps the state where next_state equals it, else makes it x.
 	always @(posedge CLK)
-		if (CLK === 1'b1)
-			IQ <= next_state;
-		else if (IQ !== next_state)
-			IQ <= 1'bx;
+		if (clock_known) begin
+			if (CLK === 1'b1)
+				IQ <= next_state;
+			else if (IQ !== next_state)
+				IQ <= 1'bx;
+		end
 	always @(notifier)
 		IQ <= 1'bx;
 	assign IQN = ~IQ;

@@ -3,7 +3,7 @@ namespace eval ::kavel::block_ratio {
     lappend ::auto_path [file join $root lib]
     package require kavel::rate
 
-    variable usage {usage: tclsh study/block_ratio/run.tcl ?-netlist FILE? ?-p P? ?-corner typ|slow|both? ?-dir DIR? ?-edges N?}
+    variable usage {usage: tclsh study/block_ratio/run.tcl ?-netlist FILE? ?-p P? ?-corner typ|slow|both? ?-start sy|s? ?-dir DIR? ?-edges N?}
 
     # CORNERS
     # The locked corners with the binding rate of each block ratio row.
@@ -17,6 +17,11 @@ namespace eval ::kavel::block_ratio {
     variable ports {CLK EN OUT P[0] P[1] P[2] P[3] VDD VSS}
     variable start_nodes {xdiv45_x1_s xdiv45_x2_s xdiv45_x3_s xcnt1_s xcnt2_s xcnt3_s xcnt4_s
         xmcreg_s xret1_s xret2_s}
+    # A TSPC stage whose clock is high drives s from y, so its s holds high only with y low.
+    # The 4/5's Q (clock of cnt1, mcreg and ret1) and each counter stage's Q_N are high at the
+    # start, so y of those stages starts low too; with s alone they lose state 0 at once.
+    # Start s sets s only, as signoff's start does.
+    variable held_low {xcnt1_y xcnt2_y xcnt3_y xcnt4_y xmcreg_y xret1_y}
     variable mc_net mc
     variable base 64
     variable out_edges 3        ;# rising OUT edges simulated, two whole periods between them
@@ -62,6 +67,7 @@ namespace eval ::kavel::block_ratio {
         variable cell
         variable ports
         variable start_nodes
+        variable held_low
         variable mc_net
         set text [read_text $file]
         set lines [regexp -all -inline -line -nocase "^\\s*\\.subckt\\s+$cell\\s.*$" $text]
@@ -80,7 +86,7 @@ namespace eval ::kavel::block_ratio {
                 }
             }
         }
-        foreach node [list {*}$start_nodes $mc_net] {
+        foreach node [list {*}$start_nodes {*}$held_low $mc_net] {
             if {![dict exists $nodes $node]} {
                 fail "$file: no node $node in $cell"
             }
@@ -88,9 +94,10 @@ namespace eval ::kavel::block_ratio {
     }
 
     # DECK
-    proc deck {corner p netlist header edges} {
+    proc deck {corner p netlist header edges start} {
         variable cell
         variable start_nodes
+        variable held_low
         variable mc_net
         set period [expr {1.0 / [dict get $corner rate]}]
         set tstop [::kavel::rate::stop_time $period $edges]
@@ -114,9 +121,15 @@ namespace eval ::kavel::block_ratio {
         foreach node $start_nodes {
             lappend lines ".ic v(xdut.$node)={vdd}"
         }
-        lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-            "tran [format %.6g $tmax] [format %.10g $tstop] 0 [format %.6g $tmax]" \
-            "wrdata wave.txt v(clk) v(out) v(xdut.$mc_net)" "quit" ".endc" ".end"
+        if {$start eq "sy"} {
+            foreach node $held_low {
+                lappend lines ".ic v(xdut.$node)=0"
+            }
+        }
+        set saved "v(clk) v(out) v(xdut.$mc_net)"
+        lappend lines ".save $saved" "" ".control" "set num_threads=1" "set wr_singlescale" \
+            "set wr_vecnames" "tran [format %.6g $tmax] [format %.10g $tstop] 0 [format %.6g $tmax]" \
+            "wrdata wave.txt $saved" "quit" ".endc" ".end"
         return [join $lines \n]\n
     }
 
@@ -214,16 +227,16 @@ namespace eval ::kavel::block_ratio {
 
     # RUN
     # One corner in folder; prints its figures and returns "" or why the ratio is wrong.
-    proc run {key p netlist folder edges} {
+    proc run {key p netlist folder edges start} {
         variable corners
         variable time_tool
         set corner [dict get $corners $key]
         file delete -force $folder
         file mkdir $folder
         file copy $netlist [file join $folder block.spice]
-        set header [::kavel::rate::write_header [file join $folder corner.lib] \
-                        [dict get $corner process] [dict get $corner vdd] [dict get $corner temp]]
-        write_text [file join $folder ratio.sp] [deck $corner $p block.spice corner.lib $edges]
+        ::kavel::rate::write_header [file join $folder corner.lib] \
+            [dict get $corner process] [dict get $corner vdd] [dict get $corner temp]
+        write_text [file join $folder ratio.sp] [deck $corner $p block.spice corner.lib $edges $start]
 
         set ::kavel::rate::ngspice [list $time_tool -v ngspice]
         set begin [clock milliseconds]
@@ -239,20 +252,21 @@ namespace eval ::kavel::block_ratio {
         if {$tend < $tstop * (1 - 1e-6)} {
             fail "ngspice stopped at [format %.4g $tend] s in $folder, not at [format %.4g $tstop] s"
         }
-        set counted [count $wave [dict get $corner vdd]]
-        set ratios [dict get $counted ratios]
 
         puts "corner = [dict get $corner name]"
         puts "rate_ghz = [format %g [expr {[dict get $corner rate] / 1e9}]]"
         puts "p = $p"
-        foreach ratio $ratios {
-            puts "ratio = $ratio"
-        }
-        puts "out_rise_ns = [join [lmap t [dict get $counted out] {format %.4f [expr {$t * 1e9}]}]]"
+        puts "start = $start"
         puts "simulated_ns = [format %.4f [expr {$tstop * 1e9}]]"
         puts "points = [llength [dict get $wave rows]]"
         puts "seconds = [format %.1f $seconds]"
         puts "peak_mb = [peak $text]"
+        set counted [count $wave [dict get $corner vdd]]
+        set ratios [dict get $counted ratios]
+        puts "out_rise_ns = [join [lmap t [dict get $counted out] {format %.4f [expr {$t * 1e9}]}]]"
+        foreach ratio $ratios {
+            puts "ratio = $ratio"
+        }
         return [judge $ratios [ratio_of $p]]
     }
 
@@ -261,7 +275,7 @@ namespace eval ::kavel::block_ratio {
         variable corners
         variable usage
         set options [dict create -netlist [file join $root build extracted kv_presc64_79.spice] \
-                         -p 5 -corner both -dir [file join $root build study block_ratio] -edges ""]
+                         -p 5 -corner both -start sy -dir [file join $root build study block_ratio] -edges ""]
         if {[llength $argv] % 2} {
             fail $usage
         }
@@ -280,6 +294,10 @@ namespace eval ::kavel::block_ratio {
             set keys [dict keys $corners]
         } elseif {![dict exists $corners $keys]} {
             fail "corner '$keys' is not typ, slow or both"
+        }
+        set start [dict get $options -start]
+        if {$start ni {sy s}} {
+            fail "start '$start' is not sy or s"
         }
         set edges [dict get $options -edges]
         if {$edges eq ""} {
@@ -302,8 +320,11 @@ namespace eval ::kavel::block_ratio {
 
         set wrong 0
         foreach key $keys {
-            set why [run $key $p $netlist [file join $dir $key] $edges]
-            if {$why ne ""} {
+            # a corner that fails to run is reported, and the next one still runs
+            if {[catch {run $key $p $netlist [file join $dir $key] $edges $start} why]} {
+                puts "$key: failed, $why"
+                incr wrong
+            } elseif {$why ne ""} {
                 puts "$key: wrong ratio, $why"
                 incr wrong
             }

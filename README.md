@@ -23,7 +23,7 @@ substrate ties under the rails, as the kit's cells do; the row figures are fixed
 |---|---|---|
 | `kv_tspc_dff_1` | TSPC D flip-flop, positive edge, Q and Q_N, 12 sites, sized as *kavel: sizing* states | through every check of its own: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and its spec rows (fmax 3.320 GHz and fmin 0.221 MHz at the slow corner, hot, extracted; right at its `min_period` at both corners) |
 | `kv_tspc_dffand2_1` | TSPC flop whose first stage takes D1 AND D2 (the 4/5 paper's merged-AND flip-flop), Q and Q_N, 13 sites | through every check of its own (fmax 3.144 GHz, fmin 0.192 MHz; right at its `min_period`); the planted D1/CLK swap is caught by `logic` |
-| `kv_tspc_div2_1` | TSPC toggle cell (divide-by-2) with Q and Q_N, no reset (its storage node starts high), 11 sites | through every check of its own (fmax 3.636 GHz with 5 fF on each output, under the 5 GHz stretch aim; fmin at the search's floor, 0.1 MHz; right at its `min_period`). Its rate bench now loads each output with 8 fF, the load of the block's ripple chain, where a run of that bench alone gave 3.109 GHz |
+| `kv_tspc_div2_1` | TSPC toggle cell (divide-by-2) with Q and Q_N, no reset (its storage node starts high), 11 sites | through every check of its own (fmax 3.109 GHz with 8 fF on each output, the load of the block's ripple chain, under the 5 GHz stretch aim; 3.636 GHz with 5 fF before; fmin at the search's floor, 0.1 MHz; right at its `min_period`) |
 | `kv_div45_1` | synchronous divide-by-4/5: one `kv_tspc_dff_1` and two `kv_tspc_dffand2_1` placed as subcells with an output stage of its own on flop 1's Q (the part `kv_div45_1_output`, a three-finger inverter for the block's clock pins), wired on Metal2, MC=1 divides by 5, no reset (it enters its cycle from any state), 43 sites | through every check of its own (fmax 2.687 GHz with MC toggling and 32 fF on Q, over the 2 GHz row and under the 4 GHz stretch aim; 4.128 GHz at the typical corner, under the 6 GHz stretch aim; fmin 0.206 MHz; right at its `min_period`); `make sim-div45` divides by 5 and 4 in Icarus, and the planted MC inversion prints "wrong ratio" |
 
 All four pass `make route-cells`: OpenROAD routes every signal pin from both sides in 14
@@ -34,12 +34,12 @@ kit gates. OpenROAD places and routes it on every CI run (`make block`), and its
 netlist divides by every ratio from 64 to 79 in Icarus from each of 17 start states
 (`make sim-block`). Its ports, roles, timing budget and routed loads are in
 `block/README.md`. Signoff's `routed` check passes for the four drawn cells, and the block
-passes drc, lvs, pex, lef, original and logic as a cell of its own.
+passes drc, lvs, pex, lef and original as a cell of its own; its `logic` stays pending.
 
 Each cell has a one-page datasheet in `doc/datasheets/`.
 
-The cell results come from the signoff run on commit 9ed5d9b, which ended SIGNOFF OPEN.
-The block's come from the signoff run of this commit's CI. Every other cell of the library
+These results come from the signoff run on commit 269c618, which ended SIGNOFF OPEN with
+every failure on the pending list. Every other cell of the library
 and the block's ratio bench are not built yet; each of their checks stands on
 `signoff/pending` with its reason.
 

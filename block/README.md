@@ -47,8 +47,8 @@ fmax (4.127 GHz typical, 2.687 GHz slow, from its CLK min_period) are reported, 
 `tests/block_sta.test` checks the MC window terms with no wire against the Liberty tables
 interpolated by hand.
 
-Every figure below comes from these two runs (OpenSTA 3.1.0) on the routed block of commit
-a3df409, working tree. Times are in ns unless given in T.
+Every figure below comes from these two runs (OpenSTA 3.1.0) in `make block` of the CI run
+on commit 269c618. Times are in ns unless given in T.
 
 ### MC window
 
@@ -160,6 +160,15 @@ the OUT pin, so whatever OUT drives outside the block must fit in the rest of 5 
 
 ## Gate-level proof
 
-`make sim-block` runs Icarus on the routed netlist with the kit's and kavel's Verilog models.
+`make sim-block` runs Icarus on the routed netlist with the kit's and kavel's Verilog models,
+at an input period of 0.4 ns (the typical binding rate, whose Liberty the models' delays
+come from). The flops have no reset, so the testbench (`tb/presc_tb.v`) restarts the block
+from 17 start states: all 0, all 1, each of the eight states of the 4/5, and each other flop
+alone at 1 (`tb/presc_start.vh`). From each start P steps through all 16 settings; after one
+settling output period the ratio is counted over four output periods. Any ratio other than
+64 + P prints "wrong ratio", and an X or Z on OUT, or no OUT edge within a fixed count of
+input periods, fails the run.
+
 Icarus ignores `$setuphold`, so the proof shows function with Liberty delays, not margin. The
-margin is the timing above.
+margin is the timing above. In the extracted block the start also needs y low in the stages
+whose clock starts high (cnt1 to cnt4, mcreg, ret1), or the counter starts at 1111.

@@ -119,5 +119,31 @@ route-cells` took 61 s together, where `make cells` alone took 4 s in run M.
 | lef, original, rebuilt, lock, liberty, routed | 0 to 1 each | 0 to 1 each | 0 to 1 each | 0 to 1 each | 0 to 2 each | 0 to 1 each |
 
 Checks run in parallel, so these seconds overlap, and their sum is more than the whole
-signoff run (77 s in run F, 156 s in run I, 832 s in run M, 536 s in run Q). The block does
-not run in CI yet; its seconds come with the step that builds it.
+signoff run (77 s in run F, 156 s in run I, 832 s in run M, 536 s in run Q).
+
+## The extracted block in ngspice
+
+The ratio bench of the full block will simulate the extracted prescaler, so one run at each
+corner was measured outside CI (`study/block_ratio/run.tcl`, on the block that `make block`
+routed on commit 269c618 and `signoff extract` extracted, 184 devices). P = 5 (ratio 69),
+EN high, no load on OUT, a PWL clock with 20 ps edges, `.save` of CLK, OUT and MC only, one
+ngspice thread on one core each, both corners at the same time, 2026-12-20. The run covers
+3 x 69 + 6 input periods, three rising OUT edges from the start state, and counts the two
+whole output periods between them.
+
+| corner | input rate | simulated | wall (s) | peak memory | ratios counted |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | 2.5 GHz | 85.4 ns | 67.0 | 28.7 MB | 69, 69 (right) |
+| slow_1p08V_125C | 1.5 GHz | 142.4 ns | 73.6 | 29.0 MB | 69, 69 (right) |
+
+That is about 0.31 s (typical) and 0.34 s (slow) of wall time for each input period. Other
+runs shared the machine (load about 6.7 on 8 cores), and repeats moved by up to 25%. The
+start sets each storage node s high and, in the six stages whose clock starts high (the
+counter, the MC register and the first retimer stage), y low. With s alone the operating
+point leaves y high, the counter starts at 1111 and the first counted period is 38 at both
+corners (the ratios after it were 69 and 69).
+
+A ratio bench that counts all 16 P, with one settling period and two counted periods each,
+simulates about 16 x 3 x 72 = 3,500 input periods, or 18 to 20 minutes a corner on one
+core. That does not fit CI's budget on two cores as one run: the bench must run the 16
+settings as parallel decks, count fewer periods, or start each setting from its own state.

@@ -86,6 +86,6 @@ fmax and fmin are the rate bench's limits on the extracted netlist at the slow c
 
 | figure | corner | value | run |
 |---|---|---|---|
-| fmax | slow_1p08V_125C, extracted | 2.687 GHz | signoff run on commit 9ed5d9b |
-| fmin | slow_1p08V_125C, extracted | 0.206 MHz | signoff run on commit 9ed5d9b |
-| fmin, beyond the specification | process ff, 1.32 V, 125 C, extracted | not found: ngspice stopped with "timestep too small" at 15.4 us in the search's step fmin_01, before any level was judged | make datasheets on commit 5c4d02f |
+| fmax | slow_1p08V_125C, extracted | 2.687 GHz | signoff run on commit 269c618 |
+| fmin | slow_1p08V_125C, extracted | 0.206 MHz | signoff run on commit 269c618 |
+| fmin, beyond the specification | process ff, 1.32 V, 125 C, extracted | not found: ngspice stopped with "timestep too small" at 15.4 us in the search's step fmin_01, before any level was judged | make datasheets on commit 269c618 |

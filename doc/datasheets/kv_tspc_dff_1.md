@@ -71,6 +71,6 @@ fmax and fmin are the rate bench's limits on the extracted netlist at the slow c
 
 | figure | corner | value | run |
 |---|---|---|---|
-| fmax | slow_1p08V_125C, extracted | 3.32 GHz | signoff run on commit 9ed5d9b |
-| fmin | slow_1p08V_125C, extracted | 0.221 MHz | signoff run on commit 9ed5d9b |
-| fmin, beyond the specification | process ff, 1.32 V, 125 C, extracted | 8.06 MHz | make datasheets on commit 5c4d02f |
+| fmax | slow_1p08V_125C, extracted | 3.32 GHz | signoff run on commit 269c618 |
+| fmin | slow_1p08V_125C, extracted | 0.221 MHz | signoff run on commit 269c618 |
+| fmin, beyond the specification | process ff, 1.32 V, 125 C, extracted | 8.06 MHz | make datasheets on commit 269c618 |

@@ -43,8 +43,8 @@ Every figure is one entry of a Liberty table, read without interpolation. Each L
 | Q fall slew (ps) | 34.146 | 54.737 |  |  |
 | minimum pulse width, CLK high (ps) | 70.515 | 105.44 |  |  |
 | minimum pulse width, CLK low (ps) | 51.924 | 76.598 |  |  |
-| min_period of CLK (ps) | 180.7 | 275.1 |  |  |
-| rate 1/min_period (GHz) | 5.534 | 3.635 |  |  |
+| min_period of CLK (ps) | 210.1 | 321.7 |  |  |
+| rate 1/min_period (GHz) | 4.76 | 3.108 |  |  |
 | CLK capacitance (fF) | 5.3845 (rise 5.4994, fall 5.2697) | 5.1825 (rise 5.28, fall 5.085) | 2.79631 | 2.6139 |
 | leakage, cell_leakage_power (pW) | 4044800 | 1642300 |  |  |
 | leakage over the states (pW) | 138890 to 7950800 over 4 states | 2171.7 to 3282500 over 4 states |  |  |
@@ -61,10 +61,10 @@ The internal energy per clock cycle is the sum of half of Q's rise_power and fal
 
 ## Clock-rate limits
 
-fmax and fmin are the rate bench's limits on the extracted netlist at the slow corner, hot, at loads of 0 and 5 fF on each output. The fast corner, hot, lies beyond the specification. Its fmin is given because that corner leaks most.
+fmax and fmin are the rate bench's limits on the extracted netlist at the slow corner, hot, at loads of 0 and 8 fF on each output. The fast corner, hot, lies beyond the specification. Its fmin is given because that corner leaks most.
 
 | figure | corner | value | run |
 |---|---|---|---|
-| fmax | slow_1p08V_125C, extracted | 3.636 GHz | signoff run on commit 9ed5d9b |
-| fmin | slow_1p08V_125C, extracted | 0.1 MHz (the search's floor: right there) | signoff run on commit 9ed5d9b |
-| fmin, beyond the specification | process ff, 1.32 V, 125 C, extracted | 1.78 MHz | make datasheets on commit 5c4d02f |
+| fmax | slow_1p08V_125C, extracted | 3.109 GHz | signoff run on commit 269c618 |
+| fmin | slow_1p08V_125C, extracted | 0.1 MHz (the search's floor: right there) | signoff run on commit 269c618 |
+| fmin, beyond the specification | process ff, 1.32 V, 125 C, extracted | 1.92 MHz | make datasheets on commit 269c618 |
