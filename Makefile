@@ -107,7 +107,8 @@ BLOCK_STA    := $(BUILD)/block/sta/typ_1p20V_25C.txt $(BUILD)/block/sta/slow_1p0
 .PHONY: block
 block: $(BLOCK_ROUTED) $(BLOCK_GDS) $(BLOCK_SPICE) $(BLOCK_STA)
 
-$(BLOCK_ROUTED) &: $(wildcard block/*.v) block/pnr.tcl block/pdn.tcl $(BLOCK_LEF) $(VERILOG_LIBERTY)
+$(BLOCK_ROUTED) &: $(wildcard block/*.v) block/pnr.tcl block/pdn.tcl tools/openroad/wires.tcl \
+		$(BLOCK_LEF) $(VERILOG_LIBERTY)
 	@mkdir -p $(BUILD)/block
 	BLOCK_DIR=$(BUILD)/block FLOW_HOME=$(FLOW) openroad -exit -no_init block/pnr.tcl \
 		> $(BUILD)/block/pnr.log 2>&1 || { grep -E '^pnr:|ERROR|^Error' $(BUILD)/block/pnr.log | tail -20; exit 1; }
