@@ -45,20 +45,26 @@ in `report.json` (checks run in parallel, so they overlap).
   ended SIGNOFF OPEN with every failure on the pending list and no pending row unused,
   exited 0, and `lock` passed.
 
+- Run R: as run F, on commit af8c8d7, the first with the routed block (`make block` and
+  `make sim-block`), 2026-12-20. Another whole `.ci/run` (on the same commit) ran on the
+  other six cores during its first 17 minutes, through its `make lib`. It ended SIGNOFF
+  OPEN with every failure on the pending list, exited 0, and `lock` passed.
+
 In runs A and B the folder of locked files did not lie beside the clone, so signoff's `lock`
 check printed "not applicable".
 
 ## Parts
 
-| part | run A, 8 cores (s) | run B, 2 cores (s) | run C, 8 cores (s) | run E, 2 cores (s) | run F, 2 cores (s) | run H, 2 cores (s) | run I, 2 cores (s) | run M, 2 cores (s) | run Q, 2 cores (s) |
-|---|---|---|---|---|---|---|---|---|---|
-| `make test` | 6 (37 tests) | 6 (37 tests) | 5 (37 tests) | 61 (92 tests) | 109 (342 tests) | 141 (427 tests) | 153 (465 tests) | 264 (663 tests) | 191 (701 tests) |
-| `make cells` | 1 (one cell) | 1 | 2 | 1 | 1 | 3 (three cells) | 3 | 4 (four cells) | 61 (four cells and the part, with `make route-cells`) |
-| `make extract` | | | | | 2 | 6 | 6 | 8 | 6 |
-| `make lib` (both corners) | | | | | 153 (one cell) | 471 (three cells) | 539 (three cells) | 1332 (four cells) | 812 (four cells) |
-| `make verilog` and `git diff` | | | | | 0 | 1 | 1 | 1 | 0 |
-| `signoff run signoff/kavel.toml` | 23 | 43 | 19 | 65 | 77 | 154 | 156 | 832 | 536 |
-| whole of `.ci/run` | 30 | 51 | 26 | 128 | 342 | 776 | 858 | 2441 | 1606 |
+| part | run A, 8 cores (s) | run B, 2 cores (s) | run C, 8 cores (s) | run E, 2 cores (s) | run F, 2 cores (s) | run H, 2 cores (s) | run I, 2 cores (s) | run M, 2 cores (s) | run Q, 2 cores (s) | run R, 2 cores (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `make test` | 6 (37 tests) | 6 (37 tests) | 5 (37 tests) | 61 (92 tests) | 109 (342 tests) | 141 (427 tests) | 153 (465 tests) | 264 (663 tests) | 191 (701 tests) | 177 (845 tests) |
+| `make cells` | 1 (one cell) | 1 | 2 | 1 | 1 | 3 (three cells) | 3 | 4 (four cells) | 61 (four cells and the part, with `make route-cells`) | 50 (the same) |
+| `make block` and `make sim-block` | | | | | | | | | | 7 |
+| `make extract` | | | | | 2 | 6 | 6 | 8 | 6 | 5 |
+| `make lib` (both corners) | | | | | 153 (one cell) | 471 (three cells) | 539 (three cells) | 1332 (four cells) | 812 (four cells) | 1035 (four cells) |
+| `make verilog` and `git diff` | | | | | 0 | 1 | 1 | 1 | 0 | 1 |
+| `signoff run signoff/kavel.toml` | 23 | 43 | 19 | 65 | 77 | 154 | 156 | 832 | 536 | 691 |
+| whole of `.ci/run` | 30 | 51 | 26 | 128 | 342 | 776 | 858 | 2441 | 1606 | 1966 |
 
 Most of run E's test time is `tests/rate.test`, which runs ngspice on the flop's schematic
 (two full searches and a few single steps). In run F `tests/char.test` adds about 35 s of
@@ -104,22 +110,32 @@ its slew-limit job there 52. The flops' Liberty is unchanged since run M, so the
 `make lib` beside run M most likely made most of the difference. `make cells` and `make
 route-cells` took 61 s together, where `make cells` alone took 4 s in run M.
 
+In run R the four cells took 2069 job-seconds in 1035 s: `kv_tspc_dff_1` 261,
+`kv_tspc_dffand2_1` 457, `kv_tspc_div2_1` 103 and `kv_div45_1` 1249. Every cell took 20 to
+50% longer than in run Q, the toggle (whose rate bench now loads 8 fF) least, and another
+whole CI run shared the machine during this part, so most of the rise is most likely that
+run's load and not the design.
+
 ## signoff checks on two cores
 
-| check | run B (s) | run E (s) | run F (s) | run I (s) | run M (s) | run Q (s) |
-|---|---|---|---|---|---|---|
-| spec (run E: the rate bench `rate_kv_tspc_dff_1` at the slow corner, both searches and the grid between them; from run F also the period benches at both corners; run I: three cells; run M: four) | 0 | 60 | 62 | 123 | 648 | 410 |
-| arcs (run F: `kv_tspc_dff_1` at both corners; run I: three cells; run M: four) | 0 | 0 to 1 | 68 | 139 | 580 | 297 |
-| logic (from run F) | 0 to 1 | 0 to 1 | 22 | 102 | 384 | 208 |
-| drc | 27 | 32 | 65 | 98 | 90 | 40 |
-| abutment | 38 | 43 | 54 | 44 | 184 | 50 |
-| faults (run F: two planted faults built and judged; run I: three; run M: four) | 4 | 3 | 7 | 16 | 181 | 125 |
-| lvs | 2 | 1 | 1 | 3 | 4 | 3 |
-| pex | 2 | 1 | 1 | 3 | 4 | 3 |
-| lef, original, rebuilt, lock, liberty, routed | 0 to 1 each | 0 to 1 each | 0 to 1 each | 0 to 1 each | 0 to 2 each | 0 to 1 each |
+| check | run B (s) | run E (s) | run F (s) | run I (s) | run M (s) | run Q (s) | run R (s) |
+|---|---|---|---|---|---|---|---|
+| spec (run E: the rate bench `rate_kv_tspc_dff_1` at the slow corner, both searches and the grid between them; from run F also the period benches at both corners; run I: three cells; run M: four) | 0 | 60 | 62 | 123 | 648 | 410 | 572 |
+| arcs (run F: `kv_tspc_dff_1` at both corners; run I: three cells; run M: four) | 0 | 0 to 1 | 68 | 139 | 580 | 297 | 520 |
+| logic (from run F) | 0 to 1 | 0 to 1 | 22 | 102 | 384 | 208 | 441 |
+| drc | 27 | 32 | 65 | 98 | 90 | 40 | 64 |
+| abutment | 38 | 43 | 54 | 44 | 184 | 50 | 145 |
+| faults (run F: two planted faults built and judged; run I: three; run M: four) | 4 | 3 | 7 | 16 | 181 | 125 | 118 |
+| lvs | 2 | 1 | 1 | 3 | 4 | 3 | 96 |
+| pex | 2 | 1 | 1 | 3 | 4 | 3 | 96 |
+| routed (run R: the routed block's DRC and LVS) | 0 to 1 | 0 to 1 | 0 to 1 | 0 to 1 | 0 to 1 | 0 to 1 | 131 |
+| lef, original, rebuilt, lock, liberty | 0 to 1 each | 0 to 1 each | 0 to 1 each | 0 to 1 each | 0 to 2 each | 0 to 1 each | 0 to 2 each |
 
 Checks run in parallel, so these seconds overlap, and their sum is more than the whole
-signoff run (77 s in run F, 156 s in run I, 832 s in run M, 536 s in run Q).
+signoff run (77 s in run F, 156 s in run I, 832 s in run M, 536 s in run Q, 691 s in run
+R). In run R `routed` took 131 s (DRC and LVS of the routed block), and `logic` and `arcs`
+grew because `logic` now simulates the whole extracted block at both corners (it stays on
+the pending list).
 
 ## The extracted block in ngspice
 
