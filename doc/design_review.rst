@@ -324,8 +324,8 @@ round 3). Results named "step 6 run" come from the signoff run on the tree commi
      - serious
      - Every reset-less instance gets a start state, the testbench runs from a fixed set
        of them and fails on any X on OUT after one settling period (section 11).
-     - ``make sim-block`` in CI on the routed netlist: 17 start states (all 0, all 1, the
-       eight states of the 4/5, each other flop alone at 1), all 16 P each, at a 0.4 ns
+     - ``make sim-block`` in CI on the routed netlist: 16 start states (all 0, all 1, the
+       seven other states of the 4/5, each other flop alone at 1), all 16 P each, at a 0.4 ns
        input period; every ratio right. ``tests/sim_block.test``: P[2] tied prints
        "wrong ratio", OUT stuck, x or z fails, a missing netlist fails. The block's
        ``[[cell]]`` names the all-0 state for SPICE; its ``logic`` stays pending, because

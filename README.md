@@ -31,7 +31,7 @@ rows with the platform's router settings and the kit's vias, with no violation.
 
 The first block, `kv_presc64_79` (divide by 64 + P, `block/`), is built from these four and
 kit gates. OpenROAD places and routes it on every CI run (`make block`), and its routed
-netlist divides by every ratio from 64 to 79 in Icarus from each of 17 start states
+netlist divides by every ratio from 64 to 79 in Icarus from each of 16 start states
 (`make sim-block`). Its ports, roles, timing budget and routed loads are in
 `block/README.md`. Signoff's `routed` check passes for the four drawn cells, and the block
 passes drc, lvs, pex, lef and original as a cell of its own; its `logic` stays pending.

@@ -163,8 +163,8 @@ the OUT pin, so whatever OUT drives outside the block must fit in the rest of 5 
 `make sim-block` runs Icarus on the routed netlist with the kit's and kavel's Verilog models,
 at an input period of 0.4 ns (the typical binding rate, whose Liberty the models' delays
 come from). The flops have no reset, so the testbench (`tb/presc_tb.v`) restarts the block
-from 17 start states: all 0, all 1, each of the eight states of the 4/5, and each other flop
-alone at 1 (`tb/presc_start.vh`). From each start P steps through all 16 settings; after one
+from 16 start states: all 0, all 1, each of the seven other states of the 4/5, and each
+other flop alone at 1 (`tb/presc_start.vh`). From each start P steps through all 16 settings; after one
 settling output period the ratio is counted over four output periods. Any ratio other than
 64 + P prints "wrong ratio", and an X or Z on OUT, or no OUT edge within a fixed count of
 input periods, fails the run.
