@@ -431,6 +431,69 @@ namespace eval ::kavel::test::rate {
         refused [tree $text {} kv_tspc_dff_1]
     } -match glob -result {*edges 'ten' is not a whole number above the 2 edges left unjudged}
 
+    # SLOW CLOCK
+    # The flop's fixture with its slow_* lines changed by map.
+    proc slow_fixture {map} {
+        variable fixture_file
+        return [tree [string map $map [::kavel::rate::read_file $fixture_file]] {} kv_tspc_dff_1]
+    }
+    test rate-slow-1 {slow_nets without slow_levels is refused} -body {
+        refused [slow_fixture {{slow_levels  {q {0 1 1 0} qn {1 0 0 1}}} {}}]
+    } -match glob -result {*sets one of 'slow_nets' and 'slow_levels' without the other}
+    test rate-slow-2 {slow_levels of a net that is not an output is refused} -body {
+        refused [slow_fixture {{qn {1 0 0 1}} {d {1 0 0 1}}}]
+    } -match glob -result {*gives slow_levels of 'q d', not of its outputs 'q qn'}
+    test rate-slow-3 {slow_levels that are not 0 and 1 are refused} -body {
+        list [refused [slow_fixture {{q {0 1 1 0}} {q {0 1 2 0}}}]] \
+            [refused [slow_fixture {{q {0 1 1 0}} {q {}}}]]
+    } -match glob -result {{*the slow_levels of q are '0 1 2 0', not a cycle of 0 and 1} {*the slow_levels of q are '', not a cycle of 0 and 1}}
+
+    # The slow-clock step with the step stood in for: each run's folder, period, check and
+    # sources are kept, and the step fails where fail names the run's folder.
+    proc slow_runs {fail} {
+        variable kept {}
+        rename ::kavel::rate::step ::kavel::rate::step_real
+        proc ::kavel::rate::step {context period mode folder} [string map [list FAIL $fail] {
+            set fixture [dict get $context fixture]
+            lappend ::kavel::test::rate::kept [list [file tail $folder] [format %.4g $period] \
+                [format %.3f [expr {$::kavel::rate::step_cap / $::kavel::rate::ramp}]] \
+                [lindex [dict get $fixture check] 0] \
+                [string range [expr {[dict exists $fixture sources] ? [dict get $fixture sources] : ""}] 0 1]]
+            expr {[file tail $folder] eq "FAIL" ? {0 {q after edge 5: wrong}} : {1 {}}}
+        }]
+        set ramp $::kavel::rate::ramp
+        set cap $::kavel::rate::step_cap
+        try {
+            set result [::kavel::rate::slow_clock_step [context slow] 0.5e-9 step]
+        } finally {
+            rename ::kavel::rate::step {}
+            rename ::kavel::rate::step_real ::kavel::rate::step
+        }
+        return [list $result $kept [expr {$::kavel::rate::ramp == $ramp && $::kavel::rate::step_cap == $cap}]]
+    }
+    test rate-slow-4 {the flop runs with its data from the source first, then as a divide-by-2} -body {
+        slow_runs none
+    } -result {{1 {}} {{data 4e-09 0.050 ::kavel::rate::fixture::sequence VD} {fmax 4e-09 0.050 ::kavel::rate::fixture::toggle {}}} 1}
+    test rate-slow-5 {a failing data run is named and ends the step} -body {
+        slow_runs data
+    } -result {{0 {data from its source, q after edge 5: wrong}} {{data 4e-09 0.050 ::kavel::rate::fixture::sequence VD}} 1}
+    test rate-slow-6 {the data run's levels are the cycle over every edge} -body {
+        set fixture [::kavel::rate::load_fixture $fixture_file]
+        set expect {}
+        rename ::kavel::rate::step ::kavel::rate::step_real
+        proc ::kavel::rate::step {context period mode folder} {
+            lappend ::kavel::test::rate::expect [lindex [dict get $context fixture check] 1]
+            return {1 {}}
+        }
+        try {
+            ::kavel::rate::slow_clock_step [context slow_levels] 0.5e-9 step
+        } finally {
+            rename ::kavel::rate::step {}
+            rename ::kavel::rate::step_real ::kavel::rate::step
+        }
+        lindex $expect 0
+    } -result {q {0 1 1 0 0 1 1 0 0 1} qn {1 0 0 1 1 0 0 1 1 0}}
+
     # THE DIVIDER'S CHECK
     # Q after the judged edges 3 to 22, right and of three wrong dividers: one that counts 4
     # in its second cycle, one whose MC arrives an edge late, one that misses MC's change to

@@ -375,6 +375,23 @@ namespace eval ::kavel::liberty {
         error "[where $group] has no attribute $key"
     }
 
+    # A time attribute of a cell's clock pin in seconds; cell is the cell's source (the
+    # function names the clock). A figure that is not a positive number fails.
+    proc clock_time {file cell key} {
+        set name [dict get $cell name]
+        set function [dict get $cell function]
+        if {![dict exists $function clocked_on]} {
+            error "liberty: $name has no clock in its function"
+        }
+        set clock [string trimleft [string trim [dict get $function clocked_on]] "! "]
+        set library [read $file]
+        set figure [attr [pin [cell $library $name] $clock] $key]
+        if {![string is double -strict $figure] || $figure <= 0} {
+            error "liberty: $file: $key of $name pin $clock is '$figure', not a positive number"
+        }
+        return [expr {$figure * [unit $library time]}]
+    }
+
     # The timing group of a pin for one related pin and timing_type; a group whose
     # related_pin lists several pins counts for each. Liberty's default type is
     # combinational.

@@ -22,7 +22,9 @@ namespace eval ::kavel::rate {
     # net), start (.ic nodes), check (a proc that judges the levels of the outputs),
     # optionally edges (active CLK edges simulated) and sources (SPICE lines of both
     # searches), and for the fmin search optionally fmin_nets and fmin_sources (SPICE lines
-    # that replace sources). A composite's fixture gives a pattern instead of start, check
+    # that replace sources). A flop's fixture may add slow_nets, slow_sources and
+    # slow_levels (output net -> the cycle of its levels after each edge) for a second
+    # slow-clock step with its data from those sources. A composite's fixture gives a pattern instead of start, check
     # and sources (see PATTERN below), its edges, and optionally start_nodes (storage net of
     # the cell -> node of the deck, for a netlist that is not flat).
 
@@ -358,6 +360,54 @@ namespace eval ::kavel::rate {
         return [list 1 ""]
     }
 
+    # SLOW CLOCK
+    # One step with every CLK ramp (0-100%) edge long and a period of 2 ns and four ramps:
+    # where the fixture gives slow_nets, first with its data from slow_sources and its
+    # outputs judged against slow_levels, then as in the fmax search. The largest
+    # time step is a twentieth of the ramp: with the bench's own step (a fiftieth of the
+    # period) the 4/5 failed at a 1 ns slew where 50, 20 and 5 ps steps all had it working.
+    # Returns {pass reason}.
+    proc slow_clock_step {context edge folder} {
+        variable ramp
+        variable step_cap
+        set runs {}
+        set fixture [dict get $context fixture]
+        if {[dict exists $fixture slow_nets]} {
+            set expect {}
+            set edges [edge_count $fixture]
+            dict for {net cycle} [dict get $fixture slow_levels] {
+                set levels {}
+                for {set k 0} {$k < $edges} {incr k} {
+                    lappend levels [lindex $cycle [expr {$k % [llength $cycle]}]]
+                }
+                dict set expect $net $levels
+            }
+            dict set fixture nets [dict get $fixture slow_nets]
+            dict set fixture sources [dict get $fixture slow_sources]
+            dict set fixture check [list ::kavel::rate::fixture::sequence $expect]
+            lappend runs data [dict replace $context fixture $fixture]
+        }
+        lappend runs fmax $context
+        set kept [list $ramp $step_cap]
+        set ramp $edge
+        set step_cap [expr {$edge / 20.0}]
+        ::try {
+            foreach {name run} $runs {
+                lassign [step $run [slow_clock_period $edge] fmax [file join $folder $name]] pass why
+                if {!$pass} {
+                    return [list 0 [expr {$name eq "data" ? "data from its source, $why" : $why}]]
+                }
+            }
+            return [list 1 ""]
+        } finally {
+            lassign $kept ramp step_cap
+        }
+    }
+
+    proc slow_clock_period {edge} {
+        return [expr {2e-9 + 4 * $edge}]
+    }
+
     # NGSPICE
     # Runs ngspice on deck in folder, beside the kit's .spiceinit; the output goes to
     # folder/DECK.log. Returns {status output}, status non-zero where ngspice failed.
@@ -677,7 +727,7 @@ namespace eval ::kavel::rate {
     # with expect (output net -> levels after each edge) and deciding.
     proc expand_pattern {file fixture cell} {
         set name [dict get $cell name]
-        foreach key {start check sources fmin_nets fmin_sources} {
+        foreach key {start check sources fmin_nets fmin_sources slow_nets slow_sources slow_levels} {
             if {[dict exists $fixture $key]} {
                 error "rate: $file sets '$key', which its pattern gives"
             }
@@ -792,6 +842,23 @@ namespace eval ::kavel::rate {
         foreach key $keys {
             if {![dict exists $fixture $key]} {
                 error "rate: $file sets no '$key'"
+            }
+        }
+        foreach {a b} {fmin_nets fmin_sources slow_nets slow_sources slow_nets slow_levels} {
+            if {[dict exists $fixture $a] != [dict exists $fixture $b]} {
+                error "rate: $file sets one of '$a' and '$b' without the other"
+            }
+        }
+        if {[dict exists $fixture slow_levels]} {
+            set outputs [dict get $fixture outputs]
+            set levels [dict get $fixture slow_levels]
+            if {[lsort [dict keys $levels]] ne [lsort $outputs]} {
+                error "rate: $file gives slow_levels of '[dict keys $levels]', not of its outputs '$outputs'"
+            }
+            dict for {net cycle} $levels {
+                if {![llength $cycle] || [lsearch -not -regexp $cycle {^[01]$}] >= 0} {
+                    error "rate: $file: the slow_levels of $net are '$cycle', not a cycle of 0 and 1"
+                }
             }
         }
         if {[dict exists $fixture edges]} {

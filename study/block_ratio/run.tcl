@@ -94,7 +94,7 @@ namespace eval ::kavel::block_ratio {
     }
 
     # DECK
-    proc deck {corner p netlist header edges start} {
+    proc deck {corner p netlist header edges start {load 0}} {
         variable cell
         variable start_nodes
         variable held_low
@@ -115,6 +115,9 @@ namespace eval ::kavel::block_ratio {
             lappend lines "VP$bit p$bit 0 [expr {($p >> $bit) & 1 ? "{vdd}" : 0}]"
         }
         lappend lines "" "* BLOCK" "XDUT clk en out p0 p1 p2 p3 vdd 0 $cell"
+        if {$load > 0} {
+            lappend lines "CLOUT out 0 $load"
+        }
         if {$::kavel::rate::options ne ""} {
             lappend lines ".option $::kavel::rate::options"
         }
