@@ -805,3 +805,9 @@ on the extracted toggle of the step 6 run; none is a finding of a review of the 
        also sets y low in those six stages (cnt1 to cnt4, mcreg, ret1).
      - ``study/block_ratio/run.tcl`` at both corners: 69, 69 with y set, 38, 69, 69 with s
        alone (*kavel: CI budget*, the extracted block).
+   * - B9
+     - At ff 1.2 V 125 C every cell failed at its 0.64 ns CLK max_transition; the block
+       divided by 1.
+     - serious
+     - CLK max_transition from slew-limit runs at twelve corners.
+     - ``slew_CELL``, ``slew_kv_presc64_79``; char-slew tests.

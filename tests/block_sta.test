@@ -96,13 +96,16 @@ namespace eval ::kavel::test::block_sta {
         kv_tspc_dffand2_1 100e-15 kv_tspc_div2_1 100e-15}]
 
     # The script on the case netlist; returns {exit-code line ...} of its stdout and stderr.
-    proc run {name spef bench {corner typ_1p20V_25C}} {
+    proc run {name spef bench {corner typ_1p20V_25C} {liberty ""}} {
         variable script
         variable netlist
         variable tmp
         set command [list env BLOCK_CORNER=$corner BLOCK_NETLIST=$netlist BLOCK_SPEF=$spef \
-                         BLOCK_BENCH=$bench BLOCK_REPORT=[file join $tmp $name report.txt] \
-                         sta -no_init -no_splash -exit $script]
+                         BLOCK_BENCH=$bench BLOCK_REPORT=[file join $tmp $name report.txt]]
+        if {$liberty ne ""} {
+            lappend command BLOCK_LIBERTY=$liberty
+        }
+        lappend command sta -no_init -no_splash -exit $script
         set rc [catch {exec {*}$command 2>@1} output options]
         if {$rc} {
             set code [dict get $options -errorcode]
@@ -288,11 +291,57 @@ namespace eval ::kavel::test::block_sta {
             }]
     } -result {{{2.8571 4.0000}} {{2.8571 4.0000} {4.7619 5.2632} {5.7143 6.0000}}}
 
+    # CLK SLEW AT EVERY KAVEL CLK PIN
+    # The committed typical Liberty with the toggle's CLK max_transition set to limit (ns),
+    # in a folder of its own.
+    proc toggle_limit {name limit} {
+        variable root
+        variable tmp
+        set channel [open [file join $root liberty kavel_typ_1p20V_25C.lib]]
+        set text [read $channel]
+        close $channel
+        set start [string first "cell (kv_tspc_div2_1)" $text]
+        if {$start < 0 || ![regexp -start $start -indices {max_transition : [0-9.]+;} $text span]} {
+            error "the typical Liberty has no CLK max_transition of kv_tspc_div2_1"
+        }
+        set text [string replace $text {*}$span "max_transition : $limit;"]
+        set folder [file join $tmp $name]
+        file mkdir $folder
+        set channel [open [file join $folder kavel_typ_1p20V_25C.lib] w]
+        puts -nonewline $channel $text
+        close $channel
+        return $folder
+    }
+    test block_sta-30 {every kavel CLK pin's slew is listed against its max_transition} -body {
+        set result [run slews [spef slews {}] $roomy]
+        set lines [lsearch -all -inline -glob [lrange $result 1 end] "slew at *"]
+        list [llength $lines] [lmap line $lines {lindex $line 2}] \
+            [llength [lsearch -all -glob $lines "*: pass"]] [lindex $result 0]
+    } -result {8 {cnt1/CLK cnt2/CLK cnt3/CLK cnt4/CLK div45/CLK mcreg/CLK ret1/CLK ret2/CLK} 8 0}
+    # The toggles share one limit, so the stage with the slowest clock edge is judged.
+    test block_sta-31 {a CLK pin 0.1 ps over its max_transition fails, 0.1 ps under passes} -body {
+        set result [run slews [spef slews {}] $roomy]
+        set slowest ""
+        foreach stage {cnt1 cnt2 cnt3 cnt4} {
+            regexp "slew at $stage/CLK \\(kv_tspc_div2_1\\): (\[0-9.\]+) ns" [join $result \n] -> slew
+            if {$slowest eq "" || $slew > [lindex $slowest 1]} {
+                set slowest [list $stage $slew]
+            }
+        }
+        lassign $slowest stage slew
+        lmap {name limit} [list over [format %.4f [expr {$slew - 0.0001}]] \
+                              under [format %.4f [expr {$slew + 0.0001}]]] {
+            set result [run $name [spef $name {}] $roomy typ_1p20V_25C [toggle_limit lib_$name $limit]]
+            list [lindex $result 0] [lindex [split [line $result "slew at $stage/CLK*"] :] end] \
+                [llength [lsearch -all -glob [lrange $result 1 end] "slew at *: FAIL"]] [lindex $result end]
+        }
+    } -result {{1 { FAIL} 1 {block_sta typ_1p20V_25C: FAIL: CLK slew within max_transition}} {0 { pass} 0 {block_sta typ_1p20V_25C: pass}}}
+
     # LIBERTY TEXT AND LOWEST RATE
     test block_sta-22 {max_transition and min_period of the 4/5's CLK from the typical Liberty} -body {
         set file [file join $root liberty kavel_typ_1p20V_25C.lib]
         list [pin_attribute $file kv_div45_1 CLK max_transition] [pin_attribute $file kv_div45_1 CLK min_period]
-    } -result {0.64 0.2423}
+    } -result {0.30643 0.2423}
     test block_sta-23 {an attribute the Liberty does not give fails} -body {
         pin_attribute [file join $root liberty kavel_typ_1p20V_25C.lib] kv_div45_1 MC min_period
     } -returnCodes error -match glob -result {block_sta: * gives no min_period for kv_div45_1/MC}

@@ -166,6 +166,9 @@ namespace eval ::kavel::test::datasheet {
     test datasheet-page-5 {the stated entries are named} {
         regexp -inline -line {^\| CLK slew and load.*$} [lindex $good 1]
     } {{| CLK slew and load, index_1 and index_2 entries (delays, slews, output energy) | 20 ps, 4 fF (entries 2, 4) | 20 ps, 4 fF (entries 2, 4) | 18.6 ps, 1 fF (entries 1, 1) | 18.6 ps, 1 fF (entries 1, 1) |}}
+    test datasheet-page-5b {CLK's max_transition in the cell's columns only} {
+        regexp -all -inline -line {^\| max_transition.*$|^The max_transition of CLK.*$} [lindex $good 1]
+    } {{| max_transition of CLK (ps) | 640 | 640 |  |  |} {The max_transition of CLK is the tables' last CLK slew, 640 ps, in both Liberty files. The slew-limit runs of `make lib` found the cell working there with typical, slow and fast transistors at 1.08 V and 1.2 V, 25 C and 125 C.}}
     # The least leakage state is the fifth of eight, the greatest the third.
     test datasheet-page-6 {leakage and its range over the states} {
         regexp -all -inline -line {^\| leakage.*$} [lindex $good 1]
@@ -573,19 +576,27 @@ namespace eval ::kavel::test::datasheet {
     test datasheet-divider-6 {CLK to Q, and the delay entries of the stand-in's 3 by 3 tables} -body {
         regexp -all -inline -line {^\| (?:CLK to Q rise|CLK slew and load).*$} [lindex $divider_page 1]
     } -result {{| CLK to Q rise (ps) | 151 | 251 |} {| CLK slew and load, index_1 and index_2 entries (delays, slews, output energy) | 20 ps, 4 fF (entries 2, 2) | 20 ps, 4 fF (entries 2, 2) |}}
-    test datasheet-divider-7 {CLK's max_transition below the tables' last slew at the typical corner, at it at the slow one} -body {
+    test datasheet-divider-7 {CLK's max_transition below the tables' last slew in one file, at it in the other} -body {
         set text [lindex $divider_page 1]
         list {*}[regexp -all -inline -line {^\| max_transition.*$} $text] \
-            {*}[regexp -all -inline -line {^At the typical corner the max_transition.*$} $text]
-    } -result {{| max_transition of CLK (ps) | 538 | 640 |} {At the typical corner the max_transition of CLK is 538 ps, below the tables' last CLK slew of 640 ps, because the divider stops working with slower CLK edges (the Liberty's header gives the slew at which it stops). At the slow corner the max_transition of CLK is the tables' last CLK slew, 640 ps.}}
+            {*}[regexp -all -inline -line {^The max_transition of CLK.*$} $text]
+    } -result {{| max_transition of CLK (ps) | 538 | 640 |} {The max_transition of CLK is 538 ps in the typical Liberty and 640 ps in the slow one. It is the highest CLK slew at which the cell still worked in the slew-limit runs of `make lib` with typical, slow and fast transistors at 1.08 V and 1.2 V, 25 C and 125 C. While a slow CLK edge crosses the middle of the supply, a TSPC stage's clocked nMOS and pMOS conduct together, and fast transistors do so over more of the edge. The Liberty's header names each corner where the cell stops below the tables' last CLK slew of 640 ps.}}
     test datasheet-divider-8 {a max_transition just above the tables' last slew is called so} -body {
         lassign [generate_new kv_div45_1 -slow [liberty_variant div45_slow.lib \
                     {{max_transition : 0.64;} {max_transition : 0.6401;}}]] code text
         if {$code} {
             return $text
         }
-        regexp -inline -line {At the slow corner.*$} $text
-    } -result {{At the slow corner the max_transition of CLK is 640.1 ps, above the tables' last CLK slew of 640 ps.}}
+        regexp -inline -line {^The max_transition of CLK.*$} $text
+    } -result {{The max_transition of CLK is 538 ps in the typical Liberty and 640.1 ps in the slow one, above the tables' last CLK slew of 640 ps.}}
+    test datasheet-divider-8b {the same max_transition in both files, at the tables' last slew} -body {
+        lassign [generate_new kv_div45_1 -typ [liberty_variant div45_typ.lib \
+                    {{max_transition : 0.538;} {max_transition : 0.64;}}]] code text
+        if {$code} {
+            return $text
+        }
+        regexp -all -inline -line {^\| max_transition.*$|^The max_transition of CLK.*$} $text
+    } -result {{| max_transition of CLK (ps) | 640 | 640 |} {The max_transition of CLK is the tables' last CLK slew, 640 ps, in both Liberty files. The slew-limit runs of `make lib` found the cell working there with typical, slow and fast transistors at 1.08 V and 1.2 V, 25 C and 125 C.}}
     # typical: (0.004 + 0.006) / 2 + 0.002 pJ; slow: (0.005 + 0.007) / 2 + 0.003 pJ
     test datasheet-divider-9 {energy of a cycle that moves Q, and CLK's zero rise_power said} -body {
         set text [lindex $divider_page 1]

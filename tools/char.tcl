@@ -41,6 +41,49 @@ namespace eval ::kavel::char::main {
         return $corners
     }
 
+    # The corners of the slew-limit jobs: every process of slew_processes at each supply and
+    # each temperature of the locked corners, named as the kit's Liberty files are.
+    proc slew_corners {corners} {
+        set supplies [lsort -real -unique [lmap corner $corners {dict get $corner vdd}]]
+        set temperatures [lsort -real -unique [lmap corner $corners {dict get $corner temp}]]
+        set found {}
+        foreach process $::kavel::char::slew_processes {
+            foreach vdd $supplies {
+                foreach temp $temperatures {
+                    set name [format %s_%sV_%sC $process [string map {. p} [format %.2f $vdd]] \
+                                  [string map {- m} [format %g $temp]]]
+                    lappend found [dict create name $name process $process vdd $vdd temp $temp]
+                }
+            }
+        }
+        return $found
+    }
+
+    # A cell's slew-limit results over the slew corners (corner name -> passes and fails):
+    # the lowest slew that passed, where the cell stops there, and that corner's name. The
+    # first corner is taken where two are equal.
+    proc slew_summary {limits} {
+        if {![dict size $limits]} {
+            error "char: no slew-limit result"
+        }
+        set least ""
+        dict for {corner limit} $limits {
+            foreach key {passes fails} {
+                if {![dict exists $limit $key]} {
+                    error "char: the slew-limit result at $corner has no $key"
+                }
+            }
+            if {![string is double -strict [dict get $limit passes]]} {
+                error "char: the slew-limit result at $corner passes '[dict get $limit passes]', not a number"
+            }
+            if {$least eq "" || [dict get $limit passes] < [dict get $limits $least passes]} {
+                set least $corner
+            }
+        }
+        return [dict create passes [dict get $limits $least passes] \
+                    fails [dict get $limits $least fails] corner $least corners $limits]
+    }
+
     # Width times height from the cell's LEF SIZE line, in um2.
     proc area {file} {
         if {![regexp {\n\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} [::kavel::rate::read_file $file] -> w h]} {
@@ -74,7 +117,6 @@ namespace eval ::kavel::char::main {
             }
             set first delay_[lindex $data 0]
         }
-        lappend jobs [job slew_limit]
         if {$data eq ""} {
             lappend jobs [job inputs inputs {}]
         }
@@ -100,7 +142,7 @@ namespace eval ::kavel::char::main {
     proc mode_jobs {roles} {
         set pin [lindex [dict get $roles data] 0]
         set jobs [list [job fmin] [job fmax] [job delay_${pin}0 delay 0] [job delay_${pin}1 delay 1] \
-                      [job slew_limit] [job inputs_$pin inputs $pin] [job leakage mode_leakage]]
+                      [job inputs_$pin inputs $pin] [job leakage mode_leakage]]
         foreach kind {setup hold} {
             foreach edge {rise fall} {
                 lappend jobs [job ${kind}_${edge}_$pin constraint [list $kind $edge $pin] delay_${pin}0]
@@ -159,6 +201,23 @@ namespace eval ::kavel::char::main {
                 }
             }
         }
+        # slew-limit jobs, shared by both files
+        set pvts [slew_corners $corners]
+        file mkdir [file join $build slew]
+        foreach pvt $pvts {
+            set pname [dict get $pvt name]
+            set header [::kavel::rate::write_header [file join $build slew $pname.spice] \
+                            [dict get $pvt process] [dict get $pvt vdd] [dict get $pvt temp]]
+            foreach name $names {
+                set cell [::kavel::cell::load [file join $root cells $name.tcl]]
+                lappend all [dict create name slew/$pname/$name/slew_limit kind slew_limit \
+                    arc {} needs {} folder [file join $build slew $pname $name] \
+                    roles [::kavel::char::roles $cell] header $header \
+                    netlist [file join $root build extracted $name.spice] \
+                    fixture [file join $root bench rate_$name.tcl] vdd [dict get $pvt vdd]]
+            }
+        }
+
         set start [clock milliseconds]
         set count [workers]
         lassign [::kavel::char::pool::run $all $count ::kavel::char::main::launch] results failures seconds
@@ -178,7 +237,8 @@ namespace eval ::kavel::char::main {
             set groups {}
             set notes {}
             foreach name $names {
-                set failed [dict filter $failures key $cname/$name/*]
+                set failed [dict merge [dict filter $failures key $cname/$name/*] \
+                                [dict filter $failures key slew/*/$name/*]]
                 if {[dict size $failed]} {
                     dict for {job message} $failed {
                         puts stderr "char: job $job failed: $message"
@@ -191,6 +251,12 @@ namespace eval ::kavel::char::main {
                 dict for {job result} [dict filter $results key $cname/$name/*] {
                     dict set own [lindex [split $job /] end] $result
                 }
+                set limits {}
+                foreach pvt $pvts {
+                    set pname [dict get $pvt name]
+                    dict set limits $pname [dict get $results slew/$pname/$name/slew_limit]
+                }
+                dict set own slew_limit [slew_summary $limits]
                 set cell [::kavel::cell::load [file join $root cells $name.tcl]]
                 if {[catch {
                     ::kavel::char::cell_group [::kavel::char::roles $cell] \
@@ -239,15 +305,51 @@ namespace eval ::kavel::char::main {
             }
             lappend lines "[string trimright $line ,]."
         }
-        set limit [dict get $own slew_limit]
-        if {[dict get $limit fails] eq ""} {
-            lappend lines "$name: still right at a CLK slew of [::kavel::char::number time [dict get $limit passes]] ns."
-        } else {
-            lappend lines "$name: stops at a CLK slew between [::kavel::char::number time [dict get $limit passes]]\
-                and [::kavel::char::number time [dict get $limit fails]] ns;" \
-                "  the max_transition of CLK is the lower of the tables' last slew and\
-                [::kavel::char::number time [dict get $limit passes]] ns."
+        lappend lines {*}[slew_notes $name [dict get $own slew_limit]]
+        return $lines
+    }
+
+    # Where the cell stops at a CLK slew below the tables' last, corner by corner, lowest
+    # first, and the max_transition that follows.
+    proc slew_notes {name summary} {
+        set last [::kavel::char::number time [lindex $::kavel::char::slews end]]
+        set corners [dict get $summary corners]
+        set stops {}
+        dict for {corner limit} $corners {
+            if {[dict get $limit fails] ne ""} {
+                lappend stops [list $corner [dict get $limit passes] [dict get $limit fails]]
+            }
         }
+        set count [dict size $corners]
+        if {![llength $stops]} {
+            return [list "$name: right at a CLK slew of $last ns at each of the $count slew-limit corners;" \
+                        "  the max_transition of CLK is the tables' last slew."]
+        }
+        set words [list "$name:" right at a CLK slew of $last ns at [expr {$count - [llength $stops]}] \
+                       of the $count slew-limit corners. It stops]
+        set k 0
+        foreach stop [lsort -real -index 1 $stops] {
+            lassign $stop corner passes fails
+            lappend words between [::kavel::char::number time $passes] and \
+                [::kavel::char::number time $fails] ns at \
+                [expr {[incr k] < [llength $stops] ? "$corner," : "$corner."}]
+        }
+        lappend words The max_transition of CLK is [::kavel::char::number time [dict get $summary passes]] \
+            ns, the highest slew that passed at [dict get $summary corner].
+        # about 86 characters a line
+        set lines {}
+        set line ""
+        foreach word $words {
+            if {$line ne "" && [string length "$line $word"] > 86} {
+                lappend lines $line
+                set line "  $word"
+            } elseif {$line eq ""} {
+                set line $word
+            } else {
+                append line " $word"
+            }
+        }
+        lappend lines $line
         return $lines
     }
 

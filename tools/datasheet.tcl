@@ -2,6 +2,7 @@ lappend ::auto_path [file join [file dirname [file dirname [file normalize [info
 package require kavel
 package require kavel::rate
 package require kavel::liberty
+package require kavel::char
 package require csv
 
 namespace eval ::kavel::datasheet {
@@ -423,9 +424,12 @@ namespace eval ::kavel::datasheet {
         }
         dict set f energy [computed [expr {$energy * [dict get $factors energy] \
                                                / [dict get $shown energy]}]]
+        if {!$kit} {
+            set f [clock_limit $file $lib $cell_name $clock_pin $clock $delay_slews $factors $f]
+        }
         if {$function eq "statetable"} {
             return [stated_machine $file $cell $cell_name $clock_pin $clock $group $outputs \
-                        $slew $delay_slews $factors $f]
+                        $slew $factors $f]
         }
 
         # the flop as Liberty states it
@@ -446,10 +450,9 @@ namespace eval ::kavel::datasheet {
         return $f
     }
 
-    # A divider's own figures: CLK's max_transition beside the delay tables' last slew, the
-    # energy of a CLK rise that moves no output, the statetable and the outputs' state
-    # functions. power is CLK's internal_power group, slew its entry.
-    proc stated_machine {file cell cell_name clock_pin clock power outputs slew delay_slews factors f} {
+    # CLK's max_transition beside the delay tables' last slew, and the library's supply and
+    # temperature.
+    proc clock_limit {file lib cell_name clock_pin clock delay_slews factors f} {
         set limit [number [attribute $file $clock_pin max_transition "$cell_name $clock"] \
                        "$file $cell_name $clock max_transition"]
         set last [lindex [lsort -real $delay_slews] end]
@@ -463,7 +466,15 @@ namespace eval ::kavel::datasheet {
         dict set f max_transition [show $limit time $factors "$file $cell_name $clock max_transition"]
         dict set f last_slew [show $last time $factors "index"]
         dict set f max_relation $relation
+        foreach key {nom_voltage nom_temperature} {
+            dict set f $key [number [attribute $file $lib $key library] "$file $key"]
+        }
+        return $f
+    }
 
+    # A divider's own figures: the energy of a CLK rise that moves no output, the statetable
+    # and the outputs' state functions. power is CLK's internal_power group, slew its entry.
+    proc stated_machine {file cell cell_name clock_pin clock power outputs slew factors f} {
         set t [table $file $power rise_power "$cell_name $clock internal_power"]
         set ti [position [dict get $t index_1] $slew "$file $cell_name $clock rise_power index_1"]
         set value [number [entry $file $t $ti] "$file $cell_name $clock rise_power entry"]
@@ -1198,38 +1209,46 @@ namespace eval ::kavel::datasheet {
             of a cycle in which $q rises or falls. The other $edge edges of a cycle\
             ([listed $quiet]) leave $q as it is. $rest The energy that charges the load\
             is not part of it. Liberty states these energies in its capacitive_load_unit times\
-            voltage_unit squared. The rate is 1/min_period." ""]
-
-        set sentences {}
-        set reason 0
-        foreach corner {typ slow} column [list $typ $slow] {
-            set at "At the [dict get $corners $corner label] corner"
-            set limit "[dict get $column max_transition] $t"
-            set last "[dict get $column last_slew] $t"
-            switch -- [dict get $column max_relation] {
-                below {
-                    set sentence "$at the max_transition of $clock is $limit, below the tables'\
-                                  last $clock slew of $last"
-                    if {!$reason} {
-                        append sentence ", because the divider stops working with slower $clock\
-                                         edges (the Liberty's header gives the slew at which it\
-                                         stops)"
-                        set reason 1
-                    }
-                    lappend sentences $sentence.
-                }
-                at {
-                    lappend sentences "$at the max_transition of $clock is the tables' last $clock\
-                                       slew, $last."
-                }
-                above {
-                    lappend sentences "$at the max_transition of $clock is $limit, above the\
-                                       tables' last $clock slew of $last."
-                }
-            }
-        }
-        lappend lines [join $sentences " "]
+            voltage_unit squared. The rate is 1/min_period."]
         return $lines
+    }
+
+    # The paragraph on CLK's max_transition, which both Liberty files state alike where the
+    # slew-limit runs set it.
+    proc clock_limit_text {clock typ slow} {
+        variable names
+        set t [dict get $names time]
+        set processes [lmap process $::kavel::char::slew_processes {
+            dict get {tt typical ss slow ff fast} $process
+        }]
+        set supplies [lsort -real -unique [list [dict get $typ nom_voltage] [dict get $slow nom_voltage]]]
+        set temperatures [lsort -real -unique [list [dict get $typ nom_temperature] \
+                                                    [dict get $slow nom_temperature]]]
+        set where "with [listed $processes] transistors at [join [lmap v $supplies {list $v V}] { and }],\
+                   [join [lmap v $temperatures {list $v C}] { and }]"
+        set last "[dict get $typ last_slew] $t"
+        set relations [list [dict get $typ max_relation] [dict get $slow max_relation]]
+        if {[dict get $typ max_transition] eq [dict get $slow max_transition]} {
+            set stated "[dict get $typ max_transition] $t in both Liberty files"
+        } else {
+            set stated "[dict get $typ max_transition] $t in the typical Liberty and\
+                        [dict get $slow max_transition] $t in the slow one"
+        }
+        if {$relations eq {at at}} {
+            return [list "The max_transition of $clock is the tables' last $clock slew, $last, in\
+                both Liberty files. The slew-limit runs of `make lib` found the cell working there\
+                $where."]
+        }
+        if {"above" in $relations} {
+            return [list "The max_transition of $clock is $stated, above the tables' last $clock\
+                slew of $last."]
+        }
+        return [list "The max_transition of $clock is $stated. It is the highest $clock slew at\
+            which the cell still worked in the slew-limit runs of `make lib` $where. While a slow\
+            $clock edge crosses the middle of the supply, a TSPC stage's clocked nMOS and pMOS\
+            conduct together, and fast transistors do so over more of the edge. The Liberty's\
+            header names each corner where the cell stops below the tables' last $clock slew\
+            of $last."]
     }
 
     # The function section of a divider: the next states, both cycles from the power-up
@@ -1494,10 +1513,8 @@ namespace eval ::kavel::datasheet {
             width_low "minimum pulse width, $clock low ($t)" \
             min_period "min_period of $clock ($t)" \
             rate "rate 1/min_period (GHz)"
-        if {$kind eq "divider"} {
-            lappend figure_rows max_transition "max_transition of $clock ($t)"
-        }
-        lappend figure_rows capacitance_$clock "$clock capacitance ($c)"
+        lappend figure_rows max_transition "max_transition of $clock ($t)" \
+            capacitance_$clock "$clock capacitance ($c)"
         foreach d $data {
             lappend figure_rows capacitance_$d "$d capacitance ($c)"
         }
@@ -1589,6 +1606,7 @@ namespace eval ::kavel::datasheet {
         } else {
             lappend lines {*}[divider_energy $parts $typ $slow $unstated]
         }
+        lappend lines "" {*}[clock_limit_text $clock $typ $slow]
 
         # clock-rate limits
         lassign [dict get $fast fmax] fmax fmax_unit

@@ -4,6 +4,11 @@ namespace eval ::kavel::char {
     variable loads {0.5e-15 1e-15 2e-15 4e-15 8e-15 16e-15 32e-15}
     variable constraint_slews {0.02e-9 0.08e-9 0.32e-9}
 
+    # CLK SLEW LIMIT
+    # CLK's max_transition must hold with these processes at every supply and temperature of
+    # the locked corners; fast transistors stop a TSPC stage at the lowest slew.
+    variable slew_processes {tt ss ff}
+
     # MEASUREMENT
     variable thresholds {0.2 0.5 0.8}   ;# slew lower, delay, slew upper, as shares of vdd
     variable slew_share 0.6             ;# a straight ramp's 20%-80% time over its 0-100% time

@@ -812,34 +812,35 @@ namespace eval ::kavel::char {
         return [dict create fmin_mhz $figure]
     }
 
-    # The CLK slew at which the cell, run as the rate bench runs it at fmax, stops working:
-    # bisected on a log scale from the table's last slew up to 16 times it, or, where the
-    # last slew fails, down to the one before it, which must pass. The time step is at most
-    # a twentieth of the clock ramp: with the bench's own step (a fiftieth of the period)
-    # the 4/5 failed at a 1 ns slew where 50, 20 and 5 ps steps all had it working.
+    # The highest CLK slew at which the cell, run as the rate bench runs it but with slow
+    # CLK edges (::kavel::rate::slow_clock_step), still works: the tables' last slew where
+    # it passes there; otherwise the tables' slews are tried downward to the first that
+    # passes, and the slew is bisected on a log scale between it and the next. No search
+    # above the last slew runs, since only the Liberty's max_transition uses the figure.
     variable slew_limit_steps 4
     proc job_slew_limit {job} {
         variable slews
         variable slew_limit_steps
         set context [rate_context $job]
-        set low [lindex $slews end]
-        set high [expr {16 * $low}]
         set n 0
         set pass [list apply {{context slew n} {
-            set ::kavel::rate::ramp [::kavel::char::ramp $slew]
-            set ::kavel::rate::step_cap [expr {$::kavel::rate::ramp / 20.0}]
-            set period [expr {2e-9 + 4 * $::kavel::rate::ramp}]
             set folder [file join [dict get $context dir] slew_$n]
-            lindex [::kavel::rate::step $context $period fmax $folder] 0
+            lindex [::kavel::rate::slow_clock_step $context [::kavel::char::ramp $slew] $folder] 0
         }}]
-        if {![{*}$pass $context $low [incr n]]} {
-            set high $low
-            set low [lindex $slews end-1]
-            if {![{*}$pass $context $low [incr n]]} {
-                error "char: the cell fails at the table's last two CLK slews, [fmt $low] s and [fmt $high] s"
-            }
-        } elseif {[{*}$pass $context $high [incr n]]} {
+        set high [lindex $slews end]
+        if {[{*}$pass $context $high [incr n]]} {
             return [dict create passes $high fails ""]
+        }
+        set low ""
+        foreach slew [lreverse [lrange $slews 0 end-1]] {
+            if {[{*}$pass $context $slew [incr n]]} {
+                set low $slew
+                break
+            }
+            set high $slew
+        }
+        if {$low eq ""} {
+            error "char: the cell fails at every CLK slew of the tables, down to [fmt $high] s"
         }
         for {set k 0} {$k < $slew_limit_steps} {incr k} {
             set middle [expr {sqrt($low * $high)}]

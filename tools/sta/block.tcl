@@ -437,6 +437,7 @@ namespace eval ::kavel::block_sta {
             error "block_sta: CLK reaches no cell"
         }
         say "the block needs a CLK slew of at most [ns $least] ns"
+        clock_pin_slews $liberty
         lassign [widest_pulse $sinks] widest width
         set margin [expr {$period / 2.0 - $width}]
         say "widest minimum pulse, $widest: [ns $width] ns against half a period at [ghz $rate] GHz, [ns [expr {$period / 2.0}]] ns: [expr {$margin >= 0 ? "pass" : "FAIL"}]"
@@ -463,6 +464,37 @@ namespace eval ::kavel::block_sta {
             say "at [ghz $rate] GHz the minimum pulses fit half a period up to max_transition"
         }
         set_input_transition $clock_slew [get_ports CLK]
+    }
+
+    # The slew at every kavel CLK pin, from the port or from a cell inside the block, against
+    # that pin's max_transition.
+    proc clock_pin_slews {liberty} {
+        set pins {}
+        foreach instance [get_cells *] {
+            set pin [get_pins -quiet [get_full_name $instance]/CLK]
+            if {$pin ne "" && [string match kv_* [get_property $instance ref_name]]} {
+                lappend pins $pin
+            }
+        }
+        if {![llength $pins]} {
+            error "block_sta: no kavel cell of the block has a CLK pin"
+        }
+        set over 0
+        foreach pin [lsort -command {apply {{a b} {
+                string compare [get_full_name $a] [get_full_name $b]}}} $pins] {
+            set name [get_full_name $pin]
+            set cell [cell_of [get_full_name [sta::Pin_instance $pin]]]
+            set slew [get_property $pin slew_max]
+            set limit [pin_attribute $liberty $cell CLK max_transition]
+            set verdict [expr {$slew <= $limit ? "pass" : "FAIL"}]
+            say "slew at $name ($cell): [ns $slew] ns against max_transition [ns $limit] ns: $verdict"
+            if {$slew > $limit} {
+                incr over
+            }
+        }
+        if {$over} {
+            fail "CLK slew within max_transition"
+        }
     }
 
     # The widest minimum pulse (ns) of the CLK pins, high or low: {"pin level" width}.

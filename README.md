@@ -128,11 +128,23 @@ A second bench, `period_CELL` (`bench/period.tcl`), reads the cell's `min_period
 committed Liberty of the corner it runs at and clocks the cell at exactly that period with
 the same strobes, cycles and loads. signoff runs it at both corners.
 
+A third bench, `slew_CELL` (`bench/slew.tcl`), holds CLK's `max_transition` on fast
+transistors, where a TSPC cell stops at the lowest CLK slew. It reads the figure from both
+committed Liberty files and runs the characteriser's slew-limit step (below) at that slew
+with ff transistors at 1.2 V 125 C, 1.2 V 25 C and 1.08 V 125 C. `slew_kv_presc64_79`
+(`bench/slew_block.tcl`) drives the extracted block's CLK port at the lowest
+`max_transition` of the cells on it, at ff 1.2 V 125 C and 250 MHz with P = 0 and 5 fF on
+OUT, and requires every counted output period to be 64 input periods. Both print
+`right_at_max_transition`. The locked corners hold no fast transistors, so signoff starts
+each of them once, on a row of the typical corner, and the bench sets its own corners.
+
 ## Characterisation
 
 `make lib` runs the project's own characteriser (`lib/char`, driven by `tools/char.tcl`) on
 the extracted netlists, with a pool of `nproc` ngspice jobs. Its definitions, axes and
-costs are in *kavel: characterisation*. The Liberty follows the
+costs are in *kavel: characterisation*. CLK's `max_transition` comes from slew-limit runs
+at twelve corners (typical, slow and fast transistors at 1.08 V and 1.2 V, 25 C and 125 C),
+the same in both files. The Liberty follows the
 kit's conventions (ns, pF, 50% delays, 20%-80% slews, straight-ramp inputs), and the Verilog
 models take their `specify` delays, setup and hold from the committed typical Liberty.
 

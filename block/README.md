@@ -119,10 +119,16 @@ sensitise it. We have not timed the sensitised paths. The hold margins at the sa
 
 ### CLK slew
 
-The block needs a CLK slew of at most 0.64 ns, the max_transition of the 4/5's CLK (and of
-ret2's) at both corners. The minimum pulse width grows with the slew, so at the binding rates
-the pulses fit half a period only up to a slew of 0.118 ns typical and 0.190 ns slow at the
-CLK port. The MC window and the retimer budget above hold for a 20 ps edge.
+The block needs a CLK slew of at most 0.269 ns at the CLK port, the lowest CLK
+max_transition of the cells on it (ret2's `kv_tspc_dff_1`; the 4/5's is 0.306 ns). Both
+Liberty files state these limits alike. They hold with typical, slow and fast transistors at
+1.08 V and 1.2 V, 25 C and 125 C, and fast transistors at 1.2 V and 125 C set them. The bench
+`slew_kv_presc64_79` runs the extracted block with this slew there at 250 MHz. Every kavel
+CLK pin inside the block must also stay within its own max_transition: the timing report
+lists each pin's slew against it and fails the run on any excess. The minimum pulse width
+grows with the slew, so at the binding rates the pulses fit half a period only up to a slew
+of 0.118 ns typical and 0.190 ns slow at the CLK port. The MC window and the retimer budget
+above hold for a 20 ps edge.
 
 ### Lowest input rate
 

@@ -33,7 +33,15 @@ first, and a job that needs a delay job's tables waits for it.
 | `inputs_PIN` (a toggle: `inputs`) | 7 slews, thirteen input events each (a toggle: eight CLK edges) | pin capacitance of CLK and the data input, energy of input edges that move no output |
 | `leakage` | one instance for each state of CLK, the data inputs and Q | leakage of each state |
 | `fmax`, `fmin` | the rate bench's searches at this corner | `min_period`, and the lowest rate for the header |
-| `slew_limit` | the rate bench's fixture with slow CLK edges, the step at most a twentieth of the ramp | the CLK slew at which the cell stops working |
+| `slew_limit` | the rate bench's fixture with slow CLK edges, the step at most a twentieth of the ramp; a flop also with its data from a source | the highest CLK slew at which the cell still works, at one corner of the slew-limit set below |
+
+The slew-limit job does not run at the two Liberty corners alone. It runs once for each
+cell at every corner of typical, slow and fast transistors at each supply and temperature of
+the locked corners (1.08 V and 1.2 V, 25 C and 125 C), twelve in all, and both files take
+their CLK `max_transition` from the same runs. A TSPC stage relies on a fast CLK edge: while
+a slow edge crosses the middle of the supply, its clocked nMOS and pMOS conduct together and
+the stage can pass its input on. Fast transistors conduct over more of the ramp, so the
+cells stop at the lowest slew there (ff, 1.2 V, 125 C).
 
 Where a flop has more than one data input, its delay and slew tables are the slowest of
 its delay jobs at each entry, because signoff wants the slowest side state, and its energy
@@ -60,7 +68,7 @@ rail at the end of every trial; otherwise the job fails.
 | leakage | A transient sets each state, and the DC operating point from its last node voltages gives the supply's power. A floating dynamic node settles there where its leakage balances. Where the operating point loses an output level, the figure is the power of the state the cell settles into with the same inputs, and the header names those states. `cell_leakage_power` is the mean over the states. |
 | internal energy | Energy from VDD over the edge's spacing, less leakage over that time, less half of CV2 for each switching output's load. An edge that moves both outputs has its energy split in half between Q's and Q_N's tables. Input pins carry the energy of edges that move no output. A toggle's rising CLK edge always moves the outputs, so CLK's rise_power there is a table of zeros. |
 | `min_period` | 1/fmax of the rate bench's fmax search at this corner, on the extracted netlist, rounded up at the printed precision (0.1 ps). The bench `period_CELL` clocks the cell at exactly this period at both corners. |
-| `max_transition` | On CLK, the tables' last slew, 640 ps, or where the cell already stops below it, the highest CLK slew at which the rate bench's fixture still worked (bisected on a log scale down to 320 ps, which must pass). On the data inputs, the tables' last slew. The header gives the CLK slew at which each cell stops working (bisected up to 16 times the last slew, or down as above), so that the stated limit can be compared with it. |
+| `max_transition` | On CLK, the lowest over the twelve slew-limit corners of the highest CLK slew at which the cell still worked there, and never above the tables' last slew, 640 ps. At each corner the job tries 640 ps, then the tables' slews downward to the first that passes, then bisects on a log scale between it and the next in four steps; a cell that fails at every slew of the tables fails the job. A step passes when the rate bench's strobes and bands hold with the fixture's loads: a flop is run with its data from a source that changes a quarter period after each CLK edge in the cycle 0, 1, 1, 0, then as a divide-by-2. On the data inputs, the tables' last slew. The header names each corner where a cell stops below 640 ps, with the slews that passed and failed there. |
 | fmin | The rate bench's fmin search at this corner. Liberty has no attribute for it, so it is written in the header's comment. |
 
 The largest time step follows the output's own edge, a fifth of about 25 ps plus 3 ps a fF
@@ -96,8 +104,7 @@ pattern (section on the rate bench in the README).
 Its slew limit needed a finer step than the rate bench's own. With a step of a fiftieth of
 the period the 4/5 failed at a 1 ns CLK slew at the typical corner, and with 50, 20 and
 5 ps steps it worked there; the slew-limit job therefore caps the step at a twentieth of
-the ramp. Where a cell stops below the tables' last slew, the job bisects downward to the
-slew before it, and CLK's `max_transition` is the highest slew that passed.
+the ramp.
 
 ## What signoff found
 
