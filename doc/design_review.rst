@@ -811,3 +811,9 @@ on the extracted toggle of the step 6 run; none is a finding of a review of the 
      - serious
      - CLK max_transition from slew-limit runs at twelve corners.
      - ``slew_CELL``, ``slew_kv_presc64_79``; char-slew tests.
+   * - B10
+     - The lowest input rate read as a bound for any chip, and the models' first CLK edge
+       went unstated.
+     - minor
+     - Both documents narrowed.
+     - None: documents only.

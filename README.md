@@ -146,7 +146,9 @@ costs are in *kavel: characterisation*. CLK's `max_transition` comes from slew-l
 at twelve corners (typical, slow and fast transistors at 1.08 V and 1.2 V, 25 C and 125 C),
 the same in both files. The Liberty follows the
 kit's conventions (ns, pF, 50% delays, 20%-80% slews, straight-ramp inputs), and the Verilog
-models take their `specify` delays, setup and hold from the committed typical Liberty.
+models take their `specify` delays, setup and hold from the committed typical Liberty. With
+specify delays, the first rising CLK edge must come after the flops' CLK-to-Q path delays:
+an earlier edge leaves the reset-less 4/5 unknown, and the unknown never leaves its loop.
 
 Nothing but `make views` writes into a committed folder; everything else writes under
 `build/`, which is never committed, nor are GDS, Magic or extraction files.

@@ -136,8 +136,10 @@ Each stage's clock is the input divided by 5 (at the most) at the 4/5 and by 2 m
 counter stage: 1 for div45 and ret2, 5 for mcreg, ret1 and cnt1, 10, 20 and 40 for cnt2,
 cnt3 and cnt4. With the slow Liberty's fmin (div45 0.206 MHz, dff 0.221 MHz, dffand2
 0.192 MHz, div2 0.1 MHz), cnt4 sets the lowest input rate at 4 MHz. The div2's fmin is the
-rate bench's floor, so 4 MHz is an upper bound and the block may work lower. The 4/5's
-output is high for 3 of 5 input periods, which this estimate does not account for.
+rate bench's floor, so 4 MHz is an upper bound and the block may work lower. This holds at
+the slow corner. With fast transistors, hot, the 4/5 and the toggle fail at the rates that a
+4 MHz input gives them, so the block's lowest input rate there is higher and is not stated.
+The 4/5's output is high for 3 of 5 input periods, which this estimate does not account for.
 
 ## Routed loads
 
