@@ -38,8 +38,8 @@ passes drc, lvs, pex, lef and original as a cell of its own; its `logic` stays p
 
 Each cell has a one-page datasheet in `doc/datasheets/`.
 
-These results come from the signoff run on commit 269c618, which ended SIGNOFF OPEN with
-every failure on the pending list. Every other cell of the library
+These results come from the signoff run on commit 3a0d821. Every item that failed in it
+stands on the pending list. Every other cell of the library
 and the block's ratio bench are not built yet; each of their checks stands on
 `signoff/pending` with its reason.
 

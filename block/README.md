@@ -120,7 +120,8 @@ sensitise it. We have not timed the sensitised paths. The hold margins at the sa
 ### CLK slew
 
 The block needs a CLK slew of at most 0.269 ns at the CLK port, the lowest CLK
-max_transition of the cells on it (ret2's `kv_tspc_dff_1`; the 4/5's is 0.306 ns). Both
+max_transition of the cells on it (ret2's `kv_tspc_dff_1`; the 4/5's is 0.306 ns, both from
+`make block` on commit 3a0d821). Both
 Liberty files state these limits alike. They hold with typical, slow and fast transistors at
 1.08 V and 1.2 V, 25 C and 125 C, and fast transistors at 1.2 V and 125 C set them. The bench
 `slew_kv_presc64_79` runs the extracted block with this slew there at 250 MHz. Every kavel

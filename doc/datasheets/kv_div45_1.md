@@ -61,7 +61,7 @@ Every figure is one entry of a Liberty table, read without interpolation. Each L
 | minimum pulse width, CLK low (ps) | 61.579 | 100.73 |
 | min_period of CLK (ps) | 242.3 | 372.2 |
 | rate 1/min_period (GHz) | 4.127 | 2.687 |
-| max_transition of CLK (ps) | 640 | 640 |
+| max_transition of CLK (ps) | 306.43 | 306.43 |
 | CLK capacitance (fF) | 18.347 (rise 18.425, fall 18.27) | 17.715 (rise 17.812, fall 17.618) |
 | MC capacitance (fF) | 2.2493 (rise 2.2743, fall 2.2244) | 2.1512 (rise 2.1802, fall 2.1223) |
 | leakage, cell_leakage_power (pW) | 49215000 | 20104000 |
@@ -78,7 +78,7 @@ Leakage is the supply's standing power in each state of the inputs and the flops
 
 The internal energy per clock cycle that moves Q is the sum of half of Q's rise_power and fall_power entries, related to CLK at the delay entry, and of CLK's own fall_power entry at the same CLK slew. It is the mean internal energy of a cycle in which Q rises or falls. The other rising edges of a cycle (three of five with MC=1 and two of four with MC=0) leave Q as it is. CLK's own rise_power entry, which would hold their energy, is zero in both Liberty files, so the energy of a whole cycle of Q is not stated. The energy that charges the load is not part of it. Liberty states these energies in its capacitive_load_unit times voltage_unit squared. The rate is 1/min_period.
 
-At the typical corner the max_transition of CLK is the tables' last CLK slew, 640 ps. At the slow corner the max_transition of CLK is the tables' last CLK slew, 640 ps.
+The max_transition of CLK is 306.43 ps in both Liberty files. It is the highest CLK slew at which the cell still worked in the slew-limit runs of `make lib` with typical, slow and fast transistors at 1.08 V and 1.2 V, 25 C and 125 C. While a slow CLK edge crosses the middle of the supply, a TSPC stage's clocked nMOS and pMOS conduct together, and fast transistors do so over more of the edge. The Liberty's header names each corner where the cell stops below the tables' last CLK slew of 640 ps.
 
 ## Clock-rate limits
 
@@ -86,6 +86,6 @@ fmax and fmin are the rate bench's limits on the extracted netlist at the slow c
 
 | figure | corner | value | run |
 |---|---|---|---|
-| fmax | slow_1p08V_125C, extracted | 2.687 GHz | signoff run on commit 269c618 |
-| fmin | slow_1p08V_125C, extracted | 0.206 MHz | signoff run on commit 269c618 |
-| fmin, beyond the specification | process ff, 1.32 V, 125 C, extracted | not found: ngspice stopped with "timestep too small" at 15.4 us in the search's step fmin_01, before any level was judged | make datasheets on commit 269c618 |
+| fmax | slow_1p08V_125C, extracted | 2.687 GHz | signoff run on commit 3a0d821 |
+| fmin | slow_1p08V_125C, extracted | 0.206 MHz | signoff run on commit 3a0d821 |
+| fmin, beyond the specification | process ff, 1.32 V, 125 C, extracted | not found: ngspice stopped with "timestep too small" at 15.4 us in the search's step fmin_01, before any level was judged | make datasheets on commit 1c1141b |

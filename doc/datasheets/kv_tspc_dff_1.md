@@ -49,6 +49,7 @@ Every figure is one entry of a Liberty table, read without interpolation. Each L
 | minimum pulse width, CLK low (ps) | 60.517 | 89.742 |  |  |
 | min_period of CLK (ps) | 191.7 | 301.3 |  |  |
 | rate 1/min_period (GHz) | 5.216 | 3.319 |  |  |
+| max_transition of CLK (ps) | 269.09 | 269.09 |  |  |
 | CLK capacitance (fF) | 5.0465 (rise 4.9545, fall 5.1385) | 4.8362 (rise 4.7483, fall 4.9241) | 2.79631 | 2.6139 |
 | D capacitance (fF) | 1.9301 (rise 2.0197, fall 1.8406) | 1.8484 (rise 1.9419, fall 1.755) | 1.54954 | 1.46328 |
 | leakage, cell_leakage_power (pW) | 104340 | 2159.1 |  |  |
@@ -65,12 +66,14 @@ Leakage is the supply's standing power in each state of the inputs and outputs (
 
 The internal energy per clock cycle is the sum of half of Q's rise_power and fall_power entries and half of Q_N's, all related to CLK at the delay entry, and of CLK's own fall_power entry at the same CLK slew. It is the mean internal energy of a cycle in which the flop changes state: CLK's own rise_power belongs to an edge that changes nothing. The energy that charges the load is not part of it. Liberty states these energies in its capacitive_load_unit times voltage_unit squared. The rate is 1/min_period.
 
+The max_transition of CLK is 269.09 ps in both Liberty files. It is the highest CLK slew at which the cell still worked in the slew-limit runs of `make lib` with typical, slow and fast transistors at 1.08 V and 1.2 V, 25 C and 125 C. While a slow CLK edge crosses the middle of the supply, a TSPC stage's clocked nMOS and pMOS conduct together, and fast transistors do so over more of the edge. The Liberty's header names each corner where the cell stops below the tables' last CLK slew of 640 ps.
+
 ## Clock-rate limits
 
 fmax and fmin are the rate bench's limits on the extracted netlist at the slow corner, hot, at loads of 0 and 5 fF on each output. The fast corner, hot, lies beyond the specification. Its fmin is given because that corner leaks most.
 
 | figure | corner | value | run |
 |---|---|---|---|
-| fmax | slow_1p08V_125C, extracted | 3.32 GHz | signoff run on commit 269c618 |
-| fmin | slow_1p08V_125C, extracted | 0.221 MHz | signoff run on commit 269c618 |
-| fmin, beyond the specification | process ff, 1.32 V, 125 C, extracted | 8.06 MHz | make datasheets on commit 269c618 |
+| fmax | slow_1p08V_125C, extracted | 3.32 GHz | signoff run on commit 3a0d821 |
+| fmin | slow_1p08V_125C, extracted | 0.221 MHz | signoff run on commit 3a0d821 |
+| fmin, beyond the specification | process ff, 1.32 V, 125 C, extracted | 8.06 MHz | make datasheets on commit 1c1141b |

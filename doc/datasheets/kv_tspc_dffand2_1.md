@@ -56,6 +56,7 @@ Every figure of the cell is one entry of a Liberty table, read without interpola
 | minimum pulse width, CLK low (ps) | 60.872 | 90.644 |  |  |
 | min_period of CLK (ps) | 202.6 | 318.1 |  |  |
 | rate 1/min_period (GHz) | 4.936 | 3.144 |  |  |
+| max_transition of CLK (ps) | 269.09 | 269.09 |  |  |
 | CLK capacitance (fF) | 5.0874 (rise 4.9964, fall 5.1785) | 4.8797 (rise 4.7827, fall 4.9768) | 2.79631 | 2.6139 |
 | D1 capacitance (fF) | 2.7204 (rise 2.8501, fall 2.5908) | 2.6319 (rise 2.7666, fall 2.4972) | 2.54256 | 2.38471 |
 | D2 capacitance (fF) | 2.3495 (rise 2.4322, fall 2.2668) | 2.2558 (rise 2.3352, fall 2.1764) | 2.53612 | 2.3652 |
@@ -75,12 +76,14 @@ Leakage is the supply's standing power in each state of the inputs and outputs (
 
 The internal energy per clock cycle is the sum of half of Q's rise_power and fall_power entries and half of Q_N's, all related to CLK at the delay entry, and of CLK's own fall_power entry at the same CLK slew. It is the mean internal energy of a cycle in which the flop changes state: CLK's own rise_power belongs to an edge that changes nothing. The energy that charges the load is not part of it. Liberty states these energies in its capacitive_load_unit times voltage_unit squared. The rate is 1/min_period.
 
+The max_transition of CLK is 269.09 ps in both Liberty files. It is the highest CLK slew at which the cell still worked in the slew-limit runs of `make lib` with typical, slow and fast transistors at 1.08 V and 1.2 V, 25 C and 125 C. While a slow CLK edge crosses the middle of the supply, a TSPC stage's clocked nMOS and pMOS conduct together, and fast transistors do so over more of the edge. The Liberty's header names each corner where the cell stops below the tables' last CLK slew of 640 ps.
+
 ## Clock-rate limits
 
 fmax and fmin are the rate bench's limits on the extracted netlist at the slow corner, hot, at loads of 0 and 5 fF on each output. The fast corner, hot, lies beyond the specification. Its fmin is given because that corner leaks most.
 
 | figure | corner | value | run |
 |---|---|---|---|
-| fmax | slow_1p08V_125C, extracted | 3.144 GHz | signoff run on commit 269c618 |
-| fmin | slow_1p08V_125C, extracted | 0.192 MHz | signoff run on commit 269c618 |
-| fmin, beyond the specification | process ff, 1.32 V, 125 C, extracted | 7.5 MHz | make datasheets on commit 269c618 |
+| fmax | slow_1p08V_125C, extracted | 3.144 GHz | signoff run on commit 3a0d821 |
+| fmin | slow_1p08V_125C, extracted | 0.192 MHz | signoff run on commit 3a0d821 |
+| fmin, beyond the specification | process ff, 1.32 V, 125 C, extracted | 7.5 MHz | make datasheets on commit 1c1141b |

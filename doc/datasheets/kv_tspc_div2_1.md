@@ -45,6 +45,7 @@ Every figure is one entry of a Liberty table, read without interpolation. Each L
 | minimum pulse width, CLK low (ps) | 51.924 | 76.598 |  |  |
 | min_period of CLK (ps) | 210.1 | 321.7 |  |  |
 | rate 1/min_period (GHz) | 4.76 | 3.108 |  |  |
+| max_transition of CLK (ps) | 320 | 320 |  |  |
 | CLK capacitance (fF) | 5.3845 (rise 5.4994, fall 5.2697) | 5.1825 (rise 5.28, fall 5.085) | 2.79631 | 2.6139 |
 | leakage, cell_leakage_power (pW) | 4044800 | 1642300 |  |  |
 | leakage over the states (pW) | 138890 to 7950800 over 4 states | 2171.7 to 3282500 over 4 states |  |  |
@@ -59,12 +60,14 @@ Leakage is the supply's standing power in each state of the inputs and outputs (
 
 The internal energy per clock cycle is the sum of half of Q's rise_power and fall_power entries and half of Q_N's, all related to CLK at the delay entry, and of CLK's own fall_power entry at the same CLK slew. It is the internal energy of every cycle, because each one changes the state. CLK's own rise_power entry is zero, because the outputs' tables hold the energy of every rising edge. The energy that charges the load is not part of it. Liberty states these energies in its capacitive_load_unit times voltage_unit squared. The rate is 1/min_period.
 
+The max_transition of CLK is 320 ps in both Liberty files. It is the highest CLK slew at which the cell still worked in the slew-limit runs of `make lib` with typical, slow and fast transistors at 1.08 V and 1.2 V, 25 C and 125 C. While a slow CLK edge crosses the middle of the supply, a TSPC stage's clocked nMOS and pMOS conduct together, and fast transistors do so over more of the edge. The Liberty's header names each corner where the cell stops below the tables' last CLK slew of 640 ps.
+
 ## Clock-rate limits
 
 fmax and fmin are the rate bench's limits on the extracted netlist at the slow corner, hot, at loads of 0 and 8 fF on each output. The fast corner, hot, lies beyond the specification. Its fmin is given because that corner leaks most.
 
 | figure | corner | value | run |
 |---|---|---|---|
-| fmax | slow_1p08V_125C, extracted | 3.109 GHz | signoff run on commit 269c618 |
-| fmin | slow_1p08V_125C, extracted | 0.1 MHz (the search's floor: right there) | signoff run on commit 269c618 |
-| fmin, beyond the specification | process ff, 1.32 V, 125 C, extracted | 1.92 MHz | make datasheets on commit 269c618 |
+| fmax | slow_1p08V_125C, extracted | 3.109 GHz | signoff run on commit 3a0d821 |
+| fmin | slow_1p08V_125C, extracted | 0.1 MHz (the search's floor: right there) | signoff run on commit 3a0d821 |
+| fmin, beyond the specification | process ff, 1.32 V, 125 C, extracted | 1.92 MHz | make datasheets on commit 1c1141b |
