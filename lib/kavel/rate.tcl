@@ -23,10 +23,10 @@ namespace eval ::kavel::rate {
     # optionally edges (active CLK edges simulated) and sources (SPICE lines of both
     # searches), and for the fmin search optionally fmin_nets and fmin_sources (SPICE lines
     # that replace sources). A flop's fixture may add slow_nets, slow_sources and
-    # slow_levels (output net -> the cycle of its levels after each edge) for a second
-    # slow-clock step with its data from those sources. A composite's fixture gives a pattern instead of start, check
-    # and sources (see PATTERN below), its edges, and optionally start_nodes (storage net of
-    # the cell -> node of the deck, for a netlist that is not flat).
+    # slow_levels (output net -> the cycle of its levels after each edge) for a slow-clock
+    # run with its data from those sources. A composite's fixture gives a pattern instead of
+    # start, check and sources (see PATTERN below), its edges, and optionally start_nodes
+    # (storage net of the cell -> node of the deck, for a netlist that is not flat).
 
     proc edge_time {period k} {
         variable ramp
@@ -361,11 +361,11 @@ namespace eval ::kavel::rate {
     }
 
     # SLOW CLOCK
-    # One step with every CLK ramp (0-100%) edge long and a period of 2 ns and four ramps:
-    # where the fixture gives slow_nets, first with its data from slow_sources and its
-    # outputs judged against slow_levels, then as in the fmax search. The largest
-    # time step is a twentieth of the ramp: with the bench's own step (a fiftieth of the
-    # period) the 4/5 failed at a 1 ns slew where 50, 20 and 5 ps steps all had it working.
+    # One step with each CLK ramp (0-100%) edge seconds long and a period of 2 ns and four
+    # ramps: where the fixture gives slow_nets, first with its data from slow_sources and
+    # its outputs judged against slow_levels, then as in the fmax search. The largest time
+    # step is a twentieth of the ramp: with the bench's own step (a fiftieth of the period)
+    # the 4/5 failed at a 1 ns slew where 50, 20 and 5 ps steps all had it working.
     # Returns {pass reason}.
     proc slow_clock_step {context edge folder} {
         variable ramp
