@@ -50,21 +50,32 @@ in `report.json` (checks run in parallel, so they overlap).
   other six cores during its first 17 minutes, through its `make lib`. It ended SIGNOFF
   OPEN with every failure on the pending list, exited 0, and `lock` passed.
 
+- Run S: as run F, on commit b95dac1, the first with CLK's `max_transition` from slew-limit
+  runs at twelve corners and the slew benches in signoff, 2026-12-21, with nothing else on
+  its two cores. It ended SIGNOFF OPEN with every failure on the pending list, exited 0,
+  and `lock` passed.
+
 In runs A and B the folder of locked files did not lie beside the clone, so signoff's `lock`
 check printed "not applicable".
 
 ## Parts
 
-| part | run A, 8 cores (s) | run B, 2 cores (s) | run C, 8 cores (s) | run E, 2 cores (s) | run F, 2 cores (s) | run H, 2 cores (s) | run I, 2 cores (s) | run M, 2 cores (s) | run Q, 2 cores (s) | run R, 2 cores (s) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| `make test` | 6 (37 tests) | 6 (37 tests) | 5 (37 tests) | 61 (92 tests) | 109 (342 tests) | 141 (427 tests) | 153 (465 tests) | 264 (663 tests) | 191 (701 tests) | 177 (845 tests) |
-| `make cells` | 1 (one cell) | 1 | 2 | 1 | 1 | 3 (three cells) | 3 | 4 (four cells) | 61 (four cells and the part, with `make route-cells`) | 50 (the same) |
-| `make block` and `make sim-block` | | | | | | | | | | 7 |
-| `make extract` | | | | | 2 | 6 | 6 | 8 | 6 | 5 |
-| `make lib` (both corners) | | | | | 153 (one cell) | 471 (three cells) | 539 (three cells) | 1332 (four cells) | 812 (four cells) | 1035 (four cells) |
-| `make verilog` and `git diff` | | | | | 0 | 1 | 1 | 1 | 0 | 1 |
-| `signoff run signoff/kavel.toml` | 23 | 43 | 19 | 65 | 77 | 154 | 156 | 832 | 536 | 691 |
-| whole of `.ci/run` | 30 | 51 | 26 | 128 | 342 | 776 | 858 | 2441 | 1606 | 1966 |
+| part | run A, 8 cores (s) | run B, 2 cores (s) | run C, 8 cores (s) | run E, 2 cores (s) | run F, 2 cores (s) | run H, 2 cores (s) | run I, 2 cores (s) | run M, 2 cores (s) | run Q, 2 cores (s) | run R, 2 cores (s) | run S, 2 cores (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| `make test` | 6 (37 tests) | 6 (37 tests) | 5 (37 tests) | 61 (92 tests) | 109 (342 tests) | 141 (427 tests) | 153 (465 tests) | 264 (663 tests) | 191 (701 tests) | 177 (845 tests) | 336 (882 tests) |
+| `make cells` | 1 (one cell) | 1 | 2 | 1 | 1 | 3 (three cells) | 3 | 4 (four cells) | 61 (four cells and the part, with `make route-cells`) | 50 (the same) | 90 (the same) |
+| `make block` and `make sim-block` | | | | | | | | | | 7 | 17 |
+| `make extract` | | | | | 2 | 6 | 6 | 8 | 6 | 5 | 8 |
+| `make lib` (both corners) | | | | | 153 (one cell) | 471 (three cells) | 539 (three cells) | 1332 (four cells) | 812 (four cells) | 1035 (four cells) | 1702 (four cells, slew limits at twelve corners) |
+| `make verilog` and `git diff` | | | | | 0 | 1 | 1 | 1 | 0 | 1 | 0 |
+| `signoff run signoff/kavel.toml` | 23 | 43 | 19 | 65 | 77 | 154 | 156 | 832 | 536 | 691 | 1298 |
+| whole of `.ci/run` | 30 | 51 | 26 | 128 | 342 | 776 | 858 | 2441 | 1606 | 1966 | 3451 |
+
+Run S took 57.5 minutes, 2.5 under the budget. Every part took longer than in run R, also
+those this change did not touch: `make test` 336 s against 177 s for 4% more tests, and the
+jobs of `make lib` other than the slew limits 2696 job-seconds against 2069 for Liberty
+figures that did not move. So the two cores most likely ran slower in run S than in run R,
+and the margin depends on the machine.
 
 Most of run E's test time is `tests/rate.test`, which runs ngspice on the flop's schematic
 (two full searches and a few single steps). In run F `tests/char.test` adds about 35 s of
@@ -116,24 +127,30 @@ In run R the four cells took 2069 job-seconds in 1035 s: `kv_tspc_dff_1` 261,
 whole CI run shared the machine during this part, so most of the rise is most likely that
 run's load and not the design.
 
+In run S the four cells took 3383 job-seconds in 1701 s: `kv_tspc_dff_1` 429,
+`kv_tspc_dffand2_1` 689, `kv_tspc_div2_1` 175 and `kv_div45_1` 2090. Of these, the 48
+slew-limit jobs (each cell at twelve corners) took 687, against about 70 for the 8 jobs of
+run R. The 4/5 at the four corners where it stops below 640 ps took 75 to 91 s a job; a job
+at a corner where the cell works at 640 ps is one step, 2 to 13 s.
+
 ## signoff checks on two cores
 
-| check | run B (s) | run E (s) | run F (s) | run I (s) | run M (s) | run Q (s) | run R (s) |
-|---|---|---|---|---|---|---|---|
-| spec (run E: the rate bench `rate_kv_tspc_dff_1` at the slow corner, both searches and the grid between them; from run F also the period benches at both corners; run I: three cells; run M: four) | 0 | 60 | 62 | 123 | 648 | 410 | 572 |
-| arcs (run F: `kv_tspc_dff_1` at both corners; run I: three cells; run M: four) | 0 | 0 to 1 | 68 | 139 | 580 | 297 | 520 |
-| logic (from run F) | 0 to 1 | 0 to 1 | 22 | 102 | 384 | 208 | 441 |
-| drc | 27 | 32 | 65 | 98 | 90 | 40 | 64 |
-| abutment | 38 | 43 | 54 | 44 | 184 | 50 | 145 |
-| faults (run F: two planted faults built and judged; run I: three; run M: four) | 4 | 3 | 7 | 16 | 181 | 125 | 118 |
-| lvs | 2 | 1 | 1 | 3 | 4 | 3 | 96 |
-| pex | 2 | 1 | 1 | 3 | 4 | 3 | 96 |
-| routed (run R: the routed block's DRC and LVS) | 0 to 1 | 0 to 1 | 0 to 1 | 0 to 1 | 0 to 1 | 0 to 1 | 131 |
-| lef, original, rebuilt, lock, liberty | 0 to 1 each | 0 to 1 each | 0 to 1 each | 0 to 1 each | 0 to 2 each | 0 to 1 each | 0 to 2 each |
+| check | run B (s) | run E (s) | run F (s) | run I (s) | run M (s) | run Q (s) | run R (s) | run S (s) |
+|---|---|---|---|---|---|---|---|---|
+| spec (run E: the rate bench `rate_kv_tspc_dff_1` at the slow corner, both searches and the grid between them; from run F also the period benches at both corners; run I: three cells; run M: four; run S also the five slew benches) | 0 | 60 | 62 | 123 | 648 | 410 | 572 | 1069 |
+| arcs (run F: `kv_tspc_dff_1` at both corners; run I: three cells; run M: four) | 0 | 0 to 1 | 68 | 139 | 580 | 297 | 520 | 781 |
+| logic (from run F) | 0 to 1 | 0 to 1 | 22 | 102 | 384 | 208 | 441 | 653 |
+| drc | 27 | 32 | 65 | 98 | 90 | 40 | 64 | 80 |
+| abutment | 38 | 43 | 54 | 44 | 184 | 50 | 145 | 62 |
+| faults (run F: two planted faults built and judged; run I: three; run M: four) | 4 | 3 | 7 | 16 | 181 | 125 | 118 | 227 |
+| lvs | 2 | 1 | 1 | 3 | 4 | 3 | 96 | 31 |
+| pex | 2 | 1 | 1 | 3 | 4 | 3 | 96 | 31 |
+| routed (run R: the routed block's DRC and LVS) | 0 to 1 | 0 to 1 | 0 to 1 | 0 to 1 | 0 to 1 | 0 to 1 | 131 | 135 |
+| lef, original, rebuilt, lock, liberty | 0 to 1 each | 0 to 1 each | 0 to 1 each | 0 to 1 each | 0 to 2 each | 0 to 1 each | 0 to 2 each | 0 to 2 each |
 
 Checks run in parallel, so these seconds overlap, and their sum is more than the whole
 signoff run (77 s in run F, 156 s in run I, 832 s in run M, 536 s in run Q, 691 s in run
-R). In run R `routed` took 131 s (DRC and LVS of the routed block), and `logic` and `arcs`
+R, 1298 s in run S). In run R `routed` took 131 s (DRC and LVS of the routed block), and `logic` and `arcs`
 grew because `logic` now simulates the whole extracted block at both corners (it stays on
 the pending list).
 
