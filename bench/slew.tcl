@@ -12,29 +12,13 @@ set fast_corners {
     ff_1p08V_125C {process ff vdd 1.08 temp 125}
 }
 
-# The CLK max_transition (s) that the files state for the cell: the largest, since each
-# must hold.
-proc stated_limit {files cell} {
-    set largest ""
-    foreach file $files {
-        set limit [::kavel::liberty::clock_time $file $cell max_transition]
-        if {$largest eq "" || $limit > $largest} {
-            set largest $limit
-        }
-    }
-    if {$largest eq ""} {
-        error "slew: no Liberty file to read"
-    }
-    return $largest
-}
-
 # The slew-limit job's step at each fast corner with the stated slew. Returns the lines
 # to print: the slew, each corner's verdict and right_at_max_transition, 1 when all are
 # right.
 proc check {name files netlist dir} {
     global root fast_corners
     set cell [::kavel::cell::load [file join $root cells $name.tcl]]
-    set slew [stated_limit $files $cell]
+    set slew [::kavel::liberty::clock_limit $files [list $cell]]
     set lines [list [format "max_transition_ns = %.6g" [expr {$slew / 1e-9}]]]
     set right 1
     dict for {corner figures} $fast_corners {

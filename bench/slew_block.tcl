@@ -26,36 +26,15 @@ proc clock_cells {file} {
     return [lsort -unique $cells]
 }
 
-# The CLK slew (s) that the files allow at the port: each file's lowest CLK max_transition
-# of those cells, and the largest of these, since each file must hold.
-proc stated_limit {files cells} {
-    global root
-    set largest ""
-    foreach file $files {
-        set least ""
-        foreach name $cells {
-            set cell [::kavel::cell::load [file join $root cells $name.tcl]]
-            set limit [::kavel::liberty::clock_time $file $cell max_transition]
-            if {$least eq "" || $limit < $least} {
-                set least $limit
-            }
-        }
-        if {$largest eq "" || $least > $largest} {
-            set largest $least
-        }
-    }
-    if {$largest eq ""} {
-        error "slew_block: no Liberty file to read"
-    }
-    return $largest
-}
-
 # The block at P and the stated slew, as the ratio study runs it, with the slew-limit job's
 # time step. Returns the lines to print.
 proc check {files netlist dir} {
     global root corner p out_load
     ::kavel::block_ratio::check_netlist $netlist
-    set slew [stated_limit $files [clock_cells [file join $root block kv_presc64_79.v]]]
+    set cells [lmap name [clock_cells [file join $root block kv_presc64_79.v]] {
+        ::kavel::cell::load [file join $root cells $name.tcl]
+    }]
+    set slew [::kavel::liberty::clock_limit $files $cells]
     set ::kavel::rate::ramp [::kavel::char::ramp $slew]
     set ::kavel::rate::step_cap [expr {$::kavel::rate::ramp / 20.0}]
     set edges [::kavel::block_ratio::edges_of $p]

@@ -55,24 +55,32 @@ namespace eval ::kavel::test::slew_block {
     } -result 1
 
     # THE STATED SLEW: EACH FILE'S LOWEST, THEN THE LARGEST OF THE FILES
+    proc stated {files names} {
+        variable root
+        in_bench ::kavel::liberty::clock_limit $files [lmap name $names {
+            in_bench ::kavel::cell::load [file join $root cells $name.tcl]
+        }]
+    }
     test slew-block-4 {the lower cell of a file sets its slew, whichever cell is lower} -body {
         lmap pair {{0.3 0.27} {0.27 0.3}} {
-            format %.4g [in_bench stated_limit [list [limits {*}$pair]] {kv_div45_1 kv_tspc_dff_1}]
+            format %.4g [stated [list [limits {*}$pair]] {kv_div45_1 kv_tspc_dff_1}]
         }
     } -result {2.7e-10 2.7e-10}
     test slew-block-5 {of two files the larger slew is run, in either order} -body {
         set a [limits 0.3 0.27]
         set b [limits 0.25 0.35]
         lmap order [list [list $a $b] [list $b $a]] {
-            format %.4g [in_bench stated_limit $order {kv_div45_1 kv_tspc_dff_1}]
+            format %.4g [stated $order {kv_div45_1 kv_tspc_dff_1}]
         }
     } -result {2.7e-10 2.7e-10}
     test slew-block-6 {a garbled limit and a missing file are refused} -body {
         list [string match "*max_transition of kv_div45_1 pin CLK is 'fast'*" \
-                  [refusal {in_bench stated_limit [list [limits fast 0.3]] {kv_div45_1}}]] \
-            [refusal {in_bench stated_limit [list [file join $tmp no_such.lib]] {kv_div45_1}}] \
-            [refusal {in_bench stated_limit {} {kv_div45_1}}]
-    } -result [list 1 "liberty: cannot read [file join $tmp no_such.lib]" {slew_block: no Liberty file to read}]
+                  [refusal {stated [list [limits fast 0.3]] {kv_div45_1}}]] \
+            [refusal {stated [list [file join $tmp no_such.lib]] {kv_div45_1}}] \
+            [refusal {stated {} {kv_div45_1}}] \
+            [string match "liberty: no cell to read in *limits_*.lib" \
+                 [refusal {stated [list [limits 0.3 0.27]] {}}]]
+    } -result [list 1 "liberty: cannot read [file join $tmp no_such.lib]" {liberty: no Liberty file to read} 1]
 
     # A WHOLE RUN WITH THE FAKE NGSPICE OF THE RATE TESTS
     # Its OUT toggles each period and its CLK never rises, so no period is 64 input periods.

@@ -392,6 +392,32 @@ namespace eval ::kavel::liberty {
         return [expr {$figure * [unit $library time]}]
     }
 
+    # The CLK max_transition (s) that files allow where the clock pins of cells (their
+    # sources) share one net: each file's least over the cells, and the largest over the
+    # files, since each file must hold.
+    proc clock_limit {files cells} {
+        set largest ""
+        foreach file $files {
+            set least ""
+            foreach cell $cells {
+                set limit [clock_time $file $cell max_transition]
+                if {$least eq "" || $limit < $least} {
+                    set least $limit
+                }
+            }
+            if {$least eq ""} {
+                error "liberty: no cell to read in $file"
+            }
+            if {$largest eq "" || $least > $largest} {
+                set largest $least
+            }
+        }
+        if {$largest eq ""} {
+            error "liberty: no Liberty file to read"
+        }
+        return $largest
+    }
+
     # The timing group of a pin for one related pin and timing_type; a group whose
     # related_pin lists several pins counts for each. Liberty's default type is
     # combinational.

@@ -471,19 +471,19 @@ namespace eval ::kavel::block_sta {
     proc clock_pin_slews {liberty} {
         set pins {}
         foreach instance [get_cells *] {
-            set pin [get_pins -quiet [get_full_name $instance]/CLK]
-            if {$pin ne "" && [string match kv_* [get_property $instance ref_name]]} {
-                lappend pins $pin
+            set name [get_full_name $instance]
+            set cell [get_property $instance ref_name]
+            set pin [get_pins -quiet $name/CLK]
+            if {$pin ne "" && [string match kv_* $cell]} {
+                lappend pins [list $name/CLK $cell $pin]
             }
         }
         if {![llength $pins]} {
             error "block_sta: no kavel cell of the block has a CLK pin"
         }
         set over 0
-        foreach pin [lsort -command {apply {{a b} {
-                string compare [get_full_name $a] [get_full_name $b]}}} $pins] {
-            set name [get_full_name $pin]
-            set cell [cell_of [get_full_name [sta::Pin_instance $pin]]]
+        foreach entry [lsort -index 0 $pins] {
+            lassign $entry name cell pin
             set slew [get_property $pin slew_max]
             set limit [pin_attribute $liberty $cell CLK max_transition]
             set verdict [expr {$slew <= $limit ? "pass" : "FAIL"}]
